@@ -1,0 +1,78 @@
+sum_stage loop responses with ladder-like loads on SUM and DUMP
+
+* The deck writes closed-loop responses only. Judge them with
+*   SIGNOFF_DIR=build/blocks/sum_stage_loop/CORNER python3 -m measure.stability
+
+* PARAMETERS
+.param vref=1.0 vocm=0.9 isum=0
+
+* SUPPLIES
+VDD vdd 0 {vdd}
+VOCM vocm 0 {vocm}
+
+* BIAS BUS STAND-INS
+IPB pb 0 1u
+XPB pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+VPBCS pbc_s 0 {vdd-0.3}
+IPBC pbc 0 1u
+XPBC pbc pbc pbc_s vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+INB vdd nb 1u
+XNB nb nb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+VNBCS nbc_s 0 0.25
+INBC vdd nbc 1u
+XNBC nbc nbc nbc_s 0 sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* VT0 AND VFG
+VREF vref 0 {vref}
+XTAP vdd vref vt0_tap 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+ITAP vt0_tap 0 3.5u
+EVT0 vt0 0 vt0_tap 0 1
+IFG vdd vfg 5u
+XFG vfg vfg vt0 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* LADDER STAND-INS
+* Nine ladders at code +7 give about 9 kOhm and 0.6 pF at SUM.
+ISUM 0 sum dc {isum}
+RSUM sum vt0 9k
+CSUM sum 0 0.6p
+RDUMP dump vt0 9k
+CDUMP dump 0 0.6p
+
+* PROBES
+IPS 0 sum dc 0 ac 0
+IPD 0 dump dc 0 ac 0
+IPO 0 out dc 0 ac 0
+IPX 0 xdut.x dc 0 ac 0
+
+* DUT
+XDUT vdd 0 vocm sum dump out pb pbc nb nbc vfg sum_stage
+.include ../../cells/sum_stage.spice
+RTG out adc 1k
+CADC adc 0 1p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+foreach level 0 -30u 30u
+  alterparam isum = $level
+  reset
+  alter @ips[acmag] = 1
+  ac dec 20 10k 5g
+  wrdata loop_{$level}_sum.txt v(sum)
+  alter @ips[acmag] = 0
+  alter @ipd[acmag] = 1
+  ac dec 20 10k 5g
+  wrdata loop_{$level}_dump.txt v(dump)
+  alter @ipd[acmag] = 0
+  alter @ipo[acmag] = 1
+  ac dec 20 10k 5g
+  wrdata loop_{$level}_out.txt v(out)
+  alter @ipo[acmag] = 0
+  alter @ipx[acmag] = 1
+  ac dec 20 10k 5g
+  wrdata loop_{$level}_x.txt v(xdut.x)
+  alter @ipx[acmag] = 0
+end
+.endc
+.end

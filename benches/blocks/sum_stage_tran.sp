@@ -1,0 +1,97 @@
+sum_stage settling of a 70 uA step into the ADC load
+
+* OPTIONS
+.option gmin=1e-15 reltol=1e-4
+
+* PARAMETERS
+.param vref=1.0 vocm=0.9 rlad=3k
+
+* SOURCES
+VDD vdd 0 {vdd}
+VOCM vocm 0 {vocm}
+
+* bias bus stand-ins
+IPB pb 0 1u
+XPB pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+VPBCS pbc_s 0 {vdd-0.3}
+IPBC pbc 0 1u
+XPBC pbc pbc pbc_s vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+INB vdd nb 1u
+XNB nb nb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+VNBCS nbc_s 0 0.25
+INBC vdd nbc 1u
+XNBC nbc nbc nbc_s 0 sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* VT0 from a tap input device, VFG from a follower unit at VT0
+VREF vref 0 {vref}
+XTAP vdd vref vt0_tap 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+ITAP vt0_tap 0 3.5u
+EVT0 vt0 0 vt0_tap 0 1
+IFG vdd vfg 5u
+XFG vfg vfg vt0 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ladder stand-ins
+ISUM 0 sum dc 0 pwl(0 -35u 200n -35u 201n 35u 400n 35u 401n -35u 600n -35u)
+RSUM sum vt0 {rlad}
+IDUMP 0 dump dc 0 ac 0
+RDUMP dump vt0 {rlad}
+
+* DUT
+XDUT vdd 0 vocm sum dump out pb pbc nb nbc vfg sum_stage
+.include ../../cells/sum_stage.spice
+RTG out adc 1k
+CADC adc 0 1p
+
+.control
+set num_threads=1
+save out adc sum dump
+tran 0.05n 600n
+
+* settled levels at the end of each half period
+meas tran vhigh avg v(adc) from=380n to=400n
+meas tran vlow avg v(adc) from=580n to=600n
+let step_v = vhigh - vlow
+let band = 0.01 * abs(step_v)
+echo "step_v = $&step_v"
+
+* last excursion outside 1% of the final value, rising then falling
+let vdev = abs(v(adc) - vhigh)
+let t = time
+let n = length(t)
+let k = 0
+let last_rise = 0
+let last_fall = 0
+while k < n
+  if t[k] > 200n
+    if t[k] < 400n
+      if vdev[k] > band
+        let last_rise = t[k]
+      end
+    end
+  end
+  if t[k] > 400n
+    if abs(v(adc)[k] - vlow) > band
+      let last_fall = t[k]
+    end
+  end
+  let k = k + 1
+end
+let settle_rise_ns = 1e9 * (last_rise - 200n)
+let settle_fall_ns = 1e9 * (last_fall - 400n)
+echo "settle_rise_ns = $&settle_rise_ns"
+echo "settle_fall_ns = $&settle_fall_ns"
+
+* slew rate at OUT
+let slope = deriv(v(out))
+let slew_rise_v_us = vecmax(slope) / 1e6
+let slew_fall_v_us = -vecmin(slope) / 1e6
+echo "slew_rise_v_us = $&slew_rise_v_us"
+echo "slew_fall_v_us = $&slew_fall_v_us"
+meas tran overshoot_max max v(adc) from=200n to=400n
+meas tran undershoot_min min v(adc) from=400n to=600n
+let overshoot_mv = 1e3 * (overshoot_max - vhigh)
+let undershoot_mv = 1e3 * (vlow - undershoot_min)
+echo "overshoot_mv = $&overshoot_mv"
+echo "undershoot_mv = $&undershoot_mv"
+.endc
+.end

@@ -1,0 +1,192 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit existed, and a second reading of the plan
+and the specification followed once the first cut was under way. Each finding below is a
+concrete failing case. The table gives the fix we built (or the reason there is none) and the
+run that covers it, with that run's result where it has run. Runs are named as bench, corner
+and netlist; ``signoff`` means the whole ``signoff run`` of the sign-off configuration.
+
+First review (R1 to R13)
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - R1
+     - A body factor n of 1.2 in the gain constant put +3.6% (22 mV) on every kernel.
+     - high
+     - RT and RDEG from one res_high_po unit, RT = 2 units and RDEG = 9. The tap's DC sweep
+       measures n = 1.154 at tt, so the element gain is about 1.1% high. The deep n-well body
+       tie was not needed for the typical row.
+     - tap_vi_dc, tt, schematic: n_body 1.154. kernels, sum_error_typical: see README.
+   * - R2
+     - A 1 uA level shift could not drive the matched tail gates.
+     - high
+     - Level shifts at 4.6 uA. The tails are W=8 L=2 in moderate inversion instead of the
+       planned 0.25 V overdrive, because the tail drain sits at 0.18 V at ss_cold with
+       VIN = 0.8 V. The local loop is compensated at the input drain (MOS capacitor W=8 L=5).
+     - stability and settling, every corner, schematic: see README (both still open).
+   * - R3
+     - Copies worked at other drain voltages than the devices they copy.
+     - high
+     - Copy B cascoded to the resting tail level (lvt cascode, gate on VREF), copy A on the
+       ladder input, SUM and DUMP at VT0 through the replica-derived VFG, and the SUM copy's
+       drain held at SUM by a regulated cascode.
+     - kernels, all-VREF pattern, every corner; startup; both in the README.
+   * - R4
+     - The offset bench counted its own source followers.
+     - high
+     - offset_mv is OUT - VOCM - (1/3) sum s_k (m_k/7) (V(VIN_k) - V(VREF)) at the pins.
+     - pytest test_offset (a planted follower offset leaves the figure unchanged): passes.
+   * - R5
+     - A single nfet switch could not sample above about 0.9 V.
+     - medium
+     - The ADC model samples through a transmission gate. With nfet_01v8 and pfet_01v8 the
+       gate was itself off near 0.9 V at ss_cold (55 kOhm), so the bench's sampler uses the
+       kit's low-threshold nfet and pfet (W=6 and W=18) with dummies on the held side.
+     - adc_sampler_ron, ss_cold: at most 823 Ohm over 0.3 to 1.5 V. kernels, ss_cold,
+       signoff: 15.7 mV (57 mV with the plain gate).
+   * - R6
+     - Matching areas put signal poles far below the claimed bandwidth.
+     - high
+     - Not closed. The tap's compensation, not its matching areas, now sets its speed.
+     - settling, every corner: missed, pending.
+   * - R7
+     - Full-scale currents follow RDEG, the biases did not.
+     - high
+     - SUM follower 55 uA and DUMP 60 uA, sized for the ff_cold full scale. The summing bench
+       runs zero, +FS, -FS with every code +1 and the centre tap alone at +FS and -FS.
+     - summing, every corner, schematic: ratio at least 2736 (ff_hot).
+   * - R8
+     - The stability row could not be measured once sum_stage is drawn.
+     - high
+     - Margins from closed-loop responses at the element's own nets (current into SUM, DUMP,
+       OUT and node X, a pixel step read at a tap output), each fitted with a rational
+       function. The worst-damped pole pair that shapes a response is converted to the margin
+       of the two-pole loop with the same damping. The Tian cross-check on the schematic has
+       not been run.
+     - pytest test_stability (45 and 60 degrees, behind an output pole and a zero): passes.
+       stability, every corner: see README.
+   * - R9
+     - The start-up band equalled the static error allowed, and one ramp explored one path.
+     - medium
+     - The band is taken around OUT's own settled value, with fast and slow ramps, a late
+       IBIAS, and starts from OUT, the ADC capacitor and both shunt gates held at each rail.
+     - startup, every corner, schematic: at most 2.08 us (ss_cold).
+   * - R10
+     - Output noise was 1.2 to 1.4 mV against the 1 mV row.
+     - high
+     - Calibrated, not fixed. One tap gives 3.9 pA/rtHz of output current at 1 MHz (about 1.5
+       times its share) and the summing stage alone gives 1.14 mV at tt. None of the levers
+       has been applied yet.
+     - tap_vi_noise and sum_stage_noise, tt and ss_hot; noise, every corner: missed, pending.
+   * - R11
+     - RT and node X put a pole inside the TIA loop.
+     - medium
+     - CT (cap_mim_m3_1, 0.3 pF) across RT.
+     - stability, every corner.
+   * - R12
+     - The offset margin was gone.
+     - medium
+     - Not closed. The first cut has no degenerated top sources in the taps.
+     - offset, tt, 30 samples: missed, pending.
+   * - R13
+     - CI time had no margin.
+     - medium
+     - Single-tap codes run on four patterns only, and the planted kernels fault is aimed at
+       sum_error_typical, which runs at tt.
+     - CI wall time in the README.
+
+Second review (S1 to S4)
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - S1
+     - A start that latches with OUT at a rail settles at once onto its own "settled" value,
+       so a stuck or dead element passed the start-up row.
+     - high
+     - Every start must also end within 24 mV of VOCM plus the coded weighted sum. Otherwise
+       the start reports the whole 20 us run, which fails the 5 us row.
+     - pytest test_startup (stuck at the rail, dead at mid-scale): passes. startup, every
+       corner: every start ends in the working state.
+   * - S2
+     - Converting response peaking to phase margin passed a 25 degree loop hidden behind the
+       output pole, and an impedance response misled the conversion.
+     - high
+     - The bench no longer reads peaking. Each response is fitted with a rational function and
+       every pole pair that shapes it is converted, so an impedance rising from a low DC
+       value or a pair behind the output pole gives its own damping. Node X and a tap output
+       are probed as well. Loops are probed by injection at nets inside the schematic cells,
+       not by a Tian probe.
+     - pytest test_stability: the hidden 25 degree loop reads 25 degrees; the 45 and 60 degree
+       loops read within 1 degree with an added output pole and zero and as impedances.
+   * - S3
+     - At ff_hot and -FS the SUM and DUMP followers had no drain-source voltage left.
+     - high
+     - A level shift (wide lvt follower at 4 uA, bypassed by 1 pF) between each follower's
+       control node and its shunt gate, and a cascoded follower.
+     - sum_stage_dc, tt and ss_hot: follower Vds - Vdsat at least 240 mV. summing, ff_hot,
+       schematic: ratio 2736.
+   * - S4
+     - Swapped magnitude bits on taps that the kernels drive only at m = 0 or 7 passed every
+       row.
+     - high
+     - The kernels bench drives each tap alone at m = 1, 2 and 4 with +200 mV, and the
+       project row magnitude_bits fails when the change from all codes 0 is wrong by more
+       than half a step (4.8 mV). The planted fault swaps bits 0 and 2 of the centre tap.
+     - kernels, every corner: magnitude_bits in the README. The fault is caught.
+
+Changes found while building
+----------------------------
+
+These change the architecture's topology or its starting points, so they are listed with the
+case that forced them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - Case
+     - Failing case
+     - Change
+     - Covering run
+   * - B1
+     - A wide device does not carry k times its unit's current in this kit (a pfet W=110 L=2
+       carries 0.62 of 55 W=2 units), so every scaled bias copy was wrong by 15 to 70%.
+     - Every scaled copy is the unit device, as separate instances or with m and mult.
+     - bias_op, every corner: cascoded unit copies within 0.08%.
+   * - B2
+     - The floating class-AB control of the TIA needs a pfet and an nfet diode stacked under
+       1.71 V, so it was off, and the TIA lost its margin at -FS (-3 degrees at tt).
+     - Two-stage TIA with a degenerated input pair and a feedforward sink that copies the
+       input side's load current eight times.
+     - stability and settling, every corner.
+   * - B3
+     - The nine ladders put about 0.5 pF on SUM and DUMP, and the FVF loops fell to 16 to 25
+       degrees.
+     - A 2.3 pF MIM capacitor on each FVF control node sets the dominant pole.
+     - sum_stage_loop, tt and ss_hot; stability, every corner.
+   * - B4
+     - The shared NB and NBC lines coupled the TIA tails to the taps and the FVFs, and X
+       rang at 60 MHz with 35 degrees.
+     - A local RC filter on the TIA tail bias.
+     - stability, every corner.
+   * - B5
+     - The tap's local loop had 34 degrees with a ladder on its output.
+     - Input-drain compensation doubled (MOS capacitor W=8 L=5).
+     - stability, every corner; tap_vi_step, tt and ss_hot.

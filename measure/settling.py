@@ -1,0 +1,32 @@
+from measure.settle import settle_time
+from measure.waveform import WaveformError, mean, read_table, run_dir, run_post
+
+STEP_UP = 1.0e-6
+STEP_DOWN = 1.4e-6
+STOP = 1.8e-6
+LEVEL_WINDOW = 40e-9     # final level: mean over the last 40 ns before the next step
+BAND = 0.01              # of the step
+
+
+def step_settling(table, node, start, stop, previous):
+    """Settling time of one step and the step's size."""
+    before = mean(table, node, previous - LEVEL_WINDOW, previous)
+    final = mean(table, node, stop - LEVEL_WINDOW, stop)
+    step = final - before
+    if abs(step) < 1e-3:
+        raise WaveformError(f"{node} did not move at {start:.3g} s ({step * 1e3:.2f} mV)")
+    scale = next(iter(table.values()))
+    return settle_time(scale, table[node], start, final, BAND * abs(step), stop), step
+
+
+def main():
+    table = read_table(run_dir() / "settling.txt")
+    rise, rise_step = step_settling(table, "hold", STEP_UP, STEP_DOWN, STEP_UP)
+    fall, fall_step = step_settling(table, "hold", STEP_DOWN, STOP, STEP_DOWN)
+    print(f"rising step {rise_step:.4f} V settles in {rise * 1e9:.2f} ns")
+    print(f"falling step {fall_step:.4f} V settles in {fall * 1e9:.2f} ns")
+    print(f"settle_ns = {max(rise, fall) * 1e9:.3f}")
+
+
+if __name__ == "__main__":
+    run_post(main, "settling")

@@ -1,0 +1,119 @@
+# vibkernelmac
+
+vibkernelmac is an analog 3x3 convolution element in SKY130. It takes nine pixel voltages
+from a pixel-row readout and gives one signed weighted sum to a column ADC, settled within one
+10 MS/s clock, with no trim, from 1.71 to 1.89 V and -20 to 85 C:
+
+    OUT - VOCM = (1/3) * sum_k s_k * (m_k / 7) * (VIN_k - VREF)
+
+Each coefficient is a sign bit and a 3-bit magnitude on static pins. Full scale is 600 mV,
+reached with every code at +7 and every input 200 mV above VREF. This is the first cut: every
+block is on transistors and the whole element works at every corner in ngspice, but several
+rows of the specification are still missed (see Results).
+
+## Design
+
+    VIN_k --[TG swap by SGN_k]--> tap_vi (x9) --2i--> tap_ladder (x9) --m/8--> SUM --> sum_stage --> OUT
+    VREF  --'                                            '--rest--> DUMP --'     (FVF sensors,
+    IBIAS --> bias (cascoded mirrors, VT0 replica) --> every block              SUM copy into X,
+                                                                                TIA with RT || CT)
+
+- **tap_vi** turns one pixel into a signed current. An nfet_01v8_lvt pair with nine res_high_po
+  units of degeneration (RDEG) has split tails, each driven by a local loop through an lvt level
+  shift so the input device's current stays constant and Gm = 1/(n RDEG). Tail copies and a PMOS
+  mirror give IOUT = 2 (VIN - VREF)/(n RDEG), swapped in sign by a transmission-gate pair.
+- **tap_ladder** is a 3-bit MOS R-2R divider after Bult and Geelen: 16 identical nfet_01v8 units
+  in triode, where each switched half is also a resistor. m/8 of the tap current goes to SUM and
+  the rest to DUMP.
+- **sum_stage** holds SUM and DUMP at the tails' resting level VT0 with two flipped voltage
+  followers. The SUM shunt current is copied 1:1 into node X through a regulated cascode, its bias
+  is cancelled there, and a two-stage TIA turns it into OUT through RT (two resistor units) with
+  CT across it. RT/RDEG = 2/9 sets the gain of 1/3.
+- **bias** makes every bias from the 10 uA IBIAS with cascoded mirrors of unit devices, and the
+  follower gate level from a replica of a tap input device.
+
+Block notes with their own design benches are in doc/notes/. The design review with the test
+covering each finding is doc/design_review.rst, and the design failures met so far are in
+doc/failures.md.
+
+## Results
+
+From `signoff run signoff/vibkernelmac.toml` in CI, netlist: schematic (no block is drawn yet).
+Each row is the worst over the five corners unless it names one.
+
+| Row | Limit | Measured | Worst corner | Status |
+|---|---|---|---|---|
+| Weighted-sum error, typical corner | at most 24 mV | 5.97 mV | tt | met |
+| Weighted-sum error, every corner | at most 24 mV | 15.7 mV (3.7 to 15.7) | ss_cold | met |
+| Weighted-sum error, stretch | at most 12 mV | 15.7 mV | ss_cold | missed (stretch) |
+| Settling to 1% of a full-scale step into 1 pF | at most 50 ns | 101.7 ns (51.4 to 101.7) | ss_hot | missed, pending |
+| Supply current, IBIAS included | at most 480 uA | 561.5 uA | tt | missed, pending |
+| Output noise, 1 kHz to 50 MHz, all codes +1 | at most 1000 uV | 1541 uV (1337 to 1541) | ff_hot | missed, pending |
+| Output noise, stretch | at most 500 uV | 1541 uV | ff_hot | missed (stretch) |
+| Output offset sigma, all codes +1 | at most 8 mV | 12.8 mV | tt, 30 samples | missed, pending |
+| Ladder resistance over SUM input resistance | at least 100 | 2736 (2736 to 16338) | ff_hot | met |
+| Phase margin, worst loop | at least 45 deg | 44.66 deg (44.7 to 50.5) | ff_cold | missed, pending |
+| Start-up to within 6 mV, working state | at most 5 us | 2.08 us (1.82 to 2.08) | ss_cold | met |
+| Each tap alone at m = 1, 2, 4 (project row) | at most 4.8 mV | 0.43 mV (0.18 to 0.43) | tt | met |
+| Model against transistors, Sobel | at most 1% | not built | | pending |
+| RMS error of a filtered 64x64 image | at most 2.5% | not built | | pending |
+
+The planted fault (tests/faults/swapped_centre_magnitude_bits.patch, bits 0 and 2 of the centre
+tap swapped at the top level) is caught by sum_error_typical.
+
+## Ports
+
+| Pin | Direction | Level | Notes |
+|---|---|---|---|
+| VDD, VSS | supply | 1.71 to 1.89 V | one supply |
+| IBIAS | input | 10 uA into the pin | from the readout's bias generator |
+| VREF | input | 1.0 V | pixel reference level, gate load only |
+| VOCM | input | 0.9 V | ADC mid-scale level, gate load only |
+| VIN1 to VIN9 | input | VREF +- 200 mV | raster order, VIN5 is the centre |
+| SGN1 to SGN9 | input | logic | high makes the weight negative |
+| MAG1_0 to MAG9_2 | input | logic | magnitude m, bit 2 the MSB |
+| OUT | output | VOCM +- 600 mV | into the ADC's 1 pF sampling capacitor |
+
+## Commands
+
+    make sim     # the kernels bench at tt, with its table of results
+    make test    # what CI runs: pytest, then signoff run on every configuration in signoff/
+
+`make stimulus` writes benches/parts/kernels_stimulus.spice again from measure/stimulus.py; a
+pytest fails when the committed file is stale. Block design benches run outside sign-off with
+`python3 tools/blockrun.py benches/blocks/DECK.sp --corner CORNER`.
+
+## Tools
+
+- signoff, the project's sign-off command. Only its last line SIGNOFF PASS means signed off.
+  SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+- ngspice 45 and the SKY130 PDK under $PDK_ROOT (sky130A).
+- Python 3.11 with numpy, scipy, pytest and matplotlib (requirements.txt; .ci/run installs them).
+
+## Pending list
+
+signoff/pending holds every row of the specification that is not met yet, with its measured
+value, and every part that is not built yet (the model, the drawn core and its analog
+configuration, the datasheet, the second circuit fault and the layout fault, and two runs outside
+CI). CI prints it. A row is removed as soon as its item passes, because signoff fails a pending
+row under which nothing fails.
+
+## Testbench
+
+The benches in benches/ are plain ngspice decks that share benches/parts/: pixel and VREF source
+followers (nfet_01v8 with its body on its source, about 3.5 kOhm), the 10 uA bias source with
+10 MOhm of output resistance, 1 ns edges on every stepped source, and an ADC model that samples
+OUT onto a 1 pF cap_mim_m3_1 through a transmission gate. The sampler uses the kit's
+low-threshold nfet and pfet, because an nfet_01v8 and pfet_01v8 gate is off near 0.9 V at ss_cold
+(55 kOhm); it stays under 823 Ohm from 0.3 to 1.5 V at ss_cold. Figures computed in Python
+(measure/) have known-answer tests in tests/.
+
+The kernels bench runs box blur, Sobel x and y and a Laplacian on eleven patterns, each tap alone
+at +7 and -7 on four patterns, and each tap alone at m = 1, 2 and 4, 144 periods of 100 ns. The
+stability bench fits the closed-loop responses at SUM, DUMP, OUT, node X and a tap output in five
+operating states and converts the worst-damped pole pair to a two-pole phase margin.
+
+## CI
+
+.ci/run installs the Python packages, runs `make test`, and prints signoff/pending. The last
+clean-clone run took about 18 minutes on 8 cores.
