@@ -1,4 +1,4 @@
-.subckt sum_stage VDD VSS VOCM SUM DUMP OUT PB PBC NB NBC VFG sink_ratio=8 cc_side=10 shift_units=4 ctl_side=34 filter_side=16
+.subckt sum_stage VDD VSS VOCM SUM DUMP OUT PB PBC NB NBC VFG
 
 * SUM FLIPPED FOLLOWER
 XMSF sum_fol VFG SUM VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=11 m=11 $ 11 VFG units at 55 uA put SUM at VT0
@@ -10,11 +10,11 @@ XMSBC sum_cg PBC sum_cbs VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=
 XMSP sum_ps PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=55 m=55 $ 55 PB units, m keeps the unit's bin
 XMSPC sum_ctl PBC sum_ps VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=55 m=55 $ cascode keeps the bias fixed as sum_ctl swings
 
-* SUM level shift and shunt
-XMSL VDD sum_ctl sum_gate VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.5 ad=29 as=29 pd=200.6 ps=200.6 $ wide and at 1 uA for the smallest shift, so the PB cascode keeps its Vds at ss_cold
-XMSLI sum_gate NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={shift_units} m={shift_units}
+* SUM LEVEL SHIFT AND SHUNT
+XMSL VDD sum_ctl sum_gate VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.5 ad=29 as=29 pd=200.6 ps=200.6 $ wide for a small shift, so the PB cascode keeps its Vds at ss_cold
+XMSLI sum_gate NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4 $ 4 uA; at 1 uA the bypass left a 70 ns tail on the copy
 XCSL sum_ctl sum_gate sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ bypass, moves the shunt gate pole out of the loop
-XCSC sum_ctl VSS sky130_fd_pr__cap_mim_m3_1 W={ctl_side} L={ctl_side} $ dominant pole, for the nine ladders' 0.5 pF at SUM
+XCSC sum_ctl VSS sky130_fd_pr__cap_mim_m3_1 W=34 L=34 $ 2.3 pF dominant pole against the nine ladders' 0.5 pF at SUM
 XMSS SUM sum_gate VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=1.8 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 65 um2 for copy match
 
 * SUM COPY AND REGULATED CASCODE
@@ -26,7 +26,7 @@ XMRB reg copy reg_tail VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.
 XMRLA reg_mir reg_mir VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRLB reg reg_mir VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* quiescent cancel into X
+* QUIESCENT CANCEL INTO X
 XMXP x_ps PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=57 m=57 $ 57 units, the follower and its cascode bias
 XMXPC X PBC x_ps VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=57 m=57
 
@@ -40,18 +40,18 @@ XMDBC dump_cg PBC dump_cbs VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 p
 XMDP dump_ps PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=60 m=60
 XMDPC dump_ctl PBC dump_ps VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=60 m=60
 XMDL VDD dump_ctl dump_gate VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.5 ad=29 as=29 pd=200.6 ps=200.6
-XMDLI dump_gate NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={shift_units} m={shift_units}
+XMDLI dump_gate NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
 XCDL dump_ctl dump_gate sky130_fd_pr__cap_mim_m3_1 W=22 L=22
-XCDC dump_ctl VSS sky130_fd_pr__cap_mim_m3_1 W={ctl_side} L={ctl_side}
+XCDC dump_ctl VSS sky130_fd_pr__cap_mim_m3_1 W=34 L=34
 XMDS DUMP dump_gate VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=1.8 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ same as the SUM shunt so both nodes sit alike
 
 * TIA BIAS FILTER
 * The tails' bias is filtered here: the shared NB and NBC lines otherwise couple the TIA's
 * tails to the taps and the FVFs, and X rang at 60 MHz with 35 degrees.
 XRFN NB tia_nb VSS sky130_fd_pr__res_high_po W=0.69 L=16.9
-XCFN tia_nb VSS sky130_fd_pr__cap_mim_m3_1 W={filter_side} L={filter_side}
+XCFN tia_nb VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 $ 0.5 pF with one RT unit
 XRFC NBC tia_nbc VSS sky130_fd_pr__res_high_po W=0.69 L=16.9
-XCFC tia_nbc VSS sky130_fd_pr__cap_mim_m3_1 W={filter_side} L={filter_side}
+XCFC tia_nbc VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 
 * TIA INPUT STAGE
 * Split tails with two RT units between the sources: Gm = gm/(1 + gm R), so the Miller
@@ -69,15 +69,15 @@ XMTLB gp tia_mir VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.5
 
 * OUTPUT STAGE
 * The pfet is driven from the gain node. The sink copies the input side's load current
-* five times, so it rests above the largest RT current (45 uA at ff_cold) and doubles
-* when X rises. Two stacked pfet and nfet diodes for a floating class-AB control need
+* eight times, so it rests at 80 uA, above the largest RT current (45 uA at ff_cold), and
+* doubles when X rises. Two stacked pfet and nfet diodes for a floating class-AB control need
 * more than 1.71 V, so this feedforward sink stands in for it.
 XMFF tia_n tia_mir VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMND tia_n tia_n VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
-XMON OUT tia_n VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={2*sink_ratio} m={2*sink_ratio}
+XMON OUT tia_n VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
 XMOP OUT gp VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=30 m=30
 XRZ gp_z gp VSS sky130_fd_pr__res_high_po W=0.69 L=16.9 $ nulling resistor, one RT unit
-XCC OUT gp_z sky130_fd_pr__cap_mim_m3_1 W={cc_side} L={cc_side}
+XCC OUT gp_z sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 0.2 pF Miller
 
 * TRANSIMPEDANCE
 XRT1 X rt_mid VSS sky130_fd_pr__res_high_po W=0.69 L=16.9
