@@ -116,4 +116,4 @@ operating states and converts the worst-damped pole pair to a two-pole phase mar
 ## CI
 
 .ci/run installs the Python packages, runs `make test`, and prints signoff/pending. The last
-clean-clone run took 909 s (about 15 minutes) on 8 cores, of which the whole `signoff run` at five corners with 30 mismatch samples and the fault rerun took most.
+clean-clone run took 933 s (about 16 minutes) on 8 cores, of which the whole `signoff run` at five corners with 30 mismatch samples and the fault rerun took most.
