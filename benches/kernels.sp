@@ -25,8 +25,8 @@ Vpixel_supply pixel_supply 0 {vdd}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save hold vocm vref vin1 vin2 vin3 vin4 vin5 vin6 vin7 vin8 vin9 i(vdd) i(vibias)
+save hold out vocm vref vin1 vin2 vin3 vin4 vin5 vin6 vin7 vin8 vin9 i(vdd) i(vibias)
 tran 0.5n $&tstop 0 2n
-wrdata kernels.txt hold vocm vref vin1 vin2 vin3 vin4 vin5 vin6 vin7 vin8 vin9 i(vdd) i(vibias)
+wrdata kernels.txt hold out vocm vref vin1 vin2 vin3 vin4 vin5 vin6 vin7 vin8 vin9 i(vdd) i(vibias)
 .endc
 .end

@@ -13,15 +13,20 @@ def ideal_sum(weights, vin, vref):
     return GAIN * np.dot(np.asarray(weights) / stimulus.MAX_CODE, np.asarray(vin) - vref)
 
 
-def period_errors(table, periods):
-    """Held output minus VOCM minus the ideal sum, and the ideal sum, each period."""
+def period_errors(table, periods, node="hold"):
+    """Output minus VOCM minus the ideal sum, and the ideal sum, each period.
+
+    The held sample is read inside the hold window; OUT itself is read with the pins, just
+    before the sampler starts to open, so it carries no sampler pedestal.
+    """
     errors, ideals, held = [], [], []
     for index, (_, _, weights, _) in enumerate(periods):
         edge = stimulus.sample_time(index)
         pins = edge - PIN_LEAD
         vin = [at(table, f"vin{tap + 1}", pins)[0] for tap in range(9)]
         ideal = ideal_sum(weights, vin, at(table, "vref", pins)[0])
-        output = at(table, "hold", edge + HOLD_DELAY)[0] - at(table, "vocm", pins)[0]
+        read = edge + HOLD_DELAY if node == "hold" else pins
+        output = at(table, node, read)[0] - at(table, "vocm", pins)[0]
         errors.append(output - ideal)
         ideals.append(ideal)
         held.append(output)
@@ -57,6 +62,8 @@ def main():
         chosen = [i for i, period in enumerate(periods) if period[0] == kind]
         print(f"worst {kind} error {np.max(np.abs(errors[chosen])) * 1e3:.2f} mV")
     print(f"sum_error_mv = {np.max(np.abs(errors)) * 1e3:.3f}")
+    out_errors, _, _ = period_errors(table, periods, node="out")
+    print(f"out_error_mv = {np.max(np.abs(out_errors)) * 1e3:.3f}")
     print(f"mag_step_error_mv = {magnitude_step_error(periods, ideals, held) * 1e3:.3f}")
     print(f"idd_ua = {supply_current(table) * 1e6:.2f}")
 

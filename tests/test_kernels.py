@@ -71,3 +71,20 @@ def test_missing_vector_fails():
     del table["vin5"]
     with pytest.raises(WaveformError):
         kernels.period_errors(table, periods)
+
+
+def test_out_error_excludes_the_sampler_pedestal():
+    periods = stimulus.schedule()[:4]
+    element = np.array([0.001, -0.003, 0.0, 0.002])
+    pedestal = 0.004
+    table = synthetic_table(periods, element + pedestal)
+    time = table["time"]
+    out = np.full_like(time, 0.9)
+    for index, (_, _, weights, offsets) in enumerate(periods):
+        inside = (time >= stimulus.period_start(index)) & (time < stimulus.sample_time(index))
+        out[inside] = 0.9 + kernels.ideal_sum(weights, 1.0 + offsets, 1.0) + element[index]
+    table["out"] = out
+    held, _, _ = kernels.period_errors(table, periods)
+    at_out, _, _ = kernels.period_errors(table, periods, node="out")
+    assert at_out == pytest.approx(element, abs=1e-6)
+    assert held == pytest.approx(element + pedestal, abs=1e-6)
