@@ -10,6 +10,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 LIMITS = ROOT / "signoff" / "vibkernelmac.limits.toml"
+CROSSINGS = ROOT / "crossings" / "vibkernelmac.toml"
 PASSIVES = {"low": "low", "high": "high", None: "typical"}
 
 
@@ -49,7 +50,9 @@ def main():
     parser.add_argument("--mismatch", action="store_true")
     args = parser.parse_args()
 
-    corners = {c["name"]: c for c in tomllib.loads(LIMITS.read_text())["corner"]}
+    corners = {}
+    for source in (LIMITS, CROSSINGS):
+        corners.update({c["name"]: c for c in tomllib.loads(source.read_text()).get("corner", [])})
     if args.corner not in corners:
         sys.exit(f"unknown corner {args.corner}; known: {' '.join(corners)}")
     deck = pathlib.Path(args.deck).resolve()
