@@ -1,11 +1,11 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff stimulus
+.PHONY: sim test pytest signoff stimulus layout layout-png
 
 sim:
 	signoff sim signoff/vibkernelmac.toml kernels --corner tt
 
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	python3 -m pytest -q tests
@@ -18,3 +18,13 @@ signoff:
 
 stimulus:
 	python3 -m measure.stimulus benches/parts/kernels_stimulus.spice
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p build/layout
+	$(MAGIC) layout/tap_ladder.tcl > build/layout/tap_ladder.log 2>&1
+	grep -q "^drc errors: 0$$" build/layout/tap_ladder.log
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/tap_ladder.gds doc/tap_ladder.png

@@ -37,10 +37,4 @@ xd0b D0 MAG0B DUMP VSS sky130_fd_pr__nfet_01v8 W=0.6 L=2.5 ad=0.174 as=0.174 pd=
 xt0a N0 VDD T0 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=2.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xt0b T0 VDD DUMP VSS sky130_fd_pr__nfet_01v8 W=0.6 L=2.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-* WIRE LOADS
-CwIN IN VSS 3f
-CwN1 N1 VSS 1f
-CwN0 N0 VSS 1f
-CwSUM SUM VSS 3f
-CwDUMP DUMP VSS 3f
 .ends tap_ladder
