@@ -49,6 +49,13 @@ With gmin at 1e-15 the floating middle nodes of the off halves made the matrix i
 and ratios came out up to ten times wrong with no warning. The bench keeps the default gmin and
 places one ladder for each code and current, so a single operating point serves them all.
 
+### Bit line shorted to VSS at the right dummy (layout, LVS)
+
+The first drawn ladder failed LVS with MAG2 shorted to VSS. The metal1 link that takes MAG2 from
+its gate track up to the inverter inputs ran 1 um right of the last dummy's centre, across the
+metal1 that ties the dummy's drain to its gate and VSS. The first link now sits 2 um from the
+dummy's centre, 0.36 um clear of that metal, and LVS matches.
+
 ## bias
 
 ### PB unit 2.8% low (ss_cold)
