@@ -1,8 +1,8 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff stimulus layout layout-png
+.PHONY: sim test pytest signoff stimulus layout layout-png crossings tian
 
-sim:
+sim: layout
 	signoff sim signoff/vibkernelmac.toml kernels --corner tt
 
 test: pytest layout signoff
@@ -10,7 +10,7 @@ test: pytest layout signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -28,3 +28,10 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/tap_ladder.gds doc/tap_ladder.png
+
+# Outside CI: block benches at the crossed corners, and Tian probes on the schematic.
+crossings: layout
+	python3 tools/crossings.py
+
+tian:
+	python3 tools/tian.py --corner tt
