@@ -21,14 +21,11 @@ STATE_PARAMS = {1: "dv_all=0", 2: "dv_all=0.2", 3: "dv_all=-0.2", 4: "dv_all=0.2
 # Each loop is broken at one net inside one cell: the listed devices' terminals on that net move
 # to the probe's far side, so every forward path out of the net passes through the probe.
 LOOPS = {
-    "sum": {"cell": "sum_stage", "path": "xdut.xsum", "net": "sum_ctl", "devices": ["XMSL", "XCSL"],
-            "response": "sum"},
-    "dump": {"cell": "sum_stage", "path": "xdut.xsum", "net": "dump_ctl", "devices": ["XMDL", "XCDL"],
-             "response": "dump"},
-    "tia": {"cell": "sum_stage", "path": "xdut.xsum", "net": "OUT", "devices": ["XRT2", "XCT"],
-            "response": "out"},
-    "tap": {"cell": "tap_vi", "path": "xdut.xtap5", "net": "DA", "devices": ["XLSA"],
-            "response": "tap"},
+    "sum": {"cell": "sum_stage", "path": "xdut.xsum", "net": "sum_ctl", "devices": ["XMSL", "XMSM"]},
+    "dump": {"cell": "sum_stage", "path": "xdut.xsum", "net": "dump_ctl", "devices": ["XMDL", "XMDM"]},
+    "tia": {"cell": "sum_stage", "path": "xdut.xsum", "net": "OUT", "devices": ["XRT2", "XCT"]},
+    "tap_a": {"cell": "tap_vi", "path": "xdut.xtap5", "net": "DA", "devices": ["XLSA"]},
+    "tap_b": {"cell": "tap_vi", "path": "xdut.xtap5", "net": "DB", "devices": ["XLSB"]},
 }
 
 

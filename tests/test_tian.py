@@ -1,0 +1,54 @@
+import numpy as np
+import pytest
+
+from tools import tian
+
+
+def probe_runs(forward, load_impedance, driver_impedance):
+    """Node voltages and probe current of both Tian runs for a loop with a known return ratio."""
+    # voltage run: driver = forward * load - driver_impedance * i, driver - load = 1, load = z_a * i
+    current = 1 / (load_impedance * (forward - 1) - driver_impedance)
+    load_v = load_impedance * current
+    driver_v = load_v + 1
+    # current run: one node, unit current in; i flows from the driver side to the load side
+    node = driver_impedance / (1 - forward + driver_impedance / load_impedance)
+    branch_i = node / load_impedance - 1
+    return driver_v, load_v, branch_i
+
+
+def test_loop_gain_recovers_the_return_ratio_with_loading():
+    frequency = np.logspace(3, 9, 61)
+    s = 2j * np.pi * frequency
+    forward = -100 / ((1 + s / 2e6 / np.pi) * (1 + s / 1e8 / np.pi))
+    load, driver = 50e3 / (1 + s * 50e3 * 20e-15), 5e3 + 0 * s
+    expected = -forward * load / (load + driver)
+    assert tian.loop_gain(*probe_runs(forward, load, driver)) == pytest.approx(expected, rel=1e-9)
+
+
+def test_margin_of_an_integrator_with_a_pole_at_unity():
+    # T = wu/s / (1 + s/wu): crossover at x = 0.786 wu, margin 90 - atan(0.786) = 51.83 degrees
+    frequency = np.logspace(4, 10, 2001)
+    s = 2j * np.pi * frequency
+    unity = 2 * np.pi * 1e7
+    unity_found, margin = tian.margin(frequency, unity / s / (1 + s / unity))
+    assert margin == pytest.approx(51.83, abs=0.1)
+    assert unity_found == pytest.approx(0.786 * 1e7, rel=2e-3)
+
+
+def test_margin_needs_a_crossing():
+    frequency = np.logspace(4, 8, 41)
+    with pytest.raises(ValueError):
+        tian.margin(frequency, 0.5 / (1 + 1j * frequency / 1e6))
+
+
+def test_probed_cell_moves_only_the_listed_terminals():
+    cell = "\n".join([".subckt demo A B VSS",
+                      "XM1 B A VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1",
+                      "XM2 VSS A B VSS sky130_fd_pr__nfet_01v8 W=1 L=1",
+                      ".ends demo"])
+    probed = tian.probed_cell(cell, "A", ["XM2"]).splitlines()
+    assert probed[1].split()[2] == "A"
+    assert probed[2].split()[2] == "A_tian"
+    assert probed[3].startswith("Vtian A A_tian") and probed[4].startswith("Itian 0 A_tian")
+    with pytest.raises(SystemExit):
+        tian.probed_cell(cell, "A", ["XM9"])
