@@ -19,11 +19,13 @@ STATE_PARAMS = {1: "dv_all=0", 2: "dv_all=0.2", 3: "dv_all=-0.2", 4: "dv_all=0.2
 
 # LOOPS
 # Each loop is broken at one net inside one cell: the listed devices' terminals on that net move
-# to the probe's far side, so every forward path out of the net passes through the probe.
+# to the probe's far side, so every forward path out of the net passes through the probe. A port
+# net is read under its name in the element.
 LOOPS = {
     "sum": {"cell": "sum_stage", "path": "xdut.xsum", "net": "sum_ctl", "devices": ["XMSL", "XMSM"]},
     "dump": {"cell": "sum_stage", "path": "xdut.xsum", "net": "dump_ctl", "devices": ["XMDL", "XMDM"]},
-    "tia": {"cell": "sum_stage", "path": "xdut.xsum", "net": "OUT", "devices": ["XRT2", "XCT"]},
+    "tia": {"cell": "sum_stage", "path": "xdut.xsum", "net": "OUT", "devices": ["XRT2", "XCT"],
+            "outer": "out"},
     "tap_a": {"cell": "tap_vi", "path": "xdut.xtap5", "net": "DA", "devices": ["XLSA"]},
     "tap_b": {"cell": "tap_vi", "path": "xdut.xtap5", "net": "DB", "devices": ["XLSB"]},
 }
@@ -61,7 +63,8 @@ def deck(loop, corner, state, folder):
             source = target
         includes.append(f".include {source}")
     parts = ROOT / "benches" / "parts"
-    node = f"{spec['path']}.{spec['net']}".lower()
+    node = spec.get("outer", f"{spec['path']}.{spec['net']}").lower()
+    load = f"{spec['path']}.{spec['net']}_tian".lower()
     branch = f"v.{spec['path']}.vtian#branch".lower()
     return "\n".join([
         f"vibkernelmac Tian probe, {loop} loop, {STATES[state]}",
@@ -86,12 +89,12 @@ def deck(loop, corner, state, folder):
         "alterparam tian_v=1",
         "reset",
         "ac dec 40 10k 5g",
-        f"wrdata voltage_run.txt v({node}) v({node}_tian) {branch}",
+        f"wrdata voltage_run.txt v({node}) v({load}) {branch}",
         "alterparam tian_v=0",
         "alterparam tian_i=1",
         "reset",
         "ac dec 40 10k 5g",
-        f"wrdata current_run.txt v({node}) v({node}_tian) {branch}",
+        f"wrdata current_run.txt v({node}) v({load}) {branch}",
         ".endc",
         ".end",
     ]) + "\n"
