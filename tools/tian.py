@@ -26,6 +26,10 @@ LOOPS = {
     "dump": {"cell": "sum_stage", "path": "xdut.xsum", "net": "dump_ctl", "devices": ["XMDL", "XMDM"]},
     "tia": {"cell": "sum_stage", "path": "xdut.xsum", "net": "OUT", "devices": ["XRT2", "XCT"],
             "outer": "out"},
+    "miller": {"cell": "sum_stage", "path": "xdut.xsum", "net": "OUT", "devices": ["XCC"], "outer": "out"},
+    "regulator": {"cell": "sum_stage", "path": "xdut.xsum", "net": "reg", "devices": ["XMCC"]},
+    "lift": {"cell": "sum_stage", "path": "xdut.xsum", "net": "tia_a", "devices": ["XMTF"]},
+    "replica": {"cell": "sum_stage", "path": "xdut.xsum", "net": "AB", "devices": ["XMQAB"]},
     "tap_a": {"cell": "tap_vi", "path": "xdut.xtap5", "net": "DA", "devices": ["XLSA"]},
     "tap_b": {"cell": "tap_vi", "path": "xdut.xtap5", "net": "DB", "devices": ["XLSB"]},
 }
