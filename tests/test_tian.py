@@ -1,5 +1,6 @@
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 from tools import tian
 
@@ -52,3 +53,18 @@ def test_probed_cell_moves_only_the_listed_terminals():
     assert probed[3].startswith("Vtian A A_tian") and probed[4].startswith("Itian 0 A_tian")
     with pytest.raises(SystemExit):
         tian.probed_cell(cell, "A", ["XM9"])
+
+
+def test_margin_of_a_loop_closed_through_a_capacitor():
+    # T = (s/wz) / ((1 + s/p1)(1 + s/p2)^2) starts at +90 degrees and crosses one near 300 MHz,
+    # where its phase is about -143 degrees: a margin of about 37 degrees, not 397
+    def loop(f):
+        s = 2j * np.pi * f
+        return (s / (2 * np.pi * 1e5)) / ((1 + s / (2 * np.pi * 1e6)) * (1 + s / (2 * np.pi * 1e8)) ** 2)
+
+    frequency = np.logspace(5, 11, 6001)
+    crossing = brentq(lambda f: abs(loop(f)) - 1, 1e7, 1e10)
+    unity, margin = tian.margin(frequency, loop(frequency))
+    assert unity == pytest.approx(crossing, rel=1e-3)
+    assert margin == pytest.approx(180 + np.degrees(np.angle(loop(crossing))), abs=0.2)
+    assert 30 < margin < 45

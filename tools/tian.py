@@ -124,7 +124,11 @@ def loop_gain(driver_v, load_v, branch_i):
 
 
 def margin(frequency, gain):
-    """Unity-gain frequency and phase margin of a return ratio that falls through one."""
+    """Unity-gain frequency and phase margin of a return ratio that falls through one.
+
+    The margin is 180 degrees plus the phase at unity, wrapped into (-180, 180], because a
+    local loop closed through a capacitor starts at +90 degrees rather than at zero.
+    """
     magnitude = np.abs(gain)
     crossings = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
     if len(crossings) == 0:
@@ -135,7 +139,7 @@ def margin(frequency, gain):
     phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
     unity = np.exp(np.log(frequency[index]) + fraction * np.log(frequency[index + 1] / frequency[index]))
     crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
-    return unity, 180 + np.degrees(crossing_phase)
+    return unity, (np.degrees(crossing_phase) + 360) % 360 - 180
 
 
 def run(loop, corner, state):
