@@ -190,3 +190,60 @@ case that forced them.
      - The tap's local loop had 34 degrees with a ladder on its output.
      - Input-drain compensation doubled (MOS capacitor W=8 L=5).
      - stability, every corner; tap_vi_step, tt and ss_hot.
+
+Third review (T1 to T5)
+-----------------------
+
+The plan was revised after the first cut had been measured (class-AB sensors and output,
+raised tap currents, filtered bias lines, new budgets), and the revision was read again for
+faults that could be shown. Figures below are from the block benches (tools/blockrun.py,
+schematic, five corners) unless a row names an element bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - T1
+     - The SUM follower's bias enters SUM, so the 1:1 copies pull it out of X and OUT sits
+       13 mV per uA above VOCM on every kernel.
+     - high
+     - Seventeen PB units, the follower's and its cascode-gate diodes' bias, return that
+       current into X through a pfet cascode with its gate on VSS.
+     - sum_stage_dc, five corners: own OUT offset at zero 1.1 to 2.5 mV. kernels, all-VREF
+       pattern, every corner (signoff).
+   * - T2
+     - Nothing set the class-AB idle current, so the P shunt idled below 1 uA at ss_cold and
+       near 40 uA at ff_hot.
+     - high
+     - An idle replica inside the summing stage (one follower, one shunt of each kind, the
+       level shifts at half current) sets the current of a shift resistor before every P
+       gate, so the P gate may sit above or below the N gate.
+     - sum_stage_dc, five corners: SUM shunts idle at 28.6 to 29.2 uA (N) and 11.3 to 11.7 uA
+       (P), and the P shunt keeps 4.4 to 5.7 uA at +FS.
+   * - T3
+     - The P copy could not work at the P shunt's drain level, which put the P ratio 1.1 to
+       1.6% high.
+     - high
+     - Both the P shunt and the P copy reach their nodes through a pfet cascode with its gate
+       on VSS, so both drains sit one Vsg above ground (1.10 to 1.32 V).
+     - sum_stage_dc, five corners: the two P drains within 4 to 7 mV, N-to-P gain step at
+       zero current at most 0.025%.
+   * - T4
+     - A follower at a few uA could not give a 60 MHz SUM loop.
+     - high
+     - SUM follower at 15 uA with its bias cancelled as in T1, level shifts at 10 uA.
+     - sum_stage_loop and sum_stage_ladder_loop: every loop at least 51.6 degrees. Not
+       closed for speed: with 0.6 pF of ladders at SUM the copy current takes 34 ns to 90%
+       at ss_hot, and the settling row is still missed (see the README).
+   * - T5
+     - The settling budget did not add up, and X moves about 200 mV during a full-scale step.
+     - high
+     - The TIA's first stage has one tail at the middle of four RT units of degeneration
+       (about 0.3 V of linear range at X, 140 V/us of slew).
+     - sum_stage_tran: X moves 233 mV up and 160 mV down at ss_hot and the stage stays
+       linear. The settling row is still missed (see the README).

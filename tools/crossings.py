@@ -30,12 +30,15 @@ def run_block(deck, corner):
 
 
 def run_element(bench, corner):
-    """Rows of one element bench at one corner, from signoff's own table of values."""
+    """Rows of one element bench at one corner, from signoff's own table of values.
+
+    signoff sim exits non-zero when a row is missed, so only a missing table is a failed run.
+    """
     out = ROOT / "build" / "crossings" / f"{bench}_{corner}"
     result = subprocess.run(["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench, "--corner", corner,
                              "--out", str(out.relative_to(ROOT))], cwd=ROOT, capture_output=True, text=True)
     values = out / "spec" / "values.csv"
-    if result.returncode or not values.is_file():
+    if not values.is_file():
         return None, result.stdout.strip().splitlines()[-3:] or ["signoff sim failed"]
     with values.open() as handle:
         rows = {row["row"]: float(row["value"]) for row in csv.DictReader(handle)}
