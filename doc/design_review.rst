@@ -247,3 +247,47 @@ schematic, five corners) unless a row names an element bench.
        (about 0.3 V of linear range at X, 140 V/us of slew).
      - sum_stage_tran: X moves 233 mV up and 160 mV down at ss_hot and the stage stays
        linear. The settling row is still missed (see the README).
+
+Changes made in the revision
+----------------------------
+
+These change the topology of a block or the plan's starting points, found while the revision
+was built. Figures are from the block benches (schematic, five corners) unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - Case
+     - Failing case
+     - Change
+     - Covering run and result
+   * - C1
+     - The tap's undegenerated PB-unit top sources set most of the first cut's 12.8 mV output
+       offset sigma, and no cascode fits above the input drain at ss_cold.
+     - Each top source is three pfet W=4 L=4 units, each over its own res_high_po, gated from
+       a local reference (one and a half NB units into one degenerated pfet unit). PB and PBC
+       no longer reach the tap.
+     - tap_vi_dc with mismatch, tt, 40 seeds: input-referred sigma 3.98 mV. The per-device
+       table gives 4.0 mV.
+   * - C2
+     - The tails and copies set most of the tap's noise and a large part of its offset.
+     - One RDEG unit under each tail and copy, which are widened to W=16 L=2 to stay saturated
+       at 0.18 V at ss_cold.
+     - tap_vi_noise, ss_hot: 3.23 pA/rtHz at 1 MHz (3.4 planned). tap_vi_dc, ss_cold:
+       linearity error 1.067%.
+   * - C3
+     - The wide PMOS mirror's gate node put 12 ns between the tap's two halves and had no
+       headroom at ss_cold.
+     - An lvt follower at 2 uA from the mirror input drain drives the mirror gate. The mirror
+       pfets are small (W=8 L=1) over res_high_po, with no input cascode.
+     - tap_vi_step, ss_hot: skew 4.1 to 5.6 ns with SGN low and under 1.5 ns with SGN high.
+       The skew target of 1 ns is not met.
+   * - C4
+     - The tap's local loop fell to 25 degrees at its fullest tail.
+     - A res_high_po in series with each input-drain MOS capacitor adds a zero.
+     - tap_vi_loop, five corners: at least 57.3 degrees.
+   * - C5
+     - The tap drew 31.4 uA, which put the element at 541 uA over the kernels run.
+     - Level-shift sinks of three NB units, and the smaller top reference of C1.
+     - tap_vi_dc, tt: 27.71 uA.

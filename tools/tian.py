@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import concurrent.futures
 import pathlib
 import re
 import subprocess
@@ -161,15 +162,17 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--loops", default=",".join(LOOPS))
     parser.add_argument("--states", default="1,2,3,4,5")
+    parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args()
     corners = {c["name"]: c for c in tomllib.loads(LIMITS.read_text())["corner"]}
     corner = corners[args.corner]
+    cases = [(loop, int(state)) for loop in args.loops.split(",") for state in args.states.split(",")]
+    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+        results = list(pool.map(lambda case: run(case[0], corner, case[1]), cases))
     print("| Loop | State | Unity gain (MHz) | Phase margin (deg) |")
     print("|---|---|---|---|")
-    for loop in args.loops.split(","):
-        for state in (int(s) for s in args.states.split(",")):
-            unity, phase_margin = run(loop, corner, state)
-            print(f"| {loop} | {STATES[state]} | {unity / 1e6:.1f} | {phase_margin:.1f} |")
+    for (loop, state), (unity, phase_margin) in zip(cases, results):
+        print(f"| {loop} | {STATES[state]} | {unity / 1e6:.1f} | {phase_margin:.1f} |")
 
 
 if __name__ == "__main__":
