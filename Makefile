@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff stimulus layout layout-png crossings tian
+.PHONY: sim test pytest signoff stimulus layout layout-png crossings tian noise-budget
 
 sim: layout
 	signoff sim signoff/vibkernelmac.toml kernels --corner tt
@@ -35,3 +35,6 @@ crossings: layout
 
 tian:
 	python3 tools/tian.py --corner tt
+
+noise-budget:
+	python3 tools/noise_budget.py --corner ss_hot
