@@ -4,7 +4,7 @@ tap_vi output current noise at rest
 .option reltol=1e-5 abstol=1e-14
 
 * PARAMETERS
-.param vref=1.0 ib=3.5u ibias_unit=1u
+.param vref=1.0 ib=4.5u ibias_unit=1u
 
 * SOURCES
 Vddtap vddt 0 {vdd}
@@ -14,10 +14,12 @@ Vin vin 0 dc {vref} ac 1
 Vsgn sgn 0 0
 
 * BIAS STAND-INS
+* NB master cascoded like the bias block's, so its unit drain sits at the consumers' level
 Inb vddb nb {ibias_unit}
-XNB nb nb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNBCM nb nbc nbm 0 sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNB nbm nb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Inbc vddb nbc {ibias_unit}
-Vnbcs nbcs 0 0.25
+Vnbcs nbcs 0 0.22
 XNBC nbc nbc nbcs 0 sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Ipb pb 0 {ibias_unit}
 XPB pb pb vddb vddb sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -35,15 +37,15 @@ Vmeas iout hold 0
 
 * RDEG REPLICA
 Vrdeg rtop vt0 0.1
-XR1 rtop r1 0 sky130_fd_pr__res_high_po W=0.69 L=16.9
-XR2 r1 r2 0 sky130_fd_pr__res_high_po W=0.69 L=16.9
-XR3 r2 r3 0 sky130_fd_pr__res_high_po W=0.69 L=16.9
-XR4 r3 r4 0 sky130_fd_pr__res_high_po W=0.69 L=16.9
-XR5 r4 r5 0 sky130_fd_pr__res_high_po W=0.69 L=16.9
-XR6 r5 r6 0 sky130_fd_pr__res_high_po W=0.69 L=16.9
-XR7 r6 r7 0 sky130_fd_pr__res_high_po W=0.69 L=16.9
-XR8 r7 r8 0 sky130_fd_pr__res_high_po W=0.69 L=16.9
-XR9 r8 vt0 0 sky130_fd_pr__res_high_po W=0.69 L=16.9
+XR1 rtop r1 0 sky130_fd_pr__res_high_po W=0.69 L=13.14
+XR2 r1 r2 0 sky130_fd_pr__res_high_po W=0.69 L=13.14
+XR3 r2 r3 0 sky130_fd_pr__res_high_po W=0.69 L=13.14
+XR4 r3 r4 0 sky130_fd_pr__res_high_po W=0.69 L=13.14
+XR5 r4 r5 0 sky130_fd_pr__res_high_po W=0.69 L=13.14
+XR6 r5 r6 0 sky130_fd_pr__res_high_po W=0.69 L=13.14
+XR7 r6 r7 0 sky130_fd_pr__res_high_po W=0.69 L=13.14
+XR8 r7 r8 0 sky130_fd_pr__res_high_po W=0.69 L=13.14
+XR9 r8 vt0 0 sky130_fd_pr__res_high_po W=0.69 L=13.14
 
 * CURRENT SENSE
 Hsense isense 0 vmeas 1

@@ -4,7 +4,7 @@ tap_vi step response into a ladder stand-in
 .option reltol=1e-5 abstol=1e-13 method=gear
 
 * PARAMETERS
-.param vref=1.0 ib=3.5u ibias_unit=1u rload=8.5k cload=100f
+.param vref=1.0 ib=4.5u ibias_unit=1u rload=50k cload=20f
 
 * SOURCES
 Vddtap vddt 0 {vdd}
@@ -16,10 +16,12 @@ Vin vin 0 pwl(0 1.0 100n 1.0 101n 0.8 300n 0.8 301n 1.2 500n 1.2 501n 0.8 700n 0
 Vsgn sgn 0 0
 
 * BIAS STAND-INS
+* NB master cascoded like the bias block's, so its unit drain sits at the consumers' level
 Inb vddb nb {ibias_unit}
-XNB nb nb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNBCM nb nbc nbm 0 sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNB nbm nb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Inbc vddb nbc {ibias_unit}
-Vnbcs nbcs 0 0.25
+Vnbcs nbcs 0 0.22
 XNBC nbc nbc nbcs 0 sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Ipb pb 0 {ibias_unit}
 XPB pb pb vddb vddb sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -42,9 +44,12 @@ XDUT vddt 0 vref vin sgn iout pb pbc nb nbc tap_vi
 
 .control
 set num_threads=1
+save i(vmeas) @m.xdut.xcpa.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmoutc.msky130_fd_pr__pfet_01v8[id]
 tran 0.1n 2100n
 linearize
 let y = i(vmeas)
+let ihalf_a = @m.xdut.xcpa.msky130_fd_pr__nfet_01v8[id]
+let ihalf_b = -@m.xdut.xmoutc.msky130_fd_pr__pfet_01v8[id]
 let idx = vector(length(y))
 
 * large steps, 0.8 to 1.2 V and back
@@ -67,6 +72,16 @@ foreach edge 301 501
   let over = 100*vecmax(win*(y - yf)*(yf - yi)/abs(yf - yi))/abs(yf - yi)
   echo "settle_ns_$tag = $&ts"
   echo "overshoot_pct_$tag = $&over"
+
+  * skew, B half through copy B and the mirror against A half through copy A, at half swing
+  let amid = (ihalf_a[k0] + ihalf_a[k1])/2
+  let bmid = (ihalf_b[k0] + ihalf_b[k1])/2
+  let ta = 0
+  let tb = 0
+  meas tran ta when ihalf_a=amid cross=1 from=$&t0
+  meas tran tb when ihalf_b=bmid cross=1 from=$&t0
+  let skew = (tb - ta)*1e9
+  echo "skew_ns_$tag = $&skew"
 end
 
 * small steps at rest and at both ends of the range
