@@ -43,7 +43,7 @@ vfd fd 0 0.65
 xpf fd vfg fs 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 ipf fs 0 5u
 xpin vddp ref is 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-ipin is 0 3.5u
+ipin is 0 4.5u
 .ends rig
 
 * DUT
