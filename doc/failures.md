@@ -35,6 +35,30 @@ about 1.25 V of Vsg there. The cascode gate moved to VREF, the mirror widened to
 the mirror cascode gates went to VSS. The cascode now keeps 0.131 V of Vds against a vdsat of
 0.111 V in the worst case.
 
+### Top sources starved at ss_cold with IB = 4.5 uA
+
+With the degenerated top sources on the old W=4 level shifts, DA reached 1.46 V at ss_cold with
+VIN = 0.8 V, and the top pfet went into triode (Vsd 0.11 V). The level shifts became lvt W=20,
+which lowers DA by about 70 mV, and the top resistors were sized for about 0.1 V.
+
+### Reference half unit short (every corner)
+
+A top reference of one NB unit and a half unit (two in series) gave 1.39 uA instead of 1.5 uA,
+so IB came out at 4.1 uA. The reference is now three whole NB units into two pfet units.
+
+### Linearity lost with degenerated tails (ss_cold, ss_hot)
+
+With W=10 L=2 tails over a 6.7 kOhm source resistor, the tail kept only 25 mV over its Vdsat at
+ss_cold with VIN = 0.8 V, and the linearity error rose to 1.53% (ss_cold) and 1.49% (ss_hot).
+Attempt 1: W=12, 1.25% at ss_cold. Attempt 2: W=16, 0.93% at ss_cold and 0.84% at ss_hot, kept.
+The wider tails gave 9.4% overshoot at ss_hot until the drain capacitor went back to W=8 L=5.
+
+### A/B skew (every corner)
+
+The B half reaches IOUT 7 to 12 ns after the A half (target under 1 ns). At ss_hot, 5.5 ns of
+the 10 ns is the mirror gate node. Attempt 1: mirror W=12 instead of W=20, 8.6 ns at ss_hot.
+Attempt 2: copy-B cascode W=10 L=1, 9.8 ns. Open.
+
 ## tap_ladder
 
 ### Slow ladder settling (tt)
@@ -62,6 +86,12 @@ and resistor branch pulled by plain NB units.
 The PBC resistor carried 2 uA, about 150 kOhm into 3 pF, and PBC took 2.2 to 3.0 us to settle.
 The branch now carries 4 uA with half the resistor, which gives 1.4 to 2.1 us over the corners,
 still above the 1 us aim.
+
+### Filtered lines slow after power-up (ss_hot)
+
+With 100 to 200 kOhm filters and 1 to 2 pF inside the block, VFG took 6.9 us and PBC 5.4 us to
+settle after a fast ramp, because the 3 pF bench load sits behind the filter resistor. The
+filters went to about 40 kOhm (20 kOhm class on PBC), which gives 2.6 to 2.7 us at ss_hot.
 
 ## sum_stage
 
