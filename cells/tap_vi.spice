@@ -23,14 +23,14 @@ XRFN3 RFC NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=
 XRFC1 RG NBC RFC VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRFC2 RG NBC RFC VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRFC3 RG NBC RFC VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRFP1 RG RG RS1 VDD sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W=4 L=4 for area, weak inversion keeps Vsd(sat) near 0.1 V
+XRFP1 RG RG RS1 VDD sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W=4 L=4 for area; weak inversion keeps Vsd(sat) near 0.1 V
 XRFR1 VDD RS1 VSS sky130_fd_pr__res_high_po W=0.69 L=120 $ about 0.1 V at 1.5 uA
 XRFP2 RG RG RS2 VDD sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRFR2 VDD RS2 VSS sky130_fd_pr__res_high_po W=0.69 L=120
 
 * TOP SOURCES
 * Three units a half, each with its own resistor. No cascode fits above DA at ss_cold, so the
-* resistor carries the output resistance and cuts the pfet mismatch by 1 + gm R.
+* resistor sets the output resistance and cuts the pfet mismatch by 1 + gm R.
 XTOPA1 DA RG TA1 VDD sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTRA1 VDD TA1 VSS sky130_fd_pr__res_high_po W=0.69 L=120
 XTOPA2 DA RG TA2 VDD sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -60,31 +60,41 @@ XRD8 RD7 RD8 VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
 XRD9 RD8 SB VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
 
 * LEVEL SHIFTS
-XLSA VDD DA GA VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide lvt for a low Vgs, DA needs room for the top sources at ss_cold
+XLSA VDD DA GA VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide lvt for a low Vgs, DA needs the room for the top sources at ss_cold
 XLSIA GA NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ 4 uA
 XLSB VDD DB GB VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XLSIB GB NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
 
 * LOCAL LOOP COMPENSATION
-XCDA VSS DA VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ dominant pole of the local loop
-XCDB VSS DB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* MOS capacitors on the input drains, always in inversion (DA, DB above 0.9 V). The series
+* resistor adds a zero near the tail-gate pole, which the loop needs at the largest tail current.
+XCDA VSS DAZ VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dominant pole of the local loop
+XRZA DA DAZ VSS sky130_fd_pr__res_high_po W=0.69 L=20 $ zero of the local loop
+XCDB VSS DBZ VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRZB DB DBZ VSS sky130_fd_pr__res_high_po W=0.69 L=20
 
 * TAILS AND COPIES
 XTLA SA GA ZTA VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ W=16 keeps the tail saturated at 0.18 V and 7 uA (ss_cold, VIN = 0.8 V)
 XCPA IOUT GA ZCA VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XTLB SB GB ZTB VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XCPB YB GB ZCB VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRTA ZTA VSS VSS sky130_fd_pr__res_high_po W=0.69 L=13.14 $ one RDEG unit, 45 mV at IB, halves the tail's share of offset and noise
+XRTA ZTA VSS VSS sky130_fd_pr__res_high_po W=0.69 L=13.14 $ one RDEG unit, 45 mV at IB, cuts the tail's share of offset and noise
 XRCA ZCA VSS VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
 XRTB ZTB VSS VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
 XRCB ZCB VSS VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
-XCCB PG VREF YB VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ holds copy B near VT0
+XCCB MD VREF YB VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ holds copy B near VT0
 
 * PMOS MIRROR
-XMIN MXI PG VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for PG headroom at ss_cold and for matching
-XMINC PG VSS MXI VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gate on VSS, pfet Vt near 1 V
-XMOUT MXO PG VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMOUTC IOUT VSS MXO VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The mirror gate PG is driven by an lvt follower from the input drain MD, so PG may sit low at
+* ss_cold and the copy-B cascode still works into MD near 1 V. The resistors set the matching, and
+* the small pfets keep PG fast.
+XMIN MD PG MSI VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ no cascode, MD swings 0.7 to 1.4 V over the corners
+XRMI VDD MSI VSS sky130_fd_pr__res_high_po W=0.69 L=70 $ about 33 kOhm, 0.15 V at IB
+XMOUT MXO PG MSO VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRMO VDD MSO VSS sky130_fd_pr__res_high_po W=0.69 L=70
+XMOUTC IOUT VSS MXO VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gate on VSS, pfet Vt near 1 V
+XMF VDD MD PG VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ buffers PG, whose pole otherwise delays the B half
+XMFI PG NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ 2 uA; 1 uA left 2% overshoot
 
 * WIRE LOADS
 CwVA VA VSS 2f
@@ -96,6 +106,7 @@ CwGB GB VSS 3f
 CwSA SA VSS 2f
 CwSB SB VSS 2f
 CwPG PG VSS 2f
+CwMD MD VSS 2f
 CwIOUT IOUT VSS 3f
 
 .ends tap_vi
