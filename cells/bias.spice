@@ -99,8 +99,8 @@ xrfpb PBI PB VSS sky130_fd_pr__res_high_po W=0.69 L=80
 xcfpb PB VDD sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 xrfpbc PBCI PBC VSS sky130_fd_pr__res_high_po W=0.69 L=20 $ short, PBC is the slowest line at start-up and its noise only moves cascodes
 xcfpbc PBC VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xrfvfg VFGI VFG VSS sky130_fd_pr__res_high_po W=0.69 L=80
-xcfvfg VFG VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+xrfvfg VFGI VFG VSS sky130_fd_pr__res_high_po W=0.69 L=60 $ about 30 kOhm with 4 pF, VFG reaches OUT through the capacitance at SUM
+xcfvfg VFG VSS sky130_fd_pr__cap_mim_m3_1 W=45 L=45
 
 * VREF DECOUPLING
 xcdref VREF VSS sky130_fd_pr__cap_mim_m3_1 W=45 L=45 $ about 4 pF, 14 ns with the 3.5 kOhm VREF follower

@@ -7,7 +7,7 @@ bias operating point, bus levels and probe units
 .param vref=1.0 iref=10u
 
 * RIG
-* One bias block with its IBIAS source, 3 pF loads and probe units, at its own supply
+* One bias block with its IBIAS source, bus loads (VFG 0.5 pF, the rest 3 pF) and probe units, at its own supply
 .subckt rig supply=1.8
 vsup vdd 0 {supply}
 vprobe vddp 0 {supply}
@@ -22,7 +22,7 @@ cnb nb 0 3p
 cnbc nbc 0 3p
 cpb pb 0 3p
 cpbc pbc 0 3p
-cvfg vfg 0 3p
+cvfg vfg 0 0.5p
 
 * NB and PB units at realistic drains
 vnbd nbd 0 0.4

@@ -7,7 +7,8 @@ bias start-up from supply and IBIAS ramps
 .param vref=1.0 iref=10u
 
 * RIG
-* One bias block with its own supply ramp, IBIAS source and 3 pF loads
+* One bias block with its own supply ramp, IBIAS source and bus loads (3 pF, VFG 0.5 pF because
+* only the summing stage's follower gates load it)
 .subckt rig tsup=0.1u tbias0=0 tbias1=0.1u
 vsup vdd 0 pwl(0 0 {tsup} {vdd})
 vrefs ref 0 pwl(0 0 {tsup} {vref})
@@ -20,7 +21,7 @@ cnb nb 0 3p
 cnbc nbc 0 3p
 cpb pb 0 3p
 cpbc pbc 0 3p
-cvfg vfg 0 3p
+cvfg vfg 0 0.5p
 .ends rig
 
 * DUT
