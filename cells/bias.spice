@@ -103,7 +103,7 @@ xrfvfg VFGI VFG VSS sky130_fd_pr__res_high_po W=0.69 L=60 $ about 30 kOhm with 4
 xcfvfg VFG VSS sky130_fd_pr__cap_mim_m3_1 W=45 L=45
 
 * VREF DECOUPLING
-xcdref VREF VSS sky130_fd_pr__cap_mim_m3_1 W=45 L=45 $ about 4 pF, 14 ns with the 3.5 kOhm VREF follower
+xcdref VREF VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ about 1 pF; 4 pF cut the kick 4.8 times but left 1.5 mV on VREF 45 ns after a step
 
 * WIRE LOADS
 CwNB NBI VSS 5f
