@@ -55,9 +55,28 @@ The wider tails gave 9.4% overshoot at ss_hot until the drain capacitor went bac
 
 ### A/B skew (every corner)
 
-The B half reaches IOUT 7 to 12 ns after the A half (target under 1 ns). At ss_hot, 5.5 ns of
-the 10 ns is the mirror gate node. Attempt 1: mirror W=12 instead of W=20, 8.6 ns at ss_hot.
-Attempt 2: copy-B cascode W=10 L=1, 9.8 ns. Open.
+The B half reached IOUT 7 to 12 ns after the A half (target under 1 ns). At ss_hot, 5.5 ns of
+the 10 ns was the mirror gate node PG (W=20 L=2 pfets against 1/gm). Attempt 1: mirror W=12,
+8.6 ns at ss_hot. Attempt 2: copy-B cascode W=10 L=1, 9.8 ns. Attempt 3: an RC delay of 4.3 kOhm
+and 2 pF on copy A's gate loaded the tail-gate node and left 190 ns tails. Attempt 4: PG driven by
+an lvt follower from the mirror's input drain, with small degenerated pfets, 5.2 ns at ss_hot and
+3.3 to 5.3 ns over the corners, kept. The rest is loop B's tail following its gate later and the
+copy-B cascode. Open.
+
+### Local loop slower than 60 MHz (every corner)
+
+tap_vi_loop reads a closed-loop bandwidth of 25 to 34 MHz at rest, set by the tail-gate pole.
+Without the drain capacitor the loop reached about 100 MHz with 5 degrees. With W=4 L=5 the
+margin fell to 25 degrees at the fullest tail (ss_hot, VIN = 0.8 V), where the loop gain is
+highest. A res_high_po in series with the capacitor (W=6 L=5, 10 kOhm) gave 50 degrees at worst
+and 25 to 34 MHz. Tails of W=12 L=1.5 reached 45 to 56 MHz at 47 to 60 degrees but raised the
+linearity error at ss_cold to 1.16%. Open.
+
+### Supply over target (every corner)
+
+The tap draws 31.4 uA against 28 to 30 uA: reference 3 uA, top sources 9, mirror 9, level shifts
+8, mirror follower 2. Three level-shift units gave 29.4 uA but 51 ns full-scale settling at
+ss_hot, against 35 ns with four. Open.
 
 ## tap_ladder
 
@@ -92,6 +111,13 @@ still above the 1 us aim.
 With 100 to 200 kOhm filters and 1 to 2 pF inside the block, VFG took 6.9 us and PBC 5.4 us to
 settle after a fast ramp, because the 3 pF bench load sits behind the filter resistor. The
 filters went to about 40 kOhm (20 kOhm class on PBC), which gives 2.6 to 2.7 us at ss_hot.
+
+### VREF decoupling left a residue at the sampling time (every corner)
+
+A 4 pF decoupling capacitor cut the VREF kick from nine stepping taps from 23 to 4.9 mV at ss_hot,
+but left 1.5 mV on VREF 45 ns after the step against 0.05 mV without it, because the kick then
+decays with 3.5 kOhm times 4 pF. With all codes at +1 this reaches OUT about three times. The
+capacitor went to 1 pF, which halves the kick and leaves 0.3 mV.
 
 ## sum_stage
 
