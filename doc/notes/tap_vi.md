@@ -1,16 +1,16 @@
 # tap_vi
 
-The tap turns one pixel voltage into a signed current for its ladder. A pair of transmission gates driven by SGN and the cell's own inverter routes VIN and VREF to the two input gates (VA, VB), swapped when SGN is high. Each gate drives an nfet_01v8_lvt W=5 L=2, the same device that the bias block uses as its VT0 replica, and RDEG (nine res_high_po units in series) joins the two sources. Each input device is fed from the top by IB = 3.5 uA of PB units under a PBC cascode. A local loop holds its current at IB: the drain drives an lvt level-shift follower (about 4.6 uA from an NB unit) whose source is the tail gate. The source therefore follows the gate with slope 1/n and the whole signal current i = (VA - VB)/(n RDEG) flows in RDEG, so the tails carry IB - i and IB + i.
+The tap turns one pixel voltage into a signed current for its ladder. Transmission gates driven by SGN and the cell's own inverter route VIN and VREF to the two input gates (VA, VB), swapped when SGN is high. Each gate drives an nfet_01v8_lvt W=5 L=2, the same device as the bias block's VT0 replica, and RDEG (nine res_high_po units W=0.69 L=13.14) joins the two sources. Each input device is fed from the top by IB = 4.5 uA. A local loop holds its current at IB: the drain drives a wide lvt level-shift follower whose source is the tail gate, so the source follows the gate with slope 1/n and the signal current i = (VA - VB)/(n RDEG) flows in RDEG. The tails carry IB - i and IB + i.
 
-Each tail gate also drives a copy of the same size. Copy B feeds a PMOS mirror that sources IB + i into IOUT, and copy A sinks IB - i from IOUT, so IOUT carries 2i and no bias current. Copy B has an lvt cascode with its gate on VREF. This holds its drain near VT0, the resting level of the tails, and copy A sits on IOUT, which the ladder holds near the same level. Both copies then see drain errors of opposite sign, and the even-order term cancels. The PMOS mirror is a wide-swing cascode whose cascode gates are tied to VSS. The kit's pfet_01v8 has a threshold near 1 V at L = 2, so this places both mirror drains 0.45 to 0.8 V below VDD with no bias line.
+Each tail gate also drives a copy of the same size. Copy A sinks IB - i from IOUT. Copy B, held near VT0 by an lvt cascode with its gate on VREF, feeds a PMOS mirror that sources IB + i into IOUT, so IOUT carries 2i.
 
-We found three things about the devices that set the sizes:
+The cell differs from the first cut in these points:
 
-- pfet_01v8 current does not scale with width. At the PB gate voltage a W=7 L=2 device carries 2.37 uA against 1.0 uA for the W=2 unit, and W=8 with nf=4 carries 3.41 uA. Each top source is therefore three whole PB units in parallel plus two units in series (about half a unit), which gives 3.46 uA at every corner.
-- The PMOS mirror node PG sits only 0.45 to 0.55 V above VSS at ss_cold, because pfet Vsg is about 1.25 V there. This is too low for the copy-B cascode to follow VB, so its gate is on VREF instead.
-- The local loop has its dominant pole at the input drain and its second pole at the tail gate. Without compensation it oscillates at every corner. An nfet_01v8 W=8 L=5 MOS capacitor on each input drain damps it. A W=4 L=5 capacitor was enough with an ideal source on IOUT, but with a ladder on IOUT the loop showed 34 degrees (damping 0.30 at 56 MHz), and the doubled capacitor gives 68 degrees.
-
-The tails and copies are nfet_01v8 W=8 L=2 in moderate inversion. At ss_cold with VIN = 0.8 V the tail drain is at 0.185 V and the tail's vdsat is 0.092 V, so the tail is still saturated. The least saturation margin is in the copy-B cascode at ss_cold with VB = 1.2 V (SGN high), where Vds is 0.131 V against a vdsat of 0.111 V.
+- Top sources. Each half is three pfet_01v8 W=4 L=4 units, each with its own res_high_po (W=0.69 L=120, about 0.1 V at 1.5 uA), gated from a local reference of two identical units pulled by three cascoded NB units. The reference's noise and mismatch reach both halves alike and cancel at IOUT. There is no room for a cascode above DA at ss_cold, so the resistor gives the output resistance. PB and PBC are no longer used by the tap, and the ports stay.
+- Tails and copies are nfet_01v8 W=16 L=2, each over one RDEG unit (45 mV at IB). W=16 keeps the tail saturated at 0.18 V and 7 uA (ss_cold, VIN = 0.8 V).
+- Level shifts are lvt W=20 L=0.5 on four NB units. The wide follower lowers DA by about 70 mV, which the degenerated top sources need at ss_cold.
+- The loop's compensation is an nfet_01v8 W=6 L=5 MOS capacitor on each input drain through a res_high_po W=0.69 L=20. The resistor adds a zero that the loop needs at the largest tail current, where its gain is highest.
+- PMOS mirror. The mirror gate PG is driven by an lvt follower (W=4 L=0.5, 2 uA) from the mirror's input drain MD, and the two pfets (W=8 L=1) each sit over a res_high_po W=0.69 L=70 (about 0.15 V at IB). The copy-B cascode now works into MD near 1 V, so PG may fall to 0.16 V at ss_cold. The small pfets keep PG fast and the resistors set the matching. The input side has no cascode, because MD swings from 0.7 to 1.5 V over the corners.
 
 ## Ports
 
@@ -20,61 +20,83 @@ The tails and copies are nfet_01v8 W=8 L=2 in moderate inversion. At ss_cold wit
 | VREF | 1.0 V | gate loads only (input pair through the swap, copy-B cascode) |
 | VIN | VREF +- 200 mV | gate load only through the swap |
 | SGN | 0 or VDD | high makes the weight negative |
-| IOUT | VT0 +- 0.15 V | sources +2 (VIN - VREF)/(n RDEG) while SGN is low |
-| PB, PBC | bias bus | top sources, whole W=2 L=2 units with W=2 L=1 cascodes |
-| NB | bias bus | level-shift sinks (W=4 L=2, about 4.6 uA each) |
-| NBC | bias bus | not used by this cell |
+| IOUT | VT0 - 0.15 to VT0 + 0.35 V | sources +2 (VIN - VREF)/(n RDEG) while SGN is low |
+| PB, PBC | bias bus | not used |
+| NB | bias bus | reference sinks (3 units), level-shift sinks (4 units each), mirror follower sink (2 units) |
+| NBC | bias bus | cascodes of the reference sinks |
+
+## Budget
+
+| Row | Planned | Measured (worst corner) | Bench |
+|---|---|---|---|
+| supply at tt | 28 to 30 uA | 31.4 uA | tap_vi_dc, tt |
+| output noise at 1 MHz, ss_hot | 3.4 pA/rtHz | 3.24 pA/rtHz | tap_vi_noise, ss_hot |
+| input-referred offset sigma | 5 mV | 4.0 mV (table), 3.59 mV (20 seeds) | tap_vi_dc, tt |
+| full-scale settling to 0.5%, ss_hot | 25 ns | 35 / 44 ns | tap_vi_step, ss_hot |
+| A/B skew, ss_hot | under 1 ns | 5.2 / 5.3 ns | tap_vi_step, ss_hot |
+| local loop | above 60 MHz, 50 degrees, under 2% | 25 to 34 MHz at rest, 50.1 degrees, 0.56% | tap_vi_loop, tap_vi_step, all corners |
+| linearity error | at most the first cut's (1.07%) | 1.05% | tap_vi_dc, ss_cold |
+| n_body | near 1.167 | 1.164 to 1.171 | tap_vi_dc, all corners |
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, the bias bus made by ideal-current-fed unit devices, and IOUT held by an ideal source at the VT0 of an lvt replica (at VT0 - 0.15 V and VT0 + 0.15 V for the _lo and _hi rows). gm_us and n_body are taken as the slope at VIN = VREF. lin_err_pct is the worst deviation from the least-squares line over +-200 mV, as a percentage of the full-scale current.
+All figures are from the schematic with estimated wire loads. The bias bus is made by ideal-current-fed unit devices, with the NB master cascoded by NBC as in the bias block. tap_vi_dc and tap_vi_noise hold IOUT at the VT0 of an lvt replica at 4.5 uA, and the _lo and _hi rows hold it at VT0 - 0.15 V and VT0 + 0.15 V. tap_vi_step loads IOUT with a ladder stand-in of 50 kOhm to VT0 and 20 fF, and tap_vi_loop with 25, 50 and 80 kOhm.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| RDEG (kOhm) | 76.37 | 83.81 | 88.27 | 64.89 | 68.33 | tap_vi_dc |
-| gm_us, SGN low | 22.70 | 20.64 | 19.64 | 26.69 | 25.32 | tap_vi_dc |
-| gm_us_neg, SGN high | -22.70 | -20.64 | -19.64 | -26.68 | -25.31 | tap_vi_dc |
-| n_body | 1.154 | 1.156 | 1.154 | 1.155 | 1.156 | tap_vi_dc |
-| n_body_lo / n_body_hi | 1.146 / 1.165 | 1.147 / 1.170 | 1.146 / 1.165 | 1.147 / 1.167 | 1.149 / 1.166 | tap_vi_dc |
-| lin_err_pct (SGN low / high) | 0.77 / 0.60 | 1.07 / 0.89 | 0.92 / 0.75 | 0.68 / 0.50 | 0.60 / 0.41 | tap_vi_dc |
-| offset_na at VT0 | -2.5 | -3.8 | -2.0 | -3.0 | -1.6 | tap_vi_dc |
-| offset_na_lo / offset_na_hi | -60.7 / 71.2 | -70.3 / 83.6 | -54.7 / 68.4 | -67.7 / 75.7 | -52.6 / 61.5 | tap_vi_dc |
-| idd_ua | 22.98 | 24.20 | 23.03 | 22.86 | 21.78 | tap_vi_dc |
+| RDEG (kOhm) | 60.43 | 66.33 | 69.81 | 51.38 | 54.06 | tap_vi_dc |
+| gm_us, SGN low | 28.40 | 25.75 | 24.56 | 33.42 | 31.77 | tap_vi_dc |
+| n_body | 1.165 | 1.171 | 1.167 | 1.165 | 1.164 | tap_vi_dc |
+| n_body_lo / n_body_hi | 1.162 / 1.171 | 1.168 / 1.179 | 1.163 / 1.174 | 1.161 / 1.171 | 1.161 / 1.170 | tap_vi_dc |
+| lin_err_pct, SGN low / high | 0.55 / 0.34 | 1.05 / 0.55 | 0.92 / 0.65 | 0.36 / 0.15 | 0.41 / 0.16 | tap_vi_dc |
+| offset_na at VT0 | -8.7 | -24.5 | -7.4 | -8.2 | +10.6 | tap_vi_dc |
+| offset_na_lo / offset_na_hi | -58.7 / 58.8 | -77.0 / 52.1 | -52.9 / 59.4 | -64.6 / 63.4 | -37.4 / 72.3 | tap_vi_dc |
+| idd_ua | 31.44 | 31.31 | 31.42 | 31.47 | 31.51 | tap_vi_dc |
+| settle_ns_rise / fall, 0.8 to 1.2 V, to 0.5% | 31.1 / 39.7 | 27.8 / 37.8 | 35.3 / 43.5 | 29.2 / 36.5 | 37.9 / 44.3 | tap_vi_step |
+| overshoot_pct_rise / fall | 0.03 / 0.00 | 0.13 / 0.01 | 0.02 / 0.02 | 0.56 / 0.00 | 0.03 / 0.00 | tap_vi_step |
+| skew_ns_rise / fall, B half after A half | 4.4 / 4.3 | 4.3 / 4.9 | 5.2 / 5.3 | 3.9 / 3.3 | 4.6 / 3.5 | tap_vi_step |
+| small step settle ns, mid / top / bottom | 32 / 41 / 47 | 33 / 39 / 37 | 38 / 45 / 46 | 27 / 41 / 57 | 30 / 47 / 64 | tap_vi_step |
+| small step overshoot %, worst | 0.01 | 0.19 | 0.08 | 0.05 | 0.25 | tap_vi_step |
+| pm_deg_worst, equivalent two-pole margin | >= 65.5 | 50.1 | 56.5 | >= 65.5 | >= 65.5 | tap_vi_loop |
+| closed-loop bandwidth at rest, MHz (A / B, 25 kOhm) | 28 / 28 | 30 / 32 | 25 / 25 | 32 / 34 | 25 / 27 | tap_vi_loop |
+| closed-loop bandwidth, starved / fullest tail, MHz | 17 / 89 | 20 / 112 | 16 / 84 | 15 / 84 | 13 / 56 | tap_vi_loop |
+| out_noise_pa_rthz at 1 MHz | 3.19 | 2.95 | 3.24 | 3.15 | 3.58 | tap_vi_noise |
+| out_noise_pa_rms, 1 kHz to 50 MHz | 20650 | 19210 | 20960 | 20330 | 22980 | tap_vi_noise |
 
-| Figure | tt | ss_hot | Bench |
+tap_vi_loop reads each copy current across its source resistor while VIN carries a small AC signal, and converts the peaking over the low-frequency value into the phase margin of the equivalent two-pole loop. A response without peaking reads 65.5 degrees, its lower bound. The worst case at ss_cold and ss_hot is the A half at VIN = 0.8 V, where tail A carries the most current. The 80 kOhm stand-in is run at rest only, and 50 kOhm only where IOUT stays inside the ladder's swing.
+
+Against the first cut at ss_hot, n_body moved from 1.154 to 1.167 (1.167 assumed in the gain constant), the linearity error stayed at 0.92% with SGN low and fell from 0.75% to 0.65% with SGN high, full-scale settling from 53 / 64 ns to 35 / 44 ns, small steps near 0.8 V from 79 to 46 ns, and the output noise density from 3.97 to 3.24 pA/rtHz at 9/7 of the current.
+
+The output conductance is unchanged at about 2.6 MOhm (tt, offset_na_hi - offset_na_lo over 0.3 V).
+
+The largest shares of the integrated output noise at ss_hot (tap_vi_noise, nA rms of 20.96 in total) are copies B and A 7.1 and 7.0, tails B and A 5.6 and 5.2, the copy source resistors 4.5 and 4.5, level-shift followers and their sinks 3.8 to 4.2, input devices 3.5 and 3.1, mirror resistors 3.4 each, tail source resistors 3.1 and 2.9, loop-zero resistors 2.9 and 2.6, RDEG 5.2 for all nine units, and each top unit 2.0. The bench's own NB master adds 2.1.
+
+## Offset
+
+The per-device table takes each device's DC sensitivity of IOUT to a 1 mV gate step (a netlist copy with a series source at the gate, tt, IOUT at VT0), refers it to the input through gm_us = 28.4 uS, and multiplies it by the kit's Pelgrom sigma. Resistor shares use the kit's res_high_po matching of 2.06%um and the resistor's share of the degenerated branch.
+
+| Device | Sensitivity (nA/mV) | sigma Vt (mV) | Input-referred sigma (mV) |
 |---|---|---|---|
-| settle_ns_rise, 0.8 to 1.2 V, to 0.5% | 52.0 | 52.7 | tap_vi_step |
-| settle_ns_fall, 1.2 to 0.8 V, to 0.5% | 65.4 | 63.9 | tap_vi_step |
-| overshoot_pct_rise / fall | 0 / 0 | 0 / 0 | tap_vi_step |
-| small step 10 mV at VIN = 1.0 V: overshoot %, settle ns | 0.02, 31.1 | 0.00, 36.5 | tap_vi_step |
-| small step 10 mV near 1.2 V: overshoot %, settle ns | 0, 52.7 | 0, 52.8 | tap_vi_step |
-| small step 10 mV near 0.8 V: overshoot %, settle ns | 0, 84.6 | 0, 78.6 | tap_vi_step |
-| out_noise_pa_rthz at 1 MHz | 3.90 | 3.97 | tap_vi_noise |
-| out_noise_pa_rms, 1 kHz to 50 MHz | 24370 | 24710 | tap_vi_noise |
-| in_noise_nv_rthz at 1 MHz | 172 | 202 | tap_vi_noise |
+| input pair, each (lvt W=5 L=2) | 28.4 | 1.74 | 1.74 |
+| tails and copies, each (W=16 L=2) | 50.6 | 0.60 | 1.07 |
+| mirror pfets, each (W=8 L=1) | 16.8 | 2.09 | 1.23 |
+| top units, six (pfet W=4 L=4) | 9.7 | 1.47 | 0.50 |
+| tail and copy source resistors, four | | | 0.37 |
+| mirror resistors, two | | | 0.28 |
+| reference units, copy-B cascode, level shifts, follower | under 0.3 | | under 0.02 |
+| total, root sum of squares | | | 4.0 |
 
-The integrated input-referred figure printed by tap_vi_noise (in_noise_uv_rms) is not meaningful above the tap's bandwidth and is not used.
+Twenty mismatch runs of tap_vi_dc at tt (`--mismatch`, seeds 1 to 20) give an offset at IOUT = VT0 with an RMS of 3.59 mV referred to the input (mean +0.05 mV, largest 8.1 mV). A 20-sample sigma reads within about 16% of the true one. The systematic offset is 0.3 mV at tt and 0.95 mV at ss_cold (offset_na over gm_us), from the mirror input working at a different Vsd than its output.
 
-The largest contributors to the output current noise at ss_hot, integrated over 1 kHz to 50 MHz, from the run with the earlier W=4 L=5 compensation, are:
+## Headroom
 
-| Device | nA rms |
-|---|---|
-| tail A, copy A, tail B, copy B | 10.3, 10.2, 10.0, 8.6 |
-| PMOS mirror output, input | 5.5, 4.6 |
-| level-shift sinks (NB units) | 5.0, 4.9 |
-| level-shift followers | 4.9, 4.8 |
-| top sources and their cascodes, all | 9.5 |
-| RDEG, all nine units | 7.4 |
-
-## Calibration of the noise budget
-
-Referred to OUT through RT (7/8) = 14.9 kOhm at tt, one tap gives 58 nV/rtHz at 1 MHz, and nine uncorrelated taps give 174 nV/rtHz (figures from the run with the earlier W=4 L=5 compensation; the density at 1 MHz did not change). The architecture's budget has 115 nV/rtHz for all nine taps, so the taps alone are about 1.5 times their share. Over a 35 MHz noise bandwidth this is about 1.03 mV, which already exceeds the 1 mV row. The tails and their copies account for most of it. Also note that the level-shift sink noise reaches the output, because the loop turns it into a tail-gate error that the copy reproduces.
+At ss_cold with IOUT at VT0, the least margins over Vdsat are 40 mV in tail A and 80 mV in top source A at VIN = 0.8 V, and 0.18 V in copy B at VIN = 1.2 V, where PG falls to 0.155 V and the follower sink still conducts its 2 uA. The input devices keep 0.62 V of Vds. At ff_hot MD reaches 1.49 V and the mirror input keeps 0.33 V of Vsd.
 
 ## What is short or not run
 
-- Gain. n_body at tt is 1.154 against the 1.167 assumed in the element's gain constant, so the tap's Gm is 1.1% high (target under 1%). It is nearly the same at every corner (1.153 to 1.156). The cause is the copies' drain levels. The tails' drains swing by +-i RDEG/2 while both copies stay near VT0, and the nfet_01v8 at L = 2 in moderate inversion has a gds/Id of about 0.1 /V. Longer tails and copies would reduce this at the cost of the tail-gate pole.
-- Output conductance. IOUT moved by 0.3 V changes the output current by 130 nA (about 2.3 MOhm), mostly through copy A, which cannot be cascoded at IOUT = VT0 - 0.15 V. n_body also moves by 1.7% across that range.
-- Settling. With the doubled compensation the output current settles to 0.5% in 52 to 65 ns for full-scale steps, and in 79 to 85 ns for small steps near VIN = 0.8 V, where one tail runs at about 1.2 uA and its loop is slowest. This is the main reason the element misses its 50 ns settling row. The local loop's speed is set by the input-drain capacitor against the tail gm, which varies by a factor of about 5 over the range, and its stability by the tail-gate pole (follower at 4.6 uA into the tail and copy gates).
-- Noise, as calibrated above, is over its share in the noise budget of the vibkernelmac architecture (section Budgets).
-- The top sources are not resistor-degenerated, and their matching enters the offset directly.
-- Not run: mismatch (offset sigma, and the matching of tails, copies, mirror and top sources), the tail-gate pole and loop phase margin as separate figures (only the step overshoot above), the crossings outside the five corners, and the start-up of the local loops from a power ramp.
+- Skew. The B half reaches IOUT 3.3 to 5.3 ns after the A half (target under 1 ns). A trace at ss_hot puts 2 ns of it in loop B's tail following its gate later than tail A (a large-signal effect of the rising against the falling tail), 1.5 ns in the copy-B cascode and 2 ns in the buffered mirror.
+- Settling. Full-scale steps settle to 0.5% in 28 to 44 ns and small steps at the ends in 37 to 64 ns, against about 25 ns at ss_hot. Full-scale steps are limited by the tail-gate slew on the level-shift sink (4 uA into about 0.4 pF of tail and copy gates).
+- Loop bandwidth. The closed-loop bandwidth at rest is 25 to 34 MHz against the 60 MHz target, and 13 to 20 MHz at the starved tail. The tail-gate pole (four level-shift units against the W=16 L=2 tail and copy) sets it. Smaller tails (W=12 L=1.5) gave 45 to 56 MHz but raised the linearity error at ss_cold to 1.16%.
+- Supply is 31.4 uA against 28 to 30 uA. Three level-shift units instead of four gave 29.4 uA but a 51 ns full-scale settling at ss_hot.
+- The loop margin is a closed-loop figure. No Tian probe was run on the local loop.
+- Not run: the crossings outside the five corners, start-up of the local loops from a power ramp, and the step and noise benches with the stand-in at 25 and 80 kOhm.
