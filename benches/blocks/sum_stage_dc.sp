@@ -4,7 +4,7 @@ sum_stage DC transfer, levels and input resistance
 .option gmin=1e-15
 
 * PARAMETERS
-.param vref=1.0 vocm=0.9 rlad=3k
+.param vref=1.0 vocm=0.9 rlad=3k isum=0 idump=0
 
 * SOURCES
 VDD vdd 0 {vdd}
@@ -25,15 +25,18 @@ XNBC nbc nbc nbc_s 0 sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=
 * VT0 from a tap input device, VFG from a follower unit at VT0
 VREF vref 0 {vref}
 XTAP vdd vref vt0_tap 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-ITAP vt0_tap 0 3.5u
+ITAP vt0_tap 0 4.5u
 EVT0 vt0 0 vt0_tap 0 1
-IFG vdd vfg 5u
-XFG vfg vfg vt0 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+IFG vdd vfg_r 5u
+XFG vfg_r vfg_r vt0 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* VFG leaves the bias block through an RC filter
+XRFG vfg_r vfg 0 sky130_fd_pr__res_high_po W=0.69 L=13.14
+XCFG vfg 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
-* ladder stand-ins
-ISUM 0 sum dc 0 ac 0
+* LADDER STAND-INS
+ISUM 0 sum dc {isum} ac 0
 RSUM sum vt0 {rlad}
-IDUMP 0 dump dc 0 ac 0
+IDUMP 0 dump dc {idump} ac 0
 RDUMP dump vt0 {rlad}
 
 * DUT
@@ -42,27 +45,30 @@ XDUT vdd 0 vocm sum dump out pb pbc nb nbc vfg sum_stage
 RTG out adc 1k
 CADC adc 0 1p
 
-* two bare units to calibrate RT at the corner
+* RT CALIBRATION
+* Two bare units give RT at the corner, and full scale is taken as 0.62 V over it.
 IRU 0 ru_top 10u
-XRU1 ru_top ru_mid 0 sky130_fd_pr__res_high_po W=0.69 L=16.9
-XRU2 ru_mid ru_bot 0 sky130_fd_pr__res_high_po W=0.69 L=16.9
+XRU1 ru_top ru_mid 0 sky130_fd_pr__res_high_po W=0.69 L=13.14
+XRU2 ru_mid ru_bot 0 sky130_fd_pr__res_high_po W=0.69 L=13.14
 VRU ru_bot 0 0.9
 
 .control
 set num_threads=1
 
-* transfer, fitted over the swing that the corner's RT allows
+* TRANSFER
 op
 let rt_units = (v(ru_top) - v(ru_bot)) / 10u
+let full_scale = 0.62 / rt_units
+let full_scale_ua = 1e6 * full_scale
+let dump_scale = full_scale * 62 / 55
+set fs = $&full_scale
+set fd = $&dump_scale
 set rt_units = $&rt_units
-dc ISUM -45u 45u 1u
+echo "full_scale_ua = $&full_scale_ua"
+dc ISUM -60u 60u 1u
 let iin = "i-sweep"
 let vout = v(out) - v(vocm)
-let ifit = 0.6 / $rt_units
-if ifit > 45u
-  let ifit = 45u
-end
-let inside = abs(iin) le ifit
+let inside = abs(iin) le $fs
 let count = mean(inside)
 let mi = mean(inside * iin) / count
 let mo = mean(inside * vout) / count
@@ -72,41 +78,75 @@ let rt_units_kohm = $rt_units / 1e3
 let rt_error_pct = 100 * (slope / $rt_units - 1)
 let fit = mo + slope * (iin - mi)
 let inl_mv = 1e3 * vecmax(inside * abs(vout - fit))
-let fit_range_ua = 1e6 * ifit
 echo "rt_units_kohm = $&rt_units_kohm"
 echo "rt_kohm = $&rt_kohm"
 echo "rt_error_pct = $&rt_error_pct"
-echo "fit_range_ua = $&fit_range_ua"
 echo "inl_mv = $&inl_mv"
 
-* levels, headroom and input resistance at zero and at both ends
+* GAIN ON EACH SIDE OF ZERO
+let upper = (iin ge 0) * inside
+let lower = (iin le 0) * inside
+let mu = mean(upper * iin) / mean(upper)
+let vu = mean(upper * vout) / mean(upper)
+let slope_pos = mean(upper * (iin - mu) * (vout - vu)) / mean(upper * (iin - mu) * (iin - mu))
+let ml = mean(lower * iin) / mean(lower)
+let vl = mean(lower * vout) / mean(lower)
+let slope_neg = mean(lower * (iin - ml) * (vout - vl)) / mean(lower * (iin - ml) * (iin - ml))
+let np_step_pct = 100 * (slope_pos / slope_neg - 1)
+echo "np_step_pct = $&np_step_pct"
+
+* STATES
 foreach state 0 1 2
   if $state = 0
-    alter ISUM dc = 0
-    alter IDUMP dc = 0
+    alterparam isum = 0
+    alterparam idump = 0
     set label = zero
   end
   if $state = 1
-    alter ISUM dc = 45u
-    alter IDUMP dc = 50u
+    alterparam isum = $fs
+    alterparam idump = $fd
     set label = pos
   end
   if $state = 2
-    alter ISUM dc = -45u
-    alter IDUMP dc = -50u
+    alterparam isum = -$fs
+    alterparam idump = -$fd
     set label = neg
   end
+  reset
   op
   let out_mv = 1e3 * (v(out) - v(vocm))
   let sum_mv = 1e3 * (v(sum) - v(vt0))
   let dump_mv = 1e3 * (v(dump) - v(vt0))
-  let vt0_v = v(vt0)
+  let x_mv = 1e3 * (v(xdut.x) - v(vocm))
   let idd_ua = -1e6 * i(vdd)
-  echo "vt0_v_$label = $&vt0_v"
   echo "out_minus_vocm_mv_$label = $&out_mv"
+  let stand_in_mv = 1e3 * $rt_units * (v(vt0) - v(sum)) / 3000
+  let own_offset_mv = out_mv - stand_in_mv
+  echo "own_out_mv_$label = $&own_offset_mv"
   echo "sum_vt0_mv_$label = $&sum_mv"
   echo "dump_vt0_mv_$label = $&dump_mv"
+  echo "x_minus_vocm_mv_$label = $&x_mv"
   echo "idd_ua_$label = $&idd_ua"
+
+  * idle and signal currents of the class-AB devices
+  let sum_n_ua = 1e6 * @m.xdut.xmss.msky130_fd_pr__nfet_01v8[id]
+  let sum_p_ua = 1e6 * @m.xdut.xmsps.msky130_fd_pr__pfet_01v8[id]
+  let dump_n_ua = 1e6 * @m.xdut.xmds.msky130_fd_pr__nfet_01v8[id]
+  let dump_p_ua = 1e6 * @m.xdut.xmdps.msky130_fd_pr__pfet_01v8[id]
+  let out_n_ua = 1e6 * @m.xdut.xmon.msky130_fd_pr__nfet_01v8[id]
+  let out_p_ua = 1e6 * @m.xdut.xmop.msky130_fd_pr__pfet_01v8[id]
+  echo "sum_n_ua_$label = $&sum_n_ua"
+  echo "sum_p_ua_$label = $&sum_p_ua"
+  echo "dump_n_ua_$label = $&dump_n_ua"
+  echo "dump_p_ua_$label = $&dump_p_ua"
+  echo "out_n_ua_$label = $&out_n_ua"
+  echo "out_p_ua_$label = $&out_p_ua"
+  let p_drains_mv = 1e3 * (v(xdut.pcopy) - v(xdut.sum_pd))
+  let n_drains_mv = 1e3 * (v(xdut.copy) - v(sum))
+  echo "p_drain_step_mv_$label = $&p_drains_mv"
+  echo "n_drain_step_mv_$label = $&n_drains_mv"
+  let sum_pd_v = v(xdut.sum_pd)
+  echo "p_cascode_level_v_$label = $&sum_pd_v"
 
   * saturation margin vds - vdsat of the devices that carry the signal
   let worst = 10
@@ -121,6 +161,66 @@ foreach state 0 1 2
     let worst = margin
     set worst_name = xmsc
   end
+  let margin = abs(@m.xdut.xmsp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmsp.msky130_fd_pr__pfet_01v8[vdsat])
+  if margin < worst
+    let worst = margin
+    set worst_name = xmsp
+  end
+  let margin = abs(@m.xdut.xmsl.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xmsl.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  if margin < worst
+    let worst = margin
+    set worst_name = xmsl
+  end
+  let margin = abs(@m.xdut.xmsm.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xmsm.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  if margin < worst
+    let worst = margin
+    set worst_name = xmsm
+  end
+  let margin = abs(@m.xdut.xmss.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmss.msky130_fd_pr__nfet_01v8[vdsat])
+  if margin < worst
+    let worst = margin
+    set worst_name = xmss
+  end
+  let margin = abs(@m.xdut.xmsps.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmsps.msky130_fd_pr__pfet_01v8[vdsat])
+  if margin < worst
+    let worst = margin
+    set worst_name = xmsps
+  end
+  let margin = abs(@m.xdut.xmspk.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmspk.msky130_fd_pr__pfet_01v8[vdsat])
+  if margin < worst
+    let worst = margin
+    set worst_name = xmspk
+  end
+  let margin = abs(@m.xdut.xmcp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmcp.msky130_fd_pr__nfet_01v8[vdsat])
+  if margin < worst
+    let worst = margin
+    set worst_name = xmcp
+  end
+  let margin = abs(@m.xdut.xmcc.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xmcc.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  if margin < worst
+    let worst = margin
+    set worst_name = xmcc
+  end
+  let margin = abs(@m.xdut.xmpc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpc.msky130_fd_pr__pfet_01v8[vdsat])
+  if margin < worst
+    let worst = margin
+    set worst_name = xmpc
+  end
+  let margin = abs(@m.xdut.xmpk.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpk.msky130_fd_pr__pfet_01v8[vdsat])
+  if margin < worst
+    let worst = margin
+    set worst_name = xmpk
+  end
+  let margin = abs(@m.xdut.xmxp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmxp.msky130_fd_pr__pfet_01v8[vdsat])
+  if margin < worst
+    let worst = margin
+    set worst_name = xmxp
+  end
+  let margin = abs(@m.xdut.xmxk.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmxk.msky130_fd_pr__pfet_01v8[vdsat])
+  if margin < worst
+    let worst = margin
+    set worst_name = xmxk
+  end
   let margin = abs(@m.xdut.xmdf.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xmdf.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   if margin < worst
     let worst = margin
@@ -131,75 +231,58 @@ foreach state 0 1 2
     let worst = margin
     set worst_name = xmdc
   end
-  let margin = abs(@m.xdut.xmcc.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xmcc.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let margin = abs(@m.xdut.xmdp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmdp.msky130_fd_pr__pfet_01v8[vdsat])
   if margin < worst
     let worst = margin
-    set worst_name = xmcc
-  end
-  let margin = abs(@m.xdut.xmsl.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xmsl.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  if margin < worst
-    let worst = margin
-    set worst_name = xmsl
-  end
-  let margin = abs(@m.xdut.xmdl.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xmdl.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  if margin < worst
-    let worst = margin
-    set worst_name = xmdl
-  end
-  let margin = abs(@m.xdut.xmss.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmss.msky130_fd_pr__nfet_01v8[vdsat])
-  if margin < worst
-    let worst = margin
-    set worst_name = xmss
+    set worst_name = xmdp
   end
   let margin = abs(@m.xdut.xmds.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmds.msky130_fd_pr__nfet_01v8[vdsat])
   if margin < worst
     let worst = margin
     set worst_name = xmds
   end
-  let margin = abs(@m.xdut.xmcp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmcp.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xmdps.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmdps.msky130_fd_pr__pfet_01v8[vdsat])
   if margin < worst
     let worst = margin
-    set worst_name = xmcp
+    set worst_name = xmdps
   end
-  let margin = abs(@m.xdut.xmsp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmsp.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xmdpk.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmdpk.msky130_fd_pr__pfet_01v8[vdsat])
   if margin < worst
     let worst = margin
-    set worst_name = xmsp
+    set worst_name = xmdpk
   end
-  let margin = abs(@m.xdut.xmspc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmspc.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xmta.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xmta.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   if margin < worst
     let worst = margin
-    set worst_name = xmspc
+    set worst_name = xmta
   end
-  let margin = abs(@m.xdut.xmdp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmdp.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xmtb.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xmtb.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   if margin < worst
     let worst = margin
-    set worst_name = xmdp
+    set worst_name = xmtb
   end
-  let margin = abs(@m.xdut.xmdpc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmdpc.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xmtla.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmtla.msky130_fd_pr__pfet_01v8[vdsat])
   if margin < worst
     let worst = margin
-    set worst_name = xmdpc
+    set worst_name = xmtla
   end
-  let margin = abs(@m.xdut.xmxp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmxp.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xmtlb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmtlb.msky130_fd_pr__pfet_01v8[vdsat])
   if margin < worst
     let worst = margin
-    set worst_name = xmxp
+    set worst_name = xmtlb
   end
-  let margin = abs(@m.xdut.xmxpc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmxpc.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin = abs(@m.xdut.xmon.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmon.msky130_fd_pr__nfet_01v8[vdsat])
   if margin < worst
     let worst = margin
-    set worst_name = xmxpc
+    set worst_name = xmon
+  end
+  let margin = abs(@m.xdut.xmop.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmop.msky130_fd_pr__pfet_01v8[vdsat])
+  if margin < worst
+    let worst = margin
+    set worst_name = xmop
   end
   let worst_mv = 1e3 * worst
   echo "sat_margin_mv_$label = $&worst_mv ($worst_name)"
-  let follower_vds_mv = 1e3 * (v(xdut.sum_fol) - v(sum))
-  let follower_margin_mv = 1e3 * (@m.xdut.xmsf.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmsf.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  echo "follower_vds_mv_$label = $&follower_vds_mv"
-  echo "follower_margin_mv_$label = $&follower_margin_mv"
-  let x_mv = 1e3 * (v(xdut.x) - v(vocm))
-  echo "x_minus_vocm_mv_$label = $&x_mv"
-  print v(xdut.sum_ctl) v(xdut.sum_gate) v(xdut.sum_fol) v(xdut.sum_cg) v(xdut.dump_ctl) v(xdut.copy) v(xdut.x) v(xdut.reg) v(xdut.gp) v(xdut.gn)
 
   alter ISUM ac = 1
   alter IDUMP ac = 0

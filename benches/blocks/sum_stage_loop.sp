@@ -4,7 +4,7 @@ sum_stage loop responses with ladder-like loads on SUM and DUMP
 *   SIGNOFF_DIR=build/blocks/sum_stage_loop/CORNER python3 -m measure.stability
 
 * PARAMETERS
-.param vref=1.0 vocm=0.9 isum=0
+.param vref=1.0 vocm=0.9 isum=0 idump=0
 
 * SUPPLIES
 VDD vdd 0 {vdd}
@@ -25,14 +25,19 @@ XNBC nbc nbc nbc_s 0 sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=
 * VT0 AND VFG
 VREF vref 0 {vref}
 XTAP vdd vref vt0_tap 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-ITAP vt0_tap 0 3.5u
+ITAP vt0_tap 0 4.5u
 EVT0 vt0 0 vt0_tap 0 1
-IFG vdd vfg 5u
-XFG vfg vfg vt0 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+IFG vdd vfg_r 5u
+XFG vfg_r vfg_r vt0 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* VFG leaves the bias block through an RC filter
+XRFG vfg_r vfg 0 sky130_fd_pr__res_high_po W=0.69 L=13.14
+XCFG vfg 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
 * LADDER STAND-INS
-* Nine ladders at code +7 give about 9 kOhm and 0.6 pF at SUM.
+* Nine ladders at code +7 give about 9 kOhm and 0.6 pF at SUM. Both nodes carry full scale
+* at the same sign in the pos and neg states.
 ISUM 0 sum dc {isum}
+IDUMP 0 dump dc {idump}
 RSUM sum vt0 9k
 CSUM sum 0 0.6p
 RDUMP dump vt0 9k
@@ -50,12 +55,40 @@ XDUT vdd 0 vocm sum dump out pb pbc nb nbc vfg sum_stage
 RTG out adc 1k
 CADC adc 0 1p
 
+* RT CALIBRATION
+* Full scale is taken as 0.62 V over two bare units at the corner.
+IRU 0 ru_top 10u
+XRU1 ru_top ru_mid 0 sky130_fd_pr__res_high_po W=0.69 L=13.14
+XRU2 ru_mid ru_bot 0 sky130_fd_pr__res_high_po W=0.69 L=13.14
+VRU ru_bot 0 0.9
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach level 0 -30u 30u
-  alterparam isum = $level
+op
+let full_scale = 0.62 * 10u / (v(ru_top) - v(ru_bot))
+let full_scale_ua = 1e6 * full_scale
+let dump_scale = full_scale * 62 / 55
+set fd = $&dump_scale
+echo "full_scale_ua = $&full_scale_ua"
+set fs = $&full_scale
+foreach state 0 1 2
+  if $state = 0
+    alterparam isum = 0
+    alterparam idump = 0
+    set level = zero
+  end
+  if $state = 1
+    alterparam isum = $fs
+    alterparam idump = $fd
+    set level = pos
+  end
+  if $state = 2
+    alterparam isum = -$fs
+    alterparam idump = -$fd
+    set level = neg
+  end
   reset
   alter @ips[acmag] = 1
   ac dec 20 10k 5g
