@@ -104,12 +104,12 @@ XRFC NBC tia_nbc VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
 XCFC tia_nbc VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 
 * TIA INPUT STAGE
-XMTTA tia_tca tia_nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=10 m=10
-XMTCA tia_sa tia_nbc tia_tca VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=10 m=10
-XMTTB tia_tcb tia_nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=10 m=10
-XMTCB tia_sb tia_nbc tia_tcb VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=10 m=10
+* One tail at the middle of the degeneration, so its noise is common mode. Two RT units each
+* side keep 200 mV of linear range at X.
+XMTT tia_tc tia_nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=20 m=20
+XMTC tia_sm tia_nbc tia_tc VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=20 m=20
 XRTIA1 tia_sa tia_sm VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
-XRTIA2 tia_sm tia_sb VSS sky130_fd_pr__res_high_po W=0.69 L=26.28
+XRTIA2 tia_sm tia_sb VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
 XMTA tia_a X tia_sa VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMTB tia_ctl VOCM tia_sb VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMTLA tia_a tia_mir VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -1,4 +1,4 @@
-sum_stage settling of a 70 uA step into the ADC load
+sum_stage settling of a full-scale step into the ADC load
 
 * OPTIONS
 .option gmin=1e-15 reltol=1e-4
@@ -34,7 +34,8 @@ XRFG vfg_r vfg 0 sky130_fd_pr__res_high_po W=0.69 L=13.14
 XCFG vfg 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
 * ladder stand-ins
-ISUM 0 sum dc 0 pwl(0 -35u 200n -35u 201n 35u 400n 35u 401n -35u 600n -35u)
+* 40 uA is full scale at ss_hot, 0.62 V over that corner's RT
+ISUM 0 sum dc 0 pwl(0 -40u 200n -40u 201n 40u 400n 40u 401n -40u 600n -40u)
 RSUM sum vt0 {rlad}
 IDUMP 0 dump dc 0 ac 0
 RDUMP dump vt0 {rlad}
@@ -47,7 +48,7 @@ CADC adc 0 1p
 
 .control
 set num_threads=1
-save out adc sum dump
+save out adc sum dump xdut.x vocm
 tran 0.05n 600n
 
 * settled levels at the end of each half period
@@ -95,6 +96,12 @@ meas tran undershoot_min min v(adc) from=400n to=600n
 let overshoot_mv = 1e3 * (overshoot_max - vhigh)
 let undershoot_mv = 1e3 * (vlow - undershoot_min)
 echo "overshoot_mv = $&overshoot_mv"
+meas tran x_high max v(xdut.x) from=200n to=600n
+meas tran x_low min v(xdut.x) from=200n to=600n
+let x_up_mv = 1e3 * (x_high - v(vocm)[0])
+let x_down_mv = 1e3 * (v(vocm)[0] - x_low)
+echo "x_excursion_up_mv = $&x_up_mv"
+echo "x_excursion_down_mv = $&x_down_mv"
 echo "undershoot_mv = $&undershoot_mv"
 .endc
 .end
