@@ -128,6 +128,24 @@ foreach state 0 1 2
   echo "x_minus_vocm_mv_$label = $&x_mv"
   echo "idd_ua_$label = $&idd_ua"
 
+  * supply by branch, every device that draws from VDD
+  let supply_ua = 1e6 * (abs(@m.xdut.xmsp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmsbp.msky130_fd_pr__pfet_01v8[id]))
+  echo "supply_sum_follower_ua_$label = $&supply_ua"
+  let supply_ua = 1e6 * (abs(@m.xdut.xmsps.msky130_fd_pr__pfet_01v8[id]))
+  echo "supply_sum_p_shunt_ua_$label = $&supply_ua"
+  let supply_ua = 1e6 * (abs(@m.xdut.xmsl.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xmsm.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xmsab.msky130_fd_pr__pfet_01v8[id]))
+  echo "supply_sum_shifts_ua_$label = $&supply_ua"
+  let supply_ua = 1e6 * (abs(@m.xdut.xmpc.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmxp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmrt.msky130_fd_pr__pfet_01v8[id]))
+  echo "supply_sum_copies_ua_$label = $&supply_ua"
+  let supply_ua = 1e6 * (abs(@m.xdut.xmdp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmdbp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmdps.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmdl.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xmdm.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xmdab.msky130_fd_pr__pfet_01v8[id]))
+  echo "supply_dump_sensor_ua_$label = $&supply_ua"
+  let supply_ua = 1e6 * (abs(@m.xdut.xmqp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmqh1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmql.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xmqm.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xmqab.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmqps.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmqr.msky130_fd_pr__pfet_01v8[id]))
+  echo "supply_replica_ua_$label = $&supply_ua"
+  let supply_ua = 1e6 * (abs(@m.xdut.xmtla.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmtlb.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmtf.msky130_fd_pr__nfet_01v8_lvt[id]))
+  echo "supply_tia_first_ua_$label = $&supply_ua"
+  let supply_ua = 1e6 * (abs(@m.xdut.xmop.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmol.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xmom.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xmoab.msky130_fd_pr__pfet_01v8[id]))
+  echo "supply_tia_output_ua_$label = $&supply_ua"
+
   * idle and signal currents of the class-AB devices
   let sum_n_ua = 1e6 * @m.xdut.xmss.msky130_fd_pr__nfet_01v8[id]
   let sum_p_ua = 1e6 * @m.xdut.xmsps.msky130_fd_pr__pfet_01v8[id]
