@@ -48,7 +48,7 @@ CADC adc 0 1p
 
 .control
 set num_threads=1
-save out adc sum dump xdut.x vocm
+save out adc sum dump xdut.x vocm @m.xdut.xmcp.msky130_fd_pr__nfet_01v8[id]
 tran 0.05n 600n
 
 * settled levels at the end of each half period
@@ -102,6 +102,19 @@ let x_up_mv = 1e3 * (x_high - v(vocm)[0])
 let x_down_mv = 1e3 * (v(vocm)[0] - x_low)
 echo "x_excursion_up_mv = $&x_up_mv"
 echo "x_excursion_down_mv = $&x_down_mv"
+
+* SUM copy current, the sensor's own rise time
+let copy_ua = 1e6 * @m.xdut.xmcp.msky130_fd_pr__nfet_01v8[id]
+meas tran copy_low avg copy_ua from=180n to=200n
+meas tran copy_high avg copy_ua from=380n to=400n
+let copy_10 = copy_low + 0.1 * (copy_high - copy_low)
+let copy_90 = copy_low + 0.9 * (copy_high - copy_low)
+meas tran t10 when copy_ua = $&copy_10 rise=1 from=200n
+meas tran t90 when copy_ua = $&copy_90 rise=1 from=200n
+let copy_t10_ns = 1e9 * (t10 - 200n)
+let copy_t90_ns = 1e9 * (t90 - 200n)
+echo "copy_t10_ns = $&copy_t10_ns"
+echo "copy_t90_ns = $&copy_t90_ns"
 echo "undershoot_mv = $&undershoot_mv"
 .endc
 .end

@@ -101,6 +101,93 @@ shift ran at 1 uA into its 1 pF bypass and the shunt and copy gates, a time cons
 and the bypass current disturbed the follower and so the copy. The level shift now runs at 4 uA,
 which removes the tail at tt.
 
+### Class-AB sensors rang near 100 MHz (tt)
+
+The first class-AB netlist had 0.2 pF on each control node. With both shunts answering, the
+FVF loop crossed near 300 MHz, far above its second pole at SUM (the follower's gm over 0.6 pF,
+about 80 MHz), and every response peaked between 85 and 110 MHz. Each control node now has
+1.8 pF in series with 1.3 kOhm (DUMP) or 1.8 kOhm (SUM), which gives 54 to 76 degrees over the
+corners and states in sum_stage_loop.
+
+### P gate shift needs both signs (every corner)
+
+The P shunt gate must sit VDD - Vsg(P) while the N gate sits at Vgs(N). Over the corners the
+P gate came out 0.14 V below the N gate (ss_cold) to 0.33 V above it (ff_hot), so one lvt
+follower drop from the control node could not serve. The second follower now matches the
+first, and the P gate sits on a resistor above it that carries IAB less 2 uA, with IAB set by
+the idle replica.
+
+### Replica loop with two close poles (tt)
+
+The replica's shift resistor had its own bypass, which put a 3.7 MHz pole next to an 18 MHz
+crossing. A lightly damped 7 to 9 MHz pair then showed in the OUT response at -FS and moved
+that margin by 20 degrees with unrelated changes. The replica bypass was removed and AB got
+3.2 pF, and the pair is now at 4 MHz with a damping of 0.75.
+
+### TIA mirror lift oscillated (tt)
+
+Closing the load diode through an lvt follower makes a loop whose crossing (the load gm over
+the small capacitance at tia_a) lies far above the follower's pole at the load gates. The TIA
+responses could not be fitted. 1 pF on tia_a fixed it.
+
+### X loop at 14 degrees near -FS (ff_cold)
+
+At -FS the N copy carries under 3 uA, the lvt cascode of the regulated cascode loses its gm,
+and the cascode loop crossed too close to its second pole. 0.4 pF on the cascode gate gives
+57 degrees or more at X.
+
+### Output P gate doublet (tt, -FS)
+
+The output stage's P gate shift was bypassed with 1.8 pF, which made a lightly damped pair
+near 7 MHz in the OUT response at -FS (29 degrees). With 0.29 pF the margin is 55 degrees.
+
+### Follower bias left at X (tt)
+
+The two cascode-gate diodes of the follower draw 2 uA from PB units into SUM, which the first
+15-unit cancel missed, and OUT sat 27 mV high. The cancel is 17 units.
+
+### TIA systematic offset (tt)
+
+With a plain diode load, the A side sat at 0.75 V and the gain node near 1.3 V, and the
+L=1 loads gave 10.7 mV at X. The diode now closes through an lvt follower of the output
+level-shift type, and X is within 2.6 mV of VOCM at tt.
+
+### TIA load pair out of saturation (ss_cold, -FS)
+
+At -FS the output nfet needs its gate near 0.78 V, and the gain node reached 1.48 V on a
+1.71 V supply, 30 mV into the load pfet's triode region. The output level shifts went to half
+density (two units at 5 uA), and the margin is 2 mV.
+
+### TIA tail noise (ss_hot)
+
+Split tails with the degeneration between them turn each tail's noise into a differential
+current, 379 uV at OUT from one tail. One 20 uA tail at the middle of the degeneration makes
+it common mode. The tail still gives 276 uV, because the lifted mirror is slow and does not
+cancel it above about 10 MHz.
+
+### Noise, offset and settling above the block's share (every corner)
+
+Measured on the schematic with the block benches: 894 uV of noise at ss_hot against 480 uV,
+8.7 mV of offset sigma at tt against 3 mV, and 66 / 87 ns of settling at ss_hot against 35 ns.
+The N shunt pair at 29 uA sets most of the noise and offset, and the sensor's control node,
+slewed by the follower's 17 uA, sets the settling.
+
+Attempt 1. Source resistors of 1.66 kOhm on the N shunt, N copy and DUMP shunt (eight times
+that on the replica). Offset sigma fell from 8.7 to 6.9 mV at tt, but the control node rose
+by the resistor drop and the follower's PB units left saturation at ss_cold and +FS (-69 mV,
+a 49 mV deviation from a line). With 0.83 kOhm the margin was still -25 mV.
+
+Attempt 2. A 0.18 V lift of the shunt gates (4 PB units into a resistor above the level
+shift, bypassed) to give attempt 1 its headroom. It cured ss_cold (deviation 0.06 mV, N-to-P
+step 0.013%), but the bypass made a doublet in the SUM loop: with 1.8 pF the SUM loop kept
+37 degrees at +FS and ff_hot, and with 0.29 pF the output overshot 87 mV after a step. With
+the source resistors on top, settling at ss_hot grew to 123 / 96 ns. Both were taken back.
+
+Attempt 3. Settling. A 0.8 pF control node gave 54 / 37 ns at ss_hot but drove X to 330 mV,
+beyond the first stage's linear range, with 27 mV of overshoot and 47 degrees at +FS. A
+1.15 pF node gave 42 / 58 ns with 49 degrees at ff_cold and +FS. A 20 uA follower gave 54 /
+70 ns for 10 uA more supply and more noise. None was kept; the rows stay open.
+
 ## Testbench
 
 ### ADC sampler off near mid-supply (ss_cold)

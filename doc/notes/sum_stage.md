@@ -1,10 +1,14 @@
 # sum_stage
 
-SUM and DUMP are each the source of a flipped voltage follower. The follower is made of VFG units (nfet_01v8_lvt W=2 L=0.5, 5 uA each), 11 at SUM and 12 at DUMP, fed at the drain by a cascoded source of PB units. The follower is itself cascoded, with its cascode gate set by two lvt diodes stacked on the input node, so it sits near 0.4 V of Vds. A wide lvt source follower at 4 uA, bypassed by 1 pF, shifts the control node down to the nfet_01v8 shunt gate (W=36 L=1.8). The level shift gives the follower cascode its drain room at ff_hot and -FS, where the shunt gate falls to about 0.6 V. The nine ladders put about 0.5 pF on SUM and DUMP, which moves the second pole of the FVF loop (gm of the follower over that capacitance) down. A 2.3 pF MIM capacitor on each control node therefore sets the dominant pole.
+SUM and DUMP are each held at VT0 by a class-AB flipped voltage follower. The follower is three VFG units (nfet_01v8_lvt W=2 L=0.5) at 15 uA, cascoded by three more units whose gate sits two lvt diodes above the input node. Its drain, the control node, drives two matched lvt followers of 10 uA each. The first one drives the N shunt (nfet_01v8, eight W=4 L=1 units) directly. The second one drives the P shunt (pfet_01v8, six W=4 L=1 units) through a resistor that carries a controlled current IAB less a fixed 2 uA, bypassed by a MIM capacitor, so the P gate can sit above or below the N gate. Both shunt gates move together with the control node, which gives push-pull with a defined idle. The P shunt reaches SUM through a pfet cascode whose gate is on VSS, which holds its drain one Vsg above ground (1.10 to 1.32 V over corners and states).
 
-The SUM shunt current is copied by a matched device whose drain is held at the SUM level by a regulated cascode (a pfet pair at 4 uA drives an lvt cascode into node X). A cascoded source of 57 PB units cancels the quiescent current at X, so only the signal reaches RT.
+The control node carries 1.8 pF in series with a short res_high_po (1.3 to 1.8 kOhm), which sets the dominant pole against the second pole at SUM (the follower's gm over the SUM capacitance) and adds a zero below it.
 
-The TIA has two stages. The input pair (lvt W=20 L=1) has split 10 uA tails with two RT units between the sources, which lowers Gm so that a small Miller capacitor (0.2 pF with a one-unit nulling resistor) keeps the loop stable while the 20 uA of tail still slews it fast. The output pfet is driven from the gain node. The output sink copies the input side's load current eight times, so it rests at about 80 uA, above the largest RT current, and doubles when X rises. A floating class-AB control needs a pfet and an nfet diode stacked under 1.71 V, which does not fit, so this feedforward sink stands in for it. The tails' NB and NBC reach them through a local RC filter (one RT unit and 0.5 pF each), because the shared bias lines otherwise coupled the TIA to the taps and X rang at 60 MHz. RT is two res_high_po units from X to OUT with CT (0.3 pF) across them.
+IAB comes from a replica inside the cell: one follower unit, one N shunt unit fed 3.5 uA at its control node, the two level shifts at half current and a one-unit P shunt whose current is mirrored against 2 uA of PB units on the AB line. The AB node (3.2 pF) is the only high-impedance node of that loop, and the replica's own shift resistor has no bypass, so the loop has one dominant pole. The SUM and DUMP sensors and the TIA output stage take their IAB sources from AB. Each shunt pair idles at about 29 uA (N) and 11.5 uA (P) at every corner. The two differ by the follower bias and the 2 uA of the cascode-gate diodes, which enter SUM through the follower.
+
+The SUM N shunt current is copied 1:1 into node X by a matched device whose drain a regulated cascode holds at the SUM level (a pfet pair at 4 uA drives an lvt cascode, with 0.4 pF on its gate for the low-current end near -FS). The P shunt current is copied by a matched pfet whose cascode has its gate on VSS as well, so both P drains sit at one level (4 to 7 mV apart). Seventeen PB units, through a pfet cascode that holds them near the resting control-node level, return the follower and diode bias at X. Only the signal current then reaches RT.
+
+The TIA is a two-stage amplifier with RT (two res_high_po units W=0.69 L=13.14) and CT (0.45 pF) from X to OUT. The input pair (lvt W=20 L=1, VOCM on the non-inverting side) has one 20 uA tail at the middle of four RT units of degeneration, so the tail noise is common mode and the linear range at X is about 0.3 V. The mirror load's diode is closed through an lvt follower (a unit of the output level shift type at 5 uA), which lifts the A-side drain to the level of the gain node, so the load pair sees equal drain voltages. The gain node drives a scaled copy of the sensor pair: two level shifts, the same IAB shift to the output pfet gate, and an output pair of ten nfet and twelve pfet W=2 L=0.5 units (the shunt W/L at a quarter of the area, which keeps the level-shift poles high). The output idles at 27 to 36 uA. Miller compensation is 0.14 pF with 20 kOhm in series.
 
 Scaled copies of a bus unit are written as the unit with m and mult, because a single wide device carries the wrong current in this kit.
 
@@ -14,36 +18,135 @@ Scaled copies of a bus unit are written as the unit with m and mult, because a s
 |---|---|---|
 | VDD, VSS | 1.71 to 1.89 V | |
 | VOCM | 0.9 V | gate load only |
-| SUM | VT0 | current input, -45 to +45 uA |
-| DUMP | VT0 | current input, -50 to +50 uA |
+| SUM | VT0 | current input, full scale 0.62 V over RT (40 to 54 uA) |
+| DUMP | VT0 | current input, up to 62/55 of the SUM full scale |
 | OUT | VOCM + RT I(SUM) | into 1 kOhm and 1 pF |
-| PB, PBC, NB, NBC | bias bus | 1 uA units |
-| VFG | about 1.05 V at tt | follower gate level |
+| PB, PBC, NB, NBC | bias bus | 1 uA units, NB and NBC filtered again inside for the TIA tail |
+| VFG | about 1.05 V at tt | gate load only |
+
+Internal nets that the element benches probe: x (node X), sum_gate and dump_gate (N shunt gates).
+
+## Benches
+
+All figures below are from the schematic, run with tools/blockrun.py on the block benches in benches/blocks/, at the five corners of the locked limits file. The stand-ins are ideal: a bias bus of diode-connected units fed by current sources, VT0 from a tap input device (W=5 L=2) at 4.5 uA, VFG from a follower unit at VT0 behind one RT unit and 1 pF, and ladders as a resistor to VT0 (3 kOhm in the DC, transient and noise benches, 9 kOhm and 0.6 pF in the loop bench, 9 kOhm in the offset bench). Full scale in the DC and loop benches is 0.62 V over two bare RT units at the corner, with DUMP at 62/55 of it and the same sign.
+
+| Bench | Figures |
+|---|---|
+| sum_stage_dc | transfer, RT error, INL, N-to-P gain step, levels, idle currents, supply by branch, saturation margins, Rin |
+| sum_stage_loop | closed-loop responses at SUM, DUMP, OUT and X, judged with measure.stability |
+| sum_stage_tran | full-scale step of +-40 uA with 1 ns edges into SUM, settling to 1% at the ADC capacitor |
+| sum_stage_noise | .noise at OUT from 1 kHz to 50 MHz with per-device contributions |
+| sum_stage_offset | DC sensitivity of OUT to a 1 mV threshold step of each device, times its Pelgrom sigma |
 
 ## Results
 
-Netlist: schematic, with ideal stand-ins for the bias bus, for VT0 (a tap input device at 3.5 uA), and for the ladders (a current source with 3 kOhm to VT0 in the DC, transient and noise benches, 9 kOhm and 0.6 pF in the loop bench). The full-scale states are +-35 uA at tt and +-30 uA at ss_hot in the DC bench, and +-30 uA in the loop bench. The loop margins are the pole-fit margins of benches/blocks/sum_stage_loop.sp, judged by measure.stability.
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| block supply at zero input, uA | 217.7 | 212.5 | 217.2 | 218.4 | 222.3 |
+| SUM N / P shunt idle, uA | 29.0 / 11.5 | 28.6 / 11.7 | 29.0 / 11.5 | 29.0 / 11.5 | 29.2 / 11.3 |
+| output N / P idle, uA | 31.2 / 31.8 | 27.4 / 27.5 | 30.9 / 31.6 | 31.9 / 32.5 | 35.3 / 36.3 |
+| P shunt at +FS (SUM), uA | 5.1 | 5.4 | 5.7 | 4.4 | 4.7 |
+| N shunt at -FS (SUM), uA | 4.3 | 5.2 | 6.0 | 2.7 | 3.3 |
+| RT error against two bare units, % | -0.40 | -1.15 | -0.70 | -0.31 | -0.35 |
+| deviation from a line over full scale, mV | 0.06 | 0.35 | 0.12 | 0.04 | 0.06 |
+| N-to-P gain step at zero current, % | 0.018 | 0.025 | -0.001 | 0.012 | 0.020 |
+| OUT - VOCM at zero, own (bench stand-in removed), mV | 1.6 | 2.5 | 1.1 | 1.4 | -1.4 |
+| X - VOCM at zero / +FS / -FS, mV | 2.6 / 1.6 / 3.6 | 7.4 / 5.3 / 11.3 | 3.6 / 2.1 / 5.3 | 1.9 / 0.9 / 2.7 | -0.7 / -1.8 / 0.1 |
+| Rin SUM at zero / +FS / -FS, Ohm | 3.4 / 3.0 / 4.2 | 10.1 / 16.8 / 7.3 | 7.1 / 8.5 / 6.9 | 2.1 / 1.6 / 2.8 | 2.7 / 1.9 / 3.8 |
+| worst saturation margin over the states, mV | 82 (xmop) | 2 (xmtlb) | -26 (xmop, +FS) | 185 (xmop) | 43 (xmpk) |
+| worst loop margin, deg | 54.7 (OUT, -FS) | 56.6 (SUM, +FS) | 56.9 (OUT, -FS) | 54.0 (SUM, +FS) | 53.8 (SUM, +FS) |
+| output noise, block alone, uV rms | 800 | 740 | 894 | 700 | 877 |
+| offset sigma, block alone, mV | 8.7 | 10.2 | 9.2 | 8.1 | 7.3 |
 
-| Figure | tt | ss_hot | Bench |
-|---|---|---|---|
-| RT error against two units measured in the same run, % | -0.20 | -0.23 | sum_stage_dc |
-| worst deviation from a line, mV | 0.13 | 0.08 | sum_stage_dc |
-| OUT - VOCM at zero input, mV | 11.3 | 14.1 | sum_stage_dc |
-| SUM - VT0 at zero input, mV | -1.76 | -2.10 | sum_stage_dc |
-| X - VOCM at zero / +FS / -FS, mV | 2.0 / 0.7 / 3.7 | 2.4 / -119 / 41 | sum_stage_dc |
-| Rin SUM at zero / +FS / -FS, Ohm | 0.31 / 0.23 / 1.15 | 0.48 / 0.61 / 1.78 | sum_stage_dc |
-| follower Vds - Vdsat, mV | 297 | 240 | sum_stage_dc |
-| worst signal-path saturation margin, mV | 103 | 24 | sum_stage_dc |
-| supply current at zero input, uA | 302 | 302 | sum_stage_dc |
-| worst loop margin, deg | 40.7 (X, -FS) | 57.3 (SUM, +FS) | sum_stage_loop |
-| settling to 1% of a 70 uA step, rise / fall, ns | 58 / 85 | 88 / 104 | sum_stage_tran |
-| output noise 1 kHz to 50 MHz, uV rms | 1139 | 1259 | sum_stage_noise |
-| noise density at 1 MHz, nV/rtHz | 221 | 270 | sum_stage_noise |
+The own offset at zero removes the current that the bench's 3 kOhm stand-in draws because SUM sits 1.4 to 3.1 mV below VT0; SUM and DUMP sit at the same level, so in the element that current is not there. Rin at ss_cold and +FS (16.8 Ohm) is still 345 times below 5.8 kOhm, the nine ladders' value at ff_cold, and more against the ladders' own value at ss_cold. The -26 mV at ss_hot is the output pfet at +FS, with OUT at 1.53 V on a 1.71 V supply; X stays within 2.1 mV there, so the loop still holds.
 
-The offset at zero input comes almost wholly from SUM sitting about 2 mV below VT0 into the bench's 3 kOhm stand-in. In the element the ladders are driven by current sources, so what counts there is the SUM to DUMP difference, which is under 0.1 mV. The ss_hot transient and DC states drive a larger step than that corner's full scale (0.6 V / 19.6 kOhm is 31 uA), so X leaves VOCM by up to 119 mV there.
+## Budgets
+
+### Supply by branch
+
+Measured at zero input, from the supply_* figures of sum_stage_dc (every device of the cell that draws from VDD). The bench's own stand-ins add 12.5 uA to its idd figure.
+
+| Branch | Plan, uA | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| SUM follower and cascode-gate diodes | | 16.8 | 16.4 | 16.9 |
+| SUM P shunt (returns through the N shunt) | | 11.5 | 11.7 | 11.3 |
+| SUM copies: P copy, follower cancel, regulated cascode | | 32.2 | 32.2 | 32.2 |
+| idle replica | | 18.4 | 18.3 | 18.4 |
+| SUM sensor with copies, cancel and replica | 75 | 78.9 | 78.6 | 78.8 |
+| SUM level shifts (two followers, IAB and I0) | 20 with the cascodes | 21.9 | 21.9 | 22.0 |
+| DUMP sensor with its level shifts | 30 | 50.2 | 50.0 | 50.2 |
+| TIA first stage with the mirror lift | 45 with the output | 23.8 | 23.5 | 24.1 |
+| TIA output with its level shifts | | 42.8 | 38.5 | 47.3 |
+| total | 170 | 217.7 | 212.5 | 222.3 |
+
+At -FS the block draws 272 (tt) to 292 uA (ff_cold), because the P shunts and the P copy carry the signal from VDD.
+
+### Noise by device
+
+Output noise from 1 kHz to 50 MHz at ss_hot, sum_stage_noise, the DUT's per-device contributions summed in power (the stand-ins are left out). The plan allows 480 uV in all.
+
+| Source | ss_hot, uV | tt, uV |
+|---|---|---|
+| SUM N copy (xmcp) | 386 | 356 |
+| SUM N shunt (xmss) | 299 | 286 |
+| SUM N level shift and its NB sink (xmsl, xmsli) | 385 | 339 |
+| SUM follower and its PB bias (xmsf, xmsp) | 331 | 290 |
+| follower cancel (xmxp) | 143 | 133 |
+| SUM P copy and P shunt (xmpc, xmsps) | 162 | 155 |
+| TIA tail, loads, lift and pair (xmtt, xmtlb, xmtla, xmtf, xmtfi, xmta, xmtb) | 469 | 405 |
+| everything else (RT, output stage, replica, DUMP) | 196 | 164 |
+| block alone | 894 | 800 |
+
+The density at 1 MHz is 223 nV/rtHz at ss_hot with the stand-ins. The N shunt gate carries the level-shift noise to the copy above the SUM loop's bandwidth, and the N pair at 29 uA is the largest single group.
+
+### Settling by stage
+
+sum_stage_tran, a -40 to +40 uA step into SUM with 1 ns edges, 1% of the step at the ADC capacitor.
+
+| Stage | Plan | tt | ss_hot | ff_hot |
+|---|---|---|---|---|
+| SUM copy current, t90 after the edge | SUM loop above 60 MHz | 24.8 ns | 33.8 ns | 24.5 ns |
+| X excursion up / down | linear within 200 mV | 206 / 152 mV | 233 / 160 mV | 188 / 129 mV |
+| OUT slew rise / fall, V/us | 100 both ways | 51 / 69 | 43 / 58 | 50 / 72 |
+| settling rise / fall to 1%, ns | 35 | 48 / 63 | 66 / 87 | 42 / 58 |
+
+At ss_cold and ff_cold the settling is 57 / 71 and 32 / 46 ns, and the copy current's t90 is 26.1 and 18.4 ns.
+
+The sensor, not the TIA, sets the time. A positive step cuts the follower off, and its 17 uA then slew the 1.8 pF control node by about 0.17 V (T4 foresaw this). A smaller control-node capacitor speeds the sensor but then drives X beyond the first stage's linear range (see doc/failures.md).
+
+### Offset by device
+
+sum_stage_offset at tt: each device's DC sensitivity times its Pelgrom sigma (3.4, 5.5 and 5.9 mV um over the root of its whole area). The plan's share for this block is about 3 mV.
+
+| Device | Area, um2 | Sigma of Vth, mV | OUT per mV | Share, mV |
+|---|---|---|---|---|
+| SUM follower (xmsf) | 3 | 3.18 | 1.30 | 4.14 |
+| SUM N shunt (xmss) | 32 | 0.60 | 6.59 | 3.96 |
+| SUM N copy (xmcp) | 32 | 0.60 | 6.54 | 3.92 |
+| SUM P copy (xmpc) | 24 | 1.20 | 2.07 | 2.50 |
+| SUM P shunt (xmsps) | 24 | 1.20 | 2.07 | 2.49 |
+| follower bias (xmsp) | 60 | 0.76 | 2.96 | 2.25 |
+| follower cancel (xmxp) | 68 | 0.72 | 2.38 | 1.70 |
+| TIA load pair (xmtla, xmtlb) | 16 each | 1.48 | 0.91 | 1.34, 1.36 |
+| TIA input pair (xmta, xmtb) | 20 each | 1.23 | 1.00 | 1.23, 1.23 |
+| cascode-gate diode bias (xmsbp) | 8 | 2.09 | 0.25 | 0.53 |
+| all others | | | | under 0.2 each |
+| total | | | | 8.70 |
+
+The follower's share is its threshold moving SUM against VT0 through the 9 kOhm stand-in. In the element the DUMP follower adds the same through the ladders, because the SUM-to-DUMP level difference is what reaches OUT. The N pair's share follows from its transconductance at 29 uA (0.49 mS) through RT.
 
 ## Not met
 
-- The TIA rests at 80 uA in its output and 20 uA in its tails, so the stage draws about 300 uA at tt against its 230 uA share of the 480 uA row.
-- Settling of this stage alone takes 58 to 104 ns for a 1 ns current step. The element's settling row is missed (see the README).
-- The stage alone makes 1.14 to 1.26 mV of output noise, above the element's 1 mV row. The SUM shunt and its copy are the largest contributors.
+- Supply: 218 uA at tt against the 170 uA share. The DUMP sensor (50 uA) has the full SUM structure, and the TIA output idles at 31 uA.
+- Noise: 894 uV at ss_hot against 480 uV. The N shunt pair, the N level shift and the TIA first stage each give 385 to 490 uV.
+- Offset: 8.7 mV sigma at tt against the 3 mV share.
+- Settling: 66 ns (rise) and 87 ns (fall) at ss_hot against 35 ns; the SUM copy current alone needs 34 ns to reach 90%.
+- The output pfet leaves saturation at ss_hot and +FS by 26 mV.
+- SUM loop bandwidth: the margins are 54 to 76 degrees, but with 0.6 pF at SUM the loop settles the copy current in about 34 ns rather than the 60 MHz of T4.
+
+## Not run
+
+- The element benches (kernels, settling, noise, offset, summing, stability, startup) with this cell: the taps and bias in this worktree are the old ones.
+- A mismatch run of the block; the offset figure is the per-device table above.
+- Start-up from .ic at the rails, and the replica's settling after power-up.
+- The crossings outside the five corners, and any extracted netlist.
