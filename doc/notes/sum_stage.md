@@ -1,10 +1,10 @@
 # sum_stage
 
-SUM and DUMP are each held at VT0 by a class-AB flipped voltage follower. The follower is three VFG units (nfet_01v8_lvt W=2 L=0.5) at 15 uA, cascoded by three more units whose gate sits two lvt diodes above the input node. Its drain, the control node, drives two matched lvt followers of 10 uA each. The first one drives the N shunt (nfet_01v8, eight W=4 L=1 units) directly. The second one drives the P shunt (pfet_01v8, six W=4 L=1 units) through a resistor that carries a controlled current IAB less a fixed 2 uA, bypassed by a MIM capacitor, so the P gate can sit above or below the N gate. Both shunt gates move together with the control node, which gives push-pull with a defined idle. The P shunt reaches SUM through a pfet cascode whose gate is on VSS, which holds its drain one Vsg above ground (1.10 to 1.32 V over corners and states).
+SUM and DUMP are each held at VT0 by a class-AB flipped voltage follower. At SUM the follower is three VFG units (nfet_01v8_lvt W=2 L=0.5) at 15 uA, cascoded by three more units whose gate sits two lvt diodes above the input node. Its drain, the control node, drives two matched lvt followers of 10 uA each. DUMP has no copy, so its follower is two units at 10 uA and its level shifts run at 5 uA, with the shift resistor doubled. The first one drives the N shunt (nfet_01v8, eight W=4 L=1 units) directly. The second one drives the P shunt (pfet_01v8, six W=4 L=1 units) through a resistor that carries a controlled current IAB less a fixed 2 uA, bypassed by a MIM capacitor, so the P gate can sit above or below the N gate. Both shunt gates move together with the control node, which gives push-pull with a defined idle. The P shunt reaches SUM through a pfet cascode whose gate is on VSS, which holds its drain one Vsg above ground (1.10 to 1.32 V over corners and states).
 
-The control node carries 1.8 pF in series with a short res_high_po (1.3 to 1.8 kOhm), which sets the dominant pole against the second pole at SUM (the follower's gm over the SUM capacitance) and adds a zero below it.
+The control node carries 1.8 pF (2.6 pF at DUMP) in series with a short res_high_po (1.3 to 1.8 kOhm), which sets the dominant pole against the second pole at SUM (the follower's gm over the SUM capacitance) and adds a zero below it.
 
-IAB comes from a replica inside the cell: one follower unit, one N shunt unit fed 3.5 uA at its control node, the two level shifts at half current and a one-unit P shunt whose current is mirrored against 2 uA of PB units on the AB line. The AB node (3.2 pF) is the only high-impedance node of that loop, and the replica's own shift resistor has no bypass, so the loop has one dominant pole. The SUM and DUMP sensors and the TIA output stage take their IAB sources from AB. Each shunt pair idles at about 29 uA (N) and 11.5 uA (P) at every corner. The two differ by the follower bias and the 2 uA of the cascode-gate diodes, which enter SUM through the follower.
+IAB comes from a replica inside the cell: one follower unit, one N shunt unit fed 3.5 uA at its control node, the two level shifts at half current and a one-unit P shunt whose current is mirrored against 2 uA of PB units on the AB line. The AB node (3.2 pF) is the only high-impedance node of that loop, and the replica's own shift resistor has no bypass, so the loop has one dominant pole. The SUM and DUMP sensors and the TIA output stage take their IAB sources from AB. The SUM shunts idle at about 29 uA (N) and 11.5 uA (P) at every corner, and the DUMP shunts at 25 and 12.7 uA. N and P differ by the follower bias and the 2 uA of the cascode-gate diodes, which enter the node through the follower.
 
 The SUM N shunt current is copied 1:1 into node X by a matched device whose drain a regulated cascode holds at the SUM level (a pfet pair at 4 uA drives an lvt cascode, with 0.4 pF on its gate for the low-current end near -FS). The P shunt current is copied by a matched pfet whose cascode has its gate on VSS as well, so both P drains sit at one level (4 to 7 mV apart). Seventeen PB units, through a pfet cascode that holds them near the resting control-node level, return the follower and diode bias at X. Only the signal current then reaches RT.
 
@@ -42,8 +42,9 @@ All figures below are from the schematic, run with tools/blockrun.py on the bloc
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| block supply at zero input, uA | 217.7 | 212.5 | 217.2 | 218.4 | 222.3 |
+| block supply at zero input, uA | 203.0 | 197.8 | 202.5 | 203.8 | 207.6 |
 | SUM N / P shunt idle, uA | 29.0 / 11.5 | 28.6 / 11.7 | 29.0 / 11.5 | 29.0 / 11.5 | 29.2 / 11.3 |
+| DUMP N / P shunt idle, uA | 25.3 / 12.7 | 24.9 / 12.9 | 25.3 / 12.7 | 25.3 / 12.7 | 25.5 / 12.6 |
 | output N / P idle, uA | 31.2 / 31.8 | 27.4 / 27.5 | 30.9 / 31.6 | 31.9 / 32.5 | 35.3 / 36.3 |
 | P shunt at +FS (SUM), uA | 5.1 | 5.4 | 5.7 | 4.4 | 4.7 |
 | N shunt at -FS (SUM), uA | 4.3 | 5.2 | 6.0 | 2.7 | 3.3 |
@@ -54,8 +55,9 @@ All figures below are from the schematic, run with tools/blockrun.py on the bloc
 | X - VOCM at zero / +FS / -FS, mV | 2.6 / 1.6 / 3.6 | 7.4 / 5.3 / 11.3 | 3.6 / 2.1 / 5.3 | 1.9 / 0.9 / 2.7 | -0.7 / -1.8 / 0.1 |
 | Rin SUM at zero / +FS / -FS, Ohm | 3.4 / 3.0 / 4.2 | 10.1 / 16.8 / 7.3 | 7.1 / 8.5 / 6.9 | 2.1 / 1.6 / 2.8 | 2.7 / 1.9 / 3.8 |
 | worst saturation margin over the states, mV | 82 (xmop) | 2 (xmtlb) | -26 (xmop, +FS) | 185 (xmop) | 43 (xmpk) |
-| worst loop margin, deg | 54.7 (OUT, -FS) | 56.6 (SUM, +FS) | 56.9 (OUT, -FS) | 54.0 (SUM, +FS) | 53.8 (SUM, +FS) |
-| output noise, block alone, uV rms | 800 | 740 | 894 | 700 | 877 |
+| worst loop margin, deg | 54.3 (OUT, +FS) | 56.7 (SUM, +FS) | 56.9 (OUT, -FS) | 54.2 (SUM, +FS) | 54.4 (SUM, +FS) |
+| DUMP loop, worst of three states, deg | 70.1 | 66.7 | 69.7 | 68.4 | 69.9 |
+| output noise, block alone, uV rms | 801 | 740 | 895 | 700 | 877 |
 | offset sigma, block alone, mV | 8.7 | 10.2 | 9.2 | 8.1 | 7.3 |
 
 The own offset at zero removes the current that the bench's 3 kOhm stand-in draws because SUM sits 1.4 to 3.1 mV below VT0; SUM and DUMP sit at the same level, so in the element that current is not there. Rin at ss_cold and +FS (16.8 Ohm) is still 345 times below 5.8 kOhm, the nine ladders' value at ff_cold, and more against the ladders' own value at ss_cold. The -26 mV at ss_hot is the output pfet at +FS, with OUT at 1.53 V on a 1.71 V supply; X stays within 2.1 mV there, so the loop still holds.
@@ -74,12 +76,12 @@ Measured at zero input, from the supply_* figures of sum_stage_dc (every device 
 | idle replica | | 18.4 | 18.3 | 18.4 |
 | SUM sensor with copies, cancel and replica | 75 | 78.9 | 78.6 | 78.8 |
 | SUM level shifts (two followers, IAB and I0) | 20 with the cascodes | 21.9 | 21.9 | 22.0 |
-| DUMP sensor with its level shifts | 30 | 50.2 | 50.0 | 50.2 |
+| DUMP sensor with its level shifts | 30 | 35.5 | 35.4 | 35.5 |
 | TIA first stage with the mirror lift | 45 with the output | 23.8 | 23.5 | 24.1 |
 | TIA output with its level shifts | | 42.8 | 38.5 | 47.3 |
-| total | 170 | 217.7 | 212.5 | 222.3 |
+| total | 170 | 203.0 | 197.8 | 207.6 |
 
-At -FS the block draws 272 (tt) to 292 uA (ff_cold), because the P shunts and the P copy carry the signal from VDD.
+At -FS the block draws 260 (tt) to 281 uA (ff_cold), because the P shunts and the P copy carry the signal from VDD.
 
 ### Noise by device
 
@@ -95,7 +97,7 @@ Output noise from 1 kHz to 50 MHz at ss_hot, sum_stage_noise, the DUT's per-devi
 | SUM P copy and P shunt (xmpc, xmsps) | 162 | 155 |
 | TIA tail, loads, lift and pair (xmtt, xmtlb, xmtla, xmtf, xmtfi, xmta, xmtb) | 469 | 405 |
 | everything else (RT, output stage, replica, DUMP) | 196 | 164 |
-| block alone | 894 | 800 |
+| block alone | 895 | 801 |
 
 The density at 1 MHz is 223 nV/rtHz at ss_hot with the stand-ins. The N shunt gate carries the level-shift noise to the copy above the SUM loop's bandwidth, and the N pair at 29 uA is the largest single group.
 
@@ -137,7 +139,7 @@ The follower's share is its threshold moving SUM against VT0 through the 9 kOhm 
 
 ## Not met
 
-- Supply: 218 uA at tt against the 170 uA share. The DUMP sensor (50 uA) has the full SUM structure, and the TIA output idles at 31 uA.
+- Supply: 203 uA at tt against the 170 uA share, which with the taps' 270 and the bias's 25 uA puts the element at about 498 uA against 480. The idle replica (18 uA) and the TIA output idle (31 uA) are the largest items outside the plan; fewer output units cost the TIA 7 degrees.
 - Noise: 894 uV at ss_hot against 480 uV. The N shunt pair, the N level shift and the TIA first stage each give 385 to 490 uV.
 - Offset: 8.7 mV sigma at tt against the 3 mV share.
 - Settling: 66 ns (rise) and 87 ns (fall) at ss_hot against 35 ns; the SUM copy current alone needs 34 ns to reach 90%.
