@@ -60,8 +60,11 @@ the 10 ns was the mirror gate node PG (W=20 L=2 pfets against 1/gm). Attempt 1: 
 8.6 ns at ss_hot. Attempt 2: copy-B cascode W=10 L=1, 9.8 ns. Attempt 3: an RC delay of 4.3 kOhm
 and 2 pF on copy A's gate loaded the tail-gate node and left 190 ns tails. Attempt 4: PG driven by
 an lvt follower from the mirror's input drain, with small degenerated pfets, 5.2 ns at ss_hot and
-3.3 to 5.3 ns over the corners, kept. The rest is loop B's tail following its gate later and the
-copy-B cascode. Open.
+3.3 to 5.3 ns over the corners, kept. Attempt 5: a res_high_po alone in copy A's gate (about
+15 kOhm against the gate) gave 1.8 / 2.6 ns at ss_hot but slowed full-scale settling from 35 / 44
+to 38 / 51 ns, and 29 kOhm gave -1.4 / 0.1 ns with 43 / 60 ns, so it was left out. A smaller
+copy-B cascode (W=2.5 L=1) gave 4.1 / 4.6 ns but a 1.3 mV systematic offset at ss_cold. The rest
+is loop B's tail following its gate later and the copy-B cascode. Open.
 
 ### Local loop slower than 60 MHz (every corner)
 

@@ -91,6 +91,13 @@ Bench benches/blocks/bias_vref.sp puts nine taps, each into 25 kOhm at VT0, on a
 
 With all nine codes at +1 a VREF error reaches OUT about three times over, so the 4 pF first sized for the kick left up to 4.5 mV at OUT at the sampling time, against 0.15 mV with no capacitor. The 1 pF halves the kick and leaves 0.3 mV on VREF (0.46 mV at ff_hot). Over the five corners the kept capacitor gives kicks of 11.4 to 21.2 mV.
 
+## Element check with the first-cut summing stage
+
+The element benches were run once at ss_hot as a sanity check, with this block and tap_vi but the first-cut sum_stage (sized for the old currents), so their figures judge neither block:
+
+- noise (`signoff sim ... noise --corner ss_hot`, per-device shares from a copy of its deck): 1310 uV at OUT in all, of which the bias block is 57.8 uV, the nine taps 552 uV, the ladders 107 uV and the summing stage 1079 uV. The first cut's bias share was 588 uV. The bias share is now dominated by the PMOS master (its two NB sinks 28 uV each, its two pfets 16 uV each), whose low-frequency noise the filters do not reach and which the first-cut summing stage copies into 172 PB units.
+- settling (`signoff sim ... settling --corner ss_hot`): 71 ns rising and 116 ns falling. Netlist copies of the same run give 51 ns rising with the VFG filter removed, 51 ns with the other filters removed, and 74 ns with a 10 kOhm VFG filter. The extra 4 mV of slow overshoot that crosses the 1% band therefore comes with a VFG held steady by its capacitor, not with the filter's own recovery. This should be read again with the new summing stage.
+
 ## Not met
 
 - PBC settles in 2.6 to 2.7 us at ss_cold and ss_hot against about 2.5 us.

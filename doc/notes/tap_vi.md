@@ -69,7 +69,7 @@ Against the first cut at ss_hot, n_body moved from 1.154 to 1.167 (1.167 assumed
 
 The output conductance is unchanged at about 2.6 MOhm (tt, offset_na_hi - offset_na_lo over 0.3 V).
 
-The largest shares of the integrated output noise at ss_hot (tap_vi_noise, nA rms of 20.96 in total) are copies B and A 7.1 and 7.0, tails B and A 5.6 and 5.2, the copy source resistors 4.5 and 4.5, level-shift followers and their sinks 3.8 to 4.2, input devices 3.5 and 3.1, mirror resistors 3.4 each, tail source resistors 3.1 and 2.9, loop-zero resistors 2.9 and 2.6, RDEG 5.2 for all nine units, and each top unit 2.0. The bench's own NB master adds 2.1.
+In the element noise bench at ss_hot (run once as a sanity check with the first-cut summing stage) the nine taps give 552 uV at OUT against the 680 uV share. The largest shares of the integrated output noise at ss_hot (tap_vi_noise, nA rms of 20.96 in total) are copies B and A 7.1 and 7.0, tails B and A 5.6 and 5.2, the copy source resistors 4.5 and 4.5, level-shift followers and their sinks 3.8 to 4.2, input devices 3.5 and 3.1, mirror resistors 3.4 each, tail source resistors 3.1 and 2.9, loop-zero resistors 2.9 and 2.6, RDEG 5.2 for all nine units, and each top unit 2.0. The bench's own NB master adds 2.1.
 
 ## Offset
 
