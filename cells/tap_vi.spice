@@ -88,7 +88,7 @@ XCCB MD VREF YB VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=2 ad=1.45 as=1.45 pd=10.58
 * The mirror gate PG is driven by an lvt follower from the input drain MD, so PG may sit low at
 * ss_cold and the copy-B cascode still works into MD near 1 V. The resistors set the matching, and
 * the small pfets keep PG fast.
-XMIN MD PG MSI VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ no cascode, MD swings 0.7 to 1.4 V over the corners
+XMIN MD PG MSI VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ no cascode, MD swings 0.7 to 1.5 V over the corners
 XRMI VDD MSI VSS sky130_fd_pr__res_high_po W=0.69 L=70 $ about 33 kOhm, 0.15 V at IB
 XMOUT MXO PG MSO VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRMO VDD MSO VSS sky130_fd_pr__res_high_po W=0.69 L=70
