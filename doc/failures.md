@@ -188,6 +188,12 @@ beyond the first stage's linear range, with 27 mV of overshoot and 47 degrees at
 1.15 pF node gave 42 / 58 ns with 49 degrees at ff_cold and +FS. A 20 uA follower gave 54 /
 70 ns for 10 uA more supply and more noise. None was kept; the rows stay open.
 
+Attempt 4. The falling step. SUM recovers from -11 mV at 40 ns after the edge with a time
+constant near 35 ns, while the P shunt gate settles through its 93 kOhm shift resistor. A
+3.2 pF bypass instead of 1.25 pF gave 82 ns at ss_hot (from 87). A quarter of the resistor
+with four times IAB and I0 gave 70 ns for about 15 uA more supply, which the supply row
+cannot take. Neither was kept.
+
 ## Testbench
 
 ### ADC sampler off near mid-supply (ss_cold)

@@ -114,7 +114,7 @@ sum_stage_tran, a -40 to +40 uA step into SUM with 1 ns edges, 1% of the step at
 
 At ss_cold and ff_cold the settling is 57 / 71 and 32 / 46 ns, and the copy current's t90 is 26.1 and 18.4 ns.
 
-The sensor, not the TIA, sets the time. A positive step cuts the follower off, and its 17 uA then slew the 1.8 pF control node by about 0.17 V (T4 foresaw this). A smaller control-node capacitor speeds the sensor but then drives X beyond the first stage's linear range (see doc/failures.md).
+The sensor, not the TIA, sets the time. A positive step cuts the follower off, and its 17 uA then slew the 1.8 pF control node by about 0.17 V (T4 foresaw this). A negative step hands the current to the P shunt, whose gate follows its level shift only partly through the bypass capacitor and the rest through the 93 kOhm shift resistor, so SUM sits 11 mV below VT0 40 ns after the edge and recovers with a time constant near 35 ns. A smaller control-node capacitor speeds the sensor but then drives X beyond the first stage's linear range (see the design failures, sum_stage).
 
 ### Offset by device
 
