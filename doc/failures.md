@@ -60,8 +60,11 @@ the 10 ns was the mirror gate node PG (W=20 L=2 pfets against 1/gm). Attempt 1: 
 8.6 ns at ss_hot. Attempt 2: copy-B cascode W=10 L=1, 9.8 ns. Attempt 3: an RC delay of 4.3 kOhm
 and 2 pF on copy A's gate loaded the tail-gate node and left 190 ns tails. Attempt 4: PG driven by
 an lvt follower from the mirror's input drain, with small degenerated pfets, 5.2 ns at ss_hot and
-3.3 to 5.3 ns over the corners, kept. The rest is loop B's tail following its gate later and the
-copy-B cascode. Open.
+3.3 to 5.3 ns over the corners, kept. Attempt 5: a res_high_po alone in copy A's gate (about
+15 kOhm against the gate) gave 1.8 / 2.6 ns at ss_hot but slowed full-scale settling from 35 / 44
+to 38 / 51 ns, and 29 kOhm gave -1.4 / 0.1 ns with 43 / 60 ns, so it was left out. A smaller
+copy-B cascode (W=2.5 L=1) gave 4.1 / 4.6 ns but a 1.3 mV systematic offset at ss_cold. The rest
+is loop B's tail following its gate later and the copy-B cascode. Open.
 
 ### Local loop slower than 60 MHz (every corner)
 
@@ -250,6 +253,12 @@ Attempt 3. Settling. A 0.8 pF control node gave 54 / 37 ns at ss_hot but drove X
 beyond the first stage's linear range, with 27 mV of overshoot and 47 degrees at +FS. A
 1.15 pF node gave 42 / 58 ns with 49 degrees at ff_cold and +FS. A 20 uA follower gave 54 /
 70 ns for 10 uA more supply and more noise. None was kept; the rows stay open.
+
+Attempt 4. The falling step. SUM recovers from -11 mV at 40 ns after the edge with a time
+constant near 35 ns, while the P shunt gate settles through its 93 kOhm shift resistor. A
+3.2 pF bypass instead of 1.25 pF gave 82 ns at ss_hot (from 87). A quarter of the resistor
+with four times IAB and I0 gave 70 ns for about 15 uA more supply, which the supply row
+cannot take. Neither was kept.
 
 ## Testbench
 
