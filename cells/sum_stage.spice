@@ -13,13 +13,13 @@ XRSZ sum_cz VSS VSS sky130_fd_pr__res_high_po W=0.69 L=3.5
 
 * SUM LEVEL SHIFTS
 XMSL VDD sum_ctl sum_gate VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
-XMSLI sum_gate NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=10 m=10
+XMSLI sum_gate sen_nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=10 m=10
 XMSM VDD sum_ctl sum_s2 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2 $ matched to XMSL, so sum_s2 follows the N shunt gate
-XMSMI sum_s2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=10 m=10
+XMSMI sum_s2 sen_nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=10 m=10
 XRSAB sum_pg sum_s2 VSS sky130_fd_pr__res_high_po W=0.69 L=184 $ P gate sits R (IAB - I0) above the N gate
 XCSAB sum_pg sum_s2 sky130_fd_pr__cap_mim_m3_1 W=25 L=25 $ bypass, 4 times the P gate load
 XMSAB sum_pg AB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=6 m=6
-XMSA0 sum_pg NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
+XMSA0 sum_pg sen_nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
 
 * SUM SHUNTS
 XMSS SUM sum_gate VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=8 m=8
@@ -57,13 +57,13 @@ XRDZ dump_cz VSS VSS sky130_fd_pr__res_high_po W=0.69 L=2.5
 
 * DUMP LEVEL SHIFTS
 XMDL VDD dump_ctl dump_gate VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDLI dump_gate NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=5 m=5
+XMDLI dump_gate sen_nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=5 m=5
 XMDM VDD dump_ctl dump_s2 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDMI dump_s2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=5 m=5
+XMDMI dump_s2 sen_nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=5 m=5
 XRDAB dump_pg dump_s2 VSS sky130_fd_pr__res_high_po W=0.69 L=368
 XCDAB dump_pg dump_s2 sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 XMDAB dump_pg AB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=3 m=3
-XMDA0 dump_pg NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDA0 dump_pg sen_nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DUMP SHUNTS
 XMDS DUMP dump_gate VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=8 m=8
@@ -80,12 +80,12 @@ XMQF q_ctl VFG q_sum VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 p
 XMQS q_sum q_gate VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCQC q_ctl VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XMQL VDD q_ctl q_gate VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMQLI q_gate NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=5 m=5
+XMQLI q_gate sen_nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=5 m=5
 XMQM VDD q_ctl q_s2 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMQMI q_s2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=5 m=5
+XMQMI q_s2 sen_nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=5 m=5
 XRQAB q_pg q_s2 VSS sky130_fd_pr__res_high_po W=0.69 L=368
 XMQAB q_pg AB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=3 m=3
-XMQA0 q_pg NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQA0 q_pg sen_nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQPS q_pd q_pg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMQPK q_det VSS q_pd VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -97,7 +97,11 @@ XMQE AB q_det VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps
 XMQR AB PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 XCQE AB VDD sky130_fd_pr__cap_mim_m3_1 W=40 L=40 $ dominant pole, the replica gate node has no bypass
 
-* TIA BIAS FILTER
+* BIAS FILTERS
+* Every NB load of this cell sits behind one of two local filters. The level-shift sinks see
+* their sources swing, and on the shared NB line they coupled the output to the taps.
+XRFS NB sen_nb VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
+XCFS sen_nb VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 XRFN NB tia_nb VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
 XCFN tia_nb VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 XRFC NBC tia_nbc VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
@@ -119,24 +123,24 @@ XMTLB tia_ctl tia_mir VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd
 * The load diode is closed through a follower unit like the output level shift, so tia_a rests
 * near tia_ctl and the load pair sees equal drain voltages.
 XMTF VDD tia_a tia_mir VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
-XMTFI tia_mir NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=5 m=5
+XMTFI tia_mir tia_nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=5 m=5
 XCTA tia_a VDD sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
 * OUTPUT LEVEL SHIFTS
 * The output pair is a scaled sensor pair on the same AB line, so the replica sets its idle too.
-XMOL VDD tia_ctl tia_ng VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2 $ half density lowers tia_ctl, which keeps the load pair saturated at ss_cold
-XMOLI tia_ng NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=5 m=5
-XMOM VDD tia_ctl tia_s2 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
-XMOMI tia_s2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=5 m=5
+XMOL VDD tia_ctl tia_ng VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4 $ half density lowers tia_ctl, which keeps the load pair saturated at ss_cold
+XMOLI tia_ng tia_nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=10 m=10
+XMOM VDD tia_ctl tia_s2 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
+XMOMI tia_s2 tia_nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=10 m=10
 XROAB tia_pg tia_s2 VSS sky130_fd_pr__res_high_po W=0.69 L=368
-XCOAB tia_pg tia_s2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCOAB tia_pg tia_s2 sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 XMOAB tia_pg AB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=3 m=3
-XMOA0 tia_pg NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOA0 tia_pg tia_nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OUTPUT STAGE
 XMON OUT tia_ng VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=10 m=10 $ shunt W/L at a quarter of the area keeps the level-shift pole high
 XMOP OUT tia_pg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=12 m=12
-XRZ tia_z tia_ctl VSS sky130_fd_pr__res_high_po W=0.69 L=39.42
+XRZ tia_z tia_ctl VSS sky130_fd_pr__res_high_po W=0.69 L=28
 XCC OUT tia_z sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 
 * TRANSIMPEDANCE

@@ -52,8 +52,9 @@ IPX 0 xdut.x dc 0 ac 0
 * DUT
 XDUT vdd 0 vocm sum dump out pb pbc nb nbc vfg sum_stage
 .include ../../cells/sum_stage.spice
-RTG out adc 1k
-CADC adc 0 1p
+* ADC sampler of the element testbench, tracking
+.include ../parts/testbench.spice
+XADC out adc vdd 0 adc_sampler
 
 * RT CALIBRATION
 * Full scale is taken as 0.62 V over two bare units at the corner.

@@ -42,8 +42,9 @@ RDUMP dump vt0 {rlad}
 * DUT
 XDUT vdd 0 vocm sum dump out pb pbc nb nbc vfg sum_stage
 .include ../../cells/sum_stage.spice
-RTG out adc 1k
-CADC adc 0 1p
+* ADC sampler of the element testbench, tracking
+.include ../parts/testbench.spice
+XADC out adc vdd 0 adc_sampler
 
 .control
 set num_threads=1

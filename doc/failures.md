@@ -165,10 +165,20 @@ current, 379 uV at OUT from one tail. One 20 uA tail at the middle of the degene
 it common mode. The tail still gives 276 uV, because the lifted mirror is slow and does not
 cancel it above about 10 MHz.
 
+### TIA at 32 degrees with the element's sampler (tt, -FS)
+
+The element's stability bench read 33.7 degrees at OUT and X with every code at -FS, where the
+block bench read 54.7. The block benches had loaded OUT with 1 kOhm and 1 pF, while the real
+lvt transmission gate has a lower on-resistance and its own capacitance at OUT. With the
+testbench's sampler in the block benches too, the block read 31.9 degrees. The 20 kOhm Miller
+resistor put a pole near 130 MHz with the gain node's capacitance. It is now 14 kOhm, the output
+level shifts run at 10 uA (at half density, so the load pair keeps 3 mV at ss_cold and -FS) and
+the output P gate bypass is 0.8 pF, which gives 52.1 degrees or more at every corner and state.
+
 ### Noise, offset and settling above the block's share (every corner)
 
-Measured on the schematic with the block benches: 894 uV of noise at ss_hot against 480 uV,
-8.7 mV of offset sigma at tt against 3 mV, and 66 / 87 ns of settling at ss_hot against 35 ns.
+Measured on the schematic with the block benches: 947 uV of noise at ss_hot against 480 uV,
+8.7 mV of offset sigma at tt against 3 mV, and 67 / 86 ns of settling at ss_hot against 35 ns.
 The N shunt pair at 29 uA sets most of the noise and offset, and the sensor's control node,
 slewed by the follower's 17 uA, sets the settling.
 

@@ -8,7 +8,7 @@ IAB comes from a replica inside the cell: one follower unit, one N shunt unit fe
 
 The SUM N shunt current is copied 1:1 into node X by a matched device whose drain a regulated cascode holds at the SUM level (a pfet pair at 4 uA drives an lvt cascode, with 0.4 pF on its gate for the low-current end near -FS). The P shunt current is copied by a matched pfet whose cascode has its gate on VSS as well, so both P drains sit at one level (4 to 7 mV apart). Seventeen PB units, through a pfet cascode that holds them near the resting control-node level, return the follower and diode bias at X. Only the signal current then reaches RT.
 
-The TIA is a two-stage amplifier with RT (two res_high_po units W=0.69 L=13.14) and CT (0.45 pF) from X to OUT. The input pair (lvt W=20 L=1, VOCM on the non-inverting side) has one 20 uA tail at the middle of four RT units of degeneration, so the tail noise is common mode and the linear range at X is about 0.3 V. The mirror load's diode is closed through an lvt follower (a unit of the output level shift type at 5 uA), which lifts the A-side drain to the level of the gain node, so the load pair sees equal drain voltages. The gain node drives a scaled copy of the sensor pair: two level shifts, the same IAB shift to the output pfet gate, and an output pair of ten nfet and twelve pfet W=2 L=0.5 units (the shunt W/L at a quarter of the area, which keeps the level-shift poles high). The output idles at 27 to 36 uA. Miller compensation is 0.14 pF with 20 kOhm in series.
+The TIA is a two-stage amplifier with RT (two res_high_po units W=0.69 L=13.14) and CT (0.45 pF) from X to OUT. The input pair (lvt W=20 L=1, VOCM on the non-inverting side) has one 20 uA tail at the middle of four RT units of degeneration, so the tail noise is common mode and the linear range at X is about 0.3 V. The mirror load's diode is closed through an lvt follower (a unit of the output level shift type at 5 uA), which lifts the A-side drain to the level of the gain node, so the load pair sees equal drain voltages. The gain node drives a scaled copy of the sensor pair: two level shifts of 10 uA at half the VFG density (four units each, so the gain node stays low enough for the load pair at ss_cold), the same IAB shift to the output pfet gate with a 0.8 pF bypass, and an output pair of ten nfet and twelve pfet W=2 L=0.5 units (the shunt W/L at a quarter of the area, which keeps the level-shift poles high). The output idles at 27 to 39 uA. Miller compensation is 0.14 pF with 14 kOhm in series. Every NB load of the cell sits behind a local RC filter (one RT unit and 0.5 pF), as the TIA tail did in the first cut.
 
 Scaled copies of a bus unit are written as the unit with m and mult, because a single wide device carries the wrong current in this kit.
 
@@ -28,7 +28,7 @@ Internal nets that the element benches probe: x (node X), sum_gate and dump_gate
 
 ## Benches
 
-All figures below are from the schematic, run with tools/blockrun.py on the block benches in benches/blocks/, at the five corners of the locked limits file. The stand-ins are ideal: a bias bus of diode-connected units fed by current sources, VT0 from a tap input device (W=5 L=2) at 4.5 uA, VFG from a follower unit at VT0 behind one RT unit and 1 pF, and ladders as a resistor to VT0 (3 kOhm in the DC, transient and noise benches, 9 kOhm and 0.6 pF in the loop bench, 9 kOhm in the offset bench). Full scale in the DC and loop benches is 0.62 V over two bare RT units at the corner, with DUMP at 62/55 of it and the same sign.
+All figures below are from the schematic, run with tools/blockrun.py on the block benches in benches/blocks/, at the five corners of the locked limits file. OUT drives the element testbench's own ADC sampler (a tracking lvt transmission gate onto 1 pF). The other stand-ins are ideal: a bias bus of diode-connected units fed by current sources, VT0 from a tap input device (W=5 L=2) at 4.5 uA, VFG from a follower unit at VT0 behind one RT unit and 1 pF, and ladders as a resistor to VT0 (3 kOhm in the DC, transient and noise benches, 9 kOhm and 0.6 pF in the loop bench, 9 kOhm in the offset bench). Full scale in the DC and loop benches is 0.62 V over two bare RT units at the corner, with DUMP at 62/55 of it and the same sign.
 
 | Bench | Figures |
 |---|---|
@@ -42,23 +42,25 @@ All figures below are from the schematic, run with tools/blockrun.py on the bloc
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| block supply at zero input, uA | 203.0 | 197.8 | 202.5 | 203.8 | 207.6 |
+| block supply at zero input, uA | 213.3 | 207.1 | 212.8 | 214.3 | 220.2 |
 | SUM N / P shunt idle, uA | 29.0 / 11.5 | 28.6 / 11.7 | 29.0 / 11.5 | 29.0 / 11.5 | 29.2 / 11.3 |
 | DUMP N / P shunt idle, uA | 25.3 / 12.7 | 24.9 / 12.9 | 25.3 / 12.7 | 25.3 / 12.7 | 25.5 / 12.6 |
-| output N / P idle, uA | 31.2 / 31.8 | 27.4 / 27.5 | 30.9 / 31.6 | 31.9 / 32.5 | 35.3 / 36.3 |
+| output N / P idle, uA | 31.5 / 32.1 | 26.7 / 26.9 | 31.2 / 31.8 | 32.4 / 33.0 | 37.9 / 38.8 |
 | P shunt at +FS (SUM), uA | 5.1 | 5.4 | 5.7 | 4.4 | 4.7 |
 | N shunt at -FS (SUM), uA | 4.3 | 5.2 | 6.0 | 2.7 | 3.3 |
-| RT error against two bare units, % | -0.40 | -1.15 | -0.70 | -0.31 | -0.35 |
-| deviation from a line over full scale, mV | 0.06 | 0.35 | 0.12 | 0.04 | 0.06 |
-| N-to-P gain step at zero current, % | 0.018 | 0.025 | -0.001 | 0.012 | 0.020 |
-| OUT - VOCM at zero, own (bench stand-in removed), mV | 1.6 | 2.5 | 1.1 | 1.4 | -1.4 |
-| X - VOCM at zero / +FS / -FS, mV | 2.6 / 1.6 / 3.6 | 7.4 / 5.3 / 11.3 | 3.6 / 2.1 / 5.3 | 1.9 / 0.9 / 2.7 | -0.7 / -1.8 / 0.1 |
+| RT error against two bare units, % | -0.40 | -1.15 | -0.70 | -0.31 | -0.34 |
+| deviation from a line over full scale, mV | 0.06 | 0.34 | 0.12 | 0.04 | 0.07 |
+| N-to-P gain step at zero current, % | 0.018 | 0.022 | -0.000 | 0.013 | 0.023 |
+| OUT - VOCM at zero, own (bench stand-in removed), mV | 1.6 | 2.5 | 1.1 | 1.4 | -1.3 |
+| X - VOCM at zero / +FS / -FS, mV | 2.6 / 1.6 / 3.6 | 7.4 / 5.3 / 11.3 | 3.6 / 2.1 / 5.3 | 1.9 / 0.9 / 2.7 | -0.7 / -1.7 / 0.1 |
 | Rin SUM at zero / +FS / -FS, Ohm | 3.4 / 3.0 / 4.2 | 10.1 / 16.8 / 7.3 | 7.1 / 8.5 / 6.9 | 2.1 / 1.6 / 2.8 | 2.7 / 1.9 / 3.8 |
-| worst saturation margin over the states, mV | 82 (xmop) | 2 (xmtlb) | -26 (xmop, +FS) | 185 (xmop) | 43 (xmpk) |
-| worst loop margin, deg | 54.3 (OUT, +FS) | 56.7 (SUM, +FS) | 56.9 (OUT, -FS) | 54.2 (SUM, +FS) | 54.4 (SUM, +FS) |
-| DUMP loop, worst of three states, deg | 70.1 | 66.7 | 69.7 | 68.4 | 69.9 |
-| output noise, block alone, uV rms | 801 | 740 | 895 | 700 | 877 |
+| worst saturation margin over the states, mV | 82 (xmop) | 3 (xmtlb) | -26 (xmop, +FS) | 184 (xmop) | 42 (xmpk) |
+| worst loop margin, deg | 57.0 (X, +FS) | 55.9 (SUM, +FS) | 57.0 (OUT, zero) | 52.1 (X, +FS) | 52.8 (OUT, -FS) |
+| SUM loop, worst of three states, deg | 59.8 | 55.9 | 60.7 | 52.9 | 57.8 |
+| DUMP loop, worst of three states, deg | 70.1 | 66.7 | 69.5 | 69.2 | 69.4 |
+| output noise, block alone, uV rms | 850 | 779 | 947 | 727 | 904 |
 | offset sigma, block alone, mV | 8.7 | 10.2 | 9.2 | 8.1 | 7.3 |
+| settling to 1%, rise / fall, ns | 49 / 62 | 59 / 70 | 67 / 86 | 32 / 45 | 40 / 57 |
 
 The own offset at zero removes the current that the bench's 3 kOhm stand-in draws because SUM sits 1.4 to 3.1 mV below VT0; SUM and DUMP sit at the same level, so in the element that current is not there. Rin at ss_cold and +FS (16.8 Ohm) is still 345 times below 5.8 kOhm, the nine ladders' value at ff_cold, and more against the ladders' own value at ss_cold. The -26 mV at ss_hot is the output pfet at +FS, with OUT at 1.53 V on a 1.71 V supply; X stays within 2.1 mV there, so the loop still holds.
 
@@ -78,10 +80,10 @@ Measured at zero input, from the supply_* figures of sum_stage_dc (every device 
 | SUM level shifts (two followers, IAB and I0) | 20 with the cascodes | 21.9 | 21.9 | 22.0 |
 | DUMP sensor with its level shifts | 30 | 35.5 | 35.4 | 35.5 |
 | TIA first stage with the mirror lift | 45 with the output | 23.8 | 23.5 | 24.1 |
-| TIA output with its level shifts | | 42.8 | 38.5 | 47.3 |
-| total | 170 | 203.0 | 197.8 | 207.6 |
+| TIA output with its level shifts | | 53.1 | 47.8 | 59.9 |
+| total | 170 | 213.3 | 207.1 | 220.2 |
 
-At -FS the block draws 260 (tt) to 281 uA (ff_cold), because the P shunts and the P copy carry the signal from VDD.
+At -FS the block draws 271 (tt) to 291 uA (ff_cold), because the P shunts and the P copy carry the signal from VDD.
 
 ### Noise by device
 
@@ -89,17 +91,17 @@ Output noise from 1 kHz to 50 MHz at ss_hot, sum_stage_noise, the DUT's per-devi
 
 | Source | ss_hot, uV | tt, uV |
 |---|---|---|
-| SUM N copy (xmcp) | 386 | 356 |
-| SUM N shunt (xmss) | 299 | 286 |
-| SUM N level shift and its NB sink (xmsl, xmsli) | 385 | 339 |
-| SUM follower and its PB bias (xmsf, xmsp) | 331 | 290 |
-| follower cancel (xmxp) | 143 | 133 |
-| SUM P copy and P shunt (xmpc, xmsps) | 162 | 155 |
-| TIA tail, loads, lift and pair (xmtt, xmtlb, xmtla, xmtf, xmtfi, xmta, xmtb) | 469 | 405 |
-| everything else (RT, output stage, replica, DUMP) | 196 | 164 |
-| block alone | 895 | 801 |
+| SUM N copy (xmcp) | 404 | 373 |
+| SUM N shunt (xmss) | 307 | 294 |
+| SUM N level shift and its NB sink (xmsl, xmsli) | 416 | 367 |
+| SUM follower and its PB bias (xmsf, xmsp) | 342 | 301 |
+| follower cancel (xmxp) | 151 | 141 |
+| SUM P copy and P shunt (xmpc, xmsps) | 170 | 162 |
+| TIA tail, loads, lift and pair (xmtt, xmtlb, xmtla, xmtf, xmtfi, xmta, xmtb) | 509 | 445 |
+| everything else (RT, output stage, replica, DUMP) | 195 | 166 |
+| block alone | 947 | 850 |
 
-The density at 1 MHz is 223 nV/rtHz at ss_hot with the stand-ins. The N shunt gate carries the level-shift noise to the copy above the SUM loop's bandwidth, and the N pair at 29 uA is the largest single group.
+The density at 1 MHz is 225 nV/rtHz at ss_hot with the stand-ins. The N shunt gate carries the level-shift noise to the copy above the SUM loop's bandwidth, and the N pair at 29 uA is the largest single group.
 
 ### Settling by stage
 
@@ -107,12 +109,12 @@ sum_stage_tran, a -40 to +40 uA step into SUM with 1 ns edges, 1% of the step at
 
 | Stage | Plan | tt | ss_hot | ff_hot |
 |---|---|---|---|---|
-| SUM copy current, t90 after the edge | SUM loop above 60 MHz | 24.8 ns | 33.8 ns | 24.5 ns |
-| X excursion up / down | linear within 200 mV | 206 / 152 mV | 233 / 160 mV | 188 / 129 mV |
-| OUT slew rise / fall, V/us | 100 both ways | 51 / 69 | 43 / 58 | 50 / 72 |
-| settling rise / fall to 1%, ns | 35 | 48 / 63 | 66 / 87 | 42 / 58 |
+| SUM copy current, t90 after the edge | SUM loop above 60 MHz | 24.7 ns | 33.7 ns | 24.4 ns |
+| X excursion up / down | linear within 200 mV | 244 / 155 mV | 276 / 169 mV | 210 / 125 mV |
+| OUT slew rise / fall, V/us | 100 both ways | 53 / 76 | 44 / 64 | 49 / 76 |
+| settling rise / fall to 1%, ns | 35 | 49 / 62 | 67 / 86 | 40 / 57 |
 
-At ss_cold and ff_cold the settling is 57 / 71 and 32 / 46 ns, and the copy current's t90 is 26.1 and 18.4 ns.
+At ss_cold and ff_cold the settling is 59 / 70 and 32 / 45 ns, and the copy current's t90 is 26.1 and 18.4 ns.
 
 The sensor, not the TIA, sets the time. A positive step cuts the follower off, and its 17 uA then slew the 1.8 pF control node by about 0.17 V (T4 foresaw this). A negative step hands the current to the P shunt, whose gate follows its level shift only partly through the bypass capacitor and the rest through the 93 kOhm shift resistor, so SUM sits 11 mV below VT0 40 ns after the edge and recovers with a time constant near 35 ns. A smaller control-node capacitor speeds the sensor but then drives X beyond the first stage's linear range (see the design failures, sum_stage).
 
@@ -139,16 +141,20 @@ The follower's share is its threshold moving SUM against VT0 through the 9 kOhm 
 
 ## Not met
 
-- Supply: 203 uA at tt against the 170 uA share, which with the taps' 270 and the bias's 25 uA puts the element at about 498 uA against 480. The idle replica (18 uA) and the TIA output idle (31 uA) are the largest items outside the plan; fewer output units cost the TIA 7 degrees.
-- Noise: 894 uV at ss_hot against 480 uV. The N shunt pair, the N level shift and the TIA first stage each give 385 to 490 uV.
+- Supply: 213 uA at tt against the 170 uA share, which with the taps' 270 and the bias's 25 uA puts the element at about 508 uA against 480. The idle replica (18 uA), the TIA output idle (31 uA) and its 10 uA level shifts, which the sampler load needed for 52 degrees, are the largest items outside the plan. Fewer output units cost the TIA 7 degrees.
+- Noise: 947 uV at ss_hot against 480 uV. The N shunt pair, the N level shift and the TIA first stage each give 415 to 510 uV.
 - Offset: 8.7 mV sigma at tt against the 3 mV share.
-- Settling: 66 ns (rise) and 87 ns (fall) at ss_hot against 35 ns; the SUM copy current alone needs 34 ns to reach 90%.
+- Settling: 67 ns (rise) and 86 ns (fall) at ss_hot against 35 ns; the SUM copy current alone needs 34 ns to reach 90%.
 - The output pfet leaves saturation at ss_hot and +FS by 26 mV.
-- SUM loop bandwidth: the margins are 54 to 76 degrees, but with 0.6 pF at SUM the loop settles the copy current in about 34 ns rather than the 60 MHz of T4.
+- SUM loop bandwidth: the margins are 53 to 74 degrees, but with 0.6 pF at SUM the loop settles the copy current in about 34 ns rather than the 60 MHz of T4.
+
+## Element benches
+
+The element benches in this worktree still carry the old taps (IB 3.5 uA, RDEG units L=16.9) and the old bias, so their figures only check that the cell works in place. At tt, schematic: summing gives a ratio of 1996 (rin 4.2 Ohm against 8.5 kOhm); every start of the startup bench settles within 6 mV of its final value (0.1 to 2.6 us, and 9.7 us for the 10 us ramp), but at 1.136 V against the 1.198 V coded, which is the old RDEG against the new RT (13.14 over 16.9) and is read as a wrong state; stability gives 30.7 to 33.7 degrees at worst, at X with every code at +FS and at SUM with the centre tap alone, where the block bench gives 52 to 60. The element's margins moved by up to 12 degrees between runs with changes that moved the block bench by 2, so they were not tuned further here.
 
 ## Not run
 
-- The element benches (kernels, settling, noise, offset, summing, stability, startup) with this cell: the taps and bias in this worktree are the old ones.
+- The element benches at the other corners, and with the new taps and bias.
 - A mismatch run of the block; the offset figure is the per-device table above.
 - Start-up from .ic at the rails, and the replica's settling after power-up.
 - The crossings outside the five corners, and any extracted netlist.
