@@ -34,6 +34,7 @@ All figures below are from the schematic, run with tools/blockrun.py on the bloc
 |---|---|
 | sum_stage_dc | transfer, RT error, INL, N-to-P gain step, levels, idle currents, supply by branch, saturation margins, Rin |
 | sum_stage_loop | closed-loop responses at SUM, DUMP, OUT and X, judged with measure.stability |
+| sum_stage_ladder_loop | the same with nine tap_ladder cells on SUM and DUMP, fed by ideal tap currents with 50 fF each, codes all +7 and the centre tap alone |
 | sum_stage_tran | full-scale step of +-40 uA with 1 ns edges into SUM, settling to 1% at the ADC capacitor |
 | sum_stage_noise | .noise at OUT from 1 kHz to 50 MHz with per-device contributions |
 | sum_stage_offset | DC sensitivity of OUT to a 1 mV threshold step of each device, times its Pelgrom sigma |
@@ -58,6 +59,7 @@ All figures below are from the schematic, run with tools/blockrun.py on the bloc
 | worst loop margin, deg | 57.0 (X, +FS) | 55.9 (SUM, +FS) | 57.0 (OUT, zero) | 52.1 (X, +FS) | 52.8 (OUT, -FS) |
 | SUM loop, worst of three states, deg | 59.8 | 55.9 | 60.7 | 52.9 | 57.8 |
 | DUMP loop, worst of three states, deg | 70.1 | 66.7 | 69.5 | 69.2 | 69.4 |
+| worst loop margin with nine ladders, deg | 56.5 (X, +FS) | 56.5 (OUT, +FS) | 54.5 (OUT, zero) | 51.6 (X, +FS) | 51.7 (DUMP, single) |
 | output noise, block alone, uV rms | 850 | 779 | 947 | 727 | 904 |
 | offset sigma, block alone, mV | 8.7 | 10.2 | 9.2 | 8.1 | 7.3 |
 | settling to 1%, rise / fall, ns | 49 / 62 | 59 / 70 | 67 / 86 | 32 / 45 | 40 / 57 |
