@@ -7,7 +7,7 @@ XMSB1 sum_cg sum_cg sum_cm VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=
 XMSB2 sum_cm sum_cm SUM VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMSBP sum_cbs PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 XMSBC sum_cg PBC sum_cbs VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
-XMSP sum_ctl PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=15 m=15 $ no cascode, sum_ctl reaches 1.45 V at +FS and ss_cold
+XMSP sum_ctl PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=15 m=15 $ no cascode, sum_ctl reaches about 1.5 V at +FS and ss_cold
 XCSC sum_ctl sum_cz sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XRSZ sum_cz VSS VSS sky130_fd_pr__res_high_po W=0.69 L=3.5
 
@@ -108,8 +108,8 @@ XRFC NBC tia_nbc VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
 XCFC tia_nbc VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 
 * TIA INPUT STAGE
-* One tail at the middle of the degeneration, so its noise is common mode. Two RT units each
-* side keep 200 mV of linear range at X.
+* One tail at the middle of the degeneration, so its noise is common mode. One RT unit each
+* side keeps about 250 mV of linear range at X.
 XMTT tia_tc tia_nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=20 m=20
 XMTC tia_sm tia_nbc tia_tc VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=20 m=20
 XRTIA1 tia_sa tia_sm VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
