@@ -8,7 +8,7 @@ IAB comes from a replica inside the cell: one follower unit, one N shunt unit fe
 
 The SUM N shunt current is copied 1:1 into node X by a matched device whose drain a regulated cascode holds at the SUM level (a pfet pair at 4 uA drives an lvt cascode, with 0.4 pF on its gate for the low-current end near -FS). The P shunt current is copied by a matched pfet whose cascode has its gate on VSS as well, so both P drains sit at one level (4 to 7 mV apart). Seventeen PB units, through a pfet cascode that holds them near the resting control-node level, return the follower and diode bias at X. Only the signal current then reaches RT.
 
-The TIA is a two-stage amplifier with RT (two res_high_po units W=0.69 L=13.14) and CT (0.45 pF) from X to OUT. The input pair (lvt W=20 L=1, VOCM on the non-inverting side) has one 20 uA tail at the middle of two RT units of degeneration, so the tail noise is common mode and the linear range at X is about 0.25 V. The mirror load's diode is closed through an lvt follower (a unit of the output level shift type at 5 uA), which lifts the A-side drain to the level of the gain node, so the load pair sees equal drain voltages. The gain node drives a scaled copy of the sensor pair: two level shifts of 10 uA at half the VFG density (four units each, so the gain node stays low enough for the load pair at ss_cold), the same IAB shift to the output pfet gate with a 0.8 pF bypass, and an output pair of ten nfet and twelve pfet W=2 L=0.5 units (the shunt W/L at a quarter of the area, which keeps the level-shift poles high). The output idles at 27 to 39 uA. Miller compensation is 0.14 pF with 14 kOhm in series. Every NB load of the cell sits behind a local RC filter (one RT unit and 0.5 pF), as the TIA tail did in the first cut.
+The TIA is a two-stage amplifier with RT (two res_high_po units W=0.69 L=13.14) and CT (0.45 pF) from X to OUT. The input pair (lvt W=20 L=1, VOCM on the non-inverting side) has one 20 uA tail at the middle of two RT units of degeneration, so the tail noise is common mode and the linear range at X is about 0.25 V. The mirror load's diode is closed through an lvt follower (two units at 5 uA, the density of the output level shifts), which lifts the A-side drain to the level of the gain node, so the load pair sees equal drain voltages. The gain node drives a scaled copy of the sensor pair: two level shifts of 10 uA at half the VFG density (four units each, so the gain node stays low enough for the load pair at ss_cold), the same IAB shift to the output pfet gate with a 0.8 pF bypass, and an output pair of ten nfet and twelve pfet W=2 L=0.5 units (the shunt W/L at a quarter of the area, which keeps the level-shift poles high). The output idles at 27 to 39 uA. Miller compensation is 0.14 pF with 14 kOhm in series. Every NB load of the cell sits behind a local RC filter (one RT unit and 0.5 pF), as the TIA tail did in the first cut.
 
 Scaled copies of a bus unit are written as the unit with m and mult, because a single wide device carries the wrong current in this kit.
 
@@ -147,6 +147,7 @@ The follower's share is its threshold moving SUM against VT0 through the 9 kOhm 
 - Noise: 947 uV at ss_hot against 480 uV. The N shunt pair, the N level shift and the TIA first stage each give 415 to 510 uV.
 - Offset: 8.7 mV sigma at tt against the 3 mV share.
 - Settling: 67 ns (rise) and 86 ns (fall) at ss_hot against 35 ns; the SUM copy current alone needs 34 ns to reach 90%.
+- Slew: OUT moves at 44 to 61 V/us rising and 64 to 88 V/us falling (sum_stage_tran, every corner) against 100 V/us, and the first stage's 20 uA into 0.14 pF gives about 140 V/us against 160.
 - The output pfet leaves saturation at ss_hot and +FS by 26 mV.
 - SUM loop bandwidth: the margins are 53 to 74 degrees, but with 0.6 pF at SUM the loop settles the copy current in about 34 ns rather than the 60 MHz of T4.
 
