@@ -1,6 +1,6 @@
 # sum_stage
 
-SUM and DUMP are each held at VT0 by a class-AB flipped voltage follower. At SUM the follower is three VFG units (nfet_01v8_lvt W=2 L=0.5) at 15 uA, cascoded by three more units whose gate sits two lvt diodes above the input node. Its drain, the control node, drives two matched lvt followers of 10 uA each. DUMP has no copy, so its follower is two units at 10 uA and its level shifts run at 5 uA, with the shift resistor doubled. The first one drives the N shunt (nfet_01v8, eight W=4 L=1 units) directly. The second one drives the P shunt (pfet_01v8, six W=4 L=1 units) through a resistor that carries a controlled current IAB less a fixed 2 uA, bypassed by a MIM capacitor, so the P gate can sit above or below the N gate. Both shunt gates move together with the control node, which gives push-pull with a defined idle. The P shunt reaches SUM through a pfet cascode whose gate is on VSS, which holds its drain one Vsg above ground (1.10 to 1.32 V over corners and states).
+SUM and DUMP are each held at VT0 by a class-AB flipped voltage follower. At SUM the follower is three VFG units (nfet_01v8_lvt W=2 L=0.5) at 15 uA, cascoded by three more units whose gate sits two lvt diodes above the input node. Its drain, the control node, drives two matched lvt followers of 10 uA each. The first one drives the N shunt (nfet_01v8, eight W=4 L=1 units) directly. The second one drives the P shunt (pfet_01v8, six W=4 L=1 units) through a resistor that carries a controlled current IAB less a fixed 2 uA, bypassed by a MIM capacitor, so the P gate can sit above or below the N gate. Both shunt gates move together with the control node, which gives push-pull with a defined idle. The P shunt reaches SUM through a pfet cascode whose gate is on VSS, which holds its drain one Vsg above ground (1.10 to 1.32 V over corners and states). DUMP has no copy, so its follower is two units at 10 uA and its level shifts run at 5 uA, with the shift resistor doubled.
 
 The control node carries 1.8 pF (2.6 pF at DUMP) in series with a short res_high_po (1.3 to 1.8 kOhm), which sets the dominant pole against the second pole at SUM (the follower's gm over the SUM capacitance) and adds a zero below it.
 
@@ -20,8 +20,8 @@ Scaled copies of a bus unit are written as the unit with m and mult, because a s
 | VOCM | 0.9 V | gate load only |
 | SUM | VT0 | current input, full scale 0.62 V over RT (40 to 54 uA) |
 | DUMP | VT0 | current input, up to 62/55 of the SUM full scale |
-| OUT | VOCM + RT I(SUM) | into 1 kOhm and 1 pF |
-| PB, PBC, NB, NBC | bias bus | 1 uA units, NB and NBC filtered again inside for the TIA tail |
+| OUT | VOCM + RT I(SUM) | into the ADC sampler and its 1 pF |
+| PB, PBC, NB, NBC | bias bus | 1 uA units, NB and NBC filtered again inside |
 | VFG | about 1.05 V at tt | gate load only |
 
 Internal nets that the element benches probe: x (node X), sum_gate and dump_gate (N shunt gates).
