@@ -153,11 +153,11 @@ The follower's share is its threshold moving SUM against VT0 through the 9 kOhm 
 
 ## Element benches
 
-The element benches in this worktree still carry the old taps (IB 3.5 uA, RDEG units L=16.9) and the old bias, so their figures only check that the cell works in place. At tt, schematic: summing gives a ratio of 1996 (rin 4.2 Ohm against 8.5 kOhm); every start of the startup bench settles within 6 mV of its final value (0.1 to 2.6 us, and 9.7 us for the 10 us ramp), but at 1.136 V against the 1.198 V coded, which is the old RDEG against the new RT (13.14 over 16.9) and is read as a wrong state; stability gives 30.7 to 33.7 degrees at worst, at X with every code at +FS and at SUM with the centre tap alone, where the block bench gives 52 to 60. The element's margins moved by up to 12 degrees between runs with changes that moved the block bench by 2, so they were not tuned further here.
+The element benches in this worktree still carry the old taps (IB 3.5 uA, RDEG units L=16.9) and the old bias, so their figures only check that the cell works in place. At tt, schematic: summing gives a ratio of 1996 (rin 4.2 Ohm against 8.5 kOhm); every start of the startup bench settles within 6 mV of its final value (0.1 to 2.6 us, and 9.7 us for the 10 us ramp), but at 1.136 V against the 1.198 V coded, which is the old RDEG against the new RT (13.14 over 16.9) and is read as a wrong state; stability gives 30.7 degrees at worst (X with every code at +FS) and 38.8 at SUM with the centre tap alone, where the block benches give 52 to 60 with ideal or ladder loads. The element's margins moved by up to 12 degrees between runs with changes that moved the block bench by 2, so they were not tuned further here.
 
 ## Not run
 
 - The element benches at the other corners, and with the new taps and bias.
 - A mismatch run of the block; the offset figure is the per-device table above.
-- Start-up from .ic at the rails, and the replica's settling after power-up.
+- Start-up at any corner but tt, and a block-level start-up bench for the replica loop.
 - The crossings outside the five corners, and any extracted netlist.
