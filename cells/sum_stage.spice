@@ -98,7 +98,6 @@ XMQR AB PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 XCQE AB VDD sky130_fd_pr__cap_mim_m3_1 W=40 L=40 $ dominant pole, the replica gate node has no bypass
 
 * BIAS FILTERS
-XCVFG VFG VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ both followers' gates on one line couple the SUM and DUMP loops
 * Every NB load of this cell sits behind one of two local filters. The level-shift sinks see
 * their sources swing, and on the shared NB line they coupled the output to the taps.
 XRFS NB sen_nb VSS sky130_fd_pr__res_high_po W=0.69 L=13.14

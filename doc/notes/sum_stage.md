@@ -8,7 +8,7 @@ IAB comes from a replica inside the cell: one follower unit, one N shunt unit fe
 
 The SUM N shunt current is copied 1:1 into node X by a matched device whose drain a regulated cascode holds at the SUM level (a pfet pair at 4 uA drives an lvt cascode, with 0.4 pF on its gate for the low-current end near -FS). The P shunt current is copied by a matched pfet whose cascode has its gate on VSS as well, so both P drains sit at one level (4 to 7 mV apart). Seventeen PB units, through a pfet cascode that holds them near the resting control-node level, return the follower and diode bias at X. Only the signal current then reaches RT.
 
-The TIA is a two-stage amplifier with RT (two res_high_po units W=0.69 L=13.14) and CT (0.45 pF) from X to OUT. The input pair (lvt W=20 L=1, VOCM on the non-inverting side) has one 20 uA tail at the middle of two RT units of degeneration, so the tail noise is common mode and the linear range at X is about 0.25 V. The mirror load's diode is closed through an lvt follower (two units at 5 uA, the density of the output level shifts), which lifts the A-side drain to the level of the gain node, so the load pair sees equal drain voltages. The gain node drives a scaled copy of the sensor pair: two level shifts of 10 uA at half the VFG density (four units each, so the gain node stays low enough for the load pair at ss_cold), the same IAB shift to the output pfet gate with a 0.8 pF bypass, and an output pair of ten nfet and twelve pfet W=2 L=0.5 units (the shunt W/L at a quarter of the area, which keeps the level-shift poles high). The output idles at 27 to 39 uA. Miller compensation is 0.14 pF with 14 kOhm in series. Every NB load of the cell sits behind a local RC filter (one RT unit and 0.5 pF), as the TIA tail did in the first cut, and VFG carries 1 pF to VSS inside the cell, because the SUM and DUMP followers share it.
+The TIA is a two-stage amplifier with RT (two res_high_po units W=0.69 L=13.14) and CT (0.45 pF) from X to OUT. The input pair (lvt W=20 L=1, VOCM on the non-inverting side) has one 20 uA tail at the middle of two RT units of degeneration, so the tail noise is common mode and the linear range at X is about 0.25 V. The mirror load's diode is closed through an lvt follower (two units at 5 uA, the density of the output level shifts), which lifts the A-side drain to the level of the gain node, so the load pair sees equal drain voltages. The gain node drives a scaled copy of the sensor pair: two level shifts of 10 uA at half the VFG density (four units each, so the gain node stays low enough for the load pair at ss_cold), the same IAB shift to the output pfet gate with a 0.8 pF bypass, and an output pair of ten nfet and twelve pfet W=2 L=0.5 units (the shunt W/L at a quarter of the area, which keeps the level-shift poles high). The output idles at 27 to 39 uA. Miller compensation is 0.14 pF with 14 kOhm in series. Every NB load of the cell sits behind a local RC filter (one RT unit and 0.5 pF), as the TIA tail did in the first cut.
 
 Scaled copies of a bus unit are written as the unit with m and mult, because a single wide device carries the wrong current in this kit.
 
@@ -22,7 +22,7 @@ Scaled copies of a bus unit are written as the unit with m and mult, because a s
 | DUMP | VT0 | current input, up to 62/55 of the SUM full scale |
 | OUT | VOCM + RT I(SUM) | into the ADC sampler and its 1 pF |
 | PB, PBC, NB, NBC | bias bus | 1 uA units, NB and NBC filtered again inside |
-| VFG | about 1.05 V at tt | gate load and 1 pF |
+| VFG | about 1.05 V at tt | gate load only |
 
 Internal nets that the element benches probe: x (node X), sum_gate and dump_gate (N shunt gates).
 
@@ -56,13 +56,13 @@ All figures below are from the schematic, run with tools/blockrun.py on the bloc
 | X - VOCM at zero / +FS / -FS, mV | 2.6 / 1.6 / 3.6 | 7.4 / 5.3 / 11.3 | 3.6 / 2.1 / 5.3 | 1.9 / 0.9 / 2.7 | -0.7 / -1.7 / 0.1 |
 | Rin SUM at zero / +FS / -FS, Ohm | 3.4 / 3.0 / 4.2 | 10.1 / 16.8 / 7.3 | 7.1 / 8.5 / 6.9 | 2.1 / 1.6 / 2.8 | 2.7 / 1.9 / 3.8 |
 | worst saturation margin over the states, mV | 82 (xmop) | 3 (xmtlb) | -26 (xmop, +FS) | 184 (xmop) | 42 (xmpk) |
-| worst loop margin, deg | 57.0 (X, +FS) | 55.8 (SUM, +FS) | 57.0 (OUT, zero) | 52.2 (X, +FS) | 52.8 (OUT, -FS) |
-| SUM loop, worst of three states, deg | 60.2 | 55.8 | 60.8 | 54.2 | 52.9 |
-| DUMP loop, worst of three states, deg | 69.9 | 66.7 | 70.3 | 69.0 | 70.6 |
-| worst loop margin with nine ladders, deg | 56.5 (X, +FS) | 56.5 (OUT, +FS) | 54.6 (OUT, zero) | 51.6 (X, +FS) | 52.0 (OUT, -FS) |
-| output noise, block alone, uV rms | 849 | 779 | 946 | 726 | 903 |
+| worst loop margin, deg | 57.0 (X, +FS) | 55.9 (SUM, +FS) | 57.0 (OUT, zero) | 52.1 (X, +FS) | 52.8 (OUT, -FS) |
+| SUM loop, worst of three states, deg | 59.8 | 55.9 | 60.7 | 52.9 | 57.8 |
+| DUMP loop, worst of three states, deg | 70.1 | 66.7 | 69.5 | 69.2 | 69.4 |
+| worst loop margin with nine ladders, deg | 56.5 (X, +FS) | 56.5 (OUT, +FS) | 54.5 (OUT, zero) | 51.6 (X, +FS) | 51.7 (DUMP, single) |
+| output noise, block alone, uV rms | 850 | 779 | 947 | 727 | 904 |
 | offset sigma, block alone, mV | 8.7 | 10.2 | 9.2 | 8.1 | 7.3 |
-| settling to 1%, rise / fall, ns | 50 / 63 | 59 / 70 | 68 / 86 | 34 / 45 | 41 / 57 |
+| settling to 1%, rise / fall, ns | 49 / 62 | 59 / 70 | 67 / 86 | 32 / 45 | 40 / 57 |
 
 The own offset at zero removes the current that the bench's 3 kOhm stand-in draws because SUM sits 1.4 to 3.1 mV below VT0; SUM and DUMP sit at the same level, so in the element that current is not there. Rin at ss_cold and +FS (16.8 Ohm) is still 345 times below 5.8 kOhm, the nine ladders' value at ff_cold, and more against the ladders' own value at ss_cold. The -26 mV at ss_hot is the output pfet at +FS, with OUT at 1.53 V on a 1.71 V supply; X stays within 2.1 mV there, so the loop still holds.
 
@@ -101,7 +101,7 @@ Output noise from 1 kHz to 50 MHz at ss_hot, sum_stage_noise, the DUT's per-devi
 | SUM P copy and P shunt (xmpc, xmsps) | 170 | 162 |
 | TIA tail, loads, lift and pair (xmtt, xmtlb, xmtla, xmtf, xmtfi, xmta, xmtb) | 509 | 445 |
 | everything else (RT, output stage, replica, DUMP) | 195 | 166 |
-| block alone | 946 | 849 |
+| block alone | 947 | 850 |
 
 The density at 1 MHz is 225 nV/rtHz at ss_hot with the stand-ins. The N shunt gate carries the level-shift noise to the copy above the SUM loop's bandwidth, and the N pair at 29 uA is the largest single group.
 
@@ -111,12 +111,12 @@ sum_stage_tran, a -40 to +40 uA step into SUM with 1 ns edges, 1% of the step at
 
 | Stage | Plan | tt | ss_hot | ff_hot |
 |---|---|---|---|---|
-| SUM copy current, t90 after the edge | SUM loop above 60 MHz | 24.8 ns | 33.8 ns | 24.5 ns |
+| SUM copy current, t90 after the edge | SUM loop above 60 MHz | 24.7 ns | 33.7 ns | 24.4 ns |
 | X excursion up / down | linear within 200 mV | 244 / 155 mV | 276 / 169 mV | 210 / 125 mV |
 | OUT slew rise / fall, V/us | 100 both ways | 53 / 76 | 44 / 64 | 49 / 76 |
-| settling rise / fall to 1%, ns | 35 | 50 / 63 | 68 / 86 | 41 / 57 |
+| settling rise / fall to 1%, ns | 35 | 49 / 62 | 67 / 86 | 40 / 57 |
 
-At ss_cold and ff_cold the settling is 59 / 70 and 34 / 45 ns, and the copy current's t90 is 26.1 and 18.5 ns.
+At ss_cold and ff_cold the settling is 59 / 70 and 32 / 45 ns, and the copy current's t90 is 26.1 and 18.4 ns.
 
 The sensor, not the TIA, sets the time. A positive step cuts the follower off, and its 17 uA then slew the 1.8 pF control node by about 0.17 V (T4 foresaw this). A negative step hands the current to the P shunt, whose gate follows its level shift only partly through the bypass capacitor and the rest through the 93 kOhm shift resistor, so SUM sits 11 mV below VT0 40 ns after the edge and recovers with a time constant near 35 ns. A smaller control-node capacitor speeds the sensor but then drives X beyond the first stage's linear range (see the design failures, sum_stage).
 
@@ -144,16 +144,16 @@ The follower's share is its threshold moving SUM against VT0 through the 9 kOhm 
 ## Not met
 
 - Supply: 213 uA at tt against the 170 uA share, which with the taps' 270 and the bias's 25 uA puts the element at about 508 uA against 480. The idle replica (18 uA), the TIA output idle (31 uA) and its 10 uA level shifts, which the sampler load needed for 52 degrees, are the largest items outside the plan. Fewer output units cost the TIA 7 degrees.
-- Noise: 946 uV at ss_hot against 480 uV. The N shunt pair, the N level shift and the TIA first stage each give 415 to 510 uV.
+- Noise: 947 uV at ss_hot against 480 uV. The N shunt pair, the N level shift and the TIA first stage each give 415 to 510 uV.
 - Offset: 8.7 mV sigma at tt against the 3 mV share.
-- Settling: 68 ns (rise) and 86 ns (fall) at ss_hot against 35 ns; the SUM copy current alone needs 34 ns to reach 90%.
+- Settling: 67 ns (rise) and 86 ns (fall) at ss_hot against 35 ns; the SUM copy current alone needs 34 ns to reach 90%.
 - Slew: OUT moves at 44 to 61 V/us rising and 64 to 88 V/us falling (sum_stage_tran, every corner) against 100 V/us, and the first stage's 20 uA into 0.14 pF gives about 140 V/us against 160.
 - The output pfet leaves saturation at ss_hot and +FS by 26 mV.
 - SUM loop bandwidth: the margins are 53 to 74 degrees, but with 0.6 pF at SUM the loop settles the copy current in about 34 ns rather than the 60 MHz of T4.
 
 ## Element benches
 
-The element benches in this worktree still carry the old taps (IB 3.5 uA, RDEG units L=16.9) and the old bias, so their figures only check that the cell works in place. At tt, schematic: summing gives a ratio of 1996 (rin 4.2 Ohm against 8.5 kOhm); every start of the startup bench settles within 6 mV of its final value (0.1 to 2.6 us, and 9.7 us for the 10 us ramp), but at 1.136 V against the 1.198 V coded, which is the old RDEG against the new RT (13.14 over 16.9) and is read as a wrong state; stability gave 30.7 degrees at worst (X with every code at +FS) and 38.8 at SUM with the centre tap alone. The old bias has no filter on VFG, and the SUM and DUMP followers coupled through it; with 1 pF on VFG inside the cell the element reads 40.2 degrees at worst, again at X with every code at +FS, and 49.4 or more elsewhere. That last pair (45 MHz, damping 0.37) also shows in the response at the centre tap's output at 52 MHz, so the old taps' loops take part in it. The block benches give 52 to 60 degrees for the same states.
+The element benches in this worktree still carry the old taps (IB 3.5 uA, RDEG units L=16.9) and the old bias, so their figures only check that the cell works in place. At tt, schematic: summing gives a ratio of 1996 (rin 4.2 Ohm against 8.5 kOhm); every start of the startup bench settles within 6 mV of its final value (0.1 to 2.6 us, and 9.7 us for the 10 us ramp), but at 1.136 V against the 1.198 V coded, which is the old RDEG against the new RT (13.14 over 16.9) and is read as a wrong state; stability gives 30.7 degrees at worst (X with every code at +FS) and 38.8 at SUM with the centre tap alone, where the block benches give 52 to 60 with ideal or ladder loads. The element's margins moved by up to 12 degrees between runs with changes that moved the block bench by 2, so they were not tuned further here.
 
 ## Not run
 
