@@ -175,6 +175,15 @@ resistor put a pole near 130 MHz with the gain node's capacitance. It is now 14 
 level shifts run at 10 uA (at half density, so the load pair keeps 3 mV at ss_cold and -FS) and
 the output P gate bypass is 0.8 pF, which gives 52.1 degrees or more at every corner and state.
 
+### SUM loop at 38 degrees in the element (tt, centre tap alone)
+
+The element's stability bench read 38.8 degrees at SUM with the centre tap alone, where the
+block bench read 60. The SUM and DUMP followers share VFG, which the bias block in this worktree
+does not filter, so each follower's gate moved with the other node. Without its VFG filter
+capacitor the block bench also lost 8 degrees at +FS. A trial with 1 pF on VFG inside the cell
+brought the element's SUM loop to 67 degrees or more, but VFG may carry gate load only, so the
+filter capacitor of the rebuilt bias block is relied on instead.
+
 ### Noise, offset and settling above the block's share (every corner)
 
 Measured on the schematic with the block benches: 947 uV of noise at ss_hot against 480 uV,

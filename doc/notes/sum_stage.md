@@ -153,7 +153,7 @@ The follower's share is its threshold moving SUM against VT0 through the 9 kOhm 
 
 ## Element benches
 
-The element benches in this worktree still carry the old taps (IB 3.5 uA, RDEG units L=16.9) and the old bias, so their figures only check that the cell works in place. At tt, schematic: summing gives a ratio of 1996 (rin 4.2 Ohm against 8.5 kOhm); every start of the startup bench settles within 6 mV of its final value (0.1 to 2.6 us, and 9.7 us for the 10 us ramp), but at 1.136 V against the 1.198 V coded, which is the old RDEG against the new RT (13.14 over 16.9) and is read as a wrong state; stability gives 30.7 degrees at worst (X with every code at +FS) and 38.8 at SUM with the centre tap alone, where the block benches give 52 to 60 with ideal or ladder loads. The element's margins moved by up to 12 degrees between runs with changes that moved the block bench by 2, so they were not tuned further here.
+The element benches in this worktree still carry the old taps (IB 3.5 uA, RDEG units L=16.9) and the old bias, so their figures only check that the cell works in place. At tt, schematic: summing gives a ratio of 1996 (rin 4.2 Ohm against 8.5 kOhm); every start of the startup bench settles within 6 mV of its final value (0.1 to 2.6 us, and 9.7 us for the 10 us ramp), but at 1.136 V against the 1.198 V coded, which is the old RDEG against the new RT (13.14 over 16.9) and is read as a wrong state; stability gives 30.7 degrees at worst (X with every code at +FS) and 38.8 at SUM with the centre tap alone, where the block benches give 52 to 60 with ideal or ladder loads. The bias block in this worktree has no filter on VFG, and the SUM and DUMP followers couple through it: without its VFG filter capacitor the block bench also loses 8 degrees at SUM and +FS, and a trial with 1 pF on VFG inside the cell lifted the element to 40.2 degrees at worst (X, every code at +FS) and 67 or more at SUM. VFG may carry gate load only, so that capacitor belongs to the bias block's filter and was not kept. The remaining 40 degree pair (45 MHz, damping 0.37) also shows at the centre tap's output at 52 MHz, so the old taps' loops take part in it.
 
 ## Not run
 
