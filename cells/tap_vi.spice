@@ -15,18 +15,12 @@ XSWDN VA SGN VREF VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58
 XSWDP VA SGNB VREF VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * TOP REFERENCE
-* Three NB units into two degenerated pfet units, 1.5 uA each. Both top sources copy this one
-* branch, so its own noise and mismatch reach the two halves alike and cancel at IOUT.
+* One NB unit into one pfet unit. The longer resistor sets the top units at 1.5 uA from this
+* 1 uA, and both top sources copy this one branch, so its noise and mismatch cancel at IOUT.
 XRFN1 RFC NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRFN2 RFC NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRFN3 RFC NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRFC1 RG NBC RFC VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRFC2 RG NBC RFC VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRFC3 RG NBC RFC VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRFP1 RG RG RS1 VDD sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W=4 L=4 for area; weak inversion keeps Vsd(sat) near 0.1 V
-XRFR1 VDD RS1 VSS sky130_fd_pr__res_high_po W=0.69 L=120 $ about 0.1 V at 1.5 uA
-XRFP2 RG RG RS2 VDD sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRFR2 VDD RS2 VSS sky130_fd_pr__res_high_po W=0.69 L=120
+XRFR1 VDD RS1 VSS sky130_fd_pr__res_high_po W=0.69 L=240 $ 1.5 x L=120 plus the pfet Vsg step from 1 to 1.5 uA; IB 4.45 uA at ss_cold
 
 * TOP SOURCES
 * Three units a half, each with its own resistor. No cascode fits above DA at ss_cold, so the
@@ -61,16 +55,16 @@ XRD9 RD8 SB VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
 
 * LEVEL SHIFTS
 XLSA VDD DA GA VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide lvt for a low Vgs, DA needs the room for the top sources at ss_cold
-XLSIA GA NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ 4 uA
+XLSIA GA NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 mult=3 $ 3 uA
 XLSB VDD DB GB VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XLSIB GB NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+XLSIB GB NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 mult=3
 
 * LOCAL LOOP COMPENSATION
 * MOS capacitors on the input drains, always in inversion (DA, DB above 0.9 V). The series
 * resistor adds a zero near the tail-gate pole, which the loop needs at the largest tail current.
-XCDA VSS DAZ VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dominant pole of the local loop
+XCDA VSS DAZ VSS VSS sky130_fd_pr__nfet_01v8 W=7 L=5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ dominant pole; W=7 holds 50 degrees with the 3 uA level shifts
 XRZA DA DAZ VSS sky130_fd_pr__res_high_po W=0.69 L=20 $ zero of the local loop
-XCDB VSS DBZ VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCDB VSS DBZ VSS VSS sky130_fd_pr__nfet_01v8 W=7 L=5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XRZB DB DBZ VSS sky130_fd_pr__res_high_po W=0.69 L=20
 
 * TAILS AND COPIES
