@@ -63,8 +63,13 @@ an lvt follower from the mirror's input drain, with small degenerated pfets, 5.2
 3.3 to 5.3 ns over the corners, kept. Attempt 5: a res_high_po alone in copy A's gate (about
 15 kOhm against the gate) gave 1.8 / 2.6 ns at ss_hot but slowed full-scale settling from 35 / 44
 to 38 / 51 ns, and 29 kOhm gave -1.4 / 0.1 ns with 43 / 60 ns, so it was left out. A smaller
-copy-B cascode (W=2.5 L=1) gave 4.1 / 4.6 ns but a 1.3 mV systematic offset at ss_cold. The rest
-is loop B's tail following its gate later and the copy-B cascode. Open.
+copy-B cascode (W=2.5 L=1) gave 4.1 / 4.6 ns but a 1.3 mV systematic offset at ss_cold.
+With the 26.7 uA cell (one-unit reference, three level-shift units) the skew read 4.2 / 5.5 ns
+at ss_hot. Attempt 6: mirror follower at 3 uA, 3.9 / 5.5 ns. Attempt 7: copy-B cascode W=10 L=2,
+5.1 / 6.1 ns. Neither was kept. In the kept cell at ss_hot, copy B crosses half swing 1.1 ns
+(rising) and 2.4 ns (falling) after copy A, the copy-B cascode adds 1.5 ns and the mirror with
+its follower 1.4 to 1.6 ns. The first part comes from VIN driving the A half directly while the B loop
+sees the step only through RDEG. Open.
 
 ### Local loop slower than 60 MHz (every corner)
 
@@ -73,13 +78,41 @@ Without the drain capacitor the loop reached about 100 MHz with 5 degrees. With 
 margin fell to 25 degrees at the fullest tail (ss_hot, VIN = 0.8 V), where the loop gain is
 highest. A res_high_po in series with the capacitor (W=6 L=5, 10 kOhm) gave 50 degrees at worst
 and 25 to 34 MHz. Tails of W=12 L=1.5 reached 45 to 56 MHz at 47 to 60 degrees but raised the
-linearity error at ss_cold to 1.16%. Open.
+linearity error at ss_cold to 1.16%. With three level-shift units and the W=7 capacitor the
+loop reads 20 to 27 MHz at rest and 57 degrees at worst (ss_cold). Open.
 
 ### Supply over target (every corner)
 
-The tap draws 31.4 uA against 28 to 30 uA: reference 3 uA, top sources 9, mirror 9, level shifts
-8, mirror follower 2. Three level-shift units gave 29.4 uA but 51 ns full-scale settling at
-ss_hot, against 35 ns with four. Open.
+The tap drew 31.4 uA against at most 28 uA at tt: reference 3 uA, top sources 9, mirror 9,
+level shifts 8, mirror follower 2. Attempt 1: three level-shift units, 29.4 uA but 51 ns
+full-scale settling at ss_hot. Attempt 2: mirror follower at 1 uA. PG then slews, MD undershoots,
+and a full-scale rising step overshot by 12 to 29% over the corners. At ss_hot 20 fF on MD left
+8.7%, and 100 fF removed the overshoot but raised the skew to 13.9 / 13.0 ns. Not kept. Attempt 3: level-shift sinks of
+two NB units plus an nfet W=2 L=2 (or W=3) gated by the other half's tail gate, a class-AB sink
+at 27 uA. The cross path adds positive feedback in the differential mode, and the loop read 40.6
+degrees at ss_cold with 13% overshoot. Not kept. Attempt 4: reference from one NB unit into one
+pfet unit with a longer resistor (L=240). The reference then runs at 1 uA against the 1.5 uA of
+a top unit, so IB followed the process, 4.19 to 4.45 uA. With L=250 for 4.45 uA at tt, IB reached
+4.57 uA at ss_cold and the linearity error 1.15%. Replaced by Attempt 6. Attempt 5: three
+level-shift units with the drain capacitor at W=7 L=5 (W=6 gave 48.3 degrees at ss_cold, W=8
+gave 54 / 59 ns at ss_hot), 57 degrees at ss_cold, kept. Attempt 6: reference from one NB unit
+and a half unit (1.46 uA) over L=126, IB 4.43 to 4.49 uA over the corners and 1.067% at ss_cold
+(L=128 gave IB 4.51 uA and 1.10%), kept. The tap now draws 27.71 uA at tt and 27.56 to 27.84 uA
+over the corners. Closed.
+
+### Settling slower than 30 ns (every corner)
+
+Full-scale steps settle to 0.5% in 36 / 48 ns at ss_hot against 30 ns, and small steps at the ends
+of the range in 40 to 75 ns against about 40 ns (tap_vi_step). The loop's bandwidth at rest, 20 MHz
+at ss_hot, alone needs about 42 ns for 0.5%, and the tail gates slew on the level-shift sink.
+Attempt 1: level-shift sinks of three and a half units with the drain capacitor at W=6.5, on the
+cell with the one-unit reference, 37.6 / 47.1 ns and small steps 41 / 49 / 51 ns at ss_hot
+against 37.6 / 48.9 and 42 / 51 / 52 ns, for 0.8 uA more. Not kept. Attempt 2: three level-shift
+units with zero resistors of L=15 and L=30 on the W=6 capacitor, 46.7 and 47.7 degrees at
+ss_cold. Attempt 3: three units and W=6.5, 53 degrees, 49 / 37 ns at ss_cold but 86 ns for the
+bottom small step at ff_hot. Neither was kept. The tail-gate pole (the follower's gm against
+about 0.4 pF of tail and copy gates) bounds the loop, and smaller tails cost the linearity at
+ss_cold. Open.
 
 ## tap_ladder
 
