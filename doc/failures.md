@@ -69,7 +69,15 @@ at ss_hot. Attempt 6: mirror follower at 3 uA, 3.9 / 5.5 ns. Attempt 7: copy-B c
 5.1 / 6.1 ns. Neither was kept. In the kept cell at ss_hot, copy B crosses half swing 1.1 ns
 (rising) and 2.4 ns (falling) after copy A, the copy-B cascode adds 1.5 ns and the mirror with
 its follower 1.4 to 1.6 ns. The first part comes from VIN driving the A half directly while the B loop
-sees the step only through RDEG. Open.
+sees the step only through RDEG. With SGN high (tap_vi_step_neg) VIN drives the B half, whose lead
+cancels the cascode and mirror delay: 0.55 / -0.83 ns at ss_hot and -1.5 to 0.9 ns over the
+corners. Attempt 8: capacitors from VA to DB and from VB to DA, so each input edge also kicks the
+other loop. 40 fF gave -1.1 / 0.5 ns at ss_hot with SGN low, but with SGN high the skew rose to
+5.0 / 3.9 ns. Not kept. Attempt 9: one capacitor from VA into loop B's capacitor node DBZ, which
+acts with SGN low only, with the same capacitance from DAZ to VSS and both MOS capacitors cut to
+W=5.57 to keep the loops equal. 60 fF gave 0.03 / 0.69 ns with SGN low and 0.55 / -0.77 ns with
+SGN high at ss_hot, but the rising full-scale step overshot 1.4% and settled in 57 ns (36 ns
+before). Into DB directly, 30 to 45 fF slowed the rising step to 45 to 50 ns. Not kept. Open.
 
 ### Local loop slower than 60 MHz (every corner)
 
@@ -112,7 +120,14 @@ units with zero resistors of L=15 and L=30 on the W=6 capacitor, 46.7 and 47.7 d
 ss_cold. Attempt 3: three units and W=6.5, 53 degrees, 49 / 37 ns at ss_cold but 86 ns for the
 bottom small step at ff_hot. Neither was kept. The tail-gate pole (the follower's gm against
 about 0.4 pF of tail and copy gates) bounds the loop, and smaller tails cost the linearity at
-ss_cold. Open.
+ss_cold. Attempt 4: tail and copy source resistors of half an RDEG unit (two units in parallel).
+Linearity at ss_cold improved to 0.91% and the loop reached 35 MHz at rest, and with the W=8
+capacitor the steps settled in 32.9 / 43.4 ns at ss_hot, but the output noise rose to 3.58 pA/rtHz
+at ss_hot, over 3.4. Tails of W=12 L=1.5 on the same resistors gave 1.02% and 30 MHz, with an
+offset estimate near 4.9 mV. Not kept. Attempt 5: each level-shift sink's gate fed from NB through
+a res_high_po W=0.69 L=360 and coupled by 10 or 25 fF from the other half's input drain, a sink
+that rises only while the other loop moves. The coupling network left a slow tail, 62 / 63 ns and
+87 / 86 ns at ss_hot, at 53.9 and 51.4 degrees. Not kept. Open.
 
 ## tap_ladder
 

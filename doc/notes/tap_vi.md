@@ -34,7 +34,7 @@ The cell differs from the first cut in these points:
 | input-referred offset sigma | 5 mV | 4.0 mV (table), 3.98 mV (40 seeds) | tap_vi_dc, tt |
 | full-scale settling to 0.5%, ss_hot | 30 ns | 36 / 48 ns | tap_vi_step, ss_hot |
 | small steps at the ends, to 0.5% | about 40 ns | 40 to 75 ns | tap_vi_step, all corners |
-| A/B skew, ss_hot | under 1 ns | 4.1 / 5.6 ns | tap_vi_step, ss_hot |
+| A/B skew, ss_hot | under 1 ns | 4.1 / 5.6 ns with SGN low, 0.55 / -0.83 ns with SGN high | tap_vi_step, tap_vi_step_neg, ss_hot |
 | local loop | above 60 MHz, 50 degrees, under 2% | 20 to 27 MHz at rest, 57.3 degrees, 0.63% | tap_vi_loop, tap_vi_step, all corners |
 | linearity error | at most the first cut's (1.07%) | 1.067% | tap_vi_dc, ss_cold |
 | n_body | near 1.167 | 1.164 to 1.170 | tap_vi_dc, all corners |
@@ -54,7 +54,7 @@ The first round's tap drew 31.4 uA (reference 3 uA, level shifts 8 uA). IB, set 
 
 ## Results
 
-All figures are from the schematic with estimated wire loads. The bias bus is made by ideal-current-fed unit devices, with the NB master cascoded by NBC as in the bias block. tap_vi_dc and tap_vi_noise hold IOUT at the VT0 of an lvt replica at 4.5 uA, and the _lo and _hi rows hold it at VT0 - 0.15 V and VT0 + 0.15 V. tap_vi_step loads IOUT with a ladder stand-in of 50 kOhm to VT0 and 20 fF, and tap_vi_loop with 25, 50 and 80 kOhm.
+All figures are from the schematic with estimated wire loads. The bias bus is made by ideal-current-fed unit devices, with the NB master cascoded by NBC as in the bias block. tap_vi_dc and tap_vi_noise hold IOUT at the VT0 of an lvt replica at 4.5 uA, and the _lo and _hi rows hold it at VT0 - 0.15 V and VT0 + 0.15 V. tap_vi_step loads IOUT with a ladder stand-in of 50 kOhm to VT0 and 20 fF, and tap_vi_loop with 25, 50 and 80 kOhm. tap_vi_step_neg is the same step with SGN high, so VIN drives the B half and IOUT steps the other way.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|
@@ -72,6 +72,9 @@ All figures are from the schematic with estimated wire loads. The bias bus is ma
 | skew_ns_rise / fall, B half after A half | 3.0 / 4.5 | 2.9 / 5.1 | 4.1 / 5.6 | 2.3 / 3.5 | 3.3 / 3.5 | tap_vi_step |
 | small step settle ns, mid / top / bottom | 35 / 46 / 52 | 37 / 44 / 40 | 42 / 50 / 50 | 29 / 45 / 64 | 33 / 52 / 75 | tap_vi_step |
 | small step overshoot %, worst | 0.03 | 0.27 | 0.14 | 0.12 | 0.47 | tap_vi_step |
+| settle_ns_rise / fall, SGN high | 41.7 / 33.8 | 37.6 / 31.1 | 46.1 / 38.4 | 38.3 / 31.5 | 48.3 / 39.0 | tap_vi_step_neg |
+| skew_ns_rise / fall, SGN high | 0.76 / -0.60 | 0.89 / -1.51 | 0.55 / -0.83 | 0.75 / -0.28 | 0.37 / 0.15 | tap_vi_step_neg |
+| small step settle ns, SGN high, mid / top / bottom | 36 / 44 / 56 | 37 / 41 / 46 | 42 / 49 / 57 | 30 / 40 / 63 | 33 / 50 / 75 | tap_vi_step_neg |
 | pm_deg_worst, equivalent two-pole margin | >= 65.5 | 57.3 | >= 65.5 | >= 65.5 | >= 65.5 | tap_vi_loop |
 | closed-loop bandwidth at rest, MHz (A / B, 25 kOhm) | 24 / 24 | 25 / 27 | 20 / 21 | 27 / 27 | 21 / 22 | tap_vi_loop |
 | closed-loop bandwidth, starved / fullest tail, MHz | 14 / 60 | 17 / 89 | 13 / 56 | 13 / 60 | 11 / 40 | tap_vi_loop |
@@ -109,8 +112,8 @@ tap_vi_headroom reads each device's Vds over its Vdsat at VIN = 0.8, 1.0 and 1.2
 
 ## What is short or not run
 
-- Settling. Full-scale steps settle to 0.5% in 32 to 49 ns and small steps at the ends in 40 to 75 ns, against 30 and 40 ns at ss_hot. Small steps settle with the loop's bandwidth at rest (20 to 27 MHz), which the tail-gate pole limits, and full-scale steps add the slew of the tail gates on the level-shift sink (3 uA into about 0.4 pF). Shrinking the tails raises the linearity error at ss_cold past 1.07%, and more level-shift current does not fit in the supply (Design failures, tap_vi, settling attempts).
-- Skew. The B half reaches IOUT 2.3 to 5.6 ns after the A half (target under 1 ns). At ss_hot the half-swing crossings put copy B 1.1 ns (rising) and 2.4 ns (falling) after copy A, the copy-B cascode another 1.5 ns, and the mirror with its follower another 1.4 to 1.6 ns. Copy B is late because VIN drives the A half directly while loop B sees the step only through RDEG. A faster mirror follower or a wider copy-B cascode does not change it.
+- Settling. Full-scale steps settle to 0.5% in 32 to 49 ns and small steps at the ends in 40 to 75 ns, against 30 and 40 ns at ss_hot. Small steps settle with the loop's bandwidth at rest (20 to 27 MHz), which the tail-gate pole limits, and full-scale steps add the slew of the tail gates on the level-shift sink (3 uA into about 0.4 pF). Shrinking the tails raises the linearity error at ss_cold past 1.07%, and more level-shift current does not fit in the supply (Design failures, tap_vi, settling attempts). Tail and copy source resistors of half an RDEG unit give 35 MHz and 0.91% at ss_cold but 3.58 pA/rtHz at ss_hot..
+- Skew. The B half reaches IOUT 2.3 to 5.6 ns after the A half (target under 1 ns). At ss_hot the half-swing crossings put copy B 1.1 ns (rising) and 2.4 ns (falling) after copy A, the copy-B cascode another 1.5 ns, and the mirror with its follower another 1.4 to 1.6 ns. Copy B is late because VIN drives the A half directly while loop B sees the step only through RDEG. With SGN high VIN drives the B half, whose lead then cancels the cascode and mirror delay, and the skew is -1.5 to 0.9 ns over the corners (tap_vi_step_neg). A fix must therefore act with SGN low only, and the two tried so far cost settling. A faster mirror follower or a wider copy-B cascode does not change it.
 - Loop bandwidth. 20 to 27 MHz at rest against 60 MHz, 11 to 17 MHz at the starved tail.
 - Linearity at ss_cold is 1.067%, inside the first cut's 1.07% with little room, and it rises by about 0.8% for each uA of IB (1.10% at IB = 4.51 uA).
 - The loop margin is a closed-loop figure. No Tian probe was run on the local loop.
