@@ -42,13 +42,11 @@ xmp2_1 PBI PBCI XP VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 p
 xmp3_0 PD PD VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp3_1 PD PD VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp3_2 PD PD VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp3_3 PD PD VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 4 uA through RP keeps the PBCI time constant near 0.2 us with 3 pF of cascode gates
-xrp PD PBCI VSS sky130_fd_pr__res_high_po W=0.69 L=150
+* 3 uA through RP. This current slews the 3 pF of PBC cascode gates after power-up (3.2 us at ss_hot)
+xrp PD PBCI VSS sky130_fd_pr__res_high_po W=0.69 L=200
 xmn5_0 PBCI NBI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn5_1 PBCI NBI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn5_2 PBCI NBI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn5_3 PBCI NBI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FVF GATE REPLICA
 * The follower unit gets 5 uA and the node below it 9.5 uA, so the input replica carries the 4.5 uA of a tap input device.

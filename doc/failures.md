@@ -163,6 +163,16 @@ With 100 to 200 kOhm filters and 1 to 2 pF inside the block, VFG took 6.9 us and
 settle after a fast ramp, because the 3 pF bench load sits behind the filter resistor. The
 filters went to about 40 kOhm (20 kOhm class on PBC), which gives 2.6 to 2.7 us at ss_hot.
 
+### Supply over about 25 uA (every corner)
+
+The block drew 25.6 to 26.0 uA with IBIAS. IBIAS (10 uA) and the VT0 branch (9.5 uA) are fixed by
+the block interfaces, which leaves the PMOS master (2 uA) and the PBC branch (4 uA). Halving the
+master would raise the PB noise that already leads the block's share at OUT. Attempt 1: the PBC
+branch at 3 uA with three diode units and RP W=0.69 L=200, so the PBC level is unchanged. The
+supply is 24.57 to 24.89 uA and the line levels and unit errors are unchanged, but PBC settles in
+3.02 / 3.21 us at ss_hot after a fast and a late start, against 2.64 / 2.73 us. Kept, because the
+element's start-up limit is 5 us, at the cost of the 2.5 us aim for this block.
+
 ### VREF decoupling left a residue at the sampling time (every corner)
 
 A 4 pF decoupling capacitor cut the VREF kick from nine stepping taps from 23 to 4.9 mV at ss_hot,

@@ -2,7 +2,7 @@
 
 The bias block makes the whole bias bus from the 10 uA IBIAS. IBIAS enters the cascode gate node of a wide-swing NMOS master and flows through RN (res_high_po, W=0.69 L=50, about 25 kOhm) to NB, which is the drain of the master's cascode. The drop across RN sets NBC above NB, so the master's bottom devices sit at about 0.22 V, the same drain level that NBC gives every consumer. The block needs no start-up circuit because IBIAS has no other path than RN and the master.
 
-The PMOS master carries 2 uA pulled by two cascoded NB units at node PB, which is the drain of its own cascode. PBC comes from a separate branch, four diode-connected PB units lowered by RP (W=0.69 L=150) at 4 uA. The PBC branch is pulled by plain NB units because PBC falls to 0.17 V at ss_cold, where a cascoded sink would leave saturation. Its current only sets a cascode level.
+The PMOS master carries 2 uA pulled by two cascoded NB units at node PB, which is the drain of its own cascode. PBC comes from a separate branch, three diode-connected PB units lowered by RP (W=0.69 L=200) at 3 uA. The PBC branch is pulled by plain NB units because PBC falls to 0.17 V at ss_cold, where a cascoded sink would leave saturation. Its current only sets a cascode level.
 
 VFG comes from a replica stack. Five cascoded PB units feed 5 uA into a diode-connected follower unit (nfet_01v8_lvt W=2 L=0.5) whose source is the node VT0. The node is pulled by 9.5 cascoded NB units, so the input replica (nfet_01v8_lvt W=5 L=2, gate on VREF, drain on VDD) carries the remaining 4.5 uA of a tap input device. VFG is then VT0 plus the follower's Vgs at 5 uA with its source at VT0.
 
@@ -37,9 +37,9 @@ VFG carries the largest filter because it reaches OUT through the capacitance at
 
 | Row | Planned | Measured (worst corner) | Bench |
 |---|---|---|---|
-| supply with IBIAS | about 25 uA | 25.8 uA at tt, 26.0 at ff_hot | bias_op |
+| supply with IBIAS | about 25 uA | 24.75 uA at tt, 24.89 at ff_hot | bias_op |
 | bias noise at OUT, ss_hot | 50 uV | about 27 uV, estimated from VFG | bias_noise, ss_hot |
-| output settling after start-up | about 2.5 us | 2.73 us (PBC), VFG 2.39 us | bias_startup, ss_hot and ss_cold |
+| output settling after start-up | about 2.5 us | 3.21 us (PBC), VFG 2.39 us | bias_startup, ss_hot and ss_cold |
 | VREF kick from nine taps | several times lower | 1.9 times lower, 0.3 mV left at 45 ns | bias_vref, ss_hot |
 
 ## Results
@@ -57,18 +57,18 @@ Bench benches/blocks/bias_op.sp, netlist: schematic. VFG carries 0.5 pF and ever
 | cascoded NB unit error (%) | +0.025 | +0.010 | +0.025 | +0.028 | +0.061 |
 | cascoded PB unit error (%) | -0.019 | -0.069 | -0.023 | -0.010 | +0.069 |
 | VFG - VT0 error (mV) | -4.3 | -4.0 | -4.2 | -4.3 | -4.8 |
-| supply current with IBIAS (uA) | 25.8 | 25.6 | 25.7 | 25.9 | 26.0 |
+| supply current with IBIAS (uA) | 24.75 | 24.57 | 24.65 | 24.84 | 24.89 |
 
 Bench benches/blocks/bias_startup.sp, same loads. The time runs from the end of the last ramp until the output stays within 1% of its final value (us).
 
 | Worst output settling (us) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| supply and IBIAS together in 0.1 us | 2.25 | 2.56 | 2.64 | 1.88 | 1.89 |
-| supply and IBIAS together in 10 us | 0.65 | 0.72 | 0.76 | 0.53 | 0.69 |
-| IBIAS 1 us after the supply | 2.32 | 2.60 | 2.73 | 1.94 | 2.00 |
-| VFG alone, worst of the three | 1.88 | 2.39 | 2.28 | 1.55 | 1.63 |
+| supply and IBIAS together in 0.1 us | 2.55 | 2.94 | 3.02 | 2.11 | 2.07 |
+| supply and IBIAS together in 10 us | 1.01 | 0.89 | 1.11 | 0.82 | 0.83 |
+| IBIAS 1 us after the supply | 2.73 | 3.05 | 3.21 | 2.27 | 2.34 |
+| VFG alone, worst of the three | 1.89 | 2.39 | 2.28 | 1.56 | 1.68 |
 
-PBC is the worst output in every fast and late start. It follows NB and then slews 3 pF at the 4 uA of its branch.
+PBC is the worst output in every fast and late start. It follows NB and then slews 3 pF at the 3 uA of its branch. With the first round's 4 uA branch the same bench read 2.64 us (fast) and 2.73 us (late) at ss_hot, and the supply was 25.8 uA at tt.
 
 Bench benches/blocks/bias_noise.sp, .noise of each output with the IBIAS source resistance noiseless. The f-weighted figure is the line's noise through a transfer that rises as f/50 MHz, the shape by which VFG reaches OUT through the capacitance at SUM (uV rms, 1 kHz to 50 MHz).
 
@@ -78,7 +78,7 @@ Bench benches/blocks/bias_noise.sp, .noise of each output with the IBIAS source 
 | NB | 3.42 | 2.93 | 3.40 | 3.48 | 4.03 |
 | NBC | 3.11 | 2.71 | 3.15 | 3.12 | 3.62 |
 | PB | 3.73 | 3.24 | 3.74 | 3.74 | 4.29 |
-| PBC | 9.67 | 8.43 | 9.86 | 9.48 | 10.58 |
+| PBC | 8.44 | 7.39 | 8.61 | 8.27 | 9.23 |
 
 The same bench on the first-cut block with 0.2 pF on VFG reads 117.7 uV for VFG at ss_hot. The element measured 588 uV at OUT from VFG, a factor of 5.0 from that figure to OUT. Scaled by that factor, the filtered VFG (5.3 uV at ss_hot with 0.2 pF of load, 5.0 uV with 0.5 pF) gives about 27 uV at OUT. A 1 pF, 40 kOhm filter read 16.4 uV (about 80 uV at OUT), which is why VFG got the larger capacitor. This is an estimate; the element's noise bench was not run with this block.
 
@@ -100,8 +100,7 @@ The element benches were run once at ss_hot as a sanity check, with this block a
 
 ## Not met
 
-- PBC settles in 2.6 to 2.7 us at ss_cold and ss_hot against about 2.5 us.
-- Supply 25.6 to 26.0 uA against about 25 uA. The VT0 branch rose by 1 uA with IB, and IBIAS and the VT0 branch (19.5 uA) are fixed by the block interfaces.
+- PBC settles in 2.9 to 3.2 us at ss_cold and ss_hot against about 2.5 us, traded for 1 uA of supply. The element's start-up limit is 5 us.
 - The VREF kick drops only 1.9 times, because a larger capacitor leaves a slower residue at the sampling time (table above).
 - The bias block's noise at OUT is an estimate from the line noise, not an element run.
 
