@@ -154,8 +154,8 @@ and resistor branch pulled by plain NB units.
 ### PBC slow after power-up (tt)
 
 The PBC resistor carried 2 uA, about 150 kOhm into 3 pF, and PBC took 2.2 to 3.0 us to settle.
-The branch now carries 4 uA with half the resistor, which gives 1.4 to 2.1 us over the corners,
-still above the 1 us aim.
+The branch went to 4 uA with half the resistor, which gave 1.4 to 2.1 us over the corners, still
+above the 1 us aim. It now carries 3 uA to save supply (see Supply over about 25 uA).
 
 ### Filtered lines slow after power-up (ss_hot)
 
