@@ -77,7 +77,10 @@ other loop. 40 fF gave -1.1 / 0.5 ns at ss_hot with SGN low, but with SGN high t
 acts with SGN low only, with the same capacitance from DAZ to VSS and both MOS capacitors cut to
 W=5.57 to keep the loops equal. 60 fF gave 0.03 / 0.69 ns with SGN low and 0.55 / -0.77 ns with
 SGN high at ss_hot, but the rising full-scale step overshot 1.4% and settled in 57 ns (36 ns
-before). Into DB directly, 30 to 45 fF slowed the rising step to 45 to 50 ns. Not kept. Open.
+before). Into DB directly, 30 to 45 fF slowed the rising step to 45 to 50 ns. Not kept.
+Attempt 10: 20 or 40 fF from VA to tail gate GB, with the same from GA to VSS. The level-shift
+follower holds GB against the kick, and the skew rose to 4.7 / 6.3 and 5.5 / 7.1 ns with SGN low.
+Not kept. Open.
 
 ### Local loop slower than 60 MHz (every corner)
 
@@ -127,7 +130,11 @@ at ss_hot, over 3.4. Tails of W=12 L=1.5 on the same resistors gave 1.02% and 30
 offset estimate near 4.9 mV. Not kept. Attempt 5: each level-shift sink's gate fed from NB through
 a res_high_po W=0.69 L=360 and coupled by 10 or 25 fF from the other half's input drain, a sink
 that rises only while the other loop moves. The coupling network left a slow tail, 62 / 63 ns and
-87 / 86 ns at ss_hot, at 53.9 and 51.4 degrees. Not kept. Open.
+87 / 86 ns at ss_hot, at 53.9 and 51.4 degrees. Not kept. Attempt 6: tail and copy source
+resistors of 0.8 RDEG unit (L=10.5), which the noise allows (3.34 pA/rtHz at ss_hot). Linearity
+0.95% at ss_cold and 28 MHz at rest, but the rising step overshot 0.74% and settled in 50 ns at
+ss_hot. With the drain capacitor at W=7.5 the overshoot went away and the steps took 37.6 / 48.3 ns,
+no better than the kept cell. Not kept. Open.
 
 ## tap_ladder
 
