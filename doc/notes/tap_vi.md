@@ -50,7 +50,7 @@ The supply splits as follows at tt (tap_vi_dc and an operating point of the same
 | mirror follower, two NB units | 2.0 | 2.08 |
 | total | 27.5 | 27.71 |
 
-The first round's tap drew 31.4 uA (reference 3 uA, level shifts 8 uA). IB, set by the reference, is 4.43 to 4.49 uA over the five corners (tap_vi_headroom, VIN = 0.8 to 1.2 V).
+The first round's tap drew 31.4 uA (reference 3 uA, level shifts 8 uA). IB, set by the reference, is 4.42 to 4.49 uA over the five corners (tap_vi_headroom, VIN = 0.8 to 1.2 V).
 
 ## Results
 
@@ -112,10 +112,10 @@ tap_vi_headroom reads each device's Vds over its Vdsat at VIN = 0.8, 1.0 and 1.2
 
 ## What is short or not run
 
-- Settling. Full-scale steps settle to 0.5% in 32 to 49 ns and small steps at the ends in 40 to 75 ns, against 30 and 40 ns at ss_hot. Small steps settle with the loop's bandwidth at rest (20 to 27 MHz), which the tail-gate pole limits, and full-scale steps add the slew of the tail gates on the level-shift sink (3 uA into about 0.4 pF). Shrinking the tails raises the linearity error at ss_cold past 1.07%, and more level-shift current does not fit in the supply (Design failures, tap_vi, settling attempts). Tail and copy source resistors of half an RDEG unit give 35 MHz and 0.91% at ss_cold but 3.58 pA/rtHz at ss_hot..
-- Skew. The B half reaches IOUT 2.3 to 5.6 ns after the A half (target under 1 ns). At ss_hot the half-swing crossings put copy B 1.1 ns (rising) and 2.4 ns (falling) after copy A, the copy-B cascode another 1.5 ns, and the mirror with its follower another 1.4 to 1.6 ns. Copy B is late because VIN drives the A half directly while loop B sees the step only through RDEG. With SGN high VIN drives the B half, whose lead then cancels the cascode and mirror delay, and the skew is -1.5 to 0.9 ns over the corners (tap_vi_step_neg). A fix must therefore act with SGN low only, and the two tried so far cost settling. A faster mirror follower or a wider copy-B cascode does not change it.
+- Settling. Full-scale steps settle to 0.5% in 32 to 49 ns and small steps at the ends in 40 to 75 ns, against 30 and 40 ns at ss_hot. Small steps settle with the loop's bandwidth at rest (20 to 27 MHz), which the tail-gate pole limits, and full-scale steps add the slew of the tail gates on the level-shift sink (3 uA into about 0.4 pF). Shrinking the tails raises the linearity error at ss_cold past 1.07%, and more level-shift current does not fit in the supply (Design failures, tap_vi, settling attempts). Tail and copy source resistors of half an RDEG unit give 35 MHz and 0.91% at ss_cold but 3.58 pA/rtHz at ss_hot, and 0.8 of a unit stays inside the noise but needs the margin back from the drain capacitor.
+- Skew. The B half reaches IOUT 2.3 to 5.6 ns after the A half (target under 1 ns). At ss_hot the half-swing crossings put copy B 1.1 ns (rising) and 2.4 ns (falling) after copy A, the copy-B cascode another 1.5 ns, and the mirror with its follower another 1.4 to 1.6 ns. Copy B is late because VIN drives the A half directly while loop B sees the step only through RDEG. With SGN high VIN drives the B half, whose lead then cancels the cascode and mirror delay, and the skew is -1.5 to 0.9 ns over the corners (tap_vi_step_neg). A fix must therefore act with SGN low only, and those tried so far (Design failures, tap_vi, A/B skew) cost settling. A faster mirror follower or a wider copy-B cascode does not change it.
 - Loop bandwidth. 20 to 27 MHz at rest against 60 MHz, 11 to 17 MHz at the starved tail.
-- Linearity at ss_cold is 1.067%, inside the first cut's 1.07% with little room, and it rises by about 0.8% for each uA of IB (1.10% at IB = 4.51 uA).
+- Linearity at ss_cold is 1.067%, inside the first cut's 1.07% with little room, and it follows IB closely (1.10% at IB = 4.51 uA).
 - The loop margin is a closed-loop figure. No Tian probe was run on the local loop.
 - The offset table was not rebuilt for this round. The devices that changed (reference, level-shift sinks, drain capacitors) carried under 0.3 nA/mV, and 40 mismatch runs agree with the table.
 - Not run: the crossings outside the five corners, start-up of the local loops from a power ramp, the step and noise benches with the stand-in at 25 and 80 kOhm, and the element benches with this tap.
