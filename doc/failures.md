@@ -55,32 +55,31 @@ The wider tails gave 9.4% overshoot at ss_hot until the drain capacitor went bac
 
 ### A/B skew (every corner)
 
-The B half reached IOUT 7 to 12 ns after the A half (target under 1 ns). At ss_hot, 5.5 ns of
-the 10 ns was the mirror gate node PG (W=20 L=2 pfets against 1/gm). Attempt 1: mirror W=12,
-8.6 ns at ss_hot. Attempt 2: copy-B cascode W=10 L=1, 9.8 ns. Attempt 3: an RC delay of 4.3 kOhm
-and 2 pF on copy A's gate loaded the tail-gate node and left 190 ns tails. Attempt 4: PG driven by
-an lvt follower from the mirror's input drain, with small degenerated pfets, 5.2 ns at ss_hot and
-3.3 to 5.3 ns over the corners, kept. Attempt 5: a res_high_po alone in copy A's gate (about
-15 kOhm against the gate) gave 1.8 / 2.6 ns at ss_hot but slowed full-scale settling from 35 / 44
-to 38 / 51 ns, and 29 kOhm gave -1.4 / 0.1 ns with 43 / 60 ns, so it was left out. A smaller
-copy-B cascode (W=2.5 L=1) gave 4.1 / 4.6 ns but a 1.3 mV systematic offset at ss_cold.
-With the 26.7 uA cell (one-unit reference, three level-shift units) the skew read 4.2 / 5.5 ns
-at ss_hot. Attempt 6: mirror follower at 3 uA, 3.9 / 5.5 ns. Attempt 7: copy-B cascode W=10 L=2,
-5.1 / 6.1 ns. Neither was kept. In the kept cell at ss_hot, copy B crosses half swing 1.1 ns
-(rising) and 2.4 ns (falling) after copy A, the copy-B cascode adds 1.5 ns and the mirror with
-its follower 1.4 to 1.6 ns. The first part comes from VIN driving the A half directly while the
-B loop sees the step only through RDEG. With SGN high (tap_vi_step_neg) VIN drives the B half, whose lead
-cancels the cascode and mirror delay: 0.55 / -0.83 ns at ss_hot and -1.5 to 0.9 ns over the
-corners. Attempt 8: capacitors from VA to DB and from VB to DA, so each input edge also kicks the
-other loop. 40 fF gave -1.1 / 0.5 ns at ss_hot with SGN low, but with SGN high the skew rose to
-5.0 / 3.9 ns. Not kept. Attempt 9: one capacitor from VA into loop B's capacitor node DBZ, which
-acts with SGN low only, with the same capacitance from DAZ to VSS and both MOS capacitors cut to
-W=5.57 to keep the loops equal. 60 fF gave 0.03 / 0.69 ns with SGN low and 0.55 / -0.77 ns with
-SGN high at ss_hot, but the rising full-scale step overshot 1.4% and settled in 57 ns (36 ns
-before). Into DB directly, 30 to 45 fF slowed the rising step to 45 to 50 ns. Not kept.
-Attempt 10: 20 or 40 fF from VA to tail gate GB, with the same from GA to VSS. The level-shift
-follower holds GB against the kick, and the skew rose to 4.7 / 6.3 and 5.5 / 7.1 ns with SGN low.
-Not kept. Open.
+The B half reached IOUT 7 to 12 ns after the A half (target under 1 ns). At ss_hot, 5.5 ns of the
+10 ns was the mirror gate node PG (W=20 L=2 pfets against 1/gm). Attempt 1: mirror W=12, 8.6 ns at
+ss_hot. Attempt 2: copy-B cascode W=10 L=1, 9.8 ns. Attempt 3: an RC delay of 4.3 kOhm and 2 pF on
+copy A's gate loaded the tail-gate node and left 190 ns tails. Attempt 4: PG driven by an lvt
+follower from the mirror's input drain, with small degenerated pfets, 5.2 ns at ss_hot and 3.3 to
+5.3 ns over the corners, kept. Attempt 5: a res_high_po alone in copy A's gate (about 15 kOhm
+against the gate) gave 1.8 / 2.6 ns at ss_hot but slowed full-scale settling from 35 / 44 to 38 /
+51 ns, and 29 kOhm gave -1.4 / 0.1 ns with 43 / 60 ns, so it was left out. A smaller copy-B cascode
+(W=2.5 L=1) gave 4.1 / 4.6 ns but a 1.3 mV systematic offset at ss_cold. With the 26.7 uA cell
+(one-unit reference, three level-shift units) the skew read 4.2 / 5.5 ns at ss_hot. Attempt 6:
+mirror follower at 3 uA, 3.9 / 5.5 ns. Attempt 7: copy-B cascode W=10 L=2, 5.1 / 6.1 ns. Neither
+was kept. In the kept cell at ss_hot, copy B crosses half swing 1.1 ns (rising) and 2.4 ns
+(falling) after copy A, the copy-B cascode adds 1.5 ns and the mirror with its follower 1.4 to 1.6
+ns. The first part comes from VIN driving the A half directly while the B loop sees the step only
+through RDEG. With SGN high (tap_vi_step_neg) VIN drives the B half, whose lead cancels the cascode
+and mirror delay: 0.55 / -0.83 ns at ss_hot and -1.5 to 0.9 ns over the corners. Attempt 8:
+capacitors from VA to DB and from VB to DA, so each input edge also kicks the other loop. 40 fF
+gave -1.1 / 0.5 ns at ss_hot with SGN low, but with SGN high the skew rose to 5.0 / 3.9 ns. Not
+kept. Attempt 9: one capacitor from VA into loop B's capacitor node DBZ, which acts with SGN low
+only, with the same capacitance from DAZ to VSS and both MOS capacitors cut to W=5.57 to keep the
+loops equal. 60 fF gave 0.03 / 0.69 ns with SGN low and 0.55 / -0.77 ns with SGN high at ss_hot,
+but the rising full-scale step overshot 1.4% and settled in 57 ns (36 ns before). Into DB directly,
+30 to 45 fF slowed the rising step to 45 to 50 ns. Not kept. Attempt 10: 20 or 40 fF from VA to
+tail gate GB, with the same from GA to VSS. The level-shift follower holds GB against the kick, and
+the skew rose to 4.7 / 6.3 and 5.5 / 7.1 ns with SGN low. Not kept. Open.
 
 ### Local loop slower than 60 MHz (every corner)
 
@@ -94,22 +93,22 @@ loop reads 20 to 27 MHz at rest and 57 degrees at worst (ss_cold). Open.
 
 ### Supply over target (every corner)
 
-The tap drew 31.4 uA against at most 28 uA at tt: reference 3 uA, top sources 9, mirror 9,
-level shifts 8, mirror follower 2. Attempt 1: three level-shift units, 29.4 uA but 51 ns
-full-scale settling at ss_hot. Attempt 2: mirror follower at 1 uA. PG then slews, MD undershoots,
-and a full-scale rising step overshot by 12 to 29% over the corners. At ss_hot 20 fF on MD left
-8.7%, and 100 fF removed the overshoot but raised the skew to 13.9 / 13.0 ns. Not kept.
-Attempt 3: level-shift sinks of two NB units plus an nfet W=2 L=2 (or W=3) gated by the other
-half's tail gate, a class-AB sink at 27 uA. The cross path adds positive feedback in the differential mode, and the loop read 40.6
-degrees at ss_cold with 13% overshoot. Not kept. Attempt 4: reference from one NB unit into one
-pfet unit with a longer resistor (L=240). The reference then runs at 1 uA against the 1.5 uA of
-a top unit, so IB followed the process, 4.19 to 4.45 uA. With L=250 for 4.45 uA at tt, IB reached
-4.57 uA at ss_cold and the linearity error 1.15%. Replaced by Attempt 6. Attempt 5: three
-level-shift units with the drain capacitor at W=7 L=5 (W=6 gave 48.3 degrees at ss_cold, W=8
-gave 54 / 59 ns at ss_hot), 57 degrees at ss_cold, kept. Attempt 6: reference from one NB unit
-and a half unit (1.46 uA) over L=126, IB 4.42 to 4.49 uA over the corners and 1.067% at ss_cold
-(L=128 gave IB 4.51 uA and 1.10%), kept. The tap now draws 27.71 uA at tt and 27.56 to 27.84 uA
-over the corners. Closed.
+The tap drew 31.4 uA against at most 28 uA at tt: reference 3 uA, top sources 9, mirror 9, level
+shifts 8, mirror follower 2. Attempt 1: three level-shift units, 29.4 uA but 51 ns full-scale
+settling at ss_hot. Attempt 2: mirror follower at 1 uA. PG then slews, MD undershoots, and a
+full-scale rising step overshot by 12 to 29% over the corners. At ss_hot 20 fF on MD left 8.7%, and
+100 fF removed the overshoot but raised the skew to 13.9 / 13.0 ns. Not kept. Attempt 3:
+level-shift sinks of two NB units plus an nfet W=2 L=2 (or W=3) gated by the other half's tail
+gate, a class-AB sink at 27 uA. The cross path adds positive feedback in the differential mode, and
+the loop read 40.6 degrees at ss_cold with 13% overshoot. Not kept. Attempt 4: reference from one
+NB unit into one pfet unit with a longer resistor (L=240). The reference then runs at 1 uA against
+the 1.5 uA of a top unit, so IB followed the process, 4.19 to 4.45 uA. With L=250 for 4.45 uA at
+tt, IB reached 4.57 uA at ss_cold and the linearity error 1.15%. Replaced by Attempt 6. Attempt 5:
+three level-shift units with the drain capacitor at W=7 L=5 (W=6 gave 48.3 degrees at ss_cold, W=8
+gave 54 / 59 ns at ss_hot), 57 degrees at ss_cold, kept. Attempt 6: reference from one NB unit and
+a half unit (1.46 uA) over L=126, IB 4.42 to 4.49 uA over the corners and 1.067% at ss_cold (L=128
+gave IB 4.51 uA and 1.10%), kept. The tap now draws 27.71 uA at tt and 27.56 to 27.84 uA over the
+corners. Closed.
 
 ### Settling slower than 30 ns (every corner)
 
