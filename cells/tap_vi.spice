@@ -16,14 +16,14 @@ XSWDP VA SGNB VREF VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.5
 
 * TOP REFERENCE
 * One NB unit and a half unit (two in series, 0.46 uA) into one pfet unit, so the reference runs
-* near the 1.5 uA of a top unit and IB holds within 1.5% over the corners. Both top sources copy
+* near the 1.5 uA of a top unit and IB stays at 4.42 to 4.49 uA over the corners. Both top sources copy
 * this one branch, so its noise and mismatch cancel at IOUT.
 XRFN1 RFC NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRFH1 RFC NB RFH VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRFH2 RFH NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRFC1 RG NBC RFC VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRFP1 RG RG RS1 VDD sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W=4 L=4 for area; weak inversion keeps Vsd(sat) near 0.1 V
-XRFR1 VDD RS1 VSS sky130_fd_pr__res_high_po W=0.69 L=126 $ trimmed for IB = 4.46 uA at ss_cold, where the tail sets the linearity
+XRFR1 VDD RS1 VSS sky130_fd_pr__res_high_po W=0.69 L=126 $ sized for IB = 4.46 uA at ss_cold, where the tail headroom sets the linearity
 
 * TOP SOURCES
 * Three units a half, each with its own resistor. No cascode fits above DA at ss_cold, so the
