@@ -16,8 +16,8 @@ XSWDP VA SGNB VREF VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.5
 
 * TOP REFERENCE
 * One NB unit and a half unit (two in series, 0.46 uA) into one pfet unit, so the reference runs
-* near the 1.5 uA of a top unit and IB stays at 4.42 to 4.49 uA over the corners. Both top sources copy
-* this one branch, so its noise and mismatch cancel at IOUT.
+* near the 1.5 uA of a top unit and IB stays at 4.42 to 4.49 uA over the corners. Both top
+* sources copy this one branch, so its noise and mismatch cancel at IOUT.
 XRFN1 RFC NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRFH1 RFC NB RFH VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRFH2 RFH NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
