@@ -118,4 +118,5 @@ tap_vi_headroom reads each device's Vds over its Vdsat at VIN = 0.8, 1.0 and 1.2
 - Linearity at ss_cold is 1.067%, inside the first cut's 1.07% with little room, and it follows IB closely (1.10% at IB = 4.51 uA).
 - The loop margin is a closed-loop figure. No Tian probe was run on the local loop.
 - The offset table was not rebuilt for this round. The devices that changed (reference, level-shift sinks, drain capacitors) carried under 0.3 nA/mV, and 40 mismatch runs agree with the table.
-- Not run: the crossings outside the five corners, start-up of the local loops from a power ramp, the step and noise benches with the stand-in at 25 and 80 kOhm, and the element benches with this tap.
+- A copy of tap_vi_step with the stand-in at 25 kOhm, run once at ss_hot, settles in 43.4 / 47.6 ns full scale and 42 / 50 / 57 ns for the small steps, with skews of 5.6 / 5.0 ns. At 80 kOhm a full-scale step drives IOUT 0.4 V from VT0, beyond the ladder's swing, so that case was not read.
+- Not run: the crossings outside the five corners, start-up of the local loops from a power ramp, the noise bench with the stand-in at 25 and 80 kOhm, and the element benches with this tap.
