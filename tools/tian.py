@@ -32,6 +32,7 @@ LOOPS = {
     "replica": {"cell": "sum_stage", "path": "xdut.xsum", "net": "AB", "devices": ["XMQAB"]},
     "tap_a": {"cell": "tap_vi", "path": "xdut.xtap5", "net": "DA", "devices": ["XLSA"]},
     "tap_b": {"cell": "tap_vi", "path": "xdut.xtap5", "net": "DB", "devices": ["XLSB"]},
+    "tap_mirror": {"cell": "tap_vi", "path": "xdut.xtap5", "net": "PG", "devices": ["XMIN", "XMOUT"]},
 }
 
 
