@@ -71,9 +71,8 @@ XMDPS dump_pd dump_pg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd
 XMDPK DUMP VSS dump_pd VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=6 m=6
 
 * IDLE REPLICA
-* A one-unit copy of a sensor. AB sets IAB so that the replica P shunt carries 1 uA while the
-* replica N shunt carries 3.5 uA. Its two level shifts run at 1 uA, because only their match
-* enters the P-to-N gate step.
+* A one-unit copy of a sensor at half the level-shift current. AB sets IAB so that the replica
+* P shunt carries 2 uA while the replica N shunt carries 3.5 uA.
 XMQP q_ctl PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=3 m=3
 XMQH1 q_h1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units in series make the half unit
 XMQH2 q_ctl PB q_h1 VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -81,9 +80,9 @@ XMQF q_ctl VFG q_sum VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 p
 XMQS q_sum q_gate VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCQC q_ctl VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XMQL VDD q_ctl q_gate VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMQLI q_gate sen_nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQLI q_gate sen_nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=5 m=5
 XMQM VDD q_ctl q_s2 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMQMI q_s2 sen_nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQMI q_s2 sen_nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=5 m=5
 XRQAB q_pg q_s2 VSS sky130_fd_pr__res_high_po W=0.69 L=368
 XMQAB q_pg AB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=3 m=3
 XMQA0 q_pg sen_nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -91,11 +90,11 @@ XMQPS q_pd q_pg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 
 XMQPK q_det VSS q_pd VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * IDLE CONTROL
-* The replica P current, mirrored, meets 1 uA of PB units on AB. Too much P current pulls AB
+* The replica P current, mirrored, meets 2 uA of PB units on AB. Too much P current pulls AB
 * down, which raises IAB and lifts every P gate.
 XMQD q_det q_det VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQE AB q_det VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMQR AB PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQR AB PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 XCQE AB VDD sky130_fd_pr__cap_mim_m3_1 W=40 L=40 $ dominant pole, the replica gate node has no bypass
 
 * BIAS FILTERS
@@ -147,7 +146,7 @@ XCC OUT tia_z sky130_fd_pr__cap_mim_m3_1 W=9 L=9 $ 0.17 pF takes back the TIA ma
 * TRANSIMPEDANCE
 XRT1 X rt_mid VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
 XRT2 rt_mid OUT VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
-XCT X OUT sky130_fd_pr__cap_mim_m3_1 W=15 L=15 $ 0.47 pF, output pole near 21 MHz at ss_hot
+XCT X OUT sky130_fd_pr__cap_mim_m3_1 W=18 L=18 $ 0.66 pF keeps X within the first stage's range on a rising full-scale step
 
 * ESTIMATED WIRE LOADS
 CwSUM SUM VSS 10f
