@@ -140,13 +140,13 @@ XMOA0 tia_pg tia_nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2
 * OUTPUT STAGE
 XMON OUT tia_ng VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=10 m=10 $ shunt W/L at a quarter of the area keeps the level-shift pole high
 XMOP OUT tia_pg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=12 m=12
-XRZ tia_z tia_ctl VSS sky130_fd_pr__res_high_po W=0.69 L=24 $ 12 kOhm, its pole with the gain node sat inside the output stage's own Miller loop
+XRZ tia_z tia_ctl VSS sky130_fd_pr__res_high_po W=0.69 L=22 $ 11 kOhm, its pole with the gain node sat inside the output stage's own Miller loop
 XCC OUT tia_z sky130_fd_pr__cap_mim_m3_1 W=9 L=9 $ 0.17 pF takes back the TIA margin that the smaller resistor cost at +FS
 
 * TRANSIMPEDANCE
 XRT1 X rt_mid VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
 XRT2 rt_mid OUT VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
-XCT X OUT sky130_fd_pr__cap_mim_m3_1 W=18 L=18 $ 0.66 pF keeps X within the first stage's range on a rising full-scale step
+XCT X OUT sky130_fd_pr__cap_mim_m3_1 W=19 L=19 $ 0.75 pF holds X within the first stage's range on a rising full-scale step and narrows the noise band
 
 * ESTIMATED WIRE LOADS
 CwSUM SUM VSS 10f
