@@ -279,6 +279,55 @@ constant near 35 ns, while the P shunt gate settles through its 93 kOhm shift re
 with four times IAB and I0 gave 70 ns for about 15 uA more supply, which the supply row
 cannot take. Neither was kept.
 
+### Output stage Miller loop and TIA margin in the element (ff_cold)
+
+The element's stability bench (schematic, rebuilt taps and bias) read OUT and X at damping 0.45
+(47.5 degrees) with every code at -FS, a 193 MHz pair. A Tian probe at the break of OUT into
+XCC put the output stage's own Miller loop at 44 degrees and 169 MHz there. The 14 kOhm nulling
+resistor made a pole with the gain node inside that loop. With 10 kOhm the Miller loop read
+50 degrees and OUT at -FS 62.5 degrees, but the TIA loop lost its margin at +FS (damping 0.47 at
+52 MHz). The Miller capacitor went to 0.17 pF (W=L=9) for the +FS margin, and with CT at
+0.75 pF (below) the resistor is 11 kOhm.
+
+Attempt 5. The worst response of the element's stability bench is the centre tap's output, a
+117 MHz pair with damping 0.19 at ff_cold and -FS (21.7 degrees). It did not move with any
+change in this cell (the same pole within 0.1 MHz with 10 to 14 kOhm, 0.14 or 0.17 pF and CT
+from 0.47 to 0.75 pF). A Tian probe at the tap's mirror gate PG (break at XMIN and XMOUT) reads
+24.3 degrees at 103 MHz there, so the pair is the tap's buffered mirror loop, and the row stays
+open outside this block.
+
+### Rising step overshoot in the element (ss_hot)
+
+With the rebuilt taps the element's settling bench read 83.7 ns rising and 58.9 ns falling at
+ss_hot, and 92.3 ns rising with the new Miller network. The taps deliver the full-scale current
+within about 20 ns, faster than OUT can follow, so X fell 300 mV below VOCM, past the first
+stage's linear range. The gain node was driven 180 mV beyond its final level while the lifted
+mirror (1 pF on tia_a) lagged, and OUT overshot by 130 mV. CT went from 0.47 to 0.75 pF, which
+holds X to about 250 mV and the overshoot to about 35 mV.
+
+Attempt 6. Settling to 45 ns. Element settling at ss_hot with internal probes (12 kOhm Miller
+resistor), rising / falling: 0.45 pF on tia_a gave 78.3 / 63.8 ns, a 26 uA TIA tail 86.3 /
+58.8 ns, CT of 0.58, 0.67 and 0.75 pF gave 73.3 / 64.8, 71.7 / 69.8 and 68.7 / 75.8 ns, and
+0.58 pF with 0.45 pF on tia_a 76.7 / 70.8 ns. A larger CT trades the rising overshoot against
+the RT CT time constant of the falling step (about 10 ns at 0.75 pF). We kept 0.75 pF, 2.4 ns slower
+than 0.67 pF on the settling bench, because it brings the element's noise at ss_hot from
+1017.6 to 985.3 uV. With 0.75 pF the settling bench reads 75.6 ns with a 12 kOhm Miller
+resistor and 85.0 ns with 11 kOhm. The waveforms hardly differ: the rising step's undershoot
+near 80 ns after the edge is 10.9 and 11.7 mV against a band of 11.7 mV, so the figure sits on
+that lobe. We kept 11 kOhm for the ff_cold margin at -FS (53.8 against 49.9 degrees). The row
+stays open. The next step is a faster gain node in large signal,
+which the TIA tail, the lifted mirror and CC share.
+
+### Stage supply above its share (tt)
+
+Attempt 7. The replica's P reference went from two PB units to one, so the P shunts idle near
+1 uA a unit, and the replica's level shifts from five NB units to one. sum_stage_dc at tt read
+187.5 uA at zero (from 213.3), with the output pair at 25.4 / 26.0 uA. At ff_hot the replica's
+P shift follower then carried less than IAB - I0 and turned off, and OUT showed a 7.5 MHz pair
+with damping 0.046 (4.9 degrees). With the shifts back at five units, the lower P idle still
+slowed sum_stage_tran at ss_hot from 56.5 / 86.3 ns to 69.9 / 107.3 ns, because the P shunt
+starts further from its -FS current. Neither was kept, and the stage stays at 213 uA.
+
 ## Testbench
 
 ### ADC sampler off near mid-supply (ss_cold)
