@@ -286,12 +286,15 @@ The element's stability bench (schematic, rebuilt taps and bias) read OUT and X 
 XCC put the output stage's own Miller loop at 44 degrees and 169 MHz there. The 14 kOhm nulling
 resistor made a pole with the gain node inside that loop. With 10 kOhm the Miller loop read
 50 degrees and OUT at -FS 62.5 degrees, but the TIA loop lost its margin at +FS (damping 0.47 at
-52 MHz). The Miller capacitor went to 0.17 pF (W=L=9) for the +FS margin, and with CT at
-0.75 pF (below) the resistor is 11 kOhm.
+52 MHz). The Miller capacitor went to 0.17 pF (W=L=9) for the +FS margin. With CT at 0.75 pF
+(below) the resistor is 11 kOhm and the capacitor 0.21 pF (W=L=10), because the larger CT
+raised the TIA loop's feedback factor: a Tian probe at ff_cold then reads the Miller loop at
+64.7 / 50.6 degrees and the TIA loop at 51.9 / 64.4 degrees (+FS / -FS), where 0.17 pF left the
+TIA loop at 46.9 degrees at +FS.
 
 Attempt 5. The worst response of the element's stability bench is the centre tap's output, a
 117 MHz pair with damping 0.19 at ff_cold and -FS (21.7 degrees). It did not move with any
-change in this cell (the same pole within 0.1 MHz with 10 to 14 kOhm, 0.14 or 0.17 pF and CT
+change in this cell (the same pole within 0.1 MHz with 10 to 14 kOhm, 0.14 to 0.21 pF and CT
 from 0.47 to 0.75 pF). A Tian probe at the tap's mirror gate PG (break at XMIN and XMOUT) reads
 24.3 degrees at 103 MHz there, so the pair is the tap's buffered mirror loop, and the row stays
 open outside this block.
@@ -303,20 +306,21 @@ ss_hot, and 92.3 ns rising with the new Miller network. The taps deliver the ful
 within about 20 ns, faster than OUT can follow, so X fell 300 mV below VOCM, past the first
 stage's linear range. The gain node was driven 180 mV beyond its final level while the lifted
 mirror (1 pF on tia_a) lagged, and OUT overshot by 130 mV. CT went from 0.47 to 0.75 pF, which
-holds X to about 250 mV and the overshoot to about 35 mV.
+holds X to about 250 mV and the overshoot to 35 to 55 mV.
 
 Attempt 6. Settling to 45 ns. Element settling at ss_hot with internal probes (12 kOhm Miller
 resistor), rising / falling: 0.45 pF on tia_a gave 78.3 / 63.8 ns, a 26 uA TIA tail 86.3 /
 58.8 ns, CT of 0.58, 0.67 and 0.75 pF gave 73.3 / 64.8, 71.7 / 69.8 and 68.7 / 75.8 ns, and
 0.58 pF with 0.45 pF on tia_a 76.7 / 70.8 ns. A larger CT trades the rising overshoot against
-the RT CT time constant of the falling step (about 10 ns at 0.75 pF). We kept 0.75 pF, 2.4 ns slower
-than 0.67 pF on the settling bench, because it brings the element's noise at ss_hot from
-1017.6 to 985.3 uV. With 0.75 pF the settling bench reads 75.6 ns with a 12 kOhm Miller
+the RT CT time constant of the falling step (about 10 ns at 0.75 pF). We kept 0.75 pF,
+2.4 ns slower than 0.67 pF on the settling bench, because it brings the element's noise at
+ss_hot from 1017.6 to 985.3 uV. With 0.75 pF the settling bench reads 75.6 ns with a 12 kOhm Miller
 resistor and 85.0 ns with 11 kOhm. The waveforms hardly differ: the rising step's undershoot
 near 80 ns after the edge is 10.9 and 11.7 mV against a band of 11.7 mV, so the figure sits on
-that lobe. We kept 11 kOhm for the ff_cold margin at -FS (53.8 against 49.9 degrees). The row
-stays open. The next step is a faster gain node in large signal,
-which the TIA tail, the lifted mirror and CC share.
+that lobe. We kept 11 kOhm for the ff_cold margin at -FS (53.8 against 49.9 degrees). With the
+Miller capacitor then raised to 0.21 pF for the TIA loop, the settling bench reads 78.7 /
+73.4 ns and the noise bench 943.0 uV at ss_hot. The row stays open. The next step is a faster
+gain node in large signal, which the TIA tail, the lifted mirror and CC share.
 
 ### Stage supply above its share (tt)
 

@@ -8,7 +8,7 @@ IAB comes from a replica inside the cell: one follower unit, one N shunt unit fe
 
 The SUM N shunt current is copied 1:1 into node X by a matched device whose drain a regulated cascode holds at the SUM level (a pfet pair at 4 uA drives an lvt cascode, with 0.4 pF on its gate for the low-current end near -FS). The P shunt current is copied by a matched pfet whose cascode has its gate on VSS as well, so both P drains sit at one level (4 to 7 mV apart). Seventeen PB units, through a pfet cascode that holds them near the resting control-node level, return the follower and diode bias at X. Only the signal current then reaches RT.
 
-The TIA is a two-stage amplifier with RT (two res_high_po units W=0.69 L=13.14) and CT (0.75 pF) from X to OUT. The input pair (lvt W=20 L=1, VOCM on the non-inverting side) has one 20 uA tail at the middle of two RT units of degeneration, so the tail noise is common mode and the linear range at X is about 0.25 V. The mirror load's diode is closed through an lvt follower (two units at 5 uA, the density of the output level shifts), which lifts the A-side drain to the level of the gain node, so the load pair sees equal drain voltages. The gain node drives a scaled copy of the sensor pair: two level shifts of 10 uA at half the VFG density (four units each, so the gain node stays low enough for the load pair at ss_cold), the same IAB shift to the output pfet gate with a 0.8 pF bypass, and an output pair of ten nfet and twelve pfet W=2 L=0.5 units (the shunt W/L at a quarter of the area, which keeps the level-shift poles high). The output idles at 27 to 39 uA. Miller compensation is 0.17 pF with 11 kOhm in series. The resistor's pole with the gain node lies inside the output stage's own Miller loop (OUT through CC to the gain node and back through the level shifts), so it is kept small, and CC is sized for the TIA loop at +FS. CT is set by the element's rising step and its noise rather than by the TIA loop. The taps deliver full scale in about 20 ns, and with 0.47 pF X left the first stage's linear range and OUT overshot by 130 mV. Every NB load of the cell sits behind a local RC filter (one RT unit and 0.5 pF), as the TIA tail did in the first cut.
+The TIA is a two-stage amplifier with RT (two res_high_po units W=0.69 L=13.14) and CT (0.75 pF) from X to OUT. The input pair (lvt W=20 L=1, VOCM on the non-inverting side) has one 20 uA tail at the middle of two RT units of degeneration, so the tail noise is common mode and the linear range at X is about 0.25 V. The mirror load's diode is closed through an lvt follower (two units at 5 uA, the density of the output level shifts), which lifts the A-side drain to the level of the gain node, so the load pair sees equal drain voltages. The gain node drives a scaled copy of the sensor pair: two level shifts of 10 uA at half the VFG density (four units each, so the gain node stays low enough for the load pair at ss_cold), the same IAB shift to the output pfet gate with a 0.8 pF bypass, and an output pair of ten nfet and twelve pfet W=2 L=0.5 units (the shunt W/L at a quarter of the area, which keeps the level-shift poles high). The output idles at 27 to 39 uA. Miller compensation is 0.21 pF with 11 kOhm in series. The resistor's pole with the gain node lies inside the output stage's own Miller loop (OUT through CC to the gain node and back through the level shifts), so it is kept small, and CC is sized for the TIA loop at +FS, whose feedback factor the larger CT raises. CT is set by the element's rising step and its noise rather than by the TIA loop. The taps deliver full scale in about 20 ns, and with 0.47 pF X left the first stage's linear range and OUT overshot by 130 mV. Every NB load of the cell sits behind a local RC filter (one RT unit and 0.5 pF), as the TIA tail did in the first cut.
 
 Scaled copies of a bus unit are written as the unit with m and mult, because a single wide device carries the wrong current in this kit.
 
@@ -41,7 +41,7 @@ All figures below are from the schematic, run with tools/blockrun.py on the bloc
 
 ## Results
 
-The loop, noise and settling rows are from this revision (11 kOhm and 0.17 pF of Miller compensation, CT 0.75 pF). The other rows are from the first round's netlist, whose DC circuit this revision keeps unchanged, and the ladder loop bench and the noise at ss_cold, ff_cold and ff_hot were not rerun.
+The loop, noise and settling rows are from this revision (11 kOhm and 0.21 pF of Miller compensation, CT 0.75 pF). The other rows are from the first round's netlist, whose DC circuit this revision keeps unchanged, and the ladder loop bench and the noise at ss_cold, ff_cold and ff_hot were not rerun.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -58,13 +58,13 @@ The loop, noise and settling rows are from this revision (11 kOhm and 0.17 pF of
 | X - VOCM at zero / +FS / -FS, mV | 2.6 / 1.6 / 3.6 | 7.4 / 5.3 / 11.3 | 3.6 / 2.1 / 5.3 | 1.9 / 0.9 / 2.7 | -0.7 / -1.7 / 0.1 |
 | Rin SUM at zero / +FS / -FS, Ohm | 3.4 / 3.0 / 4.2 | 10.1 / 16.8 / 7.3 | 7.1 / 8.5 / 6.9 | 2.1 / 1.6 / 2.8 | 2.7 / 1.9 / 3.8 |
 | worst saturation margin over the states, mV | 82 (xmop) | 3 (xmtlb) | -26 (xmop, +FS) | 184 (xmop) | 42 (xmpk) |
-| worst loop margin, deg | 60.2 (SUM, +FS) | 55.9 (SUM, +FS) | 60.1 (X, +FS) | 56.9 (X, +FS) | 58.2 (OUT, -FS) |
-| SUM loop, worst of three states, deg | 60.2 | 55.9 | 61.0 | 58.2 | 61.3 |
+| worst loop margin, deg | 60.1 (SUM, +FS) | 55.9 (SUM, +FS) | 60.6 (X, +FS) | 55.2 (OUT, -FS) | 55.3 (OUT, -FS) |
+| SUM loop, worst of three states, deg | 60.1 | 55.9 | 60.8 | 58.1 | 61.5 |
 | DUMP loop, worst of three states, deg | 70.1 | 66.7 | 69.5 | 69.2 | 69.4 |
 | worst loop margin with nine ladders, deg (first round) | 56.5 (X, +FS) | 56.5 (OUT, +FS) | 54.5 (OUT, zero) | 51.6 (X, +FS) | 51.7 (DUMP, single) |
-| output noise, block alone, uV rms | 774 | | 848 | | |
+| output noise, block alone, uV rms | 737 | | 801 | | |
 | offset sigma, block alone, mV | 8.7 | 10.2 | 9.2 | 8.1 | 7.3 |
-| settling to 1%, rise / fall, ns | 63.5 / 70.4 | 75.7 / 81.2 | 84.6 / 96.0 | 47.7 / 50.9 | 51.8 / 62.4 |
+| settling to 1%, rise / fall, ns | 57.0 / 70.8 | 76.6 / 81.7 | 81.5 / 96.5 | 36.5 / 51.3 | 43.9 / 62.9 |
 
 The own offset at zero removes the current that the bench's 3 kOhm stand-in draws because SUM sits 1.4 to 3.1 mV below VT0; SUM and DUMP sit at the same level, so in the element that current is not there. Rin at ss_cold and +FS (16.8 Ohm) is still 345 times below 5.8 kOhm, the nine ladders' value at ff_cold, and more against the ladders' own value at ss_cold. The -26 mV at ss_hot is the output pfet at +FS, with OUT at 1.53 V on a 1.71 V supply; X stays within 2.1 mV there, so the loop still holds.
 
@@ -95,17 +95,17 @@ Output noise from 1 kHz to 50 MHz at ss_hot, sum_stage_noise, the DUT's per-devi
 
 | Source | ss_hot, uV | tt, uV |
 |---|---|---|
-| SUM N copy (xmcp) | 343 | 321 |
-| SUM N shunt (xmss) | 279 | 268 |
-| SUM N level shift and its NB sink (xmsl, xmsli) | 316 | 284 |
-| SUM follower and its PB bias (xmsf, xmsp) | 302 | 266 |
-| follower cancel (xmxp) | 124 | 118 |
-| SUM P copy and P shunt (xmpc, xmsps) | 143 | 138 |
-| TIA tail, loads, lift and pair (xmtt, xmtlb, xmtla, xmtf, xmtfi, xmta, xmtb) | 450 | 406 |
-| everything else (RT, output stage, replica, DUMP, bias filters) | 307 | 276 |
-| block alone | 848 | 774 |
+| SUM N copy (xmcp) | 334 | 313 |
+| SUM N shunt (xmss) | 276 | 265 |
+| SUM N level shift and its NB sink (xmsl, xmsli) | 296 | 268 |
+| SUM follower and its PB bias (xmsf, xmsp) | 298 | 262 |
+| follower cancel (xmxp) | 120 | 114 |
+| SUM P copy and P shunt (xmpc, xmsps) | 139 | 135 |
+| TIA tail, loads, lift and pair (xmtt, xmtlb, xmtla, xmtf, xmtfi, xmta, xmtb) | 399 | 365 |
+| everything else (RT, output stage, replica, DUMP, bias filters) | 292 | 265 |
+| block alone | 801 | 737 |
 
-The density at 1 MHz is 224 nV/rtHz at ss_hot with the stand-ins. The block is about 100 uV quieter than in the first round, mostly because the larger CT narrows the band that reaches OUT. The N shunt gate carries the level-shift noise to the copy above the SUM loop's bandwidth, and the N pair at 29 uA is the largest single group.
+The density at 1 MHz is 224 nV/rtHz at ss_hot with the stand-ins. The block is about 150 uV quieter than in the first round, mostly because the larger CT and CC narrow the band that reaches OUT. The N shunt gate carries the level-shift noise to the copy above the SUM loop's bandwidth, and the N pair at 29 uA is the largest single group.
 
 ### Settling by stage
 
@@ -114,11 +114,11 @@ sum_stage_tran, a -40 to +40 uA step into SUM with 1 ns edges, 1% of the step at
 | Stage | Plan | tt | ss_hot | ff_hot |
 |---|---|---|---|---|
 | SUM copy current, t90 after the edge | SUM loop above 60 MHz | 24.7 ns | 33.7 ns | 24.4 ns |
-| X excursion up / down | linear within 200 mV | 214 / 162 mV | 243 / 176 mV | 189 / 137 mV |
-| OUT slew rise / fall, V/us | 100 both ways | 45 / 56 | 38 / 48 | 44 / 58 |
-| settling rise / fall to 1%, ns | 35 | 63.5 / 70.4 | 84.6 / 96.0 | 51.8 / 62.4 |
+| X excursion up / down | linear within 200 mV | 229 / 192 mV | 261 / 209 mV | 207 / 164 mV |
+| OUT slew rise / fall, V/us | 100 both ways | 43 / 52 | 37 / 44 | 43 / 54 |
+| settling rise / fall to 1%, ns | 35 | 57.0 / 70.8 | 81.5 / 96.5 | 43.9 / 62.9 |
 
-At ss_cold and ff_cold the settling is 75.7 / 81.2 and 47.7 / 50.9 ns, and the copy current's t90 is 26.0 and 18.4 ns. The larger CT costs this bench 6 to 16 ns against the first round, because its ideal 1 ns step reaches X at once, while in the element the taps' own rise sets how far X moves (see Element benches).
+At ss_cold and ff_cold the settling is 76.6 / 81.7 and 36.5 / 51.3 ns, and the copy current's t90 is 26.0 and 18.4 ns. The larger CT and CC cost this bench up to 17 ns against the first round, because its ideal 1 ns step reaches X at once, while in the element the taps' own rise sets how far X moves (see Element benches).
 
 The sensor, not the TIA, sets the time. A positive step cuts the follower off, and its 17 uA then slew the 1.8 pF control node by about 0.17 V (T4 foresaw this). A negative step hands the current to the P shunt, whose gate follows its level shift only partly through the bypass capacitor and the rest through the 93 kOhm shift resistor, so SUM sits 11 mV below VT0 40 ns after the edge and recovers with a time constant near 35 ns. A smaller control-node capacitor speeds the sensor but then drives X beyond the first stage's linear range (see the design failures, sum_stage).
 
@@ -146,31 +146,32 @@ The follower's share is its threshold moving SUM against VT0 through the 9 kOhm 
 ## Not met
 
 - Supply: 213 uA at tt against about 175 uA, which leaves the element at 552 uA against 480 (kernels at tt). The idle replica (18 uA), the TIA output idle (31 uA) and its 10 uA level shifts are the largest items outside the plan. Halving the P idle and cutting the replica's shift current to a fifth saved 26 uA, but the replica's shift follower then turned off at ff_hot and the lower P idle slowed the falling step (see the design failures, sum_stage).
-- Noise: 848 uV at ss_hot for the block alone against 480 uV. The element meets its limit by 0.5%.
+- Noise: 801 uV at ss_hot for the block alone against 480 uV. The element meets its limit by 6%.
 - Offset: 8.7 mV sigma at tt against the 3 mV share (first round's table, the DC circuit is unchanged).
-- Settling: 85.0 / 75.7 ns in the element at ss_hot against 50, and 84.6 / 96.0 ns on the block bench against 35.
-- Slew: OUT moves at 38 to 53 V/us rising and 48 to 64 V/us falling (sum_stage_tran, every corner) against 100 V/us.
+- Settling: 78.7 / 73.4 ns in the element at ss_hot against 50, and 81.5 / 96.5 ns on the block bench against 35.
+- Slew: OUT moves at 37 to 50 V/us rising and 44 to 60 V/us falling (sum_stage_tran, every corner) against 100 V/us.
 - The output pfet leaves saturation at ss_hot and +FS by 26 mV.
 - SUM loop bandwidth: the margins are 56 to 70 degrees, but with 0.6 pF at SUM the loop settles the copy current in about 34 ns rather than the 60 MHz of T4.
 
 ## Element benches
 
-These figures are from `signoff sim` on the schematic of this revision, with the rebuilt taps (IB 4.5 uA), the rebuilt bias and the drawn ladder, one run folder a bench and corner (build/sum2/BENCH_CORNER, and stability_ff_cold_rz11k at ff_cold).
+These figures are from `signoff sim` on the schematic of this revision, with the rebuilt taps (IB 4.5 uA), the rebuilt bias and the drawn ladder, one run folder a bench and corner (build/sum2/BENCH_CORNER_cc10). The summing bench ran on the 0.17 pF Miller capacitor, which leaves the DC circuit as it is.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| stability, the bench's worst response (centre tap's output, every code at -FS), deg | 28.6 | 38.5 | 36.5 | 21.7 | 26.1 |
-| stability, worst response at OUT, X, SUM or DUMP, deg | 58.3 (DUMP, +FS) | 60.6 (X, +FS) | 57.9 (OUT, centre tap at -FS) | 53.8 (OUT, -FS) | 52.1 (DUMP, centre tap at +FS) |
-| settling, rise / fall, ns | | | 85.0 / 75.7 | | |
-| noise at OUT, uV | | | 994.7 | | |
-| kernels: weighted-sum error, mV | 3.49 | 13.49 | | | |
-| kernels: magnitude step error, mV | 0.43 | 1.10 | | | |
+| stability, the bench's worst response (centre tap's output, every code at -FS), deg | 28.6 | 38.7 | 36.5 | 21.7 | 26.1 |
+| stability, worst response at OUT, X, SUM or DUMP, deg | 58.5 (DUMP, +FS) | 62.2 (OUT, +FS) | 55.2 (OUT, centre tap at -FS) | 50.9 (OUT, -FS) | 52.1 (DUMP, centre tap at +FS) |
+| settling, rise / fall, ns | | | 78.7 / 73.4 | | |
+| noise at OUT, uV | | | 943.0 | | |
+| kernels: weighted-sum error, mV | 2.91 | 13.48 | | | |
+| kernels: magnitude step error, mV | 0.52 | 1.10 | | | |
 | kernels: element supply, uA | 552.3 | 541.7 | | | |
+| summing node ratio | | | | 1940 | |
 | start-up, us | | 2.38 | | | |
 
-The worst response of the stability bench is a 110 to 127 MHz pair at the centre tap's output at every corner, and it did not move with any change in this cell. A Tian probe at the tap's mirror gate reads 24.3 degrees at 103 MHz at ff_cold and -FS, so it is the tap's buffered mirror loop (see the design failures, sum_stage). At the stage's own nets the damping is 0.50 or more everywhere. The Tian probe at ff_cold puts the output stage's Miller loop at MILLER_PLUS degrees (+FS) and MILLER_MINUS degrees (-FS), and the TIA loop at TIA_PLUS and TIA_MINUS degrees.
+The worst response of the stability bench is a 102 to 127 MHz pair at the centre tap's output at every corner, and it did not move with any change in this cell. A Tian probe at the tap's mirror gate reads 24.3 degrees at 103 MHz at ff_cold and -FS, so it is the tap's buffered mirror loop (see the design failures, sum_stage). At the stage's own nets the damping is 0.49 or more everywhere. tools/tian.py at ff_cold puts the output stage's Miller loop at 64.7 and 50.6 degrees (+FS and -FS) and the TIA loop at 51.9 and 64.4 degrees.
 
-The rising step sets the settling. The taps deliver the full-scale current within about 20 ns, X moves by about 250 mV, and OUT overshoots by about 35 mV and then undershoots by 11.7 mV near 80 ns after the edge, right at the 1% band. The figure therefore jumps between about 70 and 85 ns with small changes (75.6 ns with a 12 kOhm Miller resistor). The noise limit is met by 0.5%, and the larger CT is what brings it there (1017.6 uV with 0.67 pF and a 12 kOhm resistor). The element's supply of 552 uA at tt is the same with the first round's netlist (kernels at tt, 552.25 uA), since this revision changes no bias current.
+The rising step sets the settling. The taps deliver the full-scale current within about 20 ns, X moves by about 250 mV, and OUT overshoots and then undershoots by about 11 mV near 80 ns after the edge, close to the 1% band. The figure therefore jumps by up to 15 ns with small changes (75.6 and 85.0 ns with 0.17 pF of CC and 12 or 11 kOhm). The noise limit is met by 6%, and the larger CT and CC are what bring it there (1017.6 uV with 0.67 pF of CT and 0.17 pF of CC). The element's supply of 552 uA at tt is the same with the first round's netlist (kernels at tt, 552.25 uA), because this revision changes no bias current.
 
 ## Not run
 
