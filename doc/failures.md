@@ -135,6 +135,18 @@ resistors of 0.8 RDEG unit (L=10.5), which the noise allows (3.34 pA/rtHz at ss_
 ss_hot. With the drain capacitor at W=7.5 the overshoot went away and the steps took 37.6 / 48.3 ns,
 no better than the kept cell. Not kept. Open.
 
+### Mirror follower loop at 24 degrees (ff_cold, -FS)
+
+The element's stability bench read 21.7 degrees at ff_cold, from a 100 to 130 MHz pair seen at the
+centre tap's output. A Tian probe at the mirror gate PG (the loop from the mirror input drain MD
+through the lvt follower to PG and back through the mirror input pfet) read 24 to 36 degrees at
+103 to 154 MHz at ff_cold. MD carried only about 20 fF, so the loop crossed unity above the PG
+pole. A cap_mim_m3_1 of about 35 fF (W=4 L=4) on MD now sets the dominant pole: 64 to 66 degrees
+at 41 to 66 MHz at ff_cold and 71 to 73 degrees at ss_hot (tools/tian.py, schematic), and the
+element's stability bench reads 51.2 degrees at ff_cold. With 0.2 pF the loop fell to 14 MHz and
+with 50 fF to 30 to 45 MHz. The cost is skew: the B half now reaches IOUT 8.0 to 8.9 ns after
+the A half at ss_hot (tap_vi_step), and the full-scale step settles in 39.7 / 51.7 ns.
+
 ## tap_ladder
 
 ### Slow ladder settling (tt)
