@@ -101,11 +101,11 @@ XCQE AB VDD sky130_fd_pr__cap_mim_m3_1 W=40 L=40 $ dominant pole, the replica ga
 * Every NB load of this cell sits behind one of two local filters. The level-shift sinks see
 * their sources swing, and on the shared NB line they coupled the output to the taps.
 XRFS NB sen_nb VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
-XCFS sen_nb VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+XCFS sen_nb VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 1.8 pF, the filter resistor's own noise reached the shunt gates above 16 MHz
 XRFN NB tia_nb VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
-XCFN tia_nb VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+XCFN tia_nb VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XRFC NBC tia_nbc VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
-XCFC tia_nbc VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+XCFC tia_nbc VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * TIA INPUT STAGE
 * One tail at the middle of the degeneration, so its noise is common mode. One RT unit each
@@ -146,7 +146,7 @@ XCC OUT tia_z sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 0.21 pF holds the TIA loop 
 * TRANSIMPEDANCE
 XRT1 X rt_mid VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
 XRT2 rt_mid OUT VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
-XCT X OUT sky130_fd_pr__cap_mim_m3_1 W=19 L=19 $ 0.75 pF holds X within the first stage's range on a rising full-scale step and narrows the noise band
+XCT X OUT sky130_fd_pr__cap_mim_m3_1 W=21 L=21 $ 0.9 pF holds X within the first stage's range on a rising step and sets the noise band; 0.75 pF left ff_hot at 1003 uV
 
 * ESTIMATED WIRE LOADS
 CwSUM SUM VSS 10f

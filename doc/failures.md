@@ -408,6 +408,17 @@ with damping 0.046 (4.9 degrees). With the shifts back at five units, the lower 
 slowed sum_stage_tran at ss_hot from 56.5 / 86.3 ns to 69.9 / 107.3 ns, because the P shunt
 starts further from its -FS current. Neither was kept, and the stage stays at 213 uA.
 
+### Noise 0.3% over at ff_hot (element)
+
+With the second-round summing stage and the tap's mirror fix, the element's noise bench read 903,
+813, 940, 849 and 1003 uV at tt, ss_cold, ss_hot, ff_cold and ff_hot (schematic), so ff_hot missed
+the 1000 uV row. tools/noise_budget.py at ff_hot put 811 uV in the summing stage, with the N copy
+and shunt, the TIA tail, the SUM level shift and its sink, and the sen_nb filter resistor (144 uV)
+largest. The three local NB filter capacitors went from 0.5 to 1.8 pF (995 to 985 uV in that tool)
+and CT from 0.75 to 0.9 pF (928 uV). The cost is settling: the element's full-scale step at
+ss_hot went from 81 to 95 ns, a row that was already missed. The stability bench still reads
+50.7 degrees at ff_cold and 58.4 at ss_hot (schematic).
+
 ## Testbench
 
 ### ADC sampler off near mid-supply (ss_cold)
