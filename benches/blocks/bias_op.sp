@@ -7,7 +7,7 @@ bias operating point, bus levels and probe units
 .param vref=1.0 iref=10u
 
 * RIG
-* One bias block with its IBIAS source, 3 pF loads and probe units, at its own supply
+* One bias block with its IBIAS source, bus loads (VFG 0.5 pF, the rest 3 pF) and probe units, at its own supply
 .subckt rig supply=1.8
 vsup vdd 0 {supply}
 vprobe vddp 0 {supply}
@@ -22,7 +22,7 @@ cnb nb 0 3p
 cnbc nbc 0 3p
 cpb pb 0 3p
 cpbc pbc 0 3p
-cvfg vfg 0 3p
+cvfg vfg 0 0.5p
 
 * NB and PB units at realistic drains
 vnbd nbd 0 0.4
@@ -43,7 +43,7 @@ vfd fd 0 0.65
 xpf fd vfg fs 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 ipf fs 0 5u
 xpin vddp ref is 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-ipin is 0 3.5u
+ipin is 0 4.5u
 .ends rig
 
 * DUT

@@ -1,4 +1,4 @@
-sum_stage settling of a 70 uA step into the ADC load
+sum_stage settling of a full-scale step into the ADC load
 
 * OPTIONS
 .option gmin=1e-15 reltol=1e-4
@@ -25,13 +25,17 @@ XNBC nbc nbc nbc_s 0 sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=
 * VT0 from a tap input device, VFG from a follower unit at VT0
 VREF vref 0 {vref}
 XTAP vdd vref vt0_tap 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-ITAP vt0_tap 0 3.5u
+ITAP vt0_tap 0 4.5u
 EVT0 vt0 0 vt0_tap 0 1
-IFG vdd vfg 5u
-XFG vfg vfg vt0 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+IFG vdd vfg_r 5u
+XFG vfg_r vfg_r vt0 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* VFG leaves the bias block through an RC filter
+XRFG vfg_r vfg 0 sky130_fd_pr__res_high_po W=0.69 L=13.14
+XCFG vfg 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
 * ladder stand-ins
-ISUM 0 sum dc 0 pwl(0 -35u 200n -35u 201n 35u 400n 35u 401n -35u 600n -35u)
+* 40 uA is full scale at ss_hot, 0.62 V over that corner's RT
+ISUM 0 sum dc 0 pwl(0 -40u 200n -40u 201n 40u 400n 40u 401n -40u 600n -40u)
 RSUM sum vt0 {rlad}
 IDUMP 0 dump dc 0 ac 0
 RDUMP dump vt0 {rlad}
@@ -39,12 +43,13 @@ RDUMP dump vt0 {rlad}
 * DUT
 XDUT vdd 0 vocm sum dump out pb pbc nb nbc vfg sum_stage
 .include ../../cells/sum_stage.spice
-RTG out adc 1k
-CADC adc 0 1p
+* ADC sampler of the element testbench, tracking
+.include ../parts/testbench.spice
+XADC out adc vdd 0 adc_sampler
 
 .control
 set num_threads=1
-save out adc sum dump
+save out adc sum dump xdut.x vocm @m.xdut.xmcp.msky130_fd_pr__nfet_01v8[id]
 tran 0.05n 600n
 
 * settled levels at the end of each half period
@@ -92,6 +97,25 @@ meas tran undershoot_min min v(adc) from=400n to=600n
 let overshoot_mv = 1e3 * (overshoot_max - vhigh)
 let undershoot_mv = 1e3 * (vlow - undershoot_min)
 echo "overshoot_mv = $&overshoot_mv"
+meas tran x_high max v(xdut.x) from=200n to=600n
+meas tran x_low min v(xdut.x) from=200n to=600n
+let x_up_mv = 1e3 * (x_high - v(vocm)[0])
+let x_down_mv = 1e3 * (v(vocm)[0] - x_low)
+echo "x_excursion_up_mv = $&x_up_mv"
+echo "x_excursion_down_mv = $&x_down_mv"
+
+* SUM copy current, the sensor's own rise time
+let copy_ua = 1e6 * @m.xdut.xmcp.msky130_fd_pr__nfet_01v8[id]
+meas tran copy_low avg copy_ua from=180n to=200n
+meas tran copy_high avg copy_ua from=380n to=400n
+let copy_10 = copy_low + 0.1 * (copy_high - copy_low)
+let copy_90 = copy_low + 0.9 * (copy_high - copy_low)
+meas tran t10 when copy_ua = $&copy_10 rise=1 from=200n
+meas tran t90 when copy_ua = $&copy_90 rise=1 from=200n
+let copy_t10_ns = 1e9 * (t10 - 200n)
+let copy_t90_ns = 1e9 * (t90 - 200n)
+echo "copy_t10_ns = $&copy_t10_ns"
+echo "copy_t90_ns = $&copy_t90_ns"
 echo "undershoot_mv = $&undershoot_mv"
 .endc
 .end

@@ -35,6 +35,118 @@ about 1.25 V of Vsg there. The cascode gate moved to VREF, the mirror widened to
 the mirror cascode gates went to VSS. The cascode now keeps 0.131 V of Vds against a vdsat of
 0.111 V in the worst case.
 
+### Top sources starved at ss_cold with IB = 4.5 uA
+
+With the degenerated top sources on the old W=4 level shifts, DA reached 1.46 V at ss_cold with
+VIN = 0.8 V, and the top pfet went into triode (Vsd 0.11 V). The level shifts became lvt W=20,
+which lowers DA by about 70 mV, and the top resistors were sized for about 0.1 V.
+
+### Reference half unit short (every corner)
+
+A top reference of one NB unit and a half unit (two in series) gave 1.39 uA instead of 1.5 uA,
+so IB came out at 4.1 uA. The reference is now three whole NB units into two pfet units.
+
+### Linearity lost with degenerated tails (ss_cold, ss_hot)
+
+With W=10 L=2 tails over a 6.7 kOhm source resistor, the tail kept only 25 mV over its Vdsat at
+ss_cold with VIN = 0.8 V, and the linearity error rose to 1.53% (ss_cold) and 1.49% (ss_hot).
+Attempt 1: W=12, 1.25% at ss_cold. Attempt 2: W=16, 0.93% at ss_cold and 0.84% at ss_hot, kept.
+The wider tails gave 9.4% overshoot at ss_hot until the drain capacitor went back to W=8 L=5.
+
+### A/B skew (every corner)
+
+The B half reached IOUT 7 to 12 ns after the A half (target under 1 ns). At ss_hot, 5.5 ns of the
+10 ns was the mirror gate node PG (W=20 L=2 pfets against 1/gm). Attempt 1: mirror W=12, 8.6 ns at
+ss_hot. Attempt 2: copy-B cascode W=10 L=1, 9.8 ns. Attempt 3: an RC delay of 4.3 kOhm and 2 pF on
+copy A's gate loaded the tail-gate node and left 190 ns tails. Attempt 4: PG driven by an lvt
+follower from the mirror's input drain, with small degenerated pfets, 5.2 ns at ss_hot and 3.3 to
+5.3 ns over the corners, kept. Attempt 5: a res_high_po alone in copy A's gate (about 15 kOhm
+against the gate) gave 1.8 / 2.6 ns at ss_hot but slowed full-scale settling from 35 / 44 to 38 /
+51 ns, and 29 kOhm gave -1.4 / 0.1 ns with 43 / 60 ns, so it was left out. A smaller copy-B cascode
+(W=2.5 L=1) gave 4.1 / 4.6 ns but a 1.3 mV systematic offset at ss_cold. With the 26.7 uA cell
+(one-unit reference, three level-shift units) the skew read 4.2 / 5.5 ns at ss_hot. Attempt 6:
+mirror follower at 3 uA, 3.9 / 5.5 ns. Attempt 7: copy-B cascode W=10 L=2, 5.1 / 6.1 ns. Neither
+was kept. In the kept cell at ss_hot, copy B crosses half swing 1.1 ns (rising) and 2.4 ns
+(falling) after copy A, the copy-B cascode adds 1.5 ns and the mirror with its follower 1.4 to 1.6
+ns. The first part comes from VIN driving the A half directly while the B loop sees the step only
+through RDEG. With SGN high (tap_vi_step_neg) VIN drives the B half, whose lead cancels the cascode
+and mirror delay: 0.55 / -0.83 ns at ss_hot and -1.5 to 0.9 ns over the corners. Attempt 8:
+capacitors from VA to DB and from VB to DA, so each input edge also kicks the other loop. 40 fF
+gave -1.1 / 0.5 ns at ss_hot with SGN low, but with SGN high the skew rose to 5.0 / 3.9 ns. Not
+kept. Attempt 9: one capacitor from VA into loop B's capacitor node DBZ, which acts with SGN low
+only, with the same capacitance from DAZ to VSS and both MOS capacitors cut to W=5.57 to keep the
+loops equal. 60 fF gave 0.03 / 0.69 ns with SGN low and 0.55 / -0.77 ns with SGN high at ss_hot,
+but the rising full-scale step overshot 1.4% and settled in 57 ns (36 ns before). Into DB directly,
+30 to 45 fF slowed the rising step to 45 to 50 ns. Not kept. Attempt 10: 20 or 40 fF from VA to
+tail gate GB, with the same from GA to VSS. The level-shift follower holds GB against the kick, and
+the skew rose to 4.7 / 6.3 and 5.5 / 7.1 ns with SGN low. Not kept. Open.
+
+### Local loop slower than 60 MHz (every corner)
+
+tap_vi_loop reads a closed-loop bandwidth of 25 to 34 MHz at rest, set by the tail-gate pole.
+Without the drain capacitor the loop reached about 100 MHz with 5 degrees. With W=4 L=5 the
+margin fell to 25 degrees at the fullest tail (ss_hot, VIN = 0.8 V), where the loop gain is
+highest. A res_high_po in series with the capacitor (W=6 L=5, 10 kOhm) gave 50 degrees at worst
+and 25 to 34 MHz. Tails of W=12 L=1.5 reached 45 to 56 MHz at 47 to 60 degrees but raised the
+linearity error at ss_cold to 1.16%. With three level-shift units and the W=7 capacitor the
+loop reads 20 to 27 MHz at rest and 57 degrees at worst (ss_cold). Open.
+
+### Supply over target (every corner)
+
+The tap drew 31.4 uA against at most 28 uA at tt: reference 3 uA, top sources 9, mirror 9, level
+shifts 8, mirror follower 2. Attempt 1: three level-shift units, 29.4 uA but 51 ns full-scale
+settling at ss_hot. Attempt 2: mirror follower at 1 uA. PG then slews, MD undershoots, and a
+full-scale rising step overshot by 12 to 29% over the corners. At ss_hot 20 fF on MD left 8.7%, and
+100 fF removed the overshoot but raised the skew to 13.9 / 13.0 ns. Not kept. Attempt 3:
+level-shift sinks of two NB units plus an nfet W=2 L=2 (or W=3) gated by the other half's tail
+gate, a class-AB sink at 27 uA. The cross path adds positive feedback in the differential mode, and
+the loop read 40.6 degrees at ss_cold with 13% overshoot. Not kept. Attempt 4: reference from one
+NB unit into one pfet unit with a longer resistor (L=240). The reference then runs at 1 uA against
+the 1.5 uA of a top unit, so IB followed the process, 4.19 to 4.45 uA. With L=250 for 4.45 uA at
+tt, IB reached 4.57 uA at ss_cold and the linearity error 1.15%. Replaced by Attempt 6. Attempt 5:
+three level-shift units with the drain capacitor at W=7 L=5 (W=6 gave 48.3 degrees at ss_cold, W=8
+gave 54 / 59 ns at ss_hot), 57 degrees at ss_cold, kept. Attempt 6: reference from one NB unit and
+a half unit (1.46 uA) over L=126, IB 4.42 to 4.49 uA over the corners and 1.067% at ss_cold (L=128
+gave IB 4.51 uA and 1.10%), kept. The tap now draws 27.71 uA at tt and 27.56 to 27.84 uA over the
+corners. Closed.
+
+### Settling slower than 30 ns (every corner)
+
+Full-scale steps settle to 0.5% in 36 / 48 ns at ss_hot against 30 ns, and small steps at the ends
+of the range in 40 to 75 ns against about 40 ns (tap_vi_step). The loop's bandwidth at rest, 20 MHz
+at ss_hot, alone needs about 42 ns for 0.5%, and the tail gates slew on the level-shift sink.
+Attempt 1: level-shift sinks of three and a half units with the drain capacitor at W=6.5, on the
+cell with the one-unit reference, 37.6 / 47.1 ns and small steps 41 / 49 / 51 ns at ss_hot
+against 37.6 / 48.9 and 42 / 51 / 52 ns, for 0.8 uA more. Not kept. Attempt 2: three level-shift
+units with zero resistors of L=15 and L=30 on the W=6 capacitor, 46.7 and 47.7 degrees at
+ss_cold. Attempt 3: three units and W=6.5, 53 degrees, 49 / 37 ns at ss_cold but 86 ns for the
+bottom small step at ff_hot. Neither was kept. The tail-gate pole (the follower's gm against
+about 0.4 pF of tail and copy gates) bounds the loop, and smaller tails cost the linearity at
+ss_cold. Attempt 4: tail and copy source resistors of half an RDEG unit (two units in parallel).
+Linearity at ss_cold improved to 0.91% and the loop reached 35 MHz at rest, and with the W=8
+capacitor the steps settled in 32.9 / 43.4 ns at ss_hot, but the output noise rose to 3.58 pA/rtHz
+at ss_hot, over 3.4. Tails of W=12 L=1.5 on the same resistors gave 1.02% and 30 MHz, with an
+offset estimate near 4.9 mV. Not kept. Attempt 5: each level-shift sink's gate fed from NB through
+a res_high_po W=0.69 L=360 and coupled by 10 or 25 fF from the other half's input drain, a sink
+that rises only while the other loop moves. The coupling network left a slow tail, 62 / 63 ns and
+87 / 86 ns at ss_hot, at 53.9 and 51.4 degrees. Not kept. Attempt 6: tail and copy source
+resistors of 0.8 RDEG unit (L=10.5), which the noise allows (3.34 pA/rtHz at ss_hot). Linearity
+0.95% at ss_cold and 28 MHz at rest, but the rising step overshot 0.74% and settled in 50 ns at
+ss_hot. With the drain capacitor at W=7.5 the overshoot went away and the steps took 37.6 / 48.3 ns,
+no better than the kept cell. Not kept. Open.
+
+### Mirror follower loop at 24 degrees (ff_cold, -FS)
+
+The element's stability bench read 21.7 degrees at ff_cold, from a 100 to 130 MHz pair seen at the
+centre tap's output. A Tian probe at the mirror gate PG (the loop from the mirror input drain MD
+through the lvt follower to PG and back through the mirror input pfet) read 24 to 36 degrees at
+103 to 154 MHz at ff_cold. MD carried only about 20 fF, so the loop crossed unity above the PG
+pole. A cap_mim_m3_1 of about 35 fF (W=4 L=4) on MD now sets the dominant pole: 64 to 66 degrees
+at 41 to 66 MHz at ff_cold and 71 to 73 degrees at ss_hot (tools/tian.py, schematic), and the
+element's stability bench reads 51.2 degrees at ff_cold. With 0.2 pF the loop fell to 14 MHz and
+with 50 fF to 30 to 45 MHz. The cost is skew: the B half now reaches IOUT 8.0 to 8.9 ns after
+the A half at ss_hot (tap_vi_step), and the full-scale step settles in 39.7 / 51.7 ns.
+
 ## tap_ladder
 
 ### Slow ladder settling (tt)
@@ -67,8 +179,31 @@ and resistor branch pulled by plain NB units.
 ### PBC slow after power-up (tt)
 
 The PBC resistor carried 2 uA, about 150 kOhm into 3 pF, and PBC took 2.2 to 3.0 us to settle.
-The branch now carries 4 uA with half the resistor, which gives 1.4 to 2.1 us over the corners,
-still above the 1 us aim.
+The branch went to 4 uA with half the resistor, which gave 1.4 to 2.1 us over the corners, still
+above the 1 us aim. It now carries 3 uA to save supply (see Supply over about 25 uA).
+
+### Filtered lines slow after power-up (ss_hot)
+
+With 100 to 200 kOhm filters and 1 to 2 pF inside the block, VFG took 6.9 us and PBC 5.4 us to
+settle after a fast ramp, because the 3 pF bench load sits behind the filter resistor. The
+filters went to about 40 kOhm (20 kOhm class on PBC), which gives 2.6 to 2.7 us at ss_hot.
+
+### Supply over about 25 uA (every corner)
+
+The block drew 25.6 to 26.0 uA with IBIAS. IBIAS (10 uA) and the VT0 branch (9.5 uA) are fixed by
+the block interfaces, which leaves the PMOS master (2 uA) and the PBC branch (4 uA). Halving the
+master would raise the PB noise that already leads the block's share at OUT. Attempt 1: the PBC
+branch at 3 uA with three diode units and RP W=0.69 L=200, so the PBC level is unchanged. The
+supply is 24.57 to 24.89 uA and the line levels and unit errors are unchanged, but PBC settles in
+3.02 / 3.21 us at ss_hot after a fast and a late start, against 2.64 / 2.73 us. Kept, because the
+element's start-up limit is 5 us, at the cost of the 2.5 us aim for this block.
+
+### VREF decoupling left a residue at the sampling time (every corner)
+
+A 4 pF decoupling capacitor cut the VREF kick from nine stepping taps from 23 to 4.9 mV at ss_hot,
+but left 1.5 mV on VREF 45 ns after the step against 0.05 mV without it, because the kick then
+decays with 3.5 kOhm times 4 pF. With all codes at +1 this reaches OUT about three times. The
+capacitor went to 1 pF, which halves the kick and leaves 0.3 mV.
 
 ## sum_stage
 
@@ -107,6 +242,182 @@ After a falling step OUT came back over about 150 ns from a 14 mV undershoot. Th
 shift ran at 1 uA into its 1 pF bypass and the shunt and copy gates, a time constant near 70 ns,
 and the bypass current disturbed the follower and so the copy. The level shift now runs at 4 uA,
 which removes the tail at tt.
+
+### Class-AB sensors rang near 100 MHz (tt)
+
+The first class-AB netlist had 0.2 pF on each control node. With both shunts answering, the
+FVF loop crossed near 300 MHz, far above its second pole at SUM (the follower's gm over 0.6 pF,
+about 80 MHz), and every response peaked between 85 and 110 MHz. Each control node now has
+1.8 pF in series with 1.3 kOhm (DUMP) or 1.8 kOhm (SUM), which gives 54 to 76 degrees over the
+corners and states in sum_stage_loop.
+
+### P gate shift needs both signs (every corner)
+
+The P shunt gate must sit VDD - Vsg(P) while the N gate sits at Vgs(N). Over the corners the
+P gate came out 0.14 V below the N gate (ss_cold) to 0.33 V above it (ff_hot), so one lvt
+follower drop from the control node could not serve. The second follower now matches the
+first, and the P gate sits on a resistor above it that carries IAB less 2 uA, with IAB set by
+the idle replica.
+
+### Replica loop with two close poles (tt)
+
+The replica's shift resistor had its own bypass, which put a 3.7 MHz pole next to an 18 MHz
+crossing. A lightly damped 7 to 9 MHz pair then showed in the OUT response at -FS and moved
+that margin by 20 degrees with unrelated changes. The replica bypass was removed and AB got
+3.2 pF, and the pair is now at 4 MHz with a damping of 0.75.
+
+### TIA mirror lift oscillated (tt)
+
+Closing the load diode through an lvt follower makes a loop whose crossing (the load gm over
+the small capacitance at tia_a) lies far above the follower's pole at the load gates. The TIA
+responses could not be fitted. 1 pF on tia_a fixed it.
+
+### X loop at 14 degrees near -FS (ff_cold)
+
+At -FS the N copy carries under 3 uA, the lvt cascode of the regulated cascode loses its gm,
+and the cascode loop crossed too close to its second pole. 0.4 pF on the cascode gate gives
+57 degrees or more at X.
+
+### Output P gate doublet (tt, -FS)
+
+The output stage's P gate shift was bypassed with 1.8 pF, which made a lightly damped pair
+near 7 MHz in the OUT response at -FS (29 degrees). With 0.29 pF the margin is 55 degrees.
+
+### Follower bias left at X (tt)
+
+The two cascode-gate diodes of the follower draw 2 uA from PB units into SUM, which the first
+15-unit cancel missed, and OUT sat 27 mV high. The cancel is 17 units.
+
+### TIA systematic offset (tt)
+
+With a plain diode load, the A side sat at 0.75 V and the gain node near 1.3 V, and the
+L=1 loads gave 10.7 mV at X. The diode now closes through an lvt follower of the output
+level-shift type, and X is within 2.6 mV of VOCM at tt.
+
+### TIA load pair out of saturation (ss_cold, -FS)
+
+At -FS the output nfet needs its gate near 0.78 V, and the gain node reached 1.48 V on a
+1.71 V supply, 30 mV into the load pfet's triode region. The output level shifts went to half
+density (two units at 5 uA), and the margin is 2 mV.
+
+### TIA tail noise (ss_hot)
+
+Split tails with the degeneration between them turn each tail's noise into a differential
+current, 379 uV at OUT from one tail. One 20 uA tail at the middle of the degeneration makes
+it common mode. The tail still gives 276 uV, because the lifted mirror is slow and does not
+cancel it above about 10 MHz.
+
+### TIA at 32 degrees with the element's sampler (tt, -FS)
+
+The element's stability bench read 33.7 degrees at OUT and X with every code at -FS, where the
+block bench read 54.7. The block benches had loaded OUT with 1 kOhm and 1 pF, while the real
+lvt transmission gate has a lower on-resistance and its own capacitance at OUT. With the
+testbench's sampler in the block benches too, the block read 31.9 degrees. The 20 kOhm Miller
+resistor put a pole near 130 MHz with the gain node's capacitance. It is now 14 kOhm, the output
+level shifts run at 10 uA (at half density, so the load pair keeps 3 mV at ss_cold and -FS) and
+the output P gate bypass is 0.8 pF, which gives 52.1 degrees or more at every corner and state.
+
+### SUM loop at 38 degrees in the element (tt, centre tap alone)
+
+The element's stability bench read 38.8 degrees at SUM with the centre tap alone, where the
+block bench read 60. The SUM and DUMP followers share VFG, which the bias block in this worktree
+does not filter, so each follower's gate moved with the other node. Without its VFG filter
+capacitor the block bench also lost 8 degrees at +FS. A trial with 1 pF on VFG inside the cell
+brought the element's SUM loop to 67 degrees or more, but VFG may carry gate load only, so the
+filter capacitor of the rebuilt bias block is relied on instead.
+
+### Noise, offset and settling above the block's share (every corner)
+
+Measured on the schematic with the block benches: 947 uV of noise at ss_hot against 480 uV,
+8.7 mV of offset sigma at tt against 3 mV, and 67 / 86 ns of settling at ss_hot against 35 ns.
+The N shunt pair at 29 uA sets most of the noise and offset, and the sensor's control node,
+slewed by the follower's 17 uA, sets the settling.
+
+Attempt 1. Source resistors of 1.66 kOhm on the N shunt, N copy and DUMP shunt (eight times
+that on the replica). Offset sigma fell from 8.7 to 6.9 mV at tt, but the control node rose
+by the resistor drop and the follower's PB units left saturation at ss_cold and +FS (-69 mV,
+a 49 mV deviation from a line). With 0.83 kOhm the margin was still -25 mV.
+
+Attempt 2. A 0.18 V lift of the shunt gates (4 PB units into a resistor above the level
+shift, bypassed) to give attempt 1 its headroom. It cured ss_cold (deviation 0.06 mV, N-to-P
+step 0.013%), but the bypass made a doublet in the SUM loop: with 1.8 pF the SUM loop kept
+37 degrees at +FS and ff_hot, and with 0.29 pF the output overshot 87 mV after a step. With
+the source resistors on top, settling at ss_hot grew to 123 / 96 ns. Both were taken back.
+
+Attempt 3. Settling. A 0.8 pF control node gave 54 / 37 ns at ss_hot but drove X to 330 mV,
+beyond the first stage's linear range, with 27 mV of overshoot and 47 degrees at +FS. A
+1.15 pF node gave 42 / 58 ns with 49 degrees at ff_cold and +FS. A 20 uA follower gave 54 /
+70 ns for 10 uA more supply and more noise. None was kept; the rows stay open.
+
+Attempt 4. The falling step. SUM recovers from -11 mV at 40 ns after the edge with a time
+constant near 35 ns, while the P shunt gate settles through its 93 kOhm shift resistor. A
+3.2 pF bypass instead of 1.25 pF gave 82 ns at ss_hot (from 87). A quarter of the resistor
+with four times IAB and I0 gave 70 ns for about 15 uA more supply, which the supply row
+cannot take. Neither was kept.
+
+### Output stage Miller loop and TIA margin in the element (ff_cold)
+
+The element's stability bench (schematic, rebuilt taps and bias) read OUT and X at damping 0.45
+(47.5 degrees) with every code at -FS, a 193 MHz pair. A Tian probe at the break of OUT into
+XCC put the output stage's own Miller loop at 44 degrees and 169 MHz there. The 14 kOhm nulling
+resistor made a pole with the gain node inside that loop. With 10 kOhm the Miller loop read
+50 degrees and OUT at -FS 62.5 degrees, but the TIA loop lost its margin at +FS (damping 0.47 at
+52 MHz). The Miller capacitor went to 0.17 pF (W=L=9) for the +FS margin. With CT at 0.75 pF
+(below) the resistor is 11 kOhm and the capacitor 0.21 pF (W=L=10), because the larger CT
+raised the TIA loop's feedback factor: a Tian probe at ff_cold then reads the Miller loop at
+64.7 / 50.6 degrees and the TIA loop at 51.9 / 64.4 degrees (+FS / -FS), where 0.17 pF left the
+TIA loop at 46.9 degrees at +FS.
+
+Attempt 5. The worst response of the element's stability bench is the centre tap's output, a
+117 MHz pair with damping 0.19 at ff_cold and -FS (21.7 degrees). It did not move with any
+change in this cell (the same pole within 0.1 MHz with 10 to 14 kOhm, 0.14 to 0.21 pF and CT
+from 0.47 to 0.75 pF). A Tian probe at the tap's mirror gate PG (break at XMIN and XMOUT) reads
+24.3 degrees at 103 MHz there, so the pair is the tap's buffered mirror loop, and the row stays
+open outside this block.
+
+### Rising step overshoot in the element (ss_hot)
+
+With the rebuilt taps the element's settling bench read 83.7 ns rising and 58.9 ns falling at
+ss_hot, and 92.3 ns rising with the new Miller network. The taps deliver the full-scale current
+within about 20 ns, faster than OUT can follow, so X fell 300 mV below VOCM, past the first
+stage's linear range. The gain node was driven 180 mV beyond its final level while the lifted
+mirror (1 pF on tia_a) lagged, and OUT overshot by 130 mV. CT went from 0.47 to 0.75 pF, which
+holds X to about 250 mV and the overshoot to 35 to 55 mV.
+
+Attempt 6. Settling to 45 ns. Element settling at ss_hot with internal probes (12 kOhm Miller
+resistor), rising / falling: 0.45 pF on tia_a gave 78.3 / 63.8 ns, a 26 uA TIA tail 86.3 /
+58.8 ns, CT of 0.58, 0.67 and 0.75 pF gave 73.3 / 64.8, 71.7 / 69.8 and 68.7 / 75.8 ns, and
+0.58 pF with 0.45 pF on tia_a 76.7 / 70.8 ns. A larger CT trades the rising overshoot against
+the RT CT time constant of the falling step (about 10 ns at 0.75 pF). We kept 0.75 pF,
+2.4 ns slower than 0.67 pF on the settling bench, because it brings the element's noise at
+ss_hot from 1017.6 to 985.3 uV. With 0.75 pF the settling bench reads 75.6 ns with a 12 kOhm Miller
+resistor and 85.0 ns with 11 kOhm. The waveforms hardly differ: the rising step's undershoot
+near 80 ns after the edge is 10.9 and 11.7 mV against a band of 11.7 mV, so the figure sits on
+that lobe. We kept 11 kOhm for the ff_cold margin at -FS (53.8 against 49.9 degrees). With the
+Miller capacitor then raised to 0.21 pF for the TIA loop, the settling bench reads 78.7 /
+73.4 ns and the noise bench 943.0 uV at ss_hot. The row stays open. The next step is a faster
+gain node in large signal, which the TIA tail, the lifted mirror and CC share.
+
+### Stage supply above its share (tt)
+
+Attempt 7. The replica's P reference went from two PB units to one, so the P shunts idle near
+1 uA a unit, and the replica's level shifts from five NB units to one. sum_stage_dc at tt read
+187.5 uA at zero (from 213.3), with the output pair at 25.4 / 26.0 uA. At ff_hot the replica's
+P shift follower then carried less than IAB - I0 and turned off, and OUT showed a 7.5 MHz pair
+with damping 0.046 (4.9 degrees). With the shifts back at five units, the lower P idle still
+slowed sum_stage_tran at ss_hot from 56.5 / 86.3 ns to 69.9 / 107.3 ns, because the P shunt
+starts further from its -FS current. Neither was kept, and the stage stays at 213 uA.
+
+### Noise 0.3% over at ff_hot (element)
+
+With the second-round summing stage and the tap's mirror fix, the element's noise bench read 903,
+813, 940, 849 and 1003 uV at tt, ss_cold, ss_hot, ff_cold and ff_hot (schematic), so ff_hot missed
+the 1000 uV row. tools/noise_budget.py at ff_hot put 811 uV in the summing stage, with the N copy
+and shunt, the TIA tail, the SUM level shift and its sink, and the sen_nb filter resistor (144 uV)
+largest. The three local NB filter capacitors went from 0.5 to 1.8 pF (995 to 985 uV in that tool)
+and CT from 0.75 to 0.9 pF (928 uV). The cost is settling: the element's full-scale step at
+ss_hot went from 81 to 95 ns, a row that was already missed. The stability bench still reads
+50.7 degrees at ff_cold and 58.4 at ss_hot (schematic).
 
 ## Testbench
 
