@@ -12,8 +12,11 @@ XCSC sum_ctl sum_cz sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XRSZ sum_cz VSS VSS sky130_fd_pr__res_high_po W=0.69 L=3.5
 
 * SUM LEVEL SHIFTS
-XMSL VDD sum_ctl sum_gate VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
-XMSLI sum_gate NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=10 m=10
+XMSL VDD sum_ctl sum_s1 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+XMSLI sum_s1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=14 m=14
+XMSUP sum_gate PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
+XRSUP sum_gate sum_s1 VSS sky130_fd_pr__res_high_po W=0.69 L=92 $ N gate 0.18 V above the follower, so sum_ctl keeps the PB units saturated at ss_cold
+XCSUP sum_gate sum_s1 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XMSM VDD sum_ctl sum_s2 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2 $ matched to XMSL, so sum_s2 follows the N shunt gate
 XMSMI sum_s2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=10 m=10
 XRSAB sum_pg sum_s2 VSS sky130_fd_pr__res_high_po W=0.69 L=184 $ P gate sits R (IAB - I0) above the N gate
@@ -56,8 +59,11 @@ XCDC dump_ctl dump_cz sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XRDZ dump_cz VSS VSS sky130_fd_pr__res_high_po W=0.69 L=2.5
 
 * DUMP LEVEL SHIFTS
-XMDL VDD dump_ctl dump_gate VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
-XMDLI dump_gate NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=10 m=10
+XMDL VDD dump_ctl dump_s1 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+XMDLI dump_s1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=14 m=14
+XMDUP dump_gate PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
+XRDUP dump_gate dump_s1 VSS sky130_fd_pr__res_high_po W=0.69 L=92
+XCDUP dump_gate dump_s1 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XMDM VDD dump_ctl dump_s2 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 XMDMI dump_s2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=10 m=10
 XRDAB dump_pg dump_s2 VSS sky130_fd_pr__res_high_po W=0.69 L=184
@@ -79,8 +85,10 @@ XMQH2 q_ctl PB q_h1 VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 
 XMQF q_ctl VFG q_sum VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMQS q_sum q_gate VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCQC q_ctl VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-XMQL VDD q_ctl q_gate VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMQLI q_gate NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=5 m=5
+XMQL VDD q_ctl q_s1 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQLI q_s1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=7 m=7
+XMQUP q_gate PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+XRQUP q_gate q_s1 VSS sky130_fd_pr__res_high_po W=0.69 L=184
 XMQM VDD q_ctl q_s2 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMQMI q_s2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=5 m=5
 XRQAB q_pg q_s2 VSS sky130_fd_pr__res_high_po W=0.69 L=368
@@ -118,14 +126,20 @@ XMTLB tia_ctl tia_mir VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd
 * MIRROR LIFT
 * The load diode is closed through a follower unit like the output level shift, so tia_a rests
 * near tia_ctl and the load pair sees equal drain voltages.
-XMTF VDD tia_a tia_mir VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
-XMTFI tia_mir NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=5 m=5
+XMTF VDD tia_a tia_lift VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+XMTFI tia_lift NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=7 m=7
+XMTUP tia_mir PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+XRTUP tia_mir tia_lift VSS sky130_fd_pr__res_high_po W=0.69 L=184
+XCTUP tia_mir tia_lift sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 XCTA tia_a VDD sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
 * OUTPUT LEVEL SHIFTS
 * The output pair is a scaled sensor pair on the same AB line, so the replica sets its idle too.
-XMOL VDD tia_ctl tia_ng VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2 $ half density lowers tia_ctl, which keeps the load pair saturated at ss_cold
-XMOLI tia_ng NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=5 m=5
+XMOL VDD tia_ctl tia_s1 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2 $ half density lowers tia_ctl, which keeps the load pair saturated at ss_cold
+XMOLI tia_s1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=7 m=7
+XMOUP tia_ng PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
+XROUP tia_ng tia_s1 VSS sky130_fd_pr__res_high_po W=0.69 L=184 $ same 0.18 V lift as the sensors, so the replica sets this pair too
+XCOUP tia_ng tia_s1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XMOM VDD tia_ctl tia_s2 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 XMOMI tia_s2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=5 m=5
 XROAB tia_pg tia_s2 VSS sky130_fd_pr__res_high_po W=0.69 L=368
