@@ -25,9 +25,12 @@ layout:
 	mkdir -p build/layout
 	$(MAGIC) layout/tap_ladder.tcl > build/layout/tap_ladder.log 2>&1
 	grep -q "^drc errors: 0$$" build/layout/tap_ladder.log
+	$(MAGIC) layout/sum_stage.tcl > build/layout/sum_stage.log 2>&1
+	grep -q "^drc errors: 0$$" build/layout/sum_stage.log
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/tap_ladder.gds doc/tap_ladder.png
+	$(PYTHON_EXE) layout/plot.py build/layout/sum_stage.gds doc/sum_stage.png
 
 # Outside CI: block benches at the crossed corners, and Tian probes on the schematic.
 crossings: layout

@@ -158,12 +158,4 @@ XRT1 X rt_mid VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
 XRT2 rt_mid OUT VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
 XCT X OUT sky130_fd_pr__cap_mim_m3_1 W=15 L=15 $ 0.47 pF, output pole near 21 MHz at ss_hot
 
-* ESTIMATED WIRE LOADS
-CwSUM SUM VSS 10f
-CwDUMP DUMP VSS 10f
-CwX X VSS 5f
-CwOUT OUT VSS 5f
-CwSG sum_gate VSS 5f
-CwDG dump_gate VSS 5f
-CwCOPY copy VSS 3f
 .ends sum_stage

@@ -1,0 +1,530 @@
+# Run with magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+
+# DEVICES
+# One line a device: instance, generator, w, l, m, fingers per generated cell, place and nets.
+# MOS nets are drain gate source, resistor nets the two ends, capacitor nets top and bottom
+# plate. A MOS with m units is drawn as m/fingers cells of that many fingers. A resistor's
+# fingers are the series segments of one generated snake, each l long, and its m is 1.
+# The place is a row, or row:group for devices that are interleaved unit by unit between two
+# dummies; their fingers must be 1.
+set devices {
+    XMSF   nlvt 2    0.5   3  3  follow        {sum_fol VFG SUM}
+    XMSC   nlvt 2    0.5   3  3  follow        {sum_ctl sum_cg sum_fol}
+    XMSB1  nlvt 10   0.5   1  1  follow        {sum_cg sum_cg sum_cm}
+    XMSB2  nlvt 10   0.5   1  1  follow        {sum_cm sum_cm SUM}
+    XMDF   nlvt 2    0.5   3  3  follow        {dump_fol VFG DUMP}
+    XMDC   nlvt 2    0.5   3  3  follow        {dump_ctl dump_cg dump_fol}
+    XMDB1  nlvt 10   0.5   1  1  follow        {dump_cg dump_cg dump_cm}
+    XMDB2  nlvt 10   0.5   1  1  follow        {dump_cm dump_cm DUMP}
+    XMQF   nlvt 2    0.5   1  1  follow        {q_ctl VFG q_sum}
+    XMCC   nlvt 20   0.5   1  1  follow        {X reg copy}
+
+    XMSL   nlvt 2    0.5   2  1  shift:sum     {VDD sum_ctl sum_s1}
+    XMSM   nlvt 2    0.5   2  1  shift:sum     {VDD sum_ctl sum_s2}
+    XMDL   nlvt 2    0.5   2  1  shift:dump    {VDD dump_ctl dump_s1}
+    XMDM   nlvt 2    0.5   2  1  shift:dump    {VDD dump_ctl dump_s2}
+    XMOL   nlvt 2    0.5   2  1  shift:out     {VDD tia_ctl tia_s1}
+    XMOM   nlvt 2    0.5   2  1  shift:out     {VDD tia_ctl tia_s2}
+    XMQL   nlvt 2    0.5   1  1  shift         {VDD q_ctl q_s1}
+    XMQM   nlvt 2    0.5   1  1  shift         {VDD q_ctl q_s2}
+    XMTF   nlvt 2    0.5   2  2  shift         {VDD tia_a tia_lift}
+
+    XMSS   n    4    1     8  1  nshunt:sum    {SUM sum_gate VSS}
+    XMCP   n    4    1     8  1  nshunt:sum    {copy sum_gate VSS}
+    XMDS   n    4    1     8  8  nmisc         {DUMP dump_gate VSS}
+    XMQS   n    4    1     1  1  nmisc         {q_sum q_gate VSS}
+    XMRLA  n    2    2     1  1  nmisc:reg     {reg_mir reg_mir VSS}
+    XMRLB  n    2    2     1  1  nmisc:reg     {reg reg_mir VSS}
+    XMON   n    2    0.5   10 10 nmisc         {OUT tia_ng VSS}
+
+    XMTA   nlvt 20   1     1  1  pair:input    {tia_a X tia_sa}
+    XMTB   nlvt 20   1     1  1  pair:input    {tia_ctl VOCM tia_sb}
+
+    XMSLI  n    1    2     14 14 sink          {sum_s1 NB VSS}
+    XMSMI  n    1    2     10 10 sink          {sum_s2 NB VSS}
+    XMSA0  n    1    2     2  2  sink          {sum_pg NB VSS}
+    XMDLI  n    1    2     14 14 sink          {dump_s1 NB VSS}
+    XMDMI  n    1    2     10 10 sink          {dump_s2 NB VSS}
+    XMDA0  n    1    2     2  2  sink          {dump_pg NB VSS}
+    XMQLI  n    1    2     7  7  tail          {q_s1 NB VSS}
+    XMQMI  n    1    2     5  5  tail          {q_s2 NB VSS}
+    XMQA0  n    1    2     1  1  tail          {q_pg NB VSS}
+    XMQD   n    1    2     1  1  tail:det      {q_det q_det VSS}
+    XMQE   n    1    2     1  1  tail:det      {AB q_det VSS}
+    XMTFI  n    1    2     7  7  tail          {tia_lift NB VSS}
+    XMOLI  n    1    2     7  7  tail          {tia_s1 NB VSS}
+    XMOMI  n    1    2     5  5  tail          {tia_s2 NB VSS}
+    XMOA0  n    1    2     1  1  tail          {tia_pg NB VSS}
+    XMTT   n    1    2     20 20 tail          {tia_tc tia_nb VSS}
+    XMTC   n    1    1     20 20 tail          {tia_sm tia_nbc tia_tc}
+
+    XMSPS  p    4    1     6  1  pshunt:sum    {sum_pd sum_pg VDD}
+    XMPC   p    4    1     6  1  pshunt:sum    {pcopy sum_pg VDD}
+    XMDPS  p    4    1     6  6  pshunt        {dump_pd dump_pg VDD}
+    XMQPS  p    4    1     1  1  pshunt        {q_pd q_pg VDD}
+    XMRA   p    4    1     1  1  pshunt:reg    {reg_mir SUM reg_tail}
+    XMRB   p    4    1     1  1  pshunt:reg    {reg copy reg_tail}
+
+    XMSPK  p    2    0.5   6  1  pcasc:sum     {SUM VSS sum_pd}
+    XMPK   p    2    0.5   6  1  pcasc:sum     {X VSS pcopy}
+    XMDPK  p    2    0.5   6  6  pcasc         {DUMP VSS dump_pd}
+    XMQPK  p    2    0.5   1  1  pcasc         {q_det VSS q_pd}
+    XMXK   p    2    0.5   3  3  pcasc         {X VSS x_ps}
+    XMOP   p    2    0.5   12 12 pcasc         {OUT tia_pg VDD}
+
+    XMSP   p    2    2     15 15 psum          {sum_ctl PB VDD}
+    XMSBP  p    2    2     2  2  psum          {sum_cbs PB VDD}
+    XMSUP  p    2    2     4  4  psum          {sum_gate PB VDD}
+    XMRT   p    2    2     4  4  psum          {reg_tail PB VDD}
+    XMXP   p    2    2     17 17 psum          {x_ps PB VDD}
+    XMDP   p    2    2     15 15 pdump         {dump_ctl PB VDD}
+    XMDBP  p    2    2     2  2  pdump         {dump_cbs PB VDD}
+    XMDUP  p    2    2     4  4  pdump         {dump_gate PB VDD}
+    XMQP   p    2    2     3  3  pdump         {q_ctl PB VDD}
+    XMQH1  p    2    2     1  1  pdump         {q_h1 PB VDD}
+    XMQH2  p    2    2     1  1  pdump         {q_ctl PB q_h1}
+    XMQUP  p    2    2     2  2  pdump         {q_gate PB VDD}
+    XMQR   p    2    2     2  2  pdump         {AB PB VDD}
+    XMTUP  p    2    2     2  2  pdump         {tia_mir PB VDD}
+    XMOUP  p    2    2     2  2  pdump         {tia_ng PB VDD}
+
+    XMSAB  p    2    2     6  6  pab           {sum_pg AB VDD}
+    XMDAB  p    2    2     6  6  pab           {dump_pg AB VDD}
+    XMQAB  p    2    2     3  3  pab           {q_pg AB VDD}
+    XMOAB  p    2    2     3  3  pab           {tia_pg AB VDD}
+    XMSBC  p    2    1     2  2  pab           {sum_cg PBC sum_cbs}
+    XMDBC  p    2    1     2  2  pab           {dump_cg PBC dump_cbs}
+    XMTLA  p    8    2     1  1  pab:load      {tia_a tia_mir VDD}
+    XMTLB  p    8    2     1  1  pab:load      {tia_ctl tia_mir VDD}
+
+    XRT1   r    0.69 13.14 1  1  unit          {X rt_mid}
+    XRT2   r    0.69 13.14 1  1  unit          {rt_mid OUT}
+    XRTIA1 r    0.69 13.14 1  1  unit          {tia_sa tia_sm}
+    XRTIA2 r    0.69 13.14 1  1  unit          {tia_sm tia_sb}
+    XRFN   r    0.69 13.14 1  1  unit          {NB tia_nb}
+    XRFC   r    0.69 13.14 1  1  unit          {NBC tia_nbc}
+    XRZ1   r    0.69 13.14 1  1  unit          {tia_z rz1}
+    XRZ2   r    0.69 13.14 1  1  unit          {rz1 rz2}
+    XRZ3   r    0.69 13.14 1  1  unit          {rz2 tia_ctl}
+    XRSZ   r    0.69 3.5   1  1  unit          {sum_cz VSS}
+    XRDZ   r    0.69 2.5   1  1  unit          {dump_cz VSS}
+
+    XRSUP  r    0.69 23    1  4  snake         {sum_gate sum_s1}
+    XRDUP  r    0.69 23    1  4  snake         {dump_gate dump_s1}
+    XRSAB  r    0.69 23    1  8  snake         {sum_pg sum_s2}
+    XRDAB  r    0.69 23    1  8  snake         {dump_pg dump_s2}
+    XRQUP  r    0.69 23    1  8  snake         {q_gate q_s1}
+    XRTUP  r    0.69 23    1  8  snake         {tia_mir tia_lift}
+    XROUP  r    0.69 23    1  8  snake         {tia_ng tia_s1}
+    XRQAB  r    0.69 23    1  16 snake         {q_pg q_s2}
+    XROAB  r    0.69 23    1  16 snake         {tia_pg tia_s2}
+
+    XCQE   c    40   40    1  1  caps1         {AB VDD}
+    XCSC   c    30   30    1  1  caps1         {sum_ctl sum_cz}
+    XCDC   c    30   30    1  1  caps1         {dump_ctl dump_cz}
+    XCSUP  c    30   30    1  1  caps1         {sum_gate sum_s1}
+    XCDUP  c    30   30    1  1  caps1         {dump_gate dump_s1}
+    XCSAB  c    25   25    1  1  caps2         {sum_pg sum_s2}
+    XCDAB  c    25   25    1  1  caps2         {dump_pg dump_s2}
+    XCTA   c    22   22    1  1  caps2         {tia_a VDD}
+    XCFN   c    16   16    1  1  caps2         {tia_nb VSS}
+    XCFC   c    16   16    1  1  caps2         {tia_nbc VSS}
+    XCTUP  c    16   16    1  1  caps2         {tia_mir tia_lift}
+    XCT    c    15   15    1  1  caps3         {X OUT}
+    XCRG   c    14   14    1  1  caps3         {reg VSS}
+    XCOUP  c    12   12    1  1  caps3         {tia_ng tia_s1}
+    XCOAB  c    12   12    1  1  caps3         {tia_pg tia_s2}
+    XCQC   c    10   10    1  1  caps3         {q_ctl VSS}
+    XCC    c    8    8     1  1  caps3         {OUT tia_z}
+}
+
+# Rows from the bottom up: n for nfets, p for pfets in one well, r resistors, c capacitors
+set rows {
+    sink n  tail n  nshunt n  nmisc n  pair n  follow n  shift n
+    unit r  snake r
+    pshunt p  pcasc p  psum p  pdump p  pab p
+    caps3 c  caps2 c  caps1 c
+}
+
+set ports {VDD VSS VOCM SUM DUMP OUT PB PBC NB NBC VFG}
+set generator(n) sky130::sky130_fd_pr__nfet_01v8
+set generator(nlvt) sky130::sky130_fd_pr__nfet_01v8_lvt
+set generator(p) sky130::sky130_fd_pr__pfet_01v8
+set generator(r) sky130::sky130_fd_pr__res_high_po_0p69
+set generator(c) sky130::sky130_fd_pr__cap_mim_m3_1
+
+# GEOMETRY
+# Offsets of the generated cells, read once from their GDS: a MOS with guard 0 and its gate
+# contacts below has contact columns every l + 0.29 um, its metal1 columns span the diffusion
+# (raised 0.155 um on nfets, 0.18 um on pfets), and its gate pads end 0.235 um (nfets) or
+# 0.255 um (pfets) below the diffusion. A straight resistor's pads end l/2 + 2.05 um from its
+# centre; a snake of an even count has both ends at the bottom, bare on local interconnect,
+# l/2 + 1.34 um below its centre, 1.17 um apart per segment.
+set pitch 0.6
+set gap 0.6
+set channel_pitch 0.8
+
+proc rect {layer x1 y1 x2 y2} {
+    box values {*}[lmap value [list $x1 $y1 $x2 $y2] {format %.3fum $value}]
+    paint $layer
+}
+
+proc area {x1 y1 x2 y2} {
+    box values {*}[lmap value [list $x1 $y1 $x2 $y2] {format %.3fum $value}]
+}
+
+proc via1 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]
+}
+
+proc via2 {x y} {
+    area [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    sky130::via2_draw
+}
+
+# Vertical metal1 stub from a pad edge to the track of its net
+proc stub {x from net side {width 0.23}} {
+    global track reach
+    set y $track($side,$net)
+    set half [expr {$width / 2.0}]
+    rect m1 [expr {$x - $half}] [expr {min($from, $y)}] [expr {$x + $half}] [expr {max($from, $y)}]
+    via1 $x $y
+    lappend reach($side,$net) $x
+}
+
+proc ntap_draw {} {
+    paint nsc
+    box grow e 0.08um
+    box grow w 0.08um
+    paint li
+    box grow e 0.04um
+    box grow w 0.04um
+    paint nsd
+}
+
+proc place {cell name x y} {
+    set x [format %.3f $x]
+    set y [format %.3f $y]
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell child 0 0 parent ${x}um ${y}um
+    identify $name
+}
+
+proc is_mos {type} {expr {$type in {n nlvt p}}}
+
+# Height of a cell above the row's base line, which is its gate pads' or its lower pads' edge
+proc height {type w l fingers} {
+    switch $type {
+        n - nlvt {return [expr {$w + 0.39}]}
+        p {return [expr {$w + 0.435}]}
+        r {
+            if {$fingers == 1} {return [expr {$l + 4.1}]}
+            return [expr {$l + 2.84}]
+        }
+        c {return [expr {$l + 1.6}]}
+    }
+}
+
+# CELLS
+# A row is a list of cells: instance, type, w, l, fingers, nets and whether it is a dummy
+foreach {row kind} $rows {set content($row) {}}
+set done {}
+foreach {name type w l m fingers place nets} $devices {
+    lassign [split $place :] row group
+    if {$group eq ""} {
+        set cells [expr {$type in {r c} ? $m : $m / $fingers}]
+        for {set k 0} {$k < $cells} {incr k} {
+            lappend content($row) [list ${name}_$k $type $w $l $fingers $nets 0]
+        }
+        continue
+    }
+    if {"$row:$group" in $done} continue
+    lappend done $row:$group
+
+    # Round robin over the group's units, closed by a dummy of the same unit at each end
+    set members {}
+    foreach {other otype ow ol om ofingers oplace onets} $devices {
+        if {$oplace eq $place} {lappend members [list $other $otype $ow $ol $om $onets]}
+    }
+    set dummy [list ${row}_${group}_dummy $type $w $l 1 {} 1]
+    lappend content($row) [lreplace $dummy 0 0 [lindex $dummy 0]_left]
+    for {set k 0} {$k < 64} {incr k} {
+        foreach member $members {
+            lassign $member other otype ow ol om onets
+            if {$k < $om} {lappend content($row) [list ${other}_$k $otype $ow $ol 1 $onets 0]}
+        }
+    }
+    lappend content($row) [lreplace $dummy 0 0 [lindex $dummy 0]_right]
+}
+
+# Generated cells, one per distinct device
+proc generated {type w l fingers} {
+    global generator made
+    set key $type/$w/$l/$fingers
+    if {![info exists made($key)]} {
+        switch $type {
+            r {
+                if {$fingers == 1} {
+                    set made($key) [magic::gencell_makecell $generator(r) w $w l $l nx 1 m 1 guard 0]
+                } else {
+                    set made($key) [magic::gencell_makecell $generator(r) \
+                        w $w l $l nx $fingers snake 1 m 1 guard 0]
+                }
+            }
+            c {
+                set made($key) [magic::gencell_makecell $generator(c) w $w l $l nx 1 ny 1]
+            }
+            default {
+                set made($key) [magic::gencell_makecell $generator($type) \
+                    w $w l $l nf $fingers m 1 guard 0 topc 0 botc 1 full_metal 1]
+            }
+        }
+    }
+    return $made($key)
+}
+foreach {row kind} $rows {
+    foreach cell $content($row) {
+        lassign $cell name type w l fingers
+        generated $type $w $l $fingers
+    }
+}
+
+cellname create sum_stage
+load sum_stage
+units internal
+
+# TRACKS
+# Every row has its own metal2 tracks, above it for drains, sources and resistor tops, below
+# it for gates, rails and the other terminals. Nets that meet in more than one track are joined
+# by a metal3 trunk in the channel on the left.
+foreach {row kind} $rows {
+    set upper($row) {}
+    set lower($row) {}
+    if {$kind eq "n"} {lappend lower($row) VSS}
+    if {$kind eq "p"} {lappend lower($row) VDD}
+    foreach cell $content($row) {
+        lassign $cell name type w l fingers nets dummy
+        if {$dummy} continue
+        if {[is_mos $type]} {
+            lassign $nets drain gate source
+            foreach net [list $source $drain] {
+                if {$net ni $upper($row)} {lappend upper($row) $net}
+            }
+            if {$gate ni $lower($row)} {lappend lower($row) $gate}
+        } elseif {$type eq "r" && $fingers == 1} {
+            if {[lindex $nets 0] ni $upper($row)} {lappend upper($row) [lindex $nets 0]}
+            if {[lindex $nets 1] ni $lower($row)} {lappend lower($row) [lindex $nets 1]}
+        } else {
+            foreach net $nets {
+                if {$net ni $lower($row)} {lappend lower($row) $net}
+            }
+        }
+    }
+}
+
+set all_nets {}
+foreach {row kind} $rows {
+    foreach side {upper lower} {
+        foreach net [set ${side}($row)] {
+            incr tracks($net)
+            if {$net ni $all_nets} {lappend all_nets $net}
+        }
+    }
+}
+set trunked {}
+foreach net $all_nets {
+    if {$tracks($net) > 1} {lappend trunked $net}
+}
+set index 0
+foreach net $trunked {
+    set trunk($net) [expr {1.0 + $channel_pitch * $index}]
+    incr index
+}
+set start [expr {2.0 + $channel_pitch * $index}]
+
+# ROWS
+set cursor 0.0
+foreach {row kind} $rows {
+    array unset track
+    set y [expr {$cursor + 0.15 + $pitch * ([llength $lower($row)] - 1)}]
+    foreach net $lower($row) {
+        set track(lower,$net) $y
+        set y [expr {$y - $pitch}]
+    }
+    set strip [expr {$cursor + 0.15 + $pitch * ([llength $lower($row)] - 1) + 0.8}]
+    set base [expr {$strip + 0.67}]
+    if {$kind eq "c"} {set base [expr {$strip + 1.5}]}
+    set top $base
+    foreach cell $content($row) {
+        lassign $cell name type w l fingers
+        set top [expr {max($top, $base + [height $type $w $l $fingers])}]
+    }
+
+    # Diffusion taller than about 12 um gets a second substrate strip above it (latch-up rule)
+    set upper_strip ""
+    if {$kind eq "n" && $top - $base > 12} {
+        set upper_strip [expr {$top + 0.5}]
+        set top [expr {$upper_strip + 0.17}]
+    }
+    set y [expr {$top + 0.8}]
+    foreach net $upper($row) {
+        set track(upper,$net) $y
+        set y [expr {$y + $pitch}]
+    }
+    set x $start
+    set gaps {}
+    puts "row $row base $base top $top"
+
+    foreach cell $content($row) {
+        lassign $cell name type w l fingers nets dummy
+        set generated_cell [generated $type $w $l $fingers]
+        lassign $nets first second third
+
+        if {[is_mos $type]} {
+            set step [expr {$l + 0.29}]
+            if {$type eq "p"} {
+                set raise 0.18
+                set below 0.255
+            } else {
+                set raise 0.155
+                set below 0.235
+            }
+            set half [expr {$fingers * $step / 2.0 + 0.5}]
+            set cx [expr {$x + $half}]
+            set cy [expr {$base + $w / 2.0 + $below}]
+            place $generated_cell $name $cx $cy
+            set pad_top [expr {$cy + $w / 2.0 + $raise}]
+            set pad_bottom [expr {$cy - $w / 2.0 + $raise}]
+            if {$dummy} {
+                # Drain, source and gate joined on metal1 and taken to the rail
+                set rail [expr {$type eq "p" ? "VDD" : "VSS"}]
+                rect m1 [expr {$cx - $step / 2.0 - 0.115}] $base \
+                    [expr {$cx + $step / 2.0 + 0.115}] [expr {$pad_bottom + 0.3}]
+                stub $cx $base $rail lower 0.3
+            } else {
+                for {set k 0} {$k <= $fingers} {incr k} {
+                    set column [expr {$cx + ($k - $fingers / 2.0) * $step}]
+                    set net [expr {$k % 2 ? $first : $third}]
+                    stub $column $pad_top $net upper
+                }
+                for {set k 0} {$k < $fingers} {incr k} {
+                    stub [expr {$cx + ($k + 0.5 - $fingers / 2.0) * $step}] $base $second lower 0.3
+                }
+            }
+            set x [expr {$x + 2 * $half}]
+            lappend gaps [expr {$x + $gap / 2.0}]
+            set x [expr {$x + $gap}]
+        } elseif {$type eq "r" && $fingers == 1} {
+            set cx [expr {$x + 1.2}]
+            set cy [expr {$base + $l / 2.0 + 2.05}]
+            place $generated_cell $name $cx $cy
+            stub $cx [expr {$cy + $l / 2.0 + 2.05}] $first upper
+            stub $cx $base $second lower
+            set x [expr {$x + 2.4 + $gap}]
+        } elseif {$type eq "r"} {
+            set spread [expr {($fingers - 1) * 1.17}]
+            set cx [expr {$x + $spread / 2.0 + 1.2}]
+            set cy [expr {$base + $l / 2.0 + 1.34}]
+            place $generated_cell $name $cx $cy
+            foreach net [list $first $second] end [list -1 1] {
+                set px [expr {$cx + $end * $spread / 2.0}]
+                area [expr {$px - 0.085}] [expr {$base + 0.2}] [expr {$px + 0.085}] [expr {$base + 1.0}]
+                sky130::mcon_draw
+                stub $px [expr {$base + 0.2}] $net lower
+            }
+            set x [expr {$x + $spread + 2.4 + $gap}]
+        } else {
+            # Bottom plate down on metal3, top plate on metal4 past the bottom plate's edge
+            set cx [expr {$x + $w / 2.0 + 0.93}]
+            set cy [expr {$base + 1.2 + $l / 2.0 + 0.2}]
+            place $generated_cell $name $cx $cy
+            set plate [expr {$base + 1.2}]
+            set bx [expr {$x + 0.5}]
+            set by $track(lower,$second)
+            rect m3 [expr {$bx - 0.2}] [expr {$by - 0.19}] [expr {$bx + 0.2}] [expr {$plate + 0.5}]
+            via2 $bx $by
+            set tx [expr {$x + 1.7}]
+            set ty $track(lower,$first)
+            rect m4 [expr {$tx - 0.2}] [expr {$plate - 1.8}] [expr {$tx + 0.2}] [expr {$plate + 1.0}]
+            area [expr {$tx - 0.16}] [expr {$plate - 1.8}] [expr {$tx + 0.16}] [expr {$plate - 1.48}]
+            sky130::via3_draw
+            rect m3 [expr {$tx - 0.15}] [expr {$ty - 0.19}] [expr {$tx + 0.15}] [expr {$plate - 1.48}]
+            via2 $tx $ty
+            lappend reach(lower,$first) $tx
+            lappend reach(lower,$second) $bx
+            set x [expr {$x + $w + 1.86 + 2.0}]
+        }
+    }
+    set end $x
+
+    # Substrate strip under nfet rows, n-tap strip and one well over pfet rows, tied at every gap
+    if {$kind in {n p}} {
+        area [expr {$start - 0.6}] $strip $end [expr {$strip + 0.17}]
+        if {$kind eq "n"} {sky130::subconn_draw} else {ntap_draw}
+        set rail [expr {$kind eq "p" ? "VDD" : "VSS"}]
+        foreach tie [linsert $gaps 0 [expr {$start - 0.3}]] {
+            area [expr {$tie - 0.085}] $strip [expr {$tie + 0.085}] [expr {$strip + 0.17}]
+            sky130::mcon_draw
+            stub $tie [expr {$strip + 0.06}] $rail lower
+        }
+        if {$upper_strip ne ""} {
+            area [expr {$start - 0.6}] $upper_strip $end [expr {$upper_strip + 0.17}]
+            sky130::subconn_draw
+            set tie [expr {$start - 0.3}]
+            area [expr {$tie - 0.085}] $upper_strip [expr {$tie + 0.085}] [expr {$upper_strip + 0.17}]
+            sky130::mcon_draw
+            stub $tie [expr {$upper_strip + 0.06}] $rail lower
+        }
+        if {$kind eq "p"} {
+            rect nwell [expr {$start - 1.2}] [expr {$strip - 0.5}] [expr {$end + 0.6}] [expr {$top + 0.4}]
+        }
+    }
+
+
+    # Metal2 tracks over the reach of their stubs, out to the trunk
+    foreach side {upper lower} {
+        foreach net [set ${side}($row)] {
+            set y $track($side,$net)
+            set xs [lsort -real $reach($side,$net)]
+            set left [lindex $xs 0]
+            if {[info exists trunk($net)]} {
+                set left $trunk($net)
+                via2 $left $y
+                lappend span($net) $y
+            }
+            rect m2 [expr {$left - 0.3}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.15}]
+            if {![info exists labelled($net)]} {
+                set labelled($net) [list [expr {$left - 0.2}] $y]
+            }
+        }
+    }
+    array unset reach
+    set cursor [expr {$top + 0.8 + $pitch * [llength $upper($row)] + 1.6}]
+}
+
+# Metal3 trunks
+foreach net $trunked {
+    set ys [lsort -real $span($net)]
+    rect m3 [expr {$trunk($net) - 0.15}] [lindex $ys 0] [expr {$trunk($net) + 0.15}] [lindex $ys end]
+}
+
+# PORTS
+# Every net is labelled, so the extracted netlist keeps the schematic's names; the ports are
+# made in the schematic's order.
+foreach net $all_nets {
+    lassign $labelled($net) x y
+    area $x $y $x $y
+    label $net c metal2
+    set number [lsearch $ports $net]
+    if {$number >= 0} {port make [expr {$number + 1}]}
+}
+
+# GDS before DRC, because the DRC style changes the output style and loses the resistor markers
+select top cell
+gds write build/layout/sum_stage.gds
+drc style drc(full)
+drc check
+drc catchup
+puts "drc errors: [drc list count total]"
+quit -noprompt
