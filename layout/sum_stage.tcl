@@ -8,6 +8,43 @@
 # The place is a row, or row:group for devices that are interleaved unit by unit between two
 # dummies; their fingers must be 1.
 set devices {
+    XMSLI  n    1    2     14 14 sink          {sum_s1 NB VSS}
+    XMSMI  n    1    2     10 10 sink          {sum_s2 NB VSS}
+    XMSA0  n    1    2     2  2  sink          {sum_pg NB VSS}
+    XMDLI  n    1    2     14 14 sink          {dump_s1 NB VSS}
+    XMDMI  n    1    2     10 10 sink          {dump_s2 NB VSS}
+    XMDA0  n    1    2     2  2  sink          {dump_pg NB VSS}
+
+    XMQLI  n    1    2     7  7  sink2         {q_s1 NB VSS}
+    XMQMI  n    1    2     5  5  sink2         {q_s2 NB VSS}
+    XMQA0  n    1    2     1  1  sink2         {q_pg NB VSS}
+    XMQD   n    1    2     1  1  sink2:det     {q_det q_det VSS}
+    XMQE   n    1    2     1  1  sink2:det     {AB q_det VSS}
+    XMTFI  n    1    2     7  7  sink2         {tia_lift NB VSS}
+    XMOLI  n    1    2     7  7  sink2         {tia_s1 NB VSS}
+    XMOMI  n    1    2     5  5  sink2         {tia_s2 NB VSS}
+    XMOA0  n    1    2     1  1  sink2         {tia_pg NB VSS}
+
+    XMDS   n    4    1     8  8  tail          {DUMP dump_gate VSS}
+    XMQS   n    4    1     1  1  tail          {q_sum q_gate VSS}
+    XMRLA  n    2    2     1  1  tail:reg      {reg_mir reg_mir VSS}
+    XMRLB  n    2    2     1  1  tail:reg      {reg reg_mir VSS}
+    XMON   n    2    0.5   10 10 tail          {OUT tia_ng VSS}
+    XMTT   n    1    2     20 20 tail          {tia_tc tia_nb VSS}
+    XMTC   n    1    1     20 20 tail          {tia_sm tia_nbc tia_tc}
+
+    XMSL   nlvt 2    0.5   2  1  nshunt:shift  {VDD sum_ctl sum_s1}
+    XMSM   nlvt 2    0.5   2  1  nshunt:shift  {VDD sum_ctl sum_s2}
+    XMDL   nlvt 2    0.5   2  1  nshunt:dump   {VDD dump_ctl dump_s1}
+    XMDM   nlvt 2    0.5   2  1  nshunt:dump   {VDD dump_ctl dump_s2}
+    XMOL   nlvt 2    0.5   2  1  nshunt:out    {VDD tia_ctl tia_s1}
+    XMOM   nlvt 2    0.5   2  1  nshunt:out    {VDD tia_ctl tia_s2}
+    XMQL   nlvt 2    0.5   1  1  nshunt        {VDD q_ctl q_s1}
+    XMQM   nlvt 2    0.5   1  1  nshunt        {VDD q_ctl q_s2}
+    XMTF   nlvt 2    0.5   2  2  nshunt        {VDD tia_a tia_lift}
+    XMSS   n    4    1     8  1  nshunt:sum    {SUM sum_gate VSS}
+    XMCP   n    4    1     8  1  nshunt:sum    {copy sum_gate VSS}
+
     XMSF   nlvt 2    0.5   3  3  follow        {sum_fol VFG SUM}
     XMSC   nlvt 2    0.5   3  3  follow        {sum_ctl sum_cg sum_fol}
     XMSB1  nlvt 10   0.5   1  1  follow        {sum_cg sum_cg sum_cm}
@@ -18,45 +55,29 @@ set devices {
     XMDB2  nlvt 10   0.5   1  1  follow        {dump_cm dump_cm DUMP}
     XMQF   nlvt 2    0.5   1  1  follow        {q_ctl VFG q_sum}
     XMCC   nlvt 20   0.5   1  1  follow        {X reg copy}
+    XMTA   nlvt 20   1     1  1  follow:input  {tia_a X tia_sa}
+    XMTB   nlvt 20   1     1  1  follow:input  {tia_ctl VOCM tia_sb}
 
-    XMSL   nlvt 2    0.5   2  1  shift:sum     {VDD sum_ctl sum_s1}
-    XMSM   nlvt 2    0.5   2  1  shift:sum     {VDD sum_ctl sum_s2}
-    XMDL   nlvt 2    0.5   2  1  shift:dump    {VDD dump_ctl dump_s1}
-    XMDM   nlvt 2    0.5   2  1  shift:dump    {VDD dump_ctl dump_s2}
-    XMOL   nlvt 2    0.5   2  1  shift:out     {VDD tia_ctl tia_s1}
-    XMOM   nlvt 2    0.5   2  1  shift:out     {VDD tia_ctl tia_s2}
-    XMQL   nlvt 2    0.5   1  1  shift         {VDD q_ctl q_s1}
-    XMQM   nlvt 2    0.5   1  1  shift         {VDD q_ctl q_s2}
-    XMTF   nlvt 2    0.5   2  2  shift         {VDD tia_a tia_lift}
-
-    XMSS   n    4    1     8  1  nshunt:sum    {SUM sum_gate VSS}
-    XMCP   n    4    1     8  1  nshunt:sum    {copy sum_gate VSS}
-    XMDS   n    4    1     8  8  nmisc         {DUMP dump_gate VSS}
-    XMQS   n    4    1     1  1  nmisc         {q_sum q_gate VSS}
-    XMRLA  n    2    2     1  1  nmisc:reg     {reg_mir reg_mir VSS}
-    XMRLB  n    2    2     1  1  nmisc:reg     {reg reg_mir VSS}
-    XMON   n    2    0.5   10 10 nmisc         {OUT tia_ng VSS}
-
-    XMTA   nlvt 20   1     1  1  pair:input    {tia_a X tia_sa}
-    XMTB   nlvt 20   1     1  1  pair:input    {tia_ctl VOCM tia_sb}
-
-    XMSLI  n    1    2     14 14 sink          {sum_s1 NB VSS}
-    XMSMI  n    1    2     10 10 sink          {sum_s2 NB VSS}
-    XMSA0  n    1    2     2  2  sink          {sum_pg NB VSS}
-    XMDLI  n    1    2     14 14 sink          {dump_s1 NB VSS}
-    XMDMI  n    1    2     10 10 sink          {dump_s2 NB VSS}
-    XMDA0  n    1    2     2  2  sink          {dump_pg NB VSS}
-    XMQLI  n    1    2     7  7  tail          {q_s1 NB VSS}
-    XMQMI  n    1    2     5  5  tail          {q_s2 NB VSS}
-    XMQA0  n    1    2     1  1  tail          {q_pg NB VSS}
-    XMQD   n    1    2     1  1  tail:det      {q_det q_det VSS}
-    XMQE   n    1    2     1  1  tail:det      {AB q_det VSS}
-    XMTFI  n    1    2     7  7  tail          {tia_lift NB VSS}
-    XMOLI  n    1    2     7  7  tail          {tia_s1 NB VSS}
-    XMOMI  n    1    2     5  5  tail          {tia_s2 NB VSS}
-    XMOA0  n    1    2     1  1  tail          {tia_pg NB VSS}
-    XMTT   n    1    2     20 20 tail          {tia_tc tia_nb VSS}
-    XMTC   n    1    1     20 20 tail          {tia_sm tia_nbc tia_tc}
+    XRT1   r    0.69 13.14 1  1  resistors     {X rt_mid}
+    XRT2   r    0.69 13.14 1  1  resistors     {rt_mid OUT}
+    XRTIA1 r    0.69 13.14 1  1  resistors     {tia_sa tia_sm}
+    XRTIA2 r    0.69 13.14 1  1  resistors     {tia_sm tia_sb}
+    XRFN   r    0.69 13.14 1  1  resistors     {NB tia_nb}
+    XRFC   r    0.69 13.14 1  1  resistors     {NBC tia_nbc}
+    XRZ1   r    0.69 13.14 1  1  resistors     {tia_z rz1}
+    XRZ2   r    0.69 13.14 1  1  resistors     {rz1 rz2}
+    XRZ3   r    0.69 13.14 1  1  resistors     {rz2 tia_ctl}
+    XRSZ   r    0.69 3.5   1  1  resistors     {sum_cz VSS}
+    XRDZ   r    0.69 2.5   1  1  resistors     {dump_cz VSS}
+    XRSUP  r    0.69 23    1  4  resistors     {sum_gate sum_s1}
+    XRDUP  r    0.69 23    1  4  resistors     {dump_gate dump_s1}
+    XRSAB  r    0.69 23    1  8  resistors     {sum_pg sum_s2}
+    XRDAB  r    0.69 23    1  8  resistors     {dump_pg dump_s2}
+    XRQUP  r    0.69 23    1  8  resistors     {q_gate q_s1}
+    XRTUP  r    0.69 23    1  8  resistors     {tia_mir tia_lift}
+    XROUP  r    0.69 23    1  8  resistors     {tia_ng tia_s1}
+    XRQAB  r    0.69 23    1  16 resistors     {q_pg q_s2}
+    XROAB  r    0.69 23    1  16 resistors     {tia_pg tia_s2}
 
     XMSPS  p    4    1     6  1  pshunt:sum    {sum_pd sum_pg VDD}
     XMPC   p    4    1     6  1  pshunt:sum    {pcopy sum_pg VDD}
@@ -64,19 +85,19 @@ set devices {
     XMQPS  p    4    1     1  1  pshunt        {q_pd q_pg VDD}
     XMRA   p    4    1     1  1  pshunt:reg    {reg_mir SUM reg_tail}
     XMRB   p    4    1     1  1  pshunt:reg    {reg copy reg_tail}
-
-    XMSPK  p    2    0.5   6  1  pcasc:sum     {SUM VSS sum_pd}
-    XMPK   p    2    0.5   6  1  pcasc:sum     {X VSS pcopy}
-    XMDPK  p    2    0.5   6  6  pcasc         {DUMP VSS dump_pd}
-    XMQPK  p    2    0.5   1  1  pcasc         {q_det VSS q_pd}
-    XMXK   p    2    0.5   3  3  pcasc         {X VSS x_ps}
-    XMOP   p    2    0.5   12 12 pcasc         {OUT tia_pg VDD}
+    XMSPK  p    2    0.5   6  1  pshunt:cascode {SUM VSS sum_pd}
+    XMPK   p    2    0.5   6  1  pshunt:cascode {X VSS pcopy}
+    XMDPK  p    2    0.5   6  6  pshunt        {DUMP VSS dump_pd}
+    XMQPK  p    2    0.5   1  1  pshunt        {q_det VSS q_pd}
+    XMXK   p    2    0.5   3  3  pshunt        {X VSS x_ps}
+    XMOP   p    2    0.5   12 12 pshunt        {OUT tia_pg VDD}
 
     XMSP   p    2    2     15 15 psum          {sum_ctl PB VDD}
     XMSBP  p    2    2     2  2  psum          {sum_cbs PB VDD}
     XMSUP  p    2    2     4  4  psum          {sum_gate PB VDD}
     XMRT   p    2    2     4  4  psum          {reg_tail PB VDD}
     XMXP   p    2    2     17 17 psum          {x_ps PB VDD}
+
     XMDP   p    2    2     15 15 pdump         {dump_ctl PB VDD}
     XMDBP  p    2    2     2  2  pdump         {dump_cbs PB VDD}
     XMDUP  p    2    2     4  4  pdump         {dump_gate PB VDD}
@@ -97,52 +118,32 @@ set devices {
     XMTLA  p    8    2     1  1  pab:load      {tia_a tia_mir VDD}
     XMTLB  p    8    2     1  1  pab:load      {tia_ctl tia_mir VDD}
 
-    XRT1   r    0.69 13.14 1  1  unit          {X rt_mid}
-    XRT2   r    0.69 13.14 1  1  unit          {rt_mid OUT}
-    XRTIA1 r    0.69 13.14 1  1  unit          {tia_sa tia_sm}
-    XRTIA2 r    0.69 13.14 1  1  unit          {tia_sm tia_sb}
-    XRFN   r    0.69 13.14 1  1  unit          {NB tia_nb}
-    XRFC   r    0.69 13.14 1  1  unit          {NBC tia_nbc}
-    XRZ1   r    0.69 13.14 1  1  unit          {tia_z rz1}
-    XRZ2   r    0.69 13.14 1  1  unit          {rz1 rz2}
-    XRZ3   r    0.69 13.14 1  1  unit          {rz2 tia_ctl}
-    XRSZ   r    0.69 3.5   1  1  unit          {sum_cz VSS}
-    XRDZ   r    0.69 2.5   1  1  unit          {dump_cz VSS}
-
-    XRSUP  r    0.69 23    1  4  snake         {sum_gate sum_s1}
-    XRDUP  r    0.69 23    1  4  snake         {dump_gate dump_s1}
-    XRSAB  r    0.69 23    1  8  snake         {sum_pg sum_s2}
-    XRDAB  r    0.69 23    1  8  snake         {dump_pg dump_s2}
-    XRQUP  r    0.69 23    1  8  snake         {q_gate q_s1}
-    XRTUP  r    0.69 23    1  8  snake         {tia_mir tia_lift}
-    XROUP  r    0.69 23    1  8  snake         {tia_ng tia_s1}
-    XRQAB  r    0.69 23    1  16 snake         {q_pg q_s2}
-    XROAB  r    0.69 23    1  16 snake         {tia_pg tia_s2}
-
-    XCQE   c    40   40    1  1  caps1         {AB VDD}
-    XCSC   c    30   30    1  1  caps1         {sum_ctl sum_cz}
-    XCDC   c    30   30    1  1  caps1         {dump_ctl dump_cz}
-    XCSUP  c    30   30    1  1  caps1         {sum_gate sum_s1}
-    XCDUP  c    30   30    1  1  caps1         {dump_gate dump_s1}
-    XCSAB  c    25   25    1  1  caps2         {sum_pg sum_s2}
-    XCDAB  c    25   25    1  1  caps2         {dump_pg dump_s2}
-    XCTA   c    22   22    1  1  caps2         {tia_a VDD}
-    XCFN   c    16   16    1  1  caps2         {tia_nb VSS}
-    XCFC   c    16   16    1  1  caps2         {tia_nbc VSS}
-    XCTUP  c    16   16    1  1  caps2         {tia_mir tia_lift}
+    XCFC   c    16   16    1  1  caps3         {tia_nbc VSS}
+    XCTUP  c    16   16    1  1  caps3         {tia_mir tia_lift}
     XCT    c    15   15    1  1  caps3         {X OUT}
     XCRG   c    14   14    1  1  caps3         {reg VSS}
     XCOUP  c    12   12    1  1  caps3         {tia_ng tia_s1}
     XCOAB  c    12   12    1  1  caps3         {tia_pg tia_s2}
     XCQC   c    10   10    1  1  caps3         {q_ctl VSS}
     XCC    c    8    8     1  1  caps3         {OUT tia_z}
+
+    XCDUP  c    30   30    1  1  caps2         {dump_gate dump_s1}
+    XCSAB  c    25   25    1  1  caps2         {sum_pg sum_s2}
+    XCDAB  c    25   25    1  1  caps2         {dump_pg dump_s2}
+    XCTA   c    22   22    1  1  caps2         {tia_a VDD}
+    XCFN   c    16   16    1  1  caps2         {tia_nb VSS}
+
+    XCQE   c    40   40    1  1  caps1         {AB VDD}
+    XCSC   c    30   30    1  1  caps1         {sum_ctl sum_cz}
+    XCDC   c    30   30    1  1  caps1         {dump_ctl dump_cz}
+    XCSUP  c    30   30    1  1  caps1         {sum_gate sum_s1}
 }
 
 # Rows from the bottom up: n for nfets, p for pfets in one well, r resistors, c capacitors
 set rows {
-    sink n  tail n  nshunt n  nmisc n  pair n  follow n  shift n
-    unit r  snake r
-    pshunt p  pcasc p  psum p  pdump p  pab p
+    sink n  sink2 n  tail n  nshunt n  follow n
+    resistors r
+    pshunt p  psum p  pdump p  pab p
     caps3 c  caps2 c  caps1 c
 }
 
