@@ -139,12 +139,12 @@ set devices {
     XCSUP  c    30   30    1  1  caps1         {sum_gate sum_s1}
 }
 
-# Rows from the bottom up: n for nfets, p for pfets in one well, r resistors, c capacitors
+# Rows from the bottom up on each side of the channel: n for nfets, p for pfets in one well,
+# r resistors, c capacitors
 set rows {
-    sink n  sink2 n  tail n  nshunt n  follow n
-    resistors r
-    pshunt p  psum p  pdump p  pab p
-    caps3 c  caps2 c  caps1 c
+    sink n left  sink2 n left  tail n left  nshunt n left  follow n left
+    pshunt p left  psum p left  pdump p left  pab p left
+    resistors r right  caps3 c right  caps2 c right  caps1 c right
 }
 
 set ports {VDD VSS VOCM SUM DUMP OUT PB PBC NB NBC VFG}
@@ -161,7 +161,7 @@ set generator(c) sky130::sky130_fd_pr__cap_mim_m3_1
 # 0.255 um (pfets) below the diffusion. A straight resistor's pads end l/2 + 2.05 um from its
 # centre; a snake of an even count has both ends at the bottom, bare on local interconnect,
 # l/2 + 1.34 um below its centre, 1.17 um apart per segment.
-set pitch 0.6
+set pitch 0.65
 set gap 0.6
 set channel_pitch 0.8
 
@@ -182,6 +182,11 @@ proc via1 {x y} {
 proc via2 {x y} {
     area [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     sky130::via2_draw
+}
+
+proc via3 {x y} {
+    area [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    sky130::via3_draw
 }
 
 # Vertical metal1 stub from a pad edge to the track of its net
@@ -214,6 +219,16 @@ proc place {cell name x y} {
 
 proc is_mos {type} {expr {$type in {n nlvt p}}}
 
+# Width that a cell takes in its row
+proc slot {type w l fingers} {
+    global gap
+    switch $type {
+        n - nlvt - p {return [expr {$fingers * ($l + 0.29) + 1.0 + $gap}]}
+        r {return [expr {($fingers - 1) * 1.17 + 2.4 + $gap}]}
+        c {return [expr {$w + 3.86}]}
+    }
+}
+
 # Height of a cell above the row's base line, which is its gate pads' or its lower pads' edge
 proc height {type w l fingers} {
     switch $type {
@@ -229,7 +244,7 @@ proc height {type w l fingers} {
 
 # CELLS
 # A row is a list of cells: instance, type, w, l, fingers, nets and whether it is a dummy
-foreach {row kind} $rows {set content($row) {}}
+foreach {row kind side} $rows {set content($row) {}}
 set done {}
 foreach {name type w l m fingers place nets} $devices {
     lassign [split $place :] row group
@@ -284,7 +299,7 @@ proc generated {type w l fingers} {
     }
     return $made($key)
 }
-foreach {row kind} $rows {
+foreach {row kind side} $rows {
     foreach cell $content($row) {
         lassign $cell name type w l fingers
         generated $type $w $l $fingers
@@ -299,7 +314,7 @@ units internal
 # Every row has its own metal2 tracks, above it for drains, sources and resistor tops, below
 # it for gates, rails and the other terminals. Nets that meet in more than one track are joined
 # by a metal3 trunk in the channel on the left.
-foreach {row kind} $rows {
+foreach {row kind side} $rows {
     set upper($row) {}
     set lower($row) {}
     if {$kind eq "n"} {lappend lower($row) VSS}
@@ -325,9 +340,9 @@ foreach {row kind} $rows {
 }
 
 set all_nets {}
-foreach {row kind} $rows {
-    foreach side {upper lower} {
-        foreach net [set ${side}($row)] {
+foreach {row kind side} $rows {
+    foreach level {upper lower} {
+        foreach net [set ${level}($row)] {
             incr tracks($net)
             if {$net ni $all_nets} {lappend all_nets $net}
         }
@@ -339,21 +354,36 @@ foreach net $all_nets {
 }
 set index 0
 foreach net $trunked {
-    set trunk($net) [expr {1.0 + $channel_pitch * $index}]
+    set trunk($net) [expr {$channel_pitch * $index}]
     incr index
 }
-set start [expr {2.0 + $channel_pitch * $index}]
+
+# Rows on the left end 2 um short of the channel, rows on the right start 2 um past it
+foreach {row kind side} $rows {
+    set width 0.0
+    foreach cell $content($row) {
+        lassign $cell name type w l fingers
+        set width [expr {$width + [slot $type $w $l $fingers]}]
+    }
+    if {$side eq "left"} {
+        set origin($row) [expr {-2.0 - $width}]
+    } else {
+        set origin($row) [expr {3.2 + $channel_pitch * ($index - 1)}]
+    }
+}
 
 # ROWS
-set cursor 0.0
-foreach {row kind} $rows {
+set cursor(left) 0.0
+set cursor(right) 0.0
+foreach {row kind side} $rows {
     array unset track
-    set y [expr {$cursor + 0.15 + $pitch * ([llength $lower($row)] - 1)}]
+    set cursor_y $cursor($side)
+    set y [expr {$cursor_y + 0.15 + $pitch * ([llength $lower($row)] - 1)}]
     foreach net $lower($row) {
         set track(lower,$net) $y
         set y [expr {$y - $pitch}]
     }
-    set strip [expr {$cursor + 0.15 + $pitch * ([llength $lower($row)] - 1) + 0.8}]
+    set strip [expr {$cursor_y + 0.15 + $pitch * ([llength $lower($row)] - 1) + 0.8}]
     set base [expr {$strip + 0.67}]
     if {$kind eq "c"} {set base [expr {$strip + 1.5}]}
     set top $base
@@ -373,6 +403,7 @@ foreach {row kind} $rows {
         set track(upper,$net) $y
         set y [expr {$y + $pitch}]
     }
+    set start $origin($row)
     set x $start
     set gaps {}
     puts "row $row base $base top $top"
@@ -413,16 +444,15 @@ foreach {row kind} $rows {
                     stub [expr {$cx + ($k + 0.5 - $fingers / 2.0) * $step}] $base $second lower 0.3
                 }
             }
-            set x [expr {$x + 2 * $half}]
-            lappend gaps [expr {$x + $gap / 2.0}]
-            set x [expr {$x + $gap}]
+            lappend gaps [expr {$x + 2 * $half + $gap / 2.0}]
+            set x [expr {$x + [slot $type $w $l $fingers]}]
         } elseif {$type eq "r" && $fingers == 1} {
             set cx [expr {$x + 1.2}]
             set cy [expr {$base + $l / 2.0 + 2.05}]
             place $generated_cell $name $cx $cy
             stub $cx [expr {$cy + $l / 2.0 + 2.05}] $first upper
             stub $cx $base $second lower
-            set x [expr {$x + 2.4 + $gap}]
+            set x [expr {$x + [slot $type $w $l $fingers]}]
         } elseif {$type eq "r"} {
             set spread [expr {($fingers - 1) * 1.17}]
             set cx [expr {$x + $spread / 2.0 + 1.2}]
@@ -434,7 +464,7 @@ foreach {row kind} $rows {
                 sky130::mcon_draw
                 stub $px [expr {$base + 0.2}] $net lower
             }
-            set x [expr {$x + $spread + 2.4 + $gap}]
+            set x [expr {$x + [slot $type $w $l $fingers]}]
         } else {
             # Bottom plate down on metal3, top plate on metal4 past the bottom plate's edge
             set cx [expr {$x + $w / 2.0 + 0.93}]
@@ -454,7 +484,7 @@ foreach {row kind} $rows {
             via2 $tx $ty
             lappend reach(lower,$first) $tx
             lappend reach(lower,$second) $bx
-            set x [expr {$x + $w + 1.86 + 2.0}]
+            set x [expr {$x + [slot $type $w $l $fingers]}]
         }
     }
     set end $x
@@ -483,31 +513,45 @@ foreach {row kind} $rows {
     }
 
 
-    # Metal2 tracks over the reach of their stubs, out to the trunk
-    foreach side {upper lower} {
-        foreach net [set ${side}($row)] {
-            set y $track($side,$net)
-            set xs [lsort -real $reach($side,$net)]
-            set left [lindex $xs 0]
-            if {[info exists trunk($net)]} {
-                set left $trunk($net)
-                via2 $left $y
-                lappend span($net) $y
+    # Metal2 tracks over the reach of their stubs, out to the trunk. Tracks of the right side
+    # cross the channel on metal4, so that they never meet those of the left side.
+    set count 0
+    foreach level {upper lower} {
+        foreach net [set ${level}($row)] {
+            set y $track($level,$net)
+            set xs [lsort -real $reach($level,$net)]
+            set anchor [lindex $xs 0]
+            if {[info exists trunk($net)] && $side eq "left"} {
+                set anchor $trunk($net)
+                via2 $anchor $y
+                lappend xs $anchor
+                set xs [lsort -real $xs]
+            } elseif {[info exists trunk($net)]} {
+                set anchor [expr {$start - 0.8 - 0.9 * ($count % 2)}]
+                via2 $anchor $y
+                via3 $anchor $y
+                rect m3 [expr {$anchor - 0.21}] [expr {$y - 0.3}] [expr {$anchor + 0.21}] [expr {$y + 0.3}]
+                via3 $trunk($net) $y
+                rect m4 [expr {$trunk($net) - 0.165}] [expr {$y - 0.165}] [expr {$anchor + 0.165}] [expr {$y + 0.165}]
+                lappend xs $anchor
+                set xs [lsort -real $xs]
             }
-            rect m2 [expr {$left - 0.3}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.15}]
+            if {[info exists trunk($net)]} {lappend span($net) $y}
+            incr count
+            rect m2 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.15}]
             if {![info exists labelled($net)]} {
-                set labelled($net) [list [expr {$left - 0.2}] $y]
+                set labelled($net) [list $anchor $y]
             }
         }
     }
     array unset reach
-    set cursor [expr {$top + 0.8 + $pitch * [llength $upper($row)] + 1.6}]
+    set cursor($side) [expr {$top + 0.8 + $pitch * [llength $upper($row)] + 1.6}]
 }
 
 # Metal3 trunks
 foreach net $trunked {
     set ys [lsort -real $span($net)]
-    rect m3 [expr {$trunk($net) - 0.15}] [lindex $ys 0] [expr {$trunk($net) + 0.15}] [lindex $ys end]
+    rect m3 [expr {$trunk($net) - 0.21}] [lindex $ys 0] [expr {$trunk($net) + 0.21}] [lindex $ys end]
 }
 
 # PORTS
