@@ -108,6 +108,34 @@ shift ran at 1 uA into its 1 pF bypass and the shunt and copy gates, a time cons
 and the bypass current disturbed the follower and so the copy. The level shift now runs at 4 uA,
 which removes the tail at tt.
 
+## sum_stage layout
+
+### Resistors extracted as generic poly (layout, LVS)
+
+The first drawn stage failed LVS with all 17 merged resistors found as res_generic_po. The GDS
+was written after `drc style drc(full)`, which changes Magic's output style, and that style
+dropped the resistor marker (RPM, 86/20) from every res_high_po cell. The script now writes the
+GDS before it runs DRC, and LVS matches.
+
+### MIM capacitors too close to their top-plate vias (layout, DRC)
+
+Magic flagged capm.11 (1.34 um from a MIM to unrelated metal3) on every capacitor. The via3
+that takes each top plate down to its track sat 0.88 um below the capacitor. It now sits
+1.68 um below it.
+
+### Wide lvt devices too far from a substrate tap (layout, DRC)
+
+The W=20 input pair and the copy cascode reached more than 15 um above the p-tap strip under
+their row (LU.2). A row whose devices stand taller than 12 um now gets a second strip above
+them, tied to VSS at the row's start.
+
+### Tracks of the two sides met in the channel (layout, DRC)
+
+With rows on both sides of the trunk channel, a right-hand track could overlap a left-hand one
+where both ran into the channel at nearly the same height (met2.2, met3.2, 29 errors). Tracks of
+the right-hand rows now cross the channel on metal4. The via3 pad is 0.33 um of metal4, so the
+track pitch rose from 0.6 to 0.65 um to keep 0.32 um between metal4 tracks.
+
 ## Testbench
 
 ### ADC sampler off near mid-supply (ss_cold)

@@ -47,3 +47,52 @@ The offset at zero input comes almost wholly from SUM sitting about 2 mV below V
 - The TIA rests at 80 uA in its output and 20 uA in its tails, so the stage draws about 300 uA at tt against its 230 uA share of the 480 uA row.
 - Settling of this stage alone takes 58 to 104 ns for a 1 ns current step. The element's settling row is missed (see the README).
 - The stage alone makes 1.14 to 1.26 mV of output noise, above the element's 1 mV row. The SUM shunt and its copy are the largest contributors.
+
+## Layout
+
+The cell is drawn by layout/sum_stage.tcl from the kit's Magic generators (`make layout` writes build/layout/sum_stage.gds, `make layout-png` the picture doc/sum_stage.png). Every device is one line of the table at the top of the script: instance, generator (n, nlvt, p, r or c), w, l, m, fingers per generated cell, place and nets. The wiring is derived from the nets by name, so a new size or a new device is a change to that line alone.
+
+- A MOS with m units is drawn as m/fingers generated cells of that many fingers, with the gate contacts below and guard 0. LVS merges the fingers and cells back into one device with m units.
+- The place is a row, or row:group for a matched set. The devices of one group are interleaved unit by unit (fingers 1) and closed by a dummy of the same unit at each end. The dummies have drain, gate and source joined on metal1 and taken to the rail, so LVS drops them as shorted devices.
+- A resistor's fingers are the series segments of one generated snake. RT, RTIA, the two TIA bias filter resistors and the three units of RZ (39.42 um, drawn as three 13.14 um units in series) are all the same generated unit, so RT and RDEG stay one unit drawn one way. The 92, 184 and 368 um resistors are snakes of 4, 8 and 16 segments of 23 um.
+- A capacitor's top plate is the first net.
+
+| Row | Side | Contents |
+|---|---|---|
+| sink, sink2 | left | the NB sinks of the level shifts, the replica and the TIA, and the replica's detector mirror (interleaved) |
+| tail | left | the TIA tail and its cascode, the DUMP N shunt, the replica N shunt, the regulated-cascode load mirror (interleaved) and the output nfet |
+| nshunt | left | the SUM N shunt and its copy, interleaved unit by unit; the three pairs of level-shift followers, each pair interleaved |
+| follow | left | the TIA input pair (interleaved), the SUM, DUMP and replica followers with their cascodes and diodes, the copy cascode |
+| pshunt | left | the SUM P shunt and its copy, then their cascodes, each interleaved; the regulated-cascode pair (interleaved); the other P shunts and cascodes and the output pfet |
+| psum, pdump | left | the PB units of the SUM side, and of the DUMP side, the replica and the TIA |
+| pab | left | the AB units, the PBC cascodes and the TIA load mirror (interleaved) |
+| resistors | right | the 13.14 um units and the two short zero resistors, then the snakes |
+| caps1 to caps3 | right | the 17 MIM capacitors |
+
+Drains and sources leave each row on metal1 upwards to one metal2 track for each net, and gates leave downwards to the gate and rail tracks. A p-tap strip under every nfet row ties the substrate to VSS at every gap between cells, and rows whose devices stand taller than 12 um get a second strip above them. The pfet rows sit in one n-well each, with an n-tap strip tied to VDD in the same way. Nets that have more than one track are joined by metal3 trunks in a channel between the two sides (56 trunks at 0.8 um pitch). Tracks of the right-hand side cross the channel on metal4 to their trunks, so that they never meet those of the left. Capacitor bottom plates come down to their tracks on metal3, and top plates leave on metal4 and drop through a via3 1.7 um below the capacitor. Every net is labelled on its first track, so the extracted netlist keeps the schematic's names (probes such as xdut.xsum.x and xdut.xsum.sum_gate reach it), and the ports are made in the schematic's port order.
+
+| Figure | Value | Run |
+|---|---|---|
+| area | 322.2 x 175.9 um, 56656 um2 | signoff run signoff/sum_stage.toml |
+| DRC, Magic drc(full) | 0 errors | make layout, and the drc check of that run |
+| DRC, the kit's KLayout deck | 0 errors | drc check of that run |
+| LVS | matched, 22 dummies dropped | lvs check of that run |
+| extracted devices | 377 MOS, 20 resistors, 17 MIM capacitors | build/extracted/sum_stage.spice |
+| snake lengths as extracted, 92 / 184 / 368 um | 92.57 / 183.73 / 366.05 um | build/extracted/sum_stage.spice |
+| wiring capacitance, SUM, DUMP, X, OUT | 104, 77, 103, 125 fF | build/extracted/sum_stage.spice |
+| wiring capacitance, sum_gate, dump_gate, copy | 190, 175, 69 fF | build/extracted/sum_stage.spice |
+| coupling X to OUT, OUT to reg | 26, 25 fF | build/extracted/sum_stage.spice |
+
+The estimated wire loads (10 fF on SUM and DUMP, 5 fF on X, OUT and the N shunt gates, 3 fF on the copy) are gone from the schematic. The extracted loads are ten to forty times larger, because every track runs to the channel and the trunks span most of the cell's height. The largest single term on the shunt gates is the coupling to their level-shift sources (95 fF from sum_gate to sum_s1), which lies in parallel with the 1.8 pF level-shift bypass. The snakes come out within 0.6% of their lengths, and the 13.14 um units exactly.
+
+The sign-off row of this block is its transimpedance error. Bench benches/transimpedance.sp drives nine currents into SUM from -40 to +40 uA, with SUM and DUMP loaded by 3 kOhm to a VT0 replica (a tap input device at 4.5 uA, buffered) and the bias bus made of one unit of each line fed from an ideal 1 uA. It fits a line to OUT and compares its slope with two bare res_high_po W=0.69 L=13.14 units measured in the same run. The bar is 0.5%, which is 3.1 mV of the 0.62 V full-scale output, an eighth of the 24 mV weighted-sum error limit and the share that the ladder's division row takes. The schematic meets it by 0.13 points at its worst corner, which leaves room for the mismatch of the copies and the RT units.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| RT of two units, kOhm | 13.43 | 14.74 | 15.51 | 11.42 | 12.01 |
+| transimpedance error, %, extracted | 0.303 | 0.343 | 0.371 | 0.269 | 0.314 |
+| transimpedance error, %, schematic | 0.303 | 0.344 | 0.372 | 0.269 | 0.313 |
+
+The error is the same on both netlists to within 0.002 points, because the row is a DC one and the layout adds only capacitance. The slope is below RT at every corner. The whole `signoff run signoff/sum_stage.toml -j 2` ends SIGNOFF PASS in 83 s of wall time.
+
+Every row of the element now simulates the extracted stage.
