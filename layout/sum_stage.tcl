@@ -248,6 +248,9 @@ foreach {row kind side} $rows {set content($row) {}}
 set done {}
 foreach {name type w l m fingers place nets} $devices {
     lassign [split $place :] row group
+    if {[is_mos $type] && $m % $fingers != 0} {error "$name: m is no multiple of fingers"}
+    if {$type eq "r" && $fingers > 1 && $fingers % 2 != 0} {error "$name: a snake needs an even count"}
+    if {$group ne "" && $fingers != 1} {error "$name: an interleaved device needs fingers 1"}
     if {$group eq ""} {
         set cells [expr {$type in {r c} ? $m : $m / $fingers}]
         for {set k 0} {$k < $cells} {incr k} {
@@ -260,12 +263,16 @@ foreach {name type w l m fingers place nets} $devices {
 
     # Round robin over the group's units, closed by a dummy of the same unit at each end
     set members {}
+    set most 0
     foreach {other otype ow ol om ofingers oplace onets} $devices {
-        if {$oplace eq $place} {lappend members [list $other $otype $ow $ol $om $onets]}
+        if {$oplace eq $place} {
+            lappend members [list $other $otype $ow $ol $om $onets]
+            set most [expr {max($most, $om)}]
+        }
     }
     set dummy [list ${row}_${group}_dummy $type $w $l 1 {} 1]
     lappend content($row) [lreplace $dummy 0 0 [lindex $dummy 0]_left]
-    for {set k 0} {$k < 64} {incr k} {
+    for {set k 0} {$k < $most} {incr k} {
         foreach member $members {
             lassign $member other otype ow ol om onets
             if {$k < $om} {lappend content($row) [list ${other}_$k $otype $ow $ol 1 $onets 0]}
@@ -406,7 +413,6 @@ foreach {row kind side} $rows {
     set start $origin($row)
     set x $start
     set gaps {}
-    puts "row $row base $base top $top"
 
     foreach cell $content($row) {
         lassign $cell name type w l fingers nets dummy
