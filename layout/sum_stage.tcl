@@ -148,6 +148,11 @@ set rows {
 }
 
 set ports {VDD VSS VOCM SUM DUMP OUT PB PBC NB NBC VFG}
+
+# Trunks from the left of the channel: a supply or bypassed bias trunk between the signal
+# trunks, and an empty place (-) on each side of the TIA gain node, to keep their coupling
+# down; the others follow in their order of appearance
+set channel {VSS X VDD OUT NB SUM PB DUMP tia_nb reg tia_nbc copy AB tia_a - - tia_ctl - - sum_cz dump_cz}
 set generator(n) sky130::sky130_fd_pr__nfet_01v8
 set generator(nlvt) sky130::sky130_fd_pr__nfet_01v8_lvt
 set generator(p) sky130::sky130_fd_pr__pfet_01v8
@@ -356,13 +361,15 @@ foreach {row kind side} $rows {
     }
 }
 set trunked {}
-foreach net $all_nets {
-    if {$tracks($net) > 1} {lappend trunked $net}
-}
 set index 0
-foreach net $trunked {
-    set trunk($net) [expr {$channel_pitch * $index}]
-    incr index
+foreach net [concat $channel $all_nets] {
+    if {$net eq "-"} {
+        incr index
+    } elseif {$tracks($net) > 1 && $net ni $trunked} {
+        lappend trunked $net
+        set trunk($net) [expr {$channel_pitch * $index}]
+        incr index
+    }
 }
 
 # Rows on the left end 2 um short of the channel, rows on the right start 2 um past it
