@@ -37,13 +37,13 @@ set devices {
     XMSM   nlvt 2    0.5   2  1  nshunt:shift  {VDD sum_ctl sum_s2}
     XMDL   nlvt 2    0.5   2  1  nshunt:dump   {VDD dump_ctl dump_s1}
     XMDM   nlvt 2    0.5   2  1  nshunt:dump   {VDD dump_ctl dump_s2}
-    XMOL   nlvt 2    0.5   2  1  nshunt:out    {VDD tia_ctl tia_s1}
-    XMOM   nlvt 2    0.5   2  1  nshunt:out    {VDD tia_ctl tia_s2}
-    XMQL   nlvt 2    0.5   1  1  nshunt        {VDD q_ctl q_s1}
-    XMQM   nlvt 2    0.5   1  1  nshunt        {VDD q_ctl q_s2}
-    XMTF   nlvt 2    0.5   2  2  nshunt        {VDD tia_a tia_lift}
     XMSS   n    4    1     8  1  nshunt:sum    {SUM sum_gate VSS}
     XMCP   n    4    1     8  1  nshunt:sum    {copy sum_gate VSS}
+    XMTF   nlvt 2    0.5   2  2  nshunt        {VDD tia_a tia_lift}
+    XMQL   nlvt 2    0.5   1  1  nshunt        {VDD q_ctl q_s1}
+    XMQM   nlvt 2    0.5   1  1  nshunt        {VDD q_ctl q_s2}
+    XMOL   nlvt 2    0.5   2  1  nshunt:out    {VDD tia_ctl tia_s1}
+    XMOM   nlvt 2    0.5   2  1  nshunt:out    {VDD tia_ctl tia_s2}
 
     XMSF   nlvt 2    0.5   3  3  follow        {sum_fol VFG SUM}
     XMSC   nlvt 2    0.5   3  3  follow        {sum_ctl sum_cg sum_fol}
