@@ -143,7 +143,7 @@ set devices {
 # r resistors, c capacitors
 set rows {
     sink n left  sink2 n left  tail n left  nshunt n left  follow n left
-    pshunt p left  psum p left  pdump p left  pab p left
+    pab p left  pshunt p left  psum p left  pdump p left
     resistors r right  caps3 c right  caps2 c right  caps1 c right
 }
 
