@@ -136,6 +136,27 @@ where both ran into the channel at nearly the same height (met2.2, met3.2, 29 er
 the right-hand rows now cross the channel on metal4. The via3 pad is 0.33 um of metal4, so the
 track pitch rose from 0.6 to 0.65 um to keep 0.32 um between metal4 tracks.
 
+### Loop margins lost on the extracted stage (ff_cold)
+
+On the extracted stage the worst margin of benches/blocks/sum_stage_loop.sp at ff_cold fell from
+57.4 degrees (schematic, no wire loads) to 14.3 degrees, at +FS on SUM, X and OUT alike. Two
+causes were found. The multi-finger PB sources share their drain diffusions, so the junction
+capacitance on sum_ctl and dump_ctl is about half the schematic's, and with every parasitic
+capacitor removed the extracted stage still gave only 40.9 degrees (59.6 degrees with the
+schematic's junction areas put back). Of the wiring, the load on the TIA gain node tia_ctl
+mattered most: without its capacitors the margin was 31.6 degrees.
+
+- Attempt 1: an empty trunk place on each side of tia_ctl in the channel, 16.0 degrees.
+- Attempt 2: the TIA's level-shift followers moved to the channel end of their row, so that the
+  tia_ctl track is short and a q_ctl track lies between tia_a and tia_ctl, 19.5 degrees.
+- Attempt 3: the AB and TIA load row moved next to the follower row, which shortens the tia_ctl
+  trunk (49 fF left on tia_ctl), 21.6 degrees.
+
+Drawing the 15 PB units on each control node as separate cells, so that their drains are not
+shared, changed nothing once the wiring was there (19.5 degrees at attempt 2). The stage's
+compensation needs to allow for about 50 fF on tia_ctl and about 120 fF on the output P gate
+tia_pg, which is a circuit change and was not made here.
+
 ## Testbench
 
 ### ADC sampler off near mid-supply (ss_cold)

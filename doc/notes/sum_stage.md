@@ -61,27 +61,28 @@ The cell is drawn by layout/sum_stage.tcl from the kit's Magic generators (`make
 |---|---|---|
 | sink, sink2 | left | the NB sinks of the level shifts, the replica and the TIA, and the replica's detector mirror (interleaved) |
 | tail | left | the TIA tail and its cascode, the DUMP N shunt, the replica N shunt, the regulated-cascode load mirror (interleaved) and the output nfet |
-| nshunt | left | the SUM N shunt and its copy, interleaved unit by unit; the three pairs of level-shift followers, each pair interleaved |
-| follow | left | the TIA input pair (interleaved), the SUM, DUMP and replica followers with their cascodes and diodes, the copy cascode |
+| nshunt | left | the SUM and DUMP level-shift followers (each pair interleaved), the SUM N shunt and its copy (interleaved unit by unit), the replica and TIA followers |
+| follow | left | the SUM, DUMP and replica followers with their cascodes and diodes, the copy cascode, the TIA input pair (interleaved) |
+| pab | left | the AB units, the PBC cascodes and the TIA load mirror (interleaved) |
 | pshunt | left | the SUM P shunt and its copy, then their cascodes, each interleaved; the regulated-cascode pair (interleaved); the other P shunts and cascodes and the output pfet |
 | psum, pdump | left | the PB units of the SUM side, and of the DUMP side, the replica and the TIA |
-| pab | left | the AB units, the PBC cascodes and the TIA load mirror (interleaved) |
 | resistors | right | the 13.14 um units and the two short zero resistors, then the snakes |
 | caps1 to caps3 | right | the 17 MIM capacitors |
 
-Drains and sources leave each row on metal1 upwards to one metal2 track for each net, and gates leave downwards to the gate and rail tracks. A p-tap strip under every nfet row ties the substrate to VSS at every gap between cells, and rows whose devices stand taller than 12 um get a second strip above them. The pfet rows sit in one n-well each, with an n-tap strip tied to VDD in the same way. Nets that have more than one track are joined by metal3 trunks in a channel between the two sides (56 trunks at 0.8 um pitch). Tracks of the right-hand side cross the channel on metal4 to their trunks, so that they never meet those of the left. Capacitor bottom plates come down to their tracks on metal3, and top plates leave on metal4 and drop through a via3 1.7 um below the capacitor. Every net is labelled on its first track, so the extracted netlist keeps the schematic's names (probes such as xdut.xsum.x and xdut.xsum.sum_gate reach it), and the ports are made in the schematic's port order.
+Drains and sources leave each row on metal1 upwards to one metal2 track for each net, and gates leave downwards to the gate and rail tracks. A p-tap strip under every nfet row ties the substrate to VSS at every gap between cells, and rows whose devices stand taller than 12 um get a second strip above them. The pfet rows sit in one n-well each, with an n-tap strip tied to VDD in the same way. Nets that have more than one track are joined by metal3 trunks in a channel between the two sides (56 trunks at 0.8 um pitch). The channel order puts a supply or bypassed bias trunk between the signal trunks and leaves an empty place on each side of the TIA gain node (tia_ctl). Tracks of the right-hand side cross the channel on metal4 to their trunks, so that they never meet those of the left. Capacitor bottom plates come down to their tracks on metal3, and top plates leave on metal4 and drop through a via3 1.7 um below the capacitor. Every net is labelled on its first track, so the extracted netlist keeps the schematic's names (probes such as xdut.xsum.x and xdut.xsum.sum_gate reach it), and the ports are made in the schematic's port order.
 
 | Figure | Value | Run |
 |---|---|---|
-| area | 322.2 x 175.9 um, 56656 um2 | signoff run signoff/sum_stage.toml |
+| area | 325.4 x 175.9 um, 57219 um2 | signoff run signoff/sum_stage.toml |
 | DRC, Magic drc(full) | 0 errors | make layout, and the drc check of that run |
 | DRC, the kit's KLayout deck | 0 errors | drc check of that run |
 | LVS | matched, 22 dummies dropped | lvs check of that run |
 | extracted devices | 377 MOS, 20 resistors, 17 MIM capacitors | build/extracted/sum_stage.spice |
 | snake lengths as extracted, 92 / 184 / 368 um | 92.57 / 183.73 / 366.05 um | build/extracted/sum_stage.spice |
-| wiring capacitance, SUM, DUMP, X, OUT | 104, 77, 103, 125 fF | build/extracted/sum_stage.spice |
-| wiring capacitance, sum_gate, dump_gate, copy | 190, 175, 69 fF | build/extracted/sum_stage.spice |
-| coupling X to OUT, OUT to reg | 26, 25 fF | build/extracted/sum_stage.spice |
+| wiring capacitance, SUM, DUMP, X, OUT | 90, 71, 106, 130 fF | build/extracted/sum_stage.spice |
+| wiring capacitance, sum_gate, dump_gate, copy | 199, 178, 63 fF | build/extracted/sum_stage.spice |
+| wiring capacitance, tia_ctl, tia_a, reg | 49, 108, 98 fF | build/extracted/sum_stage.spice |
+| coupling X to OUT, OUT to reg, tia_a to tia_ctl | 30, 17, 4 fF | build/extracted/sum_stage.spice |
 
 The estimated wire loads (10 fF on SUM and DUMP, 5 fF on X, OUT and the N shunt gates, 3 fF on the copy) are gone from the schematic. The extracted loads are ten to forty times larger, because every track runs to the channel and the trunks span most of the cell's height. The largest single term on the shunt gates is the coupling to their level-shift sources (95 fF from sum_gate to sum_s1), which lies in parallel with the 1.8 pF level-shift bypass. The snakes come out within 0.6% of their lengths, and the 13.14 um units exactly.
 
@@ -93,6 +94,25 @@ The sign-off row of this block is its transimpedance error. Bench benches/transi
 | transimpedance error, %, extracted | 0.303 | 0.343 | 0.371 | 0.269 | 0.314 |
 | transimpedance error, %, schematic | 0.303 | 0.344 | 0.372 | 0.269 | 0.313 |
 
-The error is the same on both netlists to within 0.002 points, because the row is a DC one and the layout adds only capacitance. The slope is below RT at every corner. The whole `signoff run signoff/sum_stage.toml -j 2` ends SIGNOFF PASS in 83 s of wall time.
+The error is the same on both netlists to within 0.002 points, because the row is a DC one and the layout adds only capacitance. The slope is below RT at every corner. The whole `signoff run signoff/sum_stage.toml -j 2` ends SIGNOFF PASS in 110 s of wall time.
 
-Every row of the element now simulates the extracted stage.
+Every row of the element now simulates the extracted stage. Bench benches/summing.sp at tt (`signoff sim signoff/vibkernelmac.toml summing --corner tt`, with the extracted ladders and stage) gives a SUM input resistance of 3.07 Ohm and a ratio of 2759 to the ladders' 8473 Ohm, against 3.08 Ohm and 2750 with every block as schematic, and a bar of at least 100.
+
+The layout costs loop margin. Bench benches/stability.sp at ff_cold gives 21.8 degrees with the extracted stage and ladders (worst loop_3_out), against 27.7 degrees with every block as schematic (worst loop_2_out); the row already stands missed on the schematic. The block bench benches/blocks/sum_stage_loop.sp at ff_cold shows where it goes:
+
+| Netlist of the stage, block loop bench at ff_cold | worst margin, deg |
+|---|---|
+| schematic, no wire loads | 57.4 |
+| extracted, every parasitic capacitor removed | 40.9 |
+| extracted, first floorplan with the channel order | 14.3 |
+| extracted, first floorplan without the capacitors on tia_ctl | 31.6 |
+| extracted, as committed | 21.6 |
+
+The load on the TIA gain node tia_ctl (49 fF) and on the output P gate tia_pg (121 fF, of which 44 fF lies across its bypass capacitor) weigh most. The rest of the loss with no wiring at all comes from the multi-finger PB sources, whose shared drains halve the junction capacitance on sum_ctl and dump_ctl. The compensation has to allow for these loads; the attempts made in the layout are in the failures record.
+
+## Not done in the layout
+
+- The loop margins above are not recovered. The stage's compensation needs to be set on the extracted netlist.
+- The resistors have no dummies, and the capacitors sit in their own rows rather than over the devices, so the area is larger than it needs to be.
+- The snakes are extracted 0.6% long (92 um), 0.15% short (184 um) and 0.5% short (368 um), so the replica's 368 um resistor and the sensors' 184 um resistors differ by 0.4% in ratio. The segment length was not trimmed to match.
+- Mismatch was not simulated on the extracted stage. Only the transimpedance row at five corners, the summing bench at tt and the stability bench at ff_cold were run on it.
