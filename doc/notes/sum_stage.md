@@ -54,7 +54,7 @@ The cell is drawn by layout/sum_stage.tcl from the kit's Magic generators (`make
 
 - A MOS with m units is drawn as m/fingers generated cells of that many fingers, with the gate contacts below and guard 0. LVS merges the fingers and cells back into one device with m units.
 - The place is a row, or row:group for a matched set. The devices of one group are interleaved unit by unit (fingers 1) and closed by a dummy of the same unit at each end. The dummies have drain, gate and source joined on metal1 and taken to the rail, so LVS drops them as shorted devices.
-- A resistor's fingers are the series segments of one generated snake. RT, RTIA, the two TIA bias filter resistors and the three units of RZ (39.42 um, drawn as three 13.14 um units in series) are all the same generated unit, so RT and RDEG stay one unit drawn one way. The 92, 184 and 368 um resistors are snakes of 4, 8 and 16 segments of 23 um.
+- A resistor's fingers are the series segments of one generated snake. RT, RTIA, the two TIA bias filter resistors and the three units of RZ (39.42 um, drawn as three 13.14 um units in series) are all the same generated unit, the one that RDEG is built from. The 92, 184 and 368 um resistors are snakes of 4, 8 and 16 segments of 23 um.
 - A capacitor's top plate is the first net.
 
 | Row | Side | Contents |
@@ -98,17 +98,17 @@ The error is the same on both netlists to within 0.002 points, because the row i
 
 Every row of the element now simulates the extracted stage. Bench benches/summing.sp at tt (`signoff sim signoff/vibkernelmac.toml summing --corner tt`, with the extracted ladders and stage) gives a SUM input resistance of 3.07 Ohm and a ratio of 2759 to the ladders' 8473 Ohm, against 3.08 Ohm and 2750 with every block as schematic, and a bar of at least 100.
 
-The layout costs loop margin. Bench benches/stability.sp at ff_cold gives 21.8 degrees with the extracted stage and ladders (worst loop_3_out), against 27.7 degrees with every block as schematic (worst loop_2_out); the row already stands missed on the schematic. The block bench benches/blocks/sum_stage_loop.sp at ff_cold shows where it goes:
+The layout costs loop margin. Bench benches/stability.sp at ff_cold gives 21.8 degrees with the extracted stage and ladders (worst loop_3_out), against 27.7 degrees with every block as schematic (worst loop_2_out). The row already stands missed on the schematic. The block bench benches/blocks/sum_stage_loop.sp at ff_cold shows where it goes:
 
 | Netlist of the stage, block loop bench at ff_cold | worst margin, deg |
 |---|---|
 | schematic, no wire loads | 57.4 |
 | extracted, every parasitic capacitor removed | 40.9 |
-| extracted, first floorplan with the channel order | 14.3 |
-| extracted, first floorplan without the capacitors on tia_ctl | 31.6 |
+| extracted, first two-sided floorplan | 14.3 |
+| extracted, first two-sided floorplan without the capacitors on tia_ctl | 31.6 |
 | extracted, as committed | 21.6 |
 
-The load on the TIA gain node tia_ctl (49 fF) and on the output P gate tia_pg (121 fF, of which 44 fF lies across its bypass capacitor) weigh most. The rest of the loss with no wiring at all comes from the multi-finger PB sources, whose shared drains halve the junction capacitance on sum_ctl and dump_ctl. The compensation has to allow for these loads; the attempts made in the layout are in the failures record.
+The load on the TIA gain node tia_ctl (49 fF) and on the output P gate tia_pg (121 fF, of which 44 fF lies across its bypass capacitor) weigh most. Without any wiring the stage still loses 16.5 degrees. That loss comes from the multi-finger devices on sum_ctl and dump_ctl, whose shared drains halve the junction capacitance there (59.6 degrees with the schematic's junction areas put back). The compensation has to allow for these loads. The attempts made in the layout are listed in Design failures, section sum_stage layout.
 
 ## Not done in the layout
 
