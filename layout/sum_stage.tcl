@@ -325,7 +325,7 @@ units internal
 # TRACKS
 # Every row has its own metal2 tracks, above it for drains, sources and resistor tops, below
 # it for gates, rails and the other terminals. Nets that meet in more than one track are joined
-# by a metal3 trunk in the channel on the left.
+# by a metal3 trunk in the channel between the two sides.
 foreach {row kind side} $rows {
     set upper($row) {}
     set lower($row) {}
@@ -365,7 +365,7 @@ set index 0
 foreach net [concat $channel $all_nets] {
     if {$net eq "-"} {
         incr index
-    } elseif {$tracks($net) > 1 && $net ni $trunked} {
+    } elseif {[info exists tracks($net)] && $tracks($net) > 1 && $net ni $trunked} {
         lappend trunked $net
         set trunk($net) [expr {$channel_pitch * $index}]
         incr index
