@@ -343,6 +343,55 @@ constant near 35 ns, while the P shunt gate settles through its 93 kOhm shift re
 with four times IAB and I0 gave 70 ns for about 15 uA more supply, which the supply row
 cannot take. Neither was kept.
 
+## sum_stage layout
+
+### Resistors extracted as generic poly (layout, LVS)
+
+The first drawn stage failed LVS with all 17 merged resistors found as res_generic_po. The GDS
+was written after `drc style drc(full)`, which changes Magic's output style, and that style
+dropped the resistor marker (RPM, 86/20) from every res_high_po cell. The script now writes the
+GDS before it runs DRC, and LVS matches.
+
+### MIM capacitors too close to their top-plate vias (layout, DRC)
+
+Magic flagged capm.11 (1.34 um from a MIM to unrelated metal3) on every capacitor. The via3
+that takes each top plate down to its track sat 0.88 um below the capacitor. It now sits
+1.68 um below it.
+
+### Wide lvt devices too far from a substrate tap (layout, DRC)
+
+The W=20 input pair and the copy cascode reached more than 15 um above the p-tap strip under
+their row (LU.2). A row whose devices stand taller than 12 um now gets a second strip above
+them, tied to VSS at the row's start.
+
+### Tracks of the two sides met in the channel (layout, DRC)
+
+With rows on both sides of the trunk channel, a right-hand track could overlap a left-hand one
+where both ran into the channel at nearly the same height (met2.2, met3.2, 29 errors). Tracks of
+the right-hand rows now cross the channel on metal4. The via3 pad is 0.33 um of metal4, so the
+track pitch rose from 0.6 to 0.65 um to keep 0.32 um between metal4 tracks.
+
+### Loop margins lost on the extracted stage (ff_cold)
+
+On the extracted stage the worst margin of benches/blocks/sum_stage_loop.sp at ff_cold fell from
+57.4 degrees (schematic, no wire loads) to 14.3 degrees, at +FS on SUM, X and OUT alike. Two
+causes were found. The multi-finger PB sources share their drain diffusions, so the junction
+capacitance on sum_ctl and dump_ctl is about half the schematic's, and with every parasitic
+capacitor removed the extracted stage still gave only 40.9 degrees (59.6 degrees with the
+schematic's junction areas put back). Of the wiring, the load on the TIA gain node tia_ctl
+mattered most: without its capacitors the margin was 31.6 degrees.
+
+- Attempt 1: an empty trunk place on each side of tia_ctl in the channel, 16.0 degrees.
+- Attempt 2: the TIA's level-shift followers moved to the channel end of their row, so that the
+  tia_ctl track is short and a q_ctl track lies between tia_a and tia_ctl, 19.5 degrees.
+- Attempt 3: the AB and TIA load row moved next to the follower row, which shortens the tia_ctl
+  trunk (49 fF left on tia_ctl), 21.6 degrees.
+
+Drawing the 15 PB units on each control node as separate cells, so that their drains are not
+shared, changed nothing once the wiring was there (19.5 degrees at attempt 2). The stage's
+compensation needs to allow for about 50 fF on tia_ctl and about 120 fF on the output P gate
+tia_pg, which is a circuit change and was not made here.
+
 ## Testbench
 
 ### ADC sampler off near mid-supply (ss_cold)
