@@ -6,153 +6,156 @@
 # plate. A MOS with m units is drawn as m/fingers cells of that many fingers. A resistor's
 # fingers are the series segments of one generated snake, each l long, and its m is 1.
 # The place is a row, or row:group for devices that are interleaved unit by unit between two
-# dummies; their fingers must be 1.
+# dummies; their fingers must be 1. Rows on the left end at the channel, so the devices of the
+# loop-critical nets come last there and first on the right.
 set devices {
-    XMSLI  n    1    2     14 14 sink          {sum_s1 NB VSS}
-    XMSMI  n    1    2     10 10 sink          {sum_s2 NB VSS}
-    XMSA0  n    1    2     2  2  sink          {sum_pg NB VSS}
-    XMDLI  n    1    2     14 14 sink          {dump_s1 NB VSS}
-    XMDMI  n    1    2     10 10 sink          {dump_s2 NB VSS}
-    XMDA0  n    1    2     2  2  sink          {dump_pg NB VSS}
+    XMDLI  n    1    2     5  5  dsink         {dump_gate sen_nb VSS}
+    XMDMI  n    1    2     5  5  dsink         {dump_s2 sen_nb VSS}
+    XMDA0  n    1    2     1  1  dsink         {dump_pg sen_nb VSS}
+    XMDS   n    4    1     8  8  dsink         {DUMP dump_gate VSS}
 
-    XMQLI  n    1    2     7  7  sink2         {q_s1 NB VSS}
-    XMQMI  n    1    2     5  5  sink2         {q_s2 NB VSS}
-    XMQA0  n    1    2     1  1  sink2         {q_pg NB VSS}
-    XMQD   n    1    2     1  1  sink2:det     {q_det q_det VSS}
-    XMQE   n    1    2     1  1  sink2:det     {AB q_det VSS}
-    XMTFI  n    1    2     7  7  sink2         {tia_lift NB VSS}
-    XMOLI  n    1    2     7  7  sink2         {tia_s1 NB VSS}
-    XMOMI  n    1    2     5  5  sink2         {tia_s2 NB VSS}
-    XMOA0  n    1    2     1  1  sink2         {tia_pg NB VSS}
+    XMDF   nlvt 2    0.5   2  2  dfollow       {dump_fol VFG DUMP}
+    XMDC   nlvt 2    0.5   2  2  dfollow       {dump_ctl dump_cg dump_fol}
+    XMDB1  nlvt 10   0.5   1  1  dfollow       {dump_cg dump_cg dump_cm}
+    XMDB2  nlvt 10   0.5   1  1  dfollow       {dump_cm dump_cm DUMP}
+    XMDL   nlvt 2    0.5   1  1  dfollow:shift {VDD dump_ctl dump_gate}
+    XMDM   nlvt 2    0.5   1  1  dfollow:shift {VDD dump_ctl dump_s2}
 
-    XMDS   n    4    1     8  8  tail          {DUMP dump_gate VSS}
-    XMQS   n    4    1     1  1  tail          {q_sum q_gate VSS}
-    XMRLA  n    2    2     1  1  tail:reg      {reg_mir reg_mir VSS}
-    XMRLB  n    2    2     1  1  tail:reg      {reg reg_mir VSS}
-    XMON   n    2    0.5   10 10 tail          {OUT tia_ng VSS}
-    XMTT   n    1    2     20 20 tail          {tia_tc tia_nb VSS}
-    XMTC   n    1    1     20 20 tail          {tia_sm tia_nbc tia_tc}
+    XMDBP  p    2    2     2  2  dp            {dump_cbs PB VDD}
+    XMDBC  p    2    1     2  2  dp            {dump_cg PBC dump_cbs}
+    XMDP   p    2    2     10 10 dp            {dump_ctl PB VDD}
+    XMDAB  p    2    2     3  3  dp            {dump_pg AB VDD}
+    XMDPS  p    4    1     6  6  dp            {dump_pd dump_pg VDD}
+    XMDPK  p    2    0.5   6  6  dp            {DUMP VSS dump_pd}
 
-    XMSL   nlvt 2    0.5   2  1  nshunt:shift  {VDD sum_ctl sum_s1}
-    XMSM   nlvt 2    0.5   2  1  nshunt:shift  {VDD sum_ctl sum_s2}
-    XMDL   nlvt 2    0.5   2  1  nshunt:dump   {VDD dump_ctl dump_s1}
-    XMDM   nlvt 2    0.5   2  1  nshunt:dump   {VDD dump_ctl dump_s2}
-    XMSS   n    4    1     8  1  nshunt:sum    {SUM sum_gate VSS}
-    XMCP   n    4    1     8  1  nshunt:sum    {copy sum_gate VSS}
-    XMTF   nlvt 2    0.5   2  2  nshunt        {VDD tia_a tia_lift}
-    XMQL   nlvt 2    0.5   1  1  nshunt        {VDD q_ctl q_s1}
-    XMQM   nlvt 2    0.5   1  1  nshunt        {VDD q_ctl q_s2}
-    XMOL   nlvt 2    0.5   2  1  nshunt:out    {VDD tia_ctl tia_s1}
-    XMOM   nlvt 2    0.5   2  1  nshunt:out    {VDD tia_ctl tia_s2}
+    XCDC   c    36   36    1  1  drc           {dump_ctl dump_cz}
+    XRDZ   r    0.69 2.5   1  1  drc           {dump_cz VSS}
+    XCDAB  c    25   25    1  1  drc           {dump_pg dump_s2}
+    XRDAB  r    0.69 23    1  16 drc           {dump_pg dump_s2}
 
-    XMSF   nlvt 2    0.5   3  3  follow        {sum_fol VFG SUM}
-    XMSC   nlvt 2    0.5   3  3  follow        {sum_ctl sum_cg sum_fol}
-    XMSB1  nlvt 10   0.5   1  1  follow        {sum_cg sum_cg sum_cm}
-    XMSB2  nlvt 10   0.5   1  1  follow        {sum_cm sum_cm SUM}
-    XMDF   nlvt 2    0.5   3  3  follow        {dump_fol VFG DUMP}
-    XMDC   nlvt 2    0.5   3  3  follow        {dump_ctl dump_cg dump_fol}
-    XMDB1  nlvt 10   0.5   1  1  follow        {dump_cg dump_cg dump_cm}
-    XMDB2  nlvt 10   0.5   1  1  follow        {dump_cm dump_cm DUMP}
-    XMQF   nlvt 2    0.5   1  1  follow        {q_ctl VFG q_sum}
-    XMCC   nlvt 20   0.5   1  1  follow        {X reg copy}
-    XMTA   nlvt 20   1     1  1  follow:input  {tia_a X tia_sa}
-    XMTB   nlvt 20   1     1  1  follow:input  {tia_ctl VOCM tia_sb}
+    XMQLI  n    1    2     5  5  qn            {q_gate sen_nb VSS}
+    XMQMI  n    1    2     5  5  qn            {q_s2 sen_nb VSS}
+    XMQA0  n    1    2     1  1  qn            {q_pg sen_nb VSS}
+    XMQD   n    1    2     1  1  qn:det        {q_det q_det VSS}
+    XMQE   n    1    2     1  1  qn:det        {AB q_det VSS}
+    XMQS   n    4    1     1  1  qn            {q_sum q_gate VSS}
+    XMQL   nlvt 2    0.5   1  1  qn            {VDD q_ctl q_gate}
+    XMQM   nlvt 2    0.5   1  1  qn            {VDD q_ctl q_s2}
+    XMQF   nlvt 2    0.5   1  1  qn            {q_ctl VFG q_sum}
 
-    XRT1   r    0.69 13.14 1  1  resistors     {X rt_mid}
-    XRT2   r    0.69 13.14 1  1  resistors     {rt_mid OUT}
-    XRTIA1 r    0.69 13.14 1  1  resistors     {tia_sa tia_sm}
-    XRTIA2 r    0.69 13.14 1  1  resistors     {tia_sm tia_sb}
-    XRFN   r    0.69 13.14 1  1  resistors     {NB tia_nb}
-    XRFC   r    0.69 13.14 1  1  resistors     {NBC tia_nbc}
-    XRZ1   r    0.69 13.14 1  1  resistors     {tia_z rz1}
-    XRZ2   r    0.69 13.14 1  1  resistors     {rz1 rz2}
-    XRZ3   r    0.69 13.14 1  1  resistors     {rz2 tia_ctl}
-    XRSZ   r    0.69 3.5   1  1  resistors     {sum_cz VSS}
-    XRDZ   r    0.69 2.5   1  1  resistors     {dump_cz VSS}
-    XRSUP  r    0.69 23    1  4  resistors     {sum_gate sum_s1}
-    XRDUP  r    0.69 23    1  4  resistors     {dump_gate dump_s1}
-    XRSAB  r    0.69 23    1  8  resistors     {sum_pg sum_s2}
-    XRDAB  r    0.69 23    1  8  resistors     {dump_pg dump_s2}
-    XRQUP  r    0.69 23    1  8  resistors     {q_gate q_s1}
-    XRTUP  r    0.69 23    1  8  resistors     {tia_mir tia_lift}
-    XROUP  r    0.69 23    1  8  resistors     {tia_ng tia_s1}
-    XRQAB  r    0.69 23    1  16 resistors     {q_pg q_s2}
-    XROAB  r    0.69 23    1  16 resistors     {tia_pg tia_s2}
+    XMQP   p    2    2     3  3  qp            {q_ctl PB VDD}
+    XMQH1  p    2    2     1  1  qp            {q_h1 PB VDD}
+    XMQH2  p    2    2     1  1  qp            {q_ctl PB q_h1}
+    XMQR   p    2    2     2  2  qp            {AB PB VDD}
+    XMQAB  p    2    2     3  3  qp            {q_pg AB VDD}
+    XMQPS  p    4    1     1  1  qp            {q_pd q_pg VDD}
+    XMQPK  p    2    0.5   1  1  qp            {q_det VSS q_pd}
 
-    XMSPS  p    4    1     6  1  pshunt:sum    {sum_pd sum_pg VDD}
-    XMPC   p    4    1     6  1  pshunt:sum    {pcopy sum_pg VDD}
-    XMDPS  p    4    1     6  6  pshunt        {dump_pd dump_pg VDD}
-    XMQPS  p    4    1     1  1  pshunt        {q_pd q_pg VDD}
-    XMRA   p    4    1     1  1  pshunt:reg    {reg_mir SUM reg_tail}
-    XMRB   p    4    1     1  1  pshunt:reg    {reg copy reg_tail}
-    XMSPK  p    2    0.5   6  1  pshunt:cascode {SUM VSS sum_pd}
-    XMPK   p    2    0.5   6  1  pshunt:cascode {X VSS pcopy}
-    XMDPK  p    2    0.5   6  6  pshunt        {DUMP VSS dump_pd}
-    XMQPK  p    2    0.5   1  1  pshunt        {q_det VSS q_pd}
-    XMXK   p    2    0.5   3  3  pshunt        {X VSS x_ps}
-    XMOP   p    2    0.5   12 12 pshunt        {OUT tia_pg VDD}
+    XRFS   r    0.69 13.14 1  1  qrc           {NB sen_nb}
+    XCFS   c    16   16    1  1  qrc           {sen_nb VSS}
+    XCQC   c    10   10    1  1  qrc           {q_ctl VSS}
+    XRQAB  r    0.69 23    1  16 qrc           {q_pg q_s2}
+    XCQE   c    40   40    1  1  qrc           {AB VDD}
 
-    XMSP   p    2    2     15 15 psum          {sum_ctl PB VDD}
-    XMSBP  p    2    2     2  2  psum          {sum_cbs PB VDD}
-    XMSUP  p    2    2     4  4  psum          {sum_gate PB VDD}
-    XMRT   p    2    2     4  4  psum          {reg_tail PB VDD}
-    XMXP   p    2    2     17 17 psum          {x_ps PB VDD}
+    XMSMI  n    1    2     10 10 sn            {sum_s2 sen_nb VSS}
+    XMSA0  n    1    2     2  2  sn            {sum_pg sen_nb VSS}
+    XMRLA  n    2    2     1  1  sn:reg        {reg_mir reg_mir VSS}
+    XMRLB  n    2    2     1  1  sn:reg        {reg reg_mir VSS}
+    XMSLI  n    1    2     10 10 sn            {sum_gate sen_nb VSS}
+    XMSL   nlvt 2    0.5   2  1  sn:shift      {VDD sum_ctl sum_gate}
+    XMSM   nlvt 2    0.5   2  1  sn:shift      {VDD sum_ctl sum_s2}
+    XMSS   n    4    1     8  1  sn:sum        {SUM sum_gate VSS}
+    XMCP   n    4    1     8  1  sn:sum        {copy sum_gate VSS}
 
-    XMDP   p    2    2     15 15 pdump         {dump_ctl PB VDD}
-    XMDBP  p    2    2     2  2  pdump         {dump_cbs PB VDD}
-    XMDUP  p    2    2     4  4  pdump         {dump_gate PB VDD}
-    XMQP   p    2    2     3  3  pdump         {q_ctl PB VDD}
-    XMQH1  p    2    2     1  1  pdump         {q_h1 PB VDD}
-    XMQH2  p    2    2     1  1  pdump         {q_ctl PB q_h1}
-    XMQUP  p    2    2     2  2  pdump         {q_gate PB VDD}
-    XMQR   p    2    2     2  2  pdump         {AB PB VDD}
-    XMTUP  p    2    2     2  2  pdump         {tia_mir PB VDD}
-    XMOUP  p    2    2     2  2  pdump         {tia_ng PB VDD}
+    XMSF   nlvt 2    0.5   3  3  sf            {sum_fol VFG SUM}
+    XMSC   nlvt 2    0.5   3  3  sf            {sum_ctl sum_cg sum_fol}
+    XMSB1  nlvt 10   0.5   1  1  sf            {sum_cg sum_cg sum_cm}
+    XMSB2  nlvt 10   0.5   1  1  sf            {sum_cm sum_cm SUM}
+    XMCC   nlvt 20   0.5   1  1  sf            {X reg copy}
 
-    XMSAB  p    2    2     6  6  pab           {sum_pg AB VDD}
-    XMDAB  p    2    2     6  6  pab           {dump_pg AB VDD}
-    XMQAB  p    2    2     3  3  pab           {q_pg AB VDD}
-    XMOAB  p    2    2     3  3  pab           {tia_pg AB VDD}
-    XMSBC  p    2    1     2  2  pab           {sum_cg PBC sum_cbs}
-    XMDBC  p    2    1     2  2  pab           {dump_cg PBC dump_cbs}
-    XMTLA  p    8    2     1  1  pab:load      {tia_a tia_mir VDD}
-    XMTLB  p    8    2     1  1  pab:load      {tia_ctl tia_mir VDD}
+    XMSPS  p    4    1     6  1  sp1:sum       {sum_pd sum_pg VDD}
+    XMPC   p    4    1     6  1  sp1:sum       {pcopy sum_pg VDD}
+    XMSPK  p    2    0.5   6  1  sp1:cascode   {SUM VSS sum_pd}
+    XMPK   p    2    0.5   6  1  sp1:cascode   {X VSS pcopy}
+    XMRA   p    4    1     1  1  sp1:reg       {reg_mir SUM reg_tail}
+    XMRB   p    4    1     1  1  sp1:reg       {reg copy reg_tail}
+    XMXK   p    2    0.5   3  3  sp1           {X VSS x_ps}
 
-    XCFC   c    16   16    1  1  caps3         {tia_nbc VSS}
-    XCTUP  c    16   16    1  1  caps3         {tia_mir tia_lift}
-    XCT    c    15   15    1  1  caps3         {X OUT}
-    XCRG   c    14   14    1  1  caps3         {reg VSS}
-    XCOUP  c    12   12    1  1  caps3         {tia_ng tia_s1}
-    XCOAB  c    12   12    1  1  caps3         {tia_pg tia_s2}
-    XCQC   c    10   10    1  1  caps3         {q_ctl VSS}
-    XCC    c    8    8     1  1  caps3         {OUT tia_z}
+    XMSBP  p    2    2     2  2  sp2           {sum_cbs PB VDD}
+    XMSBC  p    2    1     2  2  sp2           {sum_cg PBC sum_cbs}
+    XMSP   p    2    2     15 15 sp2           {sum_ctl PB VDD}
+    XMRT   p    2    2     4  4  sp2           {reg_tail PB VDD}
+    XMXP   p    2    2     17 17 sp2           {x_ps PB VDD}
+    XMSAB  p    2    2     6  6  sp2           {sum_pg AB VDD}
 
-    XCDUP  c    30   30    1  1  caps2         {dump_gate dump_s1}
-    XCSAB  c    25   25    1  1  caps2         {sum_pg sum_s2}
-    XCDAB  c    25   25    1  1  caps2         {dump_pg dump_s2}
-    XCTA   c    22   22    1  1  caps2         {tia_a VDD}
-    XCFN   c    16   16    1  1  caps2         {tia_nb VSS}
+    XCSC   c    30   30    1  1  src           {sum_ctl sum_cz}
+    XRSZ   r    0.69 3.5   1  1  src           {sum_cz VSS}
+    XCRG   c    14   14    1  1  src           {reg VSS}
+    XCSAB  c    25   25    1  1  src           {sum_pg sum_s2}
+    XRSAB  r    0.69 23    1  8  src           {sum_pg sum_s2}
 
-    XCQE   c    40   40    1  1  caps1         {AB VDD}
-    XCSC   c    30   30    1  1  caps1         {sum_ctl sum_cz}
-    XCDC   c    30   30    1  1  caps1         {dump_ctl dump_cz}
-    XCSUP  c    30   30    1  1  caps1         {sum_gate sum_s1}
+    XMTT   n    1    2     20 20 tsink         {tia_tc tia_nb VSS}
+    XMTC   n    1    1     20 20 tsink         {tia_sm tia_nbc tia_tc}
+    XMTFI  n    1    2     5  5  tsink         {tia_mir tia_nb VSS}
+
+    XMTA   nlvt 20   1     1  1  tpair:input   {tia_a X tia_sa}
+    XMTB   nlvt 20   1     1  1  tpair:input   {tia_ctl VOCM tia_sb}
+    XMTF   nlvt 2    0.5   2  2  tpair         {VDD tia_a tia_mir}
+
+    XMOA0  n    1    2     1  1  out           {tia_pg tia_nb VSS}
+    XMOMI  n    1    2     10 10 out           {tia_s2 tia_nb VSS}
+    XMOLI  n    1    2     10 10 out           {tia_ng tia_nb VSS}
+    XMOM   nlvt 2    0.5   4  4  out           {VDD tia_ctl tia_s2}
+    XMOL   nlvt 2    0.5   4  4  out           {VDD tia_ctl tia_ng}
+    XMON   n    2    0.5   10 10 out           {OUT tia_ng VSS}
+
+    XMTLA  p    8    2     1  1  tp:load       {tia_a tia_mir VDD}
+    XMTLB  p    8    2     1  1  tp:load       {tia_ctl tia_mir VDD}
+    XMOAB  p    2    2     3  3  tp            {tia_pg AB VDD}
+    XMOP   p    2    0.5   12 12 tp            {OUT tia_pg VDD}
+
+    XCC    c    8    8     1  1  tr            {OUT tia_z}
+    XRZ    r    0.69 28    1  1  tr            {tia_ctl tia_z}
+    XCT    c    15   15    1  1  tr            {X OUT}
+    XRT2   r    0.69 13.14 1  1  tr            {OUT rt_mid}
+    XRT1   r    0.69 13.14 1  1  tr            {X rt_mid}
+    XCOAB  c    20   20    1  1  tr            {tia_pg tia_s2}
+    XROAB  r    0.69 23    1  16 tr            {tia_pg tia_s2}
+    XRTIA1 r    0.69 13.14 1  1  tc            {tia_sa tia_sm}
+    XRTIA2 r    0.69 13.14 1  1  tc            {tia_sb tia_sm}
+    XRFN   r    0.69 13.14 1  1  tc            {NB tia_nb}
+    XRFC   r    0.69 13.14 1  1  tc            {NBC tia_nbc}
+    XCFN   c    16   16    1  1  tc            {tia_nb VSS}
+    XCFC   c    16   16    1  1  tc            {tia_nbc VSS}
+    XCTA   c    22   22    1  1  tc            {tia_a VDD}
+
 }
 
-# Rows from the bottom up on each side of the channel: n for nfets, p for pfets in one well,
-# r resistors, c capacitors
-set rows {
-    sink n left  sink2 n left  tail n left  nshunt n left  follow n left
-    pab p left  pshunt p left  psum p left  pdump p left
-    resistors r right  caps3 c right  caps2 c right  caps1 c right
+# One section a loop, from the bottom up, and in each the rows from the bottom up on each side
+# of the channel: n for nfets, p for pfets in one well, r resistors, c capacitors. A section
+# starts above the taller side of the one below it, so a net local to a loop keeps a short trunk.
+set sections {
+    dump    {dsink n left  dfollow n left  dp p left  drc c right}
+    replica {qn n left  qp p left  qrc c right}
+    sum     {sn n left  sf n left  sp1 p left  sp2 p left  src c right}
+    tia     {tsink n left  tpair n left  out n left  tp p left  tr c right  tc c right}
 }
 
 set ports {VDD VSS VOCM SUM DUMP OUT PB PBC NB NBC VFG}
 
-# Trunks from the left of the channel: a supply or bypassed bias trunk between the signal
-# trunks, and an empty place (-) on each side of the TIA gain node, to keep their coupling
-# down; the others follow in their order of appearance
-set channel {VSS X VDD OUT NB SUM PB DUMP tia_nb reg tia_nbc copy AB tia_a - - tia_ctl - - sum_cz dump_cz}
+# Trunk places in the channel, from the left, taken in this order: nets whose sections do not
+# overlap share a place, and the loop-critical nets come first so that their tracks stay short
+set channel {VSS VDD tia_ctl OUT X tia_pg SUM sum_gate tia_a tia_ng tia_z}
+
+set rows {}
+set number 0
+foreach {section section_rows} $sections {
+    foreach {row kind side} $section_rows {
+        lappend rows $row $kind $side
+        set section_of($row) $number
+    }
+    incr number
+}
 set generator(n) sky130::sky130_fd_pr__nfet_01v8
 set generator(nlvt) sky130::sky130_fd_pr__nfet_01v8_lvt
 set generator(p) sky130::sky130_fd_pr__pfet_01v8
@@ -360,17 +363,37 @@ foreach {row kind side} $rows {
         }
     }
 }
-set trunked {}
-set index 0
-foreach net [concat $channel $all_nets] {
-    if {$net eq "-"} {
-        incr index
-    } elseif {[info exists tracks($net)] && $tracks($net) > 1 && $net ni $trunked} {
-        lappend trunked $net
-        set trunk($net) [expr {$channel_pitch * $index}]
-        incr index
+foreach {row kind side} $rows {
+    foreach level {upper lower} {
+        foreach net [set ${level}($row)] {
+            set number $section_of($row)
+            if {![info exists first_section($net)]} {set first_section($net) $number}
+            set last_section($net) $number
+        }
     }
 }
+set trunked {}
+set places {}
+foreach net [concat $channel $all_nets] {
+    if {![info exists tracks($net)] || $tracks($net) < 2 || $net in $trunked} continue
+    lappend trunked $net
+    set place 0
+    foreach taken $places {
+        set free 1
+        foreach {low high} $taken {
+            if {$first_section($net) <= $high && $last_section($net) >= $low} {set free 0}
+        }
+        if {$free} break
+        incr place
+    }
+    if {$place == [llength $places]} {
+        lappend places [list $first_section($net) $last_section($net)]
+    } else {
+        lset places $place [concat [lindex $places $place] $first_section($net) $last_section($net)]
+    }
+    set trunk($net) [expr {$channel_pitch * $place}]
+}
+set index [llength $places]
 
 # Rows on the left end 2 um short of the channel, rows on the right start 2 um past it
 foreach {row kind side} $rows {
@@ -389,8 +412,14 @@ foreach {row kind side} $rows {
 # ROWS
 set cursor(left) 0.0
 set cursor(right) 0.0
+set section -1
 foreach {row kind side} $rows {
     array unset track
+    if {$section_of($row) != $section} {
+        set section $section_of($row)
+        set cursor(left) [expr {max($cursor(left), $cursor(right))}]
+        set cursor(right) $cursor(left)
+    }
     set cursor_y $cursor($side)
     set y [expr {$cursor_y + 0.15 + $pitch * ([llength $lower($row)] - 1)}]
     foreach net $lower($row) {
@@ -412,11 +441,14 @@ foreach {row kind side} $rows {
         set upper_strip [expr {$top + 0.5}]
         set top [expr {$upper_strip + 0.17}]
     }
+    # Upper tracks of a capacitor row clear the crossing pads off the capacitors (capm.11)
     set y [expr {$top + 0.8}]
+    if {$kind eq "c"} {set y [expr {$top + 1.5}]}
     foreach net $upper($row) {
         set track(upper,$net) $y
         set y [expr {$y + $pitch}]
     }
+    set next_row [expr {$y - $pitch + 1.6}]
     set start $origin($row)
     set x $start
     set gaps {}
@@ -558,7 +590,7 @@ foreach {row kind side} $rows {
         }
     }
     array unset reach
-    set cursor($side) [expr {$top + 0.8 + $pitch * [llength $upper($row)] + 1.6}]
+    set cursor($side) $next_row
 }
 
 # Metal3 trunks
