@@ -98,27 +98,27 @@ set devices {
     XMTC   n    1    1     20 20 tsink         {tia_sm tia_nbc tia_tc}
     XMTFI  n    1    2     5  5  tsink         {tia_mir tia_nb VSS}
 
+    XMTF   nlvt 2    0.5   2  2  tpair         {VDD tia_a tia_mir}
     XMTA   nlvt 20   1     1  1  tpair:input   {tia_a X tia_sa}
     XMTB   nlvt 20   1     1  1  tpair:input   {tia_ctl VOCM tia_sb}
-    XMTF   nlvt 2    0.5   2  2  tpair         {VDD tia_a tia_mir}
 
-    XMOA0  n    1    2     1  1  out           {tia_pg tia_nb VSS}
     XMOMI  n    1    2     10 10 out           {tia_s2 tia_nb VSS}
     XMOLI  n    1    2     10 10 out           {tia_ng tia_nb VSS}
     XMOM   nlvt 2    0.5   4  4  out           {VDD tia_ctl tia_s2}
     XMOL   nlvt 2    0.5   4  4  out           {VDD tia_ctl tia_ng}
+    XMOA0  n    1    2     1  1  out           {tia_pg tia_nb VSS}
     XMON   n    2    0.5   10 10 out           {OUT tia_ng VSS}
 
-    XMTLA  p    8    2     1  1  tp:load       {tia_a tia_mir VDD}
-    XMTLB  p    8    2     1  1  tp:load       {tia_ctl tia_mir VDD}
     XMOAB  p    2    2     3  3  tp            {tia_pg AB VDD}
     XMOP   p    2    0.5   12 12 tp            {OUT tia_pg VDD}
+    XMTLA  p    8    2     1  1  tp:load       {tia_a tia_mir VDD}
+    XMTLB  p    8    2     1  1  tp:load       {tia_ctl tia_mir VDD}
 
     XCC    c    8    8     1  1  tr            {OUT tia_z}
     XRZ    r    0.69 28    1  1  tr            {tia_ctl tia_z}
     XCT    c    15   15    1  1  tr            {X OUT}
-    XRT2   r    0.69 13.14 1  1  tr            {OUT rt_mid}
-    XRT1   r    0.69 13.14 1  1  tr            {X rt_mid}
+    XRT2   r    0.69 13.14 1  1  tr            {rt_mid OUT}
+    XRT1   r    0.69 13.14 1  1  tr            {rt_mid X}
     XCOAB  c    20   20    1  1  tr            {tia_pg tia_s2}
     XROAB  r    0.69 23    1  16 tr            {tia_pg tia_s2}
     XRTIA1 r    0.69 13.14 1  1  tc            {tia_sa tia_sm}
