@@ -57,16 +57,16 @@ set devices {
     XRQAB  r    0.69 23    1  16 qrc           {q_pg q_s2}
     XCQE   c    40   40    1  1  qrc           {AB VDD}
 
-    XMSMI  n    1    2     10 10 sn            {sum_s2 sen_nb VSS}
-    XMSA0  n    1    2     2  2  sn            {sum_pg sen_nb VSS}
-    XMRLA  n    2    2     1  1  sn:reg        {reg_mir reg_mir VSS}
-    XMRLB  n    2    2     1  1  sn:reg        {reg reg_mir VSS}
     XMSLI  n    1    2     10 10 sn            {sum_gate sen_nb VSS}
     XMSL   nlvt 2    0.5   2  1  sn:shift      {VDD sum_ctl sum_gate}
     XMSM   nlvt 2    0.5   2  1  sn:shift      {VDD sum_ctl sum_s2}
     XMSS   n    4    1     8  1  sn:sum        {SUM sum_gate VSS}
     XMCP   n    4    1     8  1  sn:sum        {copy sum_gate VSS}
 
+    XMSMI  n    1    2     10 10 sf            {sum_s2 sen_nb VSS}
+    XMSA0  n    1    2     2  2  sf            {sum_pg sen_nb VSS}
+    XMRLA  n    2    2     1  1  sf:reg        {reg_mir reg_mir VSS}
+    XMRLB  n    2    2     1  1  sf:reg        {reg reg_mir VSS}
     XMSF   nlvt 2    0.5   3  3  sf            {sum_fol VFG SUM}
     XMSC   nlvt 2    0.5   3  3  sf            {sum_ctl sum_cg sum_fol}
     XMSB1  nlvt 10   0.5   1  1  sf            {sum_cg sum_cg sum_cm}
