@@ -11,7 +11,6 @@ view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/kl
 view.max_hier()
 view.zoom_fit()
 
-# Image in the cell's own proportions, 1200 pixels on its longer side
+# 1200 pixels wide, and taller than 260 where the cell's proportions need it
 box = view.cellview(0).cell.dbbox()
-scale = 1200 / max(box.width(), box.height())
-view.save_image(png, max(200, round(box.width() * scale)), max(200, round(box.height() * scale)))
+view.save_image(png, 1200, max(260, round(1200 * box.height() / box.width())))
