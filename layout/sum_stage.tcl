@@ -114,15 +114,15 @@ set devices {
     XMTLA  p    8    2     1  1  tp:load       {tia_a tia_mir VDD}
     XMTLB  p    8    2     1  1  tp:load       {tia_ctl tia_mir VDD}
 
-    XCC    c    10   10     1  1  tr            {OUT tia_z}
+    XCC    c    9    9     1  1  tr            {OUT tia_z}
     XRZ    r    0.69 22    1  1  tr            {tia_ctl tia_z}
     XCT    c    19   19    1  1  tr            {X OUT}
     XRT2   r    0.69 13.14 1  1  tr            {rt_mid OUT}
     XRT1   r    0.69 13.14 1  1  tr            {rt_mid X}
-    XCOAB  c    20   20    1  1  tr            {tia_pg tia_s2}
-    XROAB  r    0.69 23    1  16 tr            {tia_pg tia_s2}
-    XRTIA1 r    0.69 13.14 1  1  tc            {tia_sa tia_sm}
-    XRTIA2 r    0.69 13.14 1  1  tc            {tia_sb tia_sm}
+    XRTIA1 r    0.69 13.14 1  1  tr            {tia_sa tia_sm}
+    XRTIA2 r    0.69 13.14 1  1  tr            {tia_sb tia_sm}
+    XCOAB  c    20   20    1  1  tc            {tia_pg tia_s2}
+    XROAB  r    0.69 23    1  16 tc            {tia_pg tia_s2}
     XRFN   r    0.69 13.14 1  1  tc            {NB tia_nb}
     XRFC   r    0.69 13.14 1  1  tc            {NBC tia_nbc}
     XCFN   c    16   16    1  1  tc            {tia_nb VSS}
