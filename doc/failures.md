@@ -441,9 +441,66 @@ mattered most: without its capacitors the margin was 31.6 degrees.
   trunk (49 fF left on tia_ctl), 21.6 degrees.
 
 Drawing the 15 PB units on each control node as separate cells, so that their drains are not
-shared, changed nothing once the wiring was there (19.5 degrees at attempt 2). The stage's
-compensation needs to allow for about 50 fF on tia_ctl and about 120 fF on the output P gate
-tia_pg, which is a circuit change and was not made here.
+shared, changed nothing once the wiring was there (19.5 degrees at attempt 2).
+
+- Attempt 4: the cell redrawn in one section a loop (DUMP, replica, SUM, TIA), each with its
+  own rows on both sides of the channel, and trunks of nets in disjoint sections sharing a
+  place. On the circuit of that snapshot (0.14 pF and 14 kOhm of Miller compensation, CT
+  0.47 pF) tia_ctl fell to 34 fF, tia_pg to 94, sum_gate to 59, X to 76, OUT to 72 and SUM to
+  60 fF, and the block loop bench at ff_cold read 36.7 degrees (+FS, at SUM, X and OUT), against
+  52.4 on the schematic and 52.0 on the extracted stage without its wiring capacitors. Kept.
+- Attempt 5: the devices on tia_ctl and tia_pg moved to the channel end of their rows, and the
+  RT units turned so that their OUT and X ends leave the tia_ctl track's neighbours. tia_ctl
+  29 fF, tia_pg 88 fF, 36.4 degrees. Kept for the lower loads.
+
+With the wiring of attempt 4, taking the capacitors off tia_ctl alone gave 45.5 degrees, off
+tia_pg 39.9, off tia_a and tia_mir 38.8, and off X and OUT 37.0. No single net carries the loss,
+so the rest was left to the compensation.
+
+### Device table behind the netlist (layout, LVS)
+
+The table had been drawn for an earlier netlist. It still held the 0.18 V shunt-gate lifts
+(XMSUP, XRSUP, XCSUP and their DUMP, replica and output twins) and RZ as three units, and it
+lacked the sen_nb filter (XRFS, XCFS) and the new multiplicities of the DUMP, replica and output
+level shifts. The table now follows the netlist line for line, and LVS matches.
+
+### Crossing pads against capacitors in mixed rows (layout, DRC)
+
+With resistors and capacitors in one row, a straight resistor's upper track put the metal3 pad of
+its channel crossing within 1.34 um of the corner of the first capacitor (capm.11, two errors).
+The upper tracks of a row that holds capacitors now start 1.5 um above it rather than 0.8 um.
+
+### Transimpedance row missed on both netlists (ss_cold, ss_hot)
+
+The row of the stage's own sign-off (at most 0.5%) reads 1.14% at ss_cold and 0.70% at ss_hot,
+on the extracted stage and on the schematic alike. OUT stays straight (0.34 mV from a line at
+ss_cold), and the slope sits below RT by the RT error that sum_stage_dc gives for the schematic
+(-1.15 and -0.70%). It came with the circuit, not with the layout: the netlist the stage was
+first drawn for read 0.34% at ss_cold. It is not fixed in the layout, and the row stays failed.
+
+### Loop margin and settling of the merged circuit on the extracted stage (ff_cold, ss_hot)
+
+The tuned circuit (11 kOhm and 0.21 pF of Miller compensation, CT 0.75 pF) read on the extracted
+stage, in the element's stability bench at ff_cold, 46.9 degrees at X with every code at -FS
+(the output stage's Miller loop), and in the settling bench at ss_hot 105.3 ns rising against
+78.7 ns on the schematic.
+
+- Attempt 6: CC back to 0.17 pF (W=L=9). Stability at ff_cold 50.6 degrees at OUT and -FS, 53.0
+  at +FS, and settling 97.8 / 78.7 ns rising / falling at ss_hot (the output gate's bypass also
+  moved to the other capacitor row, which took the 6 fF between tia_pg and X away). Kept.
+- Attempt 7: RZ of 13 kOhm (L=26) and 9 kOhm (L=18) with 0.17 pF, set in the extracted netlist.
+  Stability at ff_cold 43.0 degrees (X, -FS) and 48.0 degrees (X, +FS), settling 96.2 and
+  98.9 ns. Not kept.
+- Attempt 8: the output gate bypass XCOAB at 25 by 25 um instead of 20, set in the extracted
+  netlist. Settling 96.8 ns at ss_hot. Not kept.
+
+The wiring, not the compensation, costs the settling. With every wiring capacitor taken out of
+the extracted netlist the rising step settles in 70.7 ns, as on the schematic, and without
+those of the TIA's nets alone in 74.4 ns. The rising step overshoots by about 80 mV at 65 ns and undershoots by 22 mV at 90 ns,
+against 27 and 9 mV on the schematic. No single net carries it (tia_ctl and tia_z 4 ns, X, OUT
+and rt_mid 7 ns, tia_a and tia_mir 2 ns, the output gate nets 2 ns). The lifted mirror's
+capacitor XCTA at 0.5 pF instead of 1 pF gave 89.2 / 83.3 ns, which is a change to the first
+stage and was not made here.
 
 ## Testbench
 

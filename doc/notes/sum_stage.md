@@ -8,7 +8,7 @@ IAB comes from a replica inside the cell: one follower unit, one N shunt unit fe
 
 The SUM N shunt current is copied 1:1 into node X by a matched device whose drain a regulated cascode holds at the SUM level (a pfet pair at 4 uA drives an lvt cascode, with 0.4 pF on its gate for the low-current end near -FS). The P shunt current is copied by a matched pfet whose cascode has its gate on VSS as well, so both P drains sit at one level (4 to 7 mV apart). Seventeen PB units, through a pfet cascode that holds them near the resting control-node level, return the follower and diode bias at X. Only the signal current then reaches RT.
 
-The TIA is a two-stage amplifier with RT (two res_high_po units W=0.69 L=13.14) and CT (0.75 pF) from X to OUT. The input pair (lvt W=20 L=1, VOCM on the non-inverting side) has one 20 uA tail at the middle of two RT units of degeneration, so the tail noise is common mode and the linear range at X is about 0.25 V. The mirror load's diode is closed through an lvt follower (two units at 5 uA, the density of the output level shifts), which lifts the A-side drain to the level of the gain node, so the load pair sees equal drain voltages. The gain node drives a scaled copy of the sensor pair: two level shifts of 10 uA at half the VFG density (four units each, so the gain node stays low enough for the load pair at ss_cold), the same IAB shift to the output pfet gate with a 0.8 pF bypass, and an output pair of ten nfet and twelve pfet W=2 L=0.5 units (the shunt W/L at a quarter of the area, which keeps the level-shift poles high). The output idles at 27 to 39 uA. Miller compensation is 0.21 pF with 11 kOhm in series. The resistor's pole with the gain node lies inside the output stage's own Miller loop (OUT through CC to the gain node and back through the level shifts), so it is kept small, and CC is sized for the TIA loop at +FS, whose feedback factor the larger CT raises. CT is set by the element's rising step and its noise rather than by the TIA loop. The taps deliver full scale in about 20 ns, and with 0.47 pF X left the first stage's linear range and OUT overshot by 130 mV. Every NB load of the cell sits behind a local RC filter (one RT unit and 0.5 pF), as the TIA tail did in the first cut.
+The TIA is a two-stage amplifier with RT (two res_high_po units W=0.69 L=13.14) and CT (0.75 pF) from X to OUT. The input pair (lvt W=20 L=1, VOCM on the non-inverting side) has one 20 uA tail at the middle of two RT units of degeneration, so the tail noise is common mode and the linear range at X is about 0.25 V. The mirror load's diode is closed through an lvt follower (two units at 5 uA, the density of the output level shifts), which lifts the A-side drain to the level of the gain node, so the load pair sees equal drain voltages. The gain node drives a scaled copy of the sensor pair: two level shifts of 10 uA at half the VFG density (four units each, so the gain node stays low enough for the load pair at ss_cold), the same IAB shift to the output pfet gate with a 0.8 pF bypass, and an output pair of ten nfet and twelve pfet W=2 L=0.5 units (the shunt W/L at a quarter of the area, which keeps the level-shift poles high). The output idles at 27 to 39 uA. Miller compensation is 0.17 pF with 11 kOhm in series. The resistor's pole with the gain node lies inside the output stage's own Miller loop (OUT through CC to the gain node and back through the level shifts), so it is kept small, and CC balances that loop at -FS against the TIA loop at +FS, whose feedback factor the larger CT raises. CT is set by the element's rising step and its noise rather than by the TIA loop. The taps deliver full scale in about 20 ns, and with 0.47 pF X left the first stage's linear range and OUT overshot by 130 mV. Every NB load of the cell sits behind a local RC filter (one RT unit and 0.5 pF), as the TIA tail did in the first cut.
 
 Scaled copies of a bus unit are written as the unit with m and mult, because a single wide device carries the wrong current in this kit.
 
@@ -187,65 +187,82 @@ The cell is drawn by layout/sum_stage.tcl from the kit's Magic generators (`make
 
 - A MOS with m units is drawn as m/fingers generated cells of that many fingers, with the gate contacts below and guard 0. LVS merges the fingers and cells back into one device with m units.
 - The place is a row, or row:group for a matched set. The devices of one group are interleaved unit by unit (fingers 1) and closed by a dummy of the same unit at each end. The dummies have drain, gate and source joined on metal1 and taken to the rail, so LVS drops them as shorted devices.
-- A resistor's fingers are the series segments of one generated snake. RT, RTIA, the two TIA bias filter resistors and the three units of RZ (39.42 um, drawn as three 13.14 um units in series) are all the same generated unit, the one that RDEG is built from. The 92, 184 and 368 um resistors are snakes of 4, 8 and 16 segments of 23 um.
+- A resistor's fingers are the series segments of one generated snake. RT, RTIA and the three bias filter resistors are all the same generated unit (13.14 um), the one that RDEG is built from. RZ is one straight 22 um resistor. The 184 and 368 um resistors are snakes of 8 and 16 segments of 23 um.
 - A capacitor's top plate is the first net.
 
-| Row | Side | Contents |
-|---|---|---|
-| sink, sink2 | left | the NB sinks of the level shifts, the replica and the TIA, and the replica's detector mirror (interleaved) |
-| tail | left | the TIA tail and its cascode, the DUMP N shunt, the replica N shunt, the regulated-cascode load mirror (interleaved) and the output nfet |
-| nshunt | left | the SUM and DUMP level-shift followers (each pair interleaved), the SUM N shunt and its copy (interleaved unit by unit), the replica and TIA followers |
-| follow | left | the SUM, DUMP and replica followers with their cascodes and diodes, the copy cascode, the TIA input pair (interleaved) |
-| pab | left | the AB units, the PBC cascodes and the TIA load mirror (interleaved) |
-| pshunt | left | the SUM P shunt and its copy, then their cascodes, each interleaved; the regulated-cascode pair (interleaved); the other P shunts and cascodes and the output pfet |
-| psum, pdump | left | the PB units of the SUM side, and of the DUMP side, the replica and the TIA |
-| resistors | right | the 13.14 um units and the two short zero resistors, then the snakes |
-| caps1 to caps3 | right | the 17 MIM capacitors |
+The cell is built in four sections from the bottom up, one for each loop. Each section has its transistor rows on the left of a trunk channel and its resistors and capacitors on the right, and it starts above the taller side of the section below. A net that stays inside one loop therefore has a short trunk, and nets whose sections do not overlap share a place in the channel (47 trunks in 22 places). Within a row the devices on the loop-critical nets stand at the channel end, that is last on the left and first on the right.
 
-Drains and sources leave each row on metal1 upwards to one metal2 track for each net, and gates leave downwards to the gate and rail tracks. A p-tap strip under every nfet row ties the substrate to VSS at every gap between cells, and rows whose devices stand taller than 12 um get a second strip above them. The pfet rows sit in one n-well each, with an n-tap strip tied to VDD in the same way. Nets that have more than one track are joined by metal3 trunks in a channel between the two sides (56 trunks at 0.8 um pitch). The channel order puts a supply or bypassed bias trunk between the signal trunks and leaves an empty place on each side of the TIA gain node (tia_ctl). Tracks of the right-hand side cross the channel on metal4 to their trunks, so that they never meet those of the left. Capacitor bottom plates come down to their tracks on metal3, and top plates leave on metal4 and drop through a via3 1.7 um below the capacitor. Every net is labelled on its first track, so the extracted netlist keeps the schematic's names (probes such as xdut.xsum.x and xdut.xsum.sum_gate reach it), and the ports are made in the schematic's port order.
+| Section | Left rows, from the bottom | Right rows |
+|---|---|---|
+| DUMP | the NB sinks and the N shunt; the follower, its cascode and diodes, and the two level shifts (interleaved); the PB units, the AB units, the P shunt and its cascode | the control-node capacitor and its resistor, the P gate bypass and its 368 um resistor |
+| replica | the sinks, the detector mirror (interleaved), the N shunt, level shifts and follower; the PB units, AB units, P shunt and cascode | the sen_nb filter, the q_ctl and AB capacitors, the 368 um resistor |
+| SUM | the level-shift sinks, the level shifts (interleaved) and the N shunt with its copy (interleaved unit by unit); the other sinks, the cascode load mirror (interleaved), the follower with its cascode and diodes, and the copy cascode; the P shunt and P copy, their cascodes and the regulated-cascode pair (each interleaved), and the cancel cascode; the PB units and the AB units | the control-node capacitor and its resistor, the cascode gate capacitor, the P gate bypass and its 184 um resistor |
+| TIA | the tail, its cascode and the lift's sink; the lift follower and the input pair (interleaved); the output level shifts with their sinks, and the output nfet; the AB units, the output pfet and the load pair (interleaved) | CC, RZ, CT, RT and RTIA; the output gate bypass and its 368 um resistor, the two TIA bias filters and the tia_a capacitor |
+
+Drains and sources leave each row on metal1 upwards to one metal2 track for each net, and gates leave downwards to the gate and rail tracks. A p-tap strip under every nfet row ties the substrate to VSS at every gap between cells, and rows whose devices stand taller than 12 um get a second strip above them. The pfet rows sit in one n-well each, with an n-tap strip tied to VDD in the same way. Nets that have more than one track are joined by metal3 trunks in the channel, and tracks of the right-hand side cross the channel on metal4 to their trunks, so that they never meet those of the left. Capacitor bottom plates come down to their tracks on metal3, and top plates leave on metal4 and drop through a via3 1.7 um below the capacitor. A row that holds capacitors starts its upper tracks 1.5 um above them, which keeps the metal3 pads of the crossings clear of the MIM edge. Every net is labelled on its first track, so the extracted netlist keeps the schematic's names (probes such as xdut.xsum.x and xdut.xsum.sum_gate reach it), and the ports are made in the schematic's port order.
 
 | Figure | Value | Run |
 |---|---|---|
-| area | 325.4 x 175.9 um, 57219 um2 | signoff run signoff/sum_stage.toml |
+| area | 250.1 x 249.1 um, 62296 um2 | signoff run signoff/sum_stage.toml |
 | DRC, Magic drc(full) | 0 errors | make layout, and the drc check of that run |
 | DRC, the kit's KLayout deck | 0 errors | drc check of that run |
-| LVS | matched, 22 dummies dropped | lvs check of that run |
-| extracted devices | 377 MOS, 20 resistors, 17 MIM capacitors | build/extracted/sum_stage.spice |
-| snake lengths as extracted, 92 / 184 / 368 um | 92.57 / 183.73 / 366.05 um | build/extracted/sum_stage.spice |
-| wiring capacitance, SUM, DUMP, X, OUT | 90, 71, 106, 130 fF | build/extracted/sum_stage.spice |
-| wiring capacitance, sum_gate, dump_gate, copy | 199, 178, 63 fF | build/extracted/sum_stage.spice |
-| wiring capacitance, tia_ctl, tia_a, reg | 49, 108, 98 fF | build/extracted/sum_stage.spice |
-| coupling X to OUT, OUT to reg, tia_a to tia_ctl | 30, 17, 4 fF | build/extracted/sum_stage.spice |
+| LVS | matched, 20 dummies dropped | lvs check of that run |
+| extracted devices | 338 MOS (20 of them dummies), 14 resistors, 14 MIM capacitors | build/extracted/sum_stage.spice |
+| wiring capacitance, tia_ctl, tia_pg, tia_ng, tia_z | 30, 73, 24, 15 fF | build/extracted/sum_stage.spice |
+| wiring capacitance, SUM, DUMP, X, OUT | 61, 31, 79, 90 fF | build/extracted/sum_stage.spice |
+| wiring capacitance, sum_gate, dump_gate, copy, reg | 50, 29, 35, 59 fF | build/extracted/sum_stage.spice |
+| of these across a capacitor of the circuit, X to OUT (CT), tia_pg to tia_s2 (its bypass) | 36, 39 fF | build/extracted/sum_stage.spice |
+| coupling OUT to tia_ctl | 3 fF | build/extracted/sum_stage.spice |
 
-The estimated wire loads (10 fF on SUM and DUMP, 5 fF on X, OUT and the N shunt gates, 3 fF on the copy) are gone from the schematic. The extracted loads are ten to forty times larger, because every track runs to the channel and the trunks span most of the cell's height. The largest single term on the shunt gates is the coupling to their level-shift sources (95 fF from sum_gate to sum_s1), which lies in parallel with the 1.8 pF level-shift bypass. The snakes come out within 0.6% of their lengths, and the 13.14 um units exactly.
+The first floorplan ran every track to one central channel and had 49 fF on tia_ctl, 121 fF on tia_pg, 199 fF on sum_gate, 106 fF on X, 130 fF on OUT and 90 fF on SUM. With one section a loop the trunks of the loop nets span one section, and the rows are about half as wide. The shunt gates also lost their lift resistors and capacitors, whose 95 fF of coupling to the level-shift source was the largest term on sum_gate. The rest of sum_gate is its gate track under the 18 interleaved N shunt and copy units. The snakes come out within 0.6% of their lengths, and the 13.14 um units exactly.
 
-The sign-off row of this block is its transimpedance error. Bench benches/transimpedance.sp drives nine currents into SUM from -40 to +40 uA, with SUM and DUMP loaded by 3 kOhm to a VT0 replica (a tap input device at 4.5 uA, buffered) and the bias bus made of one unit of each line fed from an ideal 1 uA. It fits a line to OUT and compares its slope with two bare res_high_po W=0.69 L=13.14 units measured in the same run. The bar is 0.5%, which is 3.1 mV of the 0.62 V full-scale output, an eighth of the 24 mV weighted-sum error limit and the share that the ladder's division row takes. The schematic meets it by 0.13 points at its worst corner, which leaves room for the mismatch of the copies and the RT units.
+The sign-off row of this block is its transimpedance error. Bench benches/transimpedance.sp drives nine currents into SUM from -40 to +40 uA, with SUM and DUMP loaded by 3 kOhm to a VT0 replica (a tap input device at 4.5 uA, buffered) and the bias bus made of one unit of each line fed from an ideal 1 uA. It fits a line to OUT and compares its slope with two bare res_high_po W=0.69 L=13.14 units measured in the same run. The bar is 0.5%, which is 3.1 mV of the 0.62 V full-scale output, an eighth of the 24 mV weighted-sum error limit and the share that the ladder's division row takes.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| RT of two units, kOhm | 13.43 | 14.74 | 15.51 | 11.42 | 12.01 |
-| transimpedance error, %, extracted | 0.303 | 0.343 | 0.371 | 0.269 | 0.314 |
-| transimpedance error, %, schematic | 0.303 | 0.344 | 0.372 | 0.269 | 0.313 |
+| transimpedance error, %, extracted | 0.403 | 1.137 | 0.701 | 0.308 | 0.338 |
+| transimpedance error, %, schematic | 0.403 | 1.137 | 0.701 | 0.308 | 0.338 |
 
-The error is the same on both netlists to within 0.002 points, because the row is a DC one and the layout adds only capacitance. The slope is below RT at every corner. The whole `signoff run signoff/sum_stage.toml -j 2` ends SIGNOFF PASS in 110 s of wall time.
+The row is missed at ss_cold and ss_hot on both netlists. The layout adds only capacitance, so the two agree to within 0.001 points. OUT stays straight, and the slope is the stage's RT error of the sum_stage_dc table above (-1.15% at ss_cold). The netlist that the stage was first drawn for met the row (0.34% at ss_cold). The run of `signoff run signoff/sum_stage.toml` therefore ends SIGNOFF FAIL on its spec check, with DRC, LVS and extraction passing.
 
-Every row of the element now simulates the extracted stage. Bench benches/summing.sp at tt (`signoff sim signoff/vibkernelmac.toml summing --corner tt`, with the extracted ladders and stage) gives a SUM input resistance of 3.07 Ohm and a ratio of 2759 to the ladders' 8473 Ohm, against 3.08 Ohm and 2750 with every block as schematic, and a bar of at least 100.
+### Loop margins and settling on the extracted stage
 
-The layout costs loop margin. Bench benches/stability.sp at ff_cold gives 21.8 degrees with the extracted stage and ladders (worst loop_3_out), against 27.7 degrees with every block as schematic (worst loop_2_out). The row already stands missed on the schematic. The block bench benches/blocks/sum_stage_loop.sp at ff_cold shows where it goes:
+Every element bench simulates the extracted ladders and stage. The block loop bench benches/blocks/sum_stage_loop.sp at ff_cold shows what the wiring costs and what the compensation took back.
 
 | Netlist of the stage, block loop bench at ff_cold | worst margin, deg |
 |---|---|
-| schematic, no wire loads | 57.4 |
-| extracted, every parasitic capacitor removed | 40.9 |
-| extracted, first two-sided floorplan | 14.3 |
-| extracted, first two-sided floorplan without the capacitors on tia_ctl | 31.6 |
-| extracted, as committed | 21.6 |
+| 0.14 pF, 14 kOhm, CT 0.47 pF: schematic | 52.4 (OUT, -FS) |
+| the same, extracted from the first floorplan (central channel) | 21.6 |
+| the same, extracted from one section a loop | 36.7 (SUM, X and OUT, +FS) |
+| the same, extracted, every wiring capacitor removed | 52.0 |
+| 0.17 pF, 11 kOhm, CT 0.75 pF: schematic | 57.5 (X, +FS) |
+| the same, extracted, as committed | 49.2 (OUT, +FS) |
 
-The load on the TIA gain node tia_ctl (49 fF) and on the output P gate tia_pg (121 fF, of which 44 fF lies across its bypass capacitor) weigh most. Without any wiring the stage still loses 16.5 degrees. That loss comes from the multi-finger devices on sum_ctl and dump_ctl, whose shared drains halve the junction capacitance there (59.6 degrees with the schematic's junction areas put back). The compensation has to allow for these loads. The attempts made in the layout are listed in Design failures, section sum_stage layout.
+The element's stability bench (`signoff sim signoff/vibkernelmac.toml stability`, with the extracted ladders and stage, or with the stage as schematic) gives, in degrees:
+
+| Worst response | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| at OUT, X, SUM or DUMP, extracted | 55.8 (OUT, +FS) | 54.6 (SUM, centre tap at +FS) | 56.8 (X, +FS) | 50.6 (OUT, -FS) | 51.4 (DUMP, centre tap at +FS) |
+| at OUT, X, SUM or DUMP, schematic | 57.8 (DUMP, +FS) | 61.0 (X, +FS) | 57.2 (OUT, centre tap at -FS) | 53.8 (OUT, -FS) | 52.7 (DUMP, centre tap at +FS) |
+| the bench's worst (centre tap's output), extracted | 30.6 | 33.6 | 34.9 | 23.1 | 25.6 |
+| the bench's worst (centre tap's output), schematic | 30.7 | 32.3 | 35.1 | 23.0 | 25.9 |
+
+At the stage's own nets the extracted stage holds 50.6 degrees or more at every corner. The row itself stays missed, on both netlists, at the centre tap's output, which is the tap's buffered mirror loop (see the design failures, sum_stage). The output stage's Miller loop at -FS is the weakest of the stage's own, so the Miller capacitor went back from 0.21 pF (46.9 degrees at ff_cold on the extracted stage) to 0.17 pF. The Results and Element benches figures above were run with 0.21 pF. The compensation changes and their figures are listed in the design failures, section sum_stage layout.
+
+| Element bench, extracted stage | Corner | Figure | Limit |
+|---|---|---|---|
+| settling, rise / fall | ss_hot | 97.8 / 78.7 ns (schematic 70.6 / 78.5 ns) | 50 ns |
+| kernels, weighted-sum error | tt | 3.38 mV | 24 mV |
+| kernels, weighted-sum error | ss_cold | 14.28 mV | 24 mV |
+| kernels, element supply | tt | 517.5 uA | 480 uA |
+| start-up | ss_cold | 2.45 us | 5 us |
+
+The wiring costs the rising step 27 ns at ss_hot. With every wiring capacitor taken out of the extracted netlist the rising step settles in 70.7 ns, as on the schematic. With the wiring, OUT overshoots by about 80 mV at 65 ns after the edge and undershoots by 22 mV at 90 ns, against 27 and 9 mV on the schematic, and no single net carries the difference.
 
 ## Not done in the layout
 
-- The loop margins above are not recovered. The stage's compensation needs to be set on the extracted netlist.
+- The settling lost to the wiring (27 ns at ss_hot) is not recovered. The lifted mirror's capacitor at 0.5 pF took back 9 ns on the extracted netlist, but that is a change to the first stage and was not made.
+- The transimpedance row is missed at ss_cold and ss_hot by the circuit's RT error, on both netlists.
 - The resistors have no dummies, and the capacitors sit in their own rows rather than over the devices, so the area is larger than it needs to be.
-- The snakes are extracted 0.6% long (92 um), 0.15% short (184 um) and 0.5% short (368 um), so the replica's 368 um resistor and the sensors' 184 um resistors differ by 0.4% in ratio. The segment length was not trimmed to match.
-- Mismatch was not simulated on the extracted stage. Only the transimpedance row at five corners, the summing bench at tt and the stability bench at ff_cold were run on it.
+- The snakes are extracted 0.15% short (184 um) and 0.53% short (368 um), so the replica's 368 um resistor and the SUM sensor's 184 um resistor differ by 0.38% in ratio. The segment length was not trimmed to match.
+- Mismatch was not simulated on the extracted stage. On it we ran the transimpedance row at five corners, the element's stability at five corners, settling at ss_hot, kernels at tt and ss_cold, start-up at ss_cold and the block loop bench at ff_cold.
