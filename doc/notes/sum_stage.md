@@ -247,7 +247,7 @@ The element's stability bench (`signoff sim signoff/vibkernelmac.toml stability`
 | the bench's worst (centre tap's output), extracted | 30.6 | 33.6 | 34.9 | 23.1 | 25.6 |
 | the bench's worst (centre tap's output), schematic | 30.7 | 32.3 | 35.1 | 23.0 | 25.9 |
 
-At the stage's own nets the extracted stage holds 50.6 degrees or more at every corner. The row itself stays missed, on both netlists, at the centre tap's output, which is the tap's buffered mirror loop (see the design failures, sum_stage). The output stage's Miller loop at -FS is the weakest of the stage's own, so the Miller capacitor went back from 0.21 pF (46.9 degrees at ff_cold on the extracted stage) to 0.17 pF. The Results and Element benches figures above were run with 0.21 pF. The compensation changes and their figures are listed in the design failures, section sum_stage layout.
+At the stage's own nets the extracted stage holds 50.6 degrees or more at every corner. The row itself stays missed, on both netlists, at the centre tap's output, which is the tap's buffered mirror loop (see the design failures, sum_stage). The output stage's Miller loop at -FS is the weakest of the stage's own, so the Miller capacitor went back from 0.21 pF (46.9 degrees at ff_cold on the extracted stage) to 0.17 pF. The loop, noise and settling rows of Results and most Element benches figures above were run with 0.21 pF, and the schematic rows of this section with 0.17 pF. The compensation changes and their figures are listed in the design failures, section sum_stage layout.
 
 | Element bench, extracted stage | Corner | Figure | Limit |
 |---|---|---|---|
