@@ -146,6 +146,6 @@ XCC OUT tia_z sky130_fd_pr__cap_mim_m3_1 W=9 L=9 $ 0.17 pF balances the Miller l
 * TRANSIMPEDANCE
 XRT1 X rt_mid VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
 XRT2 rt_mid OUT VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
-XCT X OUT sky130_fd_pr__cap_mim_m3_1 W=21 L=21 $ 0.9 pF holds X within the first stage's range on a rising step and sets the noise band; 0.75 pF left ff_hot at 1003 uV
+XCT X OUT sky130_fd_pr__cap_mim_m3_1 W=23 L=23 $ 1.06 pF sets the noise band; at 0.9 pF the extracted stage read 1022 uV at ff_hot
 
 .ends sum_stage

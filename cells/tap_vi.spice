@@ -90,7 +90,7 @@ XRMI VDD MSI VSS sky130_fd_pr__res_high_po W=0.69 L=70 $ about 33 kOhm, 0.15 V a
 XMOUT MXO PG MSO VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRMO VDD MSO VSS sky130_fd_pr__res_high_po W=0.69 L=70
 XMOUTC IOUT VSS MXO VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gate on VSS, pfet Vt near 1 V
-XCMD MD VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4 $ dominant pole of the mirror's follower loop, 55 degrees against the PG pole at ff_cold
+XCMD MD VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ dominant pole of the mirror's follower loop, 70 degrees against the PG pole at ff_cold
 XMF VDD MD PG VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ buffers PG, whose pole otherwise delays the B half
 XMFI PG NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ 2 uA; at 1 uA PG slews and a full-scale step overshoots 12% at ss_hot
 

@@ -141,7 +141,7 @@ The element's stability bench read 21.7 degrees at ff_cold, from a 100 to 130 MH
 centre tap's output. A Tian probe at the mirror gate PG (the loop from the mirror input drain MD
 through the lvt follower to PG and back through the mirror input pfet) read 24 to 36 degrees at
 103 to 154 MHz at ff_cold. MD carried only about 20 fF, so the loop crossed unity above the PG
-pole. A cap_mim_m3_1 of about 35 fF (W=4 L=4) on MD now sets the dominant pole: 64 to 66 degrees
+pole. A cap_mim_m3_1 of about 35 fF (W=4 L=4, later W=5 L=5, see the noise entry of sum_stage) on MD sets the dominant pole: 64 to 66 degrees
 at 41 to 66 MHz at ff_cold and 71 to 73 degrees at ss_hot (tools/tian.py, schematic), and the
 element's stability bench reads 51.2 degrees at ff_cold. With 0.2 pF the loop fell to 14 MHz and
 with 50 fF to 30 to 45 MHz. The cost is skew: the B half now reaches IOUT 8.0 to 8.9 ns after
@@ -418,6 +418,14 @@ largest. The three local NB filter capacitors went from 0.5 to 1.8 pF (995 to 98
 and CT from 0.75 to 0.9 pF (928 uV). The cost is settling: the element's full-scale step at
 ss_hot went from 81 to 95 ns, a row that was already missed. The stability bench still reads
 50.7 degrees at ff_cold and 58.4 at ss_hot (schematic).
+
+With the summing stage drawn and extracted, the same circuit read 817 to 1022 uV (ff_hot) in the
+element's noise bench, because the wiring at X and OUT raises the TIA's noise gain above the
+output pole. CT went to 1.06 pF (W=L=23), which gives 770 to 959 uV over the five corners on the
+extracted stage. The element's settling at ss_hot went from 100.6 to 113.2 ns (extracted), and
+the stability bench reads 49.6 to 58.0 degrees (extracted). At the same time the tap's mirror
+drain capacitor went from W=L=4 to W=L=5, because the extracted element read 45.6 degrees at
+the centre tap's output at ff_hot and -FS with the smaller one.
 
 ## sum_stage layout
 
