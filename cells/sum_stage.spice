@@ -146,6 +146,6 @@ XCC OUT tia_z sky130_fd_pr__cap_mim_m3_1 W=9 L=9 $ 0.17 pF balances the Miller l
 * TRANSIMPEDANCE
 XRT1 X rt_mid VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
 XRT2 rt_mid OUT VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
-XCT X OUT sky130_fd_pr__cap_mim_m3_1 W=23 L=23 $ 1.06 pF sets the noise band; at 0.9 pF the extracted stage read 1022 uV at ff_hot
+XCT X OUT sky130_fd_pr__cap_mim_m3_1 W=15 L=15 $ 0.47 pF, output pole near 21 MHz at ss_hot; 1.06 pF met the noise row but the kernels then read 39.5 mV at ss_hot
 
 .ends sum_stage

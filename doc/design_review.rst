@@ -22,10 +22,10 @@ First review (R1 to R13)
    * - R1
      - A body factor n of 1.2 in the gain constant put +3.6% (22 mV) on every kernel.
      - high
-     - RT and RDEG from one res_high_po unit, RT = 2 units and RDEG = 9. The tap's DC sweep
-       measures n = 1.154 at tt, so the element gain is about 1.1% high. The deep n-well body
-       tie was not needed for the typical row.
-     - tap_vi_dc, tt, schematic: n_body 1.154. kernels, sum_error_typical: see README.
+     - RT and RDEG from one res_high_po unit, RT = 2 units and RDEG = 9 (W=0.69 L=13.14 since
+       the revision). The deep n-well body tie was not needed for the typical row.
+     - tap_vi_dc, five corners, schematic: n_body 1.164 to 1.171 (1.167 in the gain constant).
+       kernels, sum_error_typical: see README.
    * - R2
      - A 1 uA level shift could not drive the matched tail gates.
      - high
@@ -56,7 +56,9 @@ First review (R1 to R13)
    * - R6
      - Matching areas put signal poles far below the claimed bandwidth.
      - high
-     - Not closed. The tap's compensation, not its matching areas, now sets its speed.
+     - Not closed. The tap's local loops close at 20 to 27 MHz, set by the tail-gate pole of
+       the level-shift follower against the tail and copy gates, and the summing stage's sensor
+       and TIA set most of the element's settling.
      - settling, every corner: missed, pending.
    * - R7
      - Full-scale currents follow RDEG, the biases did not.
@@ -70,10 +72,12 @@ First review (R1 to R13)
      - Margins from closed-loop responses at the element's own nets (current into SUM, DUMP,
        OUT and node X, a pixel step read at a tap output), each fitted with a rational
        function. The worst-damped pole pair that shapes a response is converted to the margin
-       of the two-pole loop with the same damping. The Tian cross-check on the schematic has
-       not been run.
-     - pytest test_stability (45 and 60 degrees, behind an output pole and a zero): passes.
-       stability, every corner: see README.
+       of the two-pole loop with the same damping. A Tian probe on the schematic
+       (tools/tian.py, ``make tian``) cross-checks the conversion loop by loop.
+     - pytest test_stability (45 and 60 degrees, behind an output pole and a zero) and
+       test_tian: pass. Tian at tt, schematic, five states: every loop 53.8 degrees or more
+       against 54.7 or more from the pole fit; the two agree within about 10 degrees on every
+       loop a bench net sees (the Tian cross-check notes). stability, every corner: see README.
    * - R9
      - The start-up band equalled the static error allowed, and one ramp explored one path.
      - medium
@@ -83,10 +87,11 @@ First review (R1 to R13)
    * - R10
      - Output noise was 1.2 to 1.4 mV against the 1 mV row.
      - high
-     - Calibrated, not fixed. One tap gives 3.9 pA/rtHz of output current at 1 MHz (about 1.5
-       times its share) and the summing stage alone gives 1.14 mV at tt. None of the levers
-       has been applied yet.
-     - tap_vi_noise and sum_stage_noise, tt and ss_hot; noise, every corner: missed, pending.
+     - Filtered bias lines, class-AB sensors, degenerated tails and copies, taps at 9/7 of
+       their first current, and CT at 1.06 pF for the noise band.
+     - noise, every corner, summing stage and ladders extracted: 770 to 959 uV (ff_hot).
+       tools/noise_budget.py at ss_hot, schematic: taps 481, summing stage 729, ladders 68,
+       bias 26 uV.
    * - R11
      - RT and node X put a pole inside the TIA loop.
      - medium
@@ -95,7 +100,9 @@ First review (R1 to R13)
    * - R12
      - The offset margin was gone.
      - medium
-     - Not closed. The first cut has no degenerated top sources in the taps.
+     - Not closed. The taps now meet their share (input-referred sigma 3.98 mV over 40 seeds,
+       degenerated top sources, tails and copies), but the summing stage's own device table
+       gives 8.7 mV, led by its 3 um2 SUM follower and its N shunt and copy.
      - offset, tt, 30 samples: missed, pending.
    * - R13
      - CI time had no margin.
@@ -291,3 +298,44 @@ was built. Figures are from the block benches (schematic, five corners) unless s
      - The tap drew 31.4 uA, which put the element at 541 uA over the kernels run.
      - Level-shift sinks of three NB units, and the smaller top reference of C1.
      - tap_vi_dc, tt: 27.71 uA.
+   * - C6
+     - The P shunt's gate must sit 0.14 V below the N gate at ss_cold and 0.33 V above it at
+       ff_hot, which one follower drop cannot cover.
+     - A follower matched to the N level shift, then a res_high_po carrying the replica-set
+       current less 2 uA, bypassed by a MIM capacitor.
+     - sum_stage_dc, five corners: N shunt idle 28.6 to 29.2 uA, P shunt 11.3 to 11.7 uA.
+   * - C7
+     - A floating class-AB control of the TIA output needs about 2 V at ss_cold, and the first
+       cut's feedforward sink idled at 80 uA.
+     - The output is a scaled sensor pair on the replica's control line.
+     - sum_stage_dc: output idle 27 to 39 uA; the output stage's Miller loop at 55.6 degrees
+       or more at tt (Tian).
+   * - C8
+     - The P cascodes needed a generated 1.1 to 1.2 V level.
+     - The P shunt's and the P copy's cascodes have their gates on VSS, so both drains sit one
+       Vsg above ground.
+     - sum_stage_dc: the two P drains within 4 to 7 mV.
+   * - C9
+     - The control node reaches 1.5 V at ss_cold and +FS, beyond a PBC cascode's range, so the
+       follower's bias cannot be cascoded.
+     - Seventeen PB units through a VSS-gated cascode return the follower's bias at X (T1).
+     - sum_stage_dc: own OUT offset 1.1 to 2.5 mV.
+   * - C10
+     - Split TIA tails gave 379 uV of noise, and a plain diode load left 10.7 mV at X.
+     - One tail at the middle of the degeneration, and the load diode closed through an lvt
+       follower so that both load devices see one drain level.
+     - sum_stage_dc: X error 2.6 mV at tt.
+   * - C11
+     - The tap's buffered mirror (C3) closed a follower loop at 24 degrees (ff_cold, -FS),
+       which held the element's stability row at 21.7 degrees.
+     - A cap_mim_m3_1 of about 50 fF on the mirror input drain sets that loop's dominant pole.
+     - Tian at ff_cold and ss_hot: 64 to 73 degrees with 35 fF. stability, every corner,
+       extracted: 49.6 degrees or more.
+   * - C12
+     - The drawn summing stage put 30 to 90 fF of wiring on the TIA's nets and X, so the noise
+       bench read 1022 uV at ff_hot extracted, against 928 uV for the same circuit as a
+       schematic in tools/noise_budget.py, and the Miller loop lost margin.
+     - Each loop drawn in its own section with local straps, Miller capacitor at 0.17 pF, and
+       CT at 1.06 pF.
+     - noise, every corner, extracted: at most 959 uV. stability, extracted: 49.6 degrees or
+       more. settling at ss_hot rose to 113 ns (missed before and after).

@@ -7,9 +7,10 @@ from a pixel-row readout and gives one signed weighted sum to a column ADC, sett
     OUT - VOCM = (1/3) * sum_k s_k * (m_k / 7) * (VIN_k - VREF)
 
 Each coefficient is a sign bit and a 3-bit magnitude on static pins. Full scale is 600 mV,
-reached with every code at +7 and every input 200 mV above VREF. This is the first cut: every
-block is on transistors and the whole element works at every corner in ngspice, but several
-rows of the specification are still missed (see Results).
+reached with every code at +7 and every input 200 mV above VREF. Every block is on transistors,
+the nine ladders and the summing stage are drawn in Magic and simulated extracted, and the whole
+element works at every corner in ngspice. Settling, supply current and offset are still missed
+(see Results).
 
 ## Design
 
@@ -20,17 +21,22 @@ rows of the specification are still missed (see Results).
 
 - **tap_vi** turns one pixel into a signed current. An nfet_01v8_lvt pair with nine res_high_po
   units of degeneration (RDEG) has split tails, each driven by a local loop through an lvt level
-  shift so the input device's current stays constant and Gm = 1/(n RDEG). Tail copies and a PMOS
-  mirror give IOUT = 2 (VIN - VREF)/(n RDEG), swapped in sign by a transmission-gate pair.
+  shift so the input device's current stays at IB = 4.5 uA and Gm = 1/(n RDEG). Degenerated tail
+  copies and a buffered, degenerated PMOS mirror give IOUT = 2 (VIN - VREF)/(n RDEG), swapped in
+  sign by a transmission-gate pair. The top sources are degenerated units copied from a local
+  reference.
 - **tap_ladder** is a 3-bit MOS R-2R divider after Bult and Geelen: 16 identical nfet_01v8 units
   in triode, where each switched half is also a resistor. m/8 of the tap current goes to SUM and
   the rest to DUMP.
-- **sum_stage** holds SUM and DUMP at the tails' resting level VT0 with two flipped voltage
-  followers. The SUM shunt current is copied 1:1 into node X through a regulated cascode, its bias
-  is cancelled there, and a two-stage TIA turns it into OUT through RT (two resistor units) with
-  CT across it. RT/RDEG = 2/9 sets the gain of 1/3.
+- **sum_stage** holds SUM and DUMP at the tails' resting level VT0 with class-AB flipped voltage
+  followers: an N shunt and a P shunt driven from the follower's control node, with their idle
+  current set by a replica loop inside the cell. The SUM N and P shunt currents are copied 1:1
+  into node X, the follower's bias is returned there, and a two-stage TIA with a class-AB output
+  turns the sum into OUT through RT (two resistor units) with CT across it. RT/RDEG = 2/9 sets
+  the gain of 1/3.
 - **bias** makes every bias from the 10 uA IBIAS with cascoded mirrors of unit devices, and the
-  follower gate level from a replica of a tap input device.
+  follower gate level from a replica of a tap input device. Every line leaves the block through
+  an RC filter, and a MIM capacitor decouples VREF.
 
 Block notes with their own design benches are in doc/notes/. The design review with the test
 covering each finding is doc/design_review.rst, and the design failures met so far are in
@@ -76,12 +82,34 @@ tap swapped at the top level) is caught by sum_error_typical.
 
 ## Commands
 
-    make sim     # the kernels bench at tt, with its table of results
-    make test    # what CI runs: pytest, then signoff run on every configuration in signoff/
+    make sim           # the kernels bench at tt, with its table of results
+    make test          # what CI runs: pytest, the layout, then signoff run on every configuration in signoff/
+    make layout        # build/layout/tap_ladder.gds and sum_stage.gds from layout/*.tcl, with Magic's DRC
+    make layout-png    # doc/tap_ladder.png and doc/sum_stage.png (needs $PYTHON_EXE with klayout)
+    make crossings     # outside CI: block benches and element rows at the crossed corners, into doc/crossings.md
+    make tian          # outside CI: Tian-probe margins of every loop at tt on the schematic
+    make noise-budget  # outside CI: the element's output noise by block at ss_hot, from .noise
 
 `make stimulus` writes benches/parts/kernels_stimulus.spice again from measure/stimulus.py; a
 pytest fails when the committed file is stale. Block design benches run outside sign-off with
-`python3 tools/blockrun.py benches/blocks/DECK.sp --corner CORNER`.
+`python3 tools/blockrun.py benches/blocks/DECK.sp --corner CORNER`, at the five corners and at
+the crossed ones of crossings/vibkernelmac.toml.
+
+## Layout
+
+The drawn core is the nine ladders and the summing stage. Each is one short Magic script that
+places the kit's device generators and draws its own wires (layout/tap_ladder.tcl,
+layout/sum_stage.tcl); only the scripts are committed, and `make layout` builds the GDS. The
+ladder's 16 units sit in one common-centroid row with dummies at both ends (87.4 by 15.4 um). The
+summing stage is drawn one section a loop (DUMP sensor, idle replica, SUM sensor, TIA), with each
+shunt and its copy interdigitated and every 13.14 um resistor unit drawn alike (278 by
+255 um). Each drawn cell has a configuration of kind analog with one row on that block alone:
+signoff/tap_ladder.toml (division error over the codes, at most 0.5%) and signoff/sum_stage.toml
+(transimpedance against two RT units, at most 1.5%). The planted layout fault
+(tests/faults/ladder_msb_outputs_exchanged.patch, the MSB's SUM and DUMP halves exchanged in the
+ladder script) is caught by LVS.
+
+![tap_ladder](doc/tap_ladder.png)
 
 ## Tools
 
@@ -93,10 +121,9 @@ pytest fails when the committed file is stale. Block design benches run outside 
 ## Pending list
 
 signoff/pending holds every row of the specification that is not met yet, with its measured
-value, and every part that is not built yet (the model, the drawn core and its analog
-configuration, the datasheet, the second circuit fault and the layout fault, and two runs outside
-CI). CI prints it. A row is removed as soon as its item passes, because signoff fails a pending
-row under which nothing fails.
+value, and every part that is not built yet (the model, the datasheet and the second circuit
+fault). CI prints it. A row is removed as soon as its item passes, because signoff fails a
+pending row under which nothing fails.
 
 ## Testbench
 

@@ -427,6 +427,16 @@ the stability bench reads 49.6 to 58.0 degrees (extracted). At the same time the
 drain capacitor went from W=L=4 to W=L=5, because the extracted element read 45.6 degrees at
 the centre tap's output at ff_hot and -FS with the smaller one.
 
+Attempt 3 failed on another row. With CT at 1.06 pF the kernels bench, which samples 100 ns
+after each pattern, read 39.5 mV at ss_hot, 29.0 at ss_cold and 16.2 at tt against the 24 mV
+weighted-sum limit (extracted). CT at 0.75 pF read 21.1 mV at ss_hot and 1088 uV of noise at
+ff_hot; CT at 0.47 pF (W=L=15) reads 8.0 mV at ss_hot and 1253 uV at ff_hot (1166 at ss_hot),
+with the stability bench at 49.6 and 51.5 degrees at ff_cold and ff_hot. CT is back at 0.47 pF,
+because the weighted-sum row holds only there with margin, and the noise row stays missed with
+its three attempts recorded here (the second-round Miller network and CT of 0.75 pF, the NB
+filters with CT of 0.9 pF, and CT of 1.06 pF). Closing it needs a quieter TIA first stage and
+SUM shunt pair, not a narrower noise band, because the band and the settling share one pole.
+
 ## sum_stage layout
 
 ### Resistors extracted as generic poly (layout, LVS)
