@@ -44,28 +44,38 @@ doc/failures.md.
 
 ## Results
 
-From `signoff run signoff/vibkernelmac.toml` in CI, netlist: schematic (no block is drawn yet).
-Each row is the worst over the five corners unless it names one.
+From a clean-clone run of .ci/run (`signoff run signoff/vibkernelmac.toml`) on the revision that
+this README describes, with the ladders and the summing stage extracted from their layouts and
+the taps and the bias as schematics. signoff labels every row "on the schematic", because two
+of the four cells have no layout. Each row is the worst over the five corners unless it names
+one. The budgets behind these rows are in doc/notes/element.md.
 
 | Row | Limit | Measured | Worst corner | Status |
 |---|---|---|---|---|
-| Weighted-sum error, typical corner | at most 24 mV | 5.97 mV | tt | met |
-| Weighted-sum error, every corner | at most 24 mV | 15.7 mV (3.7 to 15.7) | ss_cold | met |
-| Weighted-sum error, stretch | at most 12 mV | 15.7 mV | ss_cold | missed (stretch) |
-| Settling to 1% of a full-scale step into 1 pF | at most 50 ns | 101.7 ns (51.4 to 101.7) | ss_hot | missed, pending |
-| Supply current, IBIAS included | at most 480 uA | 561.5 uA | tt | missed, pending |
-| Output noise, 1 kHz to 50 MHz, all codes +1 | at most 1000 uV | 1541 uV (1337 to 1541) | ff_hot | missed, pending |
-| Output noise, stretch | at most 500 uV | 1541 uV | ff_hot | missed (stretch) |
-| Output offset sigma, all codes +1 | at most 8 mV | 12.8 mV | tt, 30 samples | missed, pending |
-| Ladder resistance over SUM input resistance | at least 100 | 2736 (2736 to 16338) | ff_hot | met |
-| Phase margin, worst loop | at least 45 deg | 44.66 deg (44.7 to 50.5) | ff_cold | missed, pending |
-| Start-up to within 6 mV, working state | at most 5 us | 2.08 us (1.82 to 2.08) | ss_cold | met |
-| Each tap alone at m = 1, 2, 4 (project row) | at most 4.8 mV | 0.43 mV (0.18 to 0.43) | tt | met |
+| Weighted-sum error, typical corner | at most 24 mV | 3.10 mV | tt | met |
+| Weighted-sum error, every corner | at most 24 mV | 27.7 mV (3.1 to 27.7) | ff_hot | missed at ff_hot, pending |
+| Weighted-sum error, stretch | at most 12 mV | 27.7 mV | ff_hot | missed (stretch) |
+| Settling to 1% of a full-scale step into 1 pF | at most 50 ns | 103.4 ns (77.2 to 103.4) | ss_hot | missed, pending |
+| Supply current, IBIAS included | at most 480 uA | 517.5 uA | tt | missed, pending |
+| Output noise, 1 kHz to 50 MHz, all codes +1 | at most 1000 uV | 1253 uV (996 to 1253) | ff_hot | missed, pending |
+| Output noise, stretch | at most 500 uV | 1253 uV | ff_hot | missed (stretch) |
+| Output offset sigma, all codes +1 | at most 8 mV | 12.1 mV | tt, 30 samples | missed, pending |
+| Ladder resistance over SUM input resistance | at least 100 | 427.9 (427.9 to 2417) | ss_cold | met |
+| Phase margin, worst loop | at least 45 deg | 49.6 deg (49.6 to 54.6) | ff_cold | met |
+| Start-up to within 6 mV, working state | at most 5 us | 2.80 us (2.21 to 2.80) | ss_cold | met |
+| Each tap alone at m = 1, 2, 4 (project row) | at most 4.8 mV | 1.19 mV (0.30 to 1.19) | ss_cold | met |
 | Model against transistors, Sobel | at most 1% | not built | | pending |
 | RMS error of a filtered 64x64 image | at most 2.5% | not built | | pending |
+| Ladder division error over the codes (tap_ladder configuration) | at most 0.5% | 0.040% (0.031 to 0.040) | ff_hot | met, extracted |
+| Transimpedance against two RT units (sum_stage configuration) | at most 1.5% | 1.14% (0.31 to 1.14) | ss_cold | met, extracted |
 
-The planted fault (tests/faults/swapped_centre_magnitude_bits.patch, bits 0 and 2 of the centre
-tap swapped at the top level) is caught by sum_error_typical.
+The kernels bench also prints the error read at OUT just before the sampling edge, which leaves
+out the ADC model's pedestal: 5.0 (tt), 14.5 (ss_cold), 9.5 (ss_hot), 3.9 (ff_cold) and 28.2 mV
+(ff_hot), against the held 3.1, 15.0, 8.0, 5.2 and 27.7 mV. The ff_hot miss is one period, the
+Laplacian on the all -200 mV pattern, which reverses every tap's current into DUMP.
+
+Outside CI, the crossed corners (doc/crossings.md) and the Tian-probe cross-check of the loop
+margins (doc/tian.md) were run once on the schematic before the final compensation values.
 
 ## Ports
 

@@ -437,6 +437,17 @@ its three attempts recorded here (the second-round Miller network and CT of 0.75
 filters with CT of 0.9 pF, and CT of 1.06 pF). Closing it needs a quieter TIA first stage and
 SUM shunt pair, not a narrower noise band, because the band and the settling share one pole.
 
+### Weighted-sum error at ff_hot (element, extracted)
+
+The clean-clone sign-off run with CT at 0.47 pF read the kernels at 3.1 (tt), 15.0 (ss_cold),
+8.0 (ss_hot), 5.2 (ff_cold) and 27.7 mV (ff_hot) against 24 mV. The ff_hot miss is one period,
+the Laplacian on the all -200 mV pattern after the all +200 mV one: the output moves by only
+19 mV, but every tap's current reverses and seven eighths of it goes to DUMP, so the DUMP
+sensor carries its largest step. With CT at 1.06 pF the same corner read 5.9 mV, so the
+faster TIA lets a disturbance through that the slower one filtered. This row was met by the
+first cut and is listed as missed until the cause is found; it was found at the end of the
+work and no attempt on it has been made yet.
+
 ## sum_stage layout
 
 ### Resistors extracted as generic poly (layout, LVS)

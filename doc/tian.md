@@ -7,6 +7,11 @@ inside its cell by a Tian probe (a series voltage source and a shunt current sou
 runs), which gives the return ratio itself. The states are those of the stability bench: every
 code +1 at zero, +FS and -FS, and the centre tap alone at +FS and -FS.
 
+This run was made on the schematic before the last compensation values were set: CT was 0.9 pF
+(now 0.47 pF), the output stage's Miller capacitor 0.21 pF (now 0.17 pF) and the tap's mirror
+drain capacitor about 35 fF (now 50 fF). It was not repeated on the final values, whose
+margins come from the stability bench of the sign-off run (see the README).
+
 ## Tian probe margins
 
 | Loop | State | Unity gain (MHz) | Phase margin (deg) |

@@ -110,6 +110,10 @@ Forty mismatch runs of tap_vi_dc at tt (`--mismatch`, seeds 1 to 40) give an off
 
 tap_vi_headroom reads each device's Vds over its Vdsat at VIN = 0.8, 1.0 and 1.2 V with IOUT at VT0. At ss_cold the least margins are 40 mV in tail A and 90 mV in top source A at VIN = 0.8 V, and at VIN = 1.2 V 36 mV in the mirror follower's sink (PG at 0.155 V), 51 mV in the mirror output pfet and 0.18 V in copy B. The input devices keep at least 0.61 V over Vdsat. The reference cascode sits 3 mV inside its Vdsat at ss_cold (7 mV in the first round) because the reference gate RG falls to 0.30 V there. Its NB unit keeps 71 mV, so the reference current holds (IB 4.47 uA at ss_cold). At ff_hot MD reaches 1.49 V and the mirror input keeps 0.26 V.
 
+## Mirror drain capacitor
+
+A cap_mim_m3_1 of about 50 fF (W=L=5) was added on the mirror input drain MD after the block figures above were taken. In the element the buffered mirror closes a loop from MD through the lvt follower to PG and back through the mirror input pfet, and with only about 20 fF on MD it crossed unity above the PG pole: a Tian probe (tools/tian.py, schematic) read 24 to 36 degrees at 103 to 154 MHz at ff_cold, and the element's stability bench read 21.7 degrees at the centre tap's output. With 35 fF the probe reads 64 to 66 degrees at ff_cold and 71 to 73 degrees at ss_hot, and 68 to 70 degrees at tt in every state. The cost is the B half's delay: with 35 fF tap_vi_step at ss_hot reads a skew of 8.0 / 8.9 ns and a full-scale settling of 39.7 / 51.7 ns (rise / fall). The 50 fF value was not rerun on the block benches.
+
 ## What is short or not run
 
 - Settling. Full-scale steps settle to 0.5% in 32 to 49 ns and small steps at the ends in 40 to 75 ns, against 30 and 40 ns at ss_hot. Small steps settle with the loop's bandwidth at rest (20 to 27 MHz), which the tail-gate pole limits, and full-scale steps add the slew of the tail gates on the level-shift sink (3 uA into about 0.4 pF). Shrinking the tails raises the linearity error at ss_cold past 1.07%, and more level-shift current does not fit in the supply (Design failures, tap_vi, settling attempts). Tail and copy source resistors of half an RDEG unit give 35 MHz and 0.91% at ss_cold but 3.58 pA/rtHz at ss_hot, and 0.8 of a unit stays inside the noise but needs the margin back from the drain capacitor.
