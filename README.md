@@ -152,5 +152,9 @@ operating states and converts the worst-damped pole pair to a two-pole phase mar
 
 ## CI
 
-.ci/run installs the Python packages, runs `make test`, and prints signoff/pending. The last
-clean-clone run took 933 s (about 16 minutes) on 8 cores, of which the whole `signoff run` at five corners with 30 mismatch samples and the fault rerun took most.
+.ci/run installs the Python packages, runs `make test` (pytest, the layout with Magic's DRC, then
+`signoff run` on signoff/sum_stage.toml, signoff/tap_ladder.toml and signoff/vibkernelmac.toml),
+and prints signoff/pending. The last clean-clone run took 1397 s (about 23 minutes) on 8 cores;
+the element's configuration at five corners with 30 mismatch samples took 730 s and its planted
+fault's rerun 602 s. That run listed the weighted-sum miss at ff_hot as unexpected, and the
+pending list has carried it since.
