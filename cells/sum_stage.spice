@@ -1,7 +1,7 @@
 .subckt sum_stage VDD VSS VOCM SUM DUMP OUT PB PBC NB NBC VFG
 
 * SUM FOLLOWER
-XMSF sum_fol VFG SUM VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=3 m=3 $ three VFG units at 15 uA put SUM at VT0
+XMSF sum_fol VFG SUM VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=3 m=3 $ three VFG units at 15 uA put SUM at VT0; W=6 L=1.5, nine times the W=2 L=0.5 area, because the SUM-DUMP level difference set most of the offset
 XMSC sum_ctl sum_cg sum_fol VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=3 m=3
 XMSB1 sum_cg sum_cg sum_cm VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMSB2 sum_cm sum_cm SUM VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -45,15 +45,15 @@ XMXP x_ps PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=
 XMXK X VSS x_ps VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=3 m=3 $ holds x_ps near the resting sum_ctl level
 
 * DUMP FOLLOWER
-XMDF dump_fol VFG DUMP VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2 $ DUMP has no copy, so its sensor runs at two thirds of SUM's follower and half its shifts
+XMDF dump_fol VFG DUMP VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=2 m=2 $ DUMP has no copy, so its sensor runs at two thirds of SUM's follower and half its shifts
 XMDC dump_ctl dump_cg dump_fol VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 XMDB1 dump_cg dump_cg dump_cm VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMDB2 dump_cm dump_cm DUMP VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMDBP dump_cbs PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 XMDBC dump_cg PBC dump_cbs VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 XMDP dump_ctl PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=10 m=10
-XCDC dump_ctl dump_cz sky130_fd_pr__cap_mim_m3_1 W=36 L=36
-XRDZ dump_cz VSS VSS sky130_fd_pr__res_high_po W=0.69 L=2.5
+XCDC dump_ctl dump_cz sky130_fd_pr__cap_mim_m3_1 W=25 L=25 $ 1.25 pF: DUMP rises while this node slews on 10 uA, and 2.6 pF let DUMP run 340 mV high
+XRDZ dump_cz VSS VSS sky130_fd_pr__res_high_po W=0.69 L=8 $ zero near 32 MHz; L=5.2 left DUMP at 43 degrees at ff_hot, L=11 at 41 at ss_hot
 
 * DUMP LEVEL SHIFTS
 XMDL VDD dump_ctl dump_gate VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -76,7 +76,7 @@ XMDPK DUMP VSS dump_pd VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=
 XMQP q_ctl PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=3 m=3
 XMQH1 q_h1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units in series make the half unit
 XMQH2 q_ctl PB q_h1 VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMQF q_ctl VFG q_sum VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQF q_ctl VFG q_sum VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMQS q_sum q_gate VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCQC q_ctl VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XMQL VDD q_ctl q_gate VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -101,9 +101,12 @@ First review (R1 to R13)
      - The offset margin was gone.
      - medium
      - Not closed. The taps now meet their share (input-referred sigma 3.98 mV over 40 seeds,
-       degenerated top sources, tails and copies), but the summing stage's own device table
-       gives 8.7 mV, led by its 3 um2 SUM follower and its N shunt and copy.
-     - offset, tt, 30 samples: missed, pending.
+       degenerated top sources, tails and copies). The SUM and DUMP followers, whose level
+       difference reaches OUT through the ladders, went from 3 and 2 um2 to 27 and 18 um2. The
+       summing stage's N shunt and copy at 29 uA, its P shunt and copy, and the follower bias
+       and its cancel are what is left.
+     - offset, tt, 30 samples, summing stage and ladders extracted: 9.35 mV (from 12.15),
+       missed, pending.
    * - R13
      - CI time had no margin.
      - medium

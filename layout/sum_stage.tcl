@@ -14,7 +14,7 @@ set devices {
     XMDA0  n    1    2     1  1  dsink         {dump_pg sen_nb VSS}
     XMDS   n    4    1     8  8  dsink         {DUMP dump_gate VSS}
 
-    XMDF   nlvt 2    0.5   2  2  dfollow       {dump_fol VFG DUMP}
+    XMDF   nlvt 6    1.5   2  2  dfollow       {dump_fol VFG DUMP}
     XMDC   nlvt 2    0.5   2  2  dfollow       {dump_ctl dump_cg dump_fol}
     XMDB1  nlvt 10   0.5   1  1  dfollow       {dump_cg dump_cg dump_cm}
     XMDB2  nlvt 10   0.5   1  1  dfollow       {dump_cm dump_cm DUMP}
@@ -28,8 +28,8 @@ set devices {
     XMDPS  p    4    1     6  6  dp            {dump_pd dump_pg VDD}
     XMDPK  p    2    0.5   6  6  dp            {DUMP VSS dump_pd}
 
-    XCDC   c    36   36    1  1  drc           {dump_ctl dump_cz}
-    XRDZ   r    0.69 2.5   1  1  drc           {dump_cz VSS}
+    XCDC   c    25   25    1  1  drc           {dump_ctl dump_cz}
+    XRDZ   r    0.69 8     1  1  drc           {dump_cz VSS}
     XCDAB  c    25   25    1  1  drc           {dump_pg dump_s2}
     XRDAB  r    0.69 23    1  16 drc           {dump_pg dump_s2}
 
@@ -41,7 +41,7 @@ set devices {
     XMQS   n    4    1     1  1  qn            {q_sum q_gate VSS}
     XMQL   nlvt 2    0.5   1  1  qn            {VDD q_ctl q_gate}
     XMQM   nlvt 2    0.5   1  1  qn            {VDD q_ctl q_s2}
-    XMQF   nlvt 2    0.5   1  1  qn            {q_ctl VFG q_sum}
+    XMQF   nlvt 6    1.5   1  1  qn            {q_ctl VFG q_sum}
 
     XMQP   p    2    2     3  3  qp            {q_ctl PB VDD}
     XMQH1  p    2    2     1  1  qp            {q_h1 PB VDD}
@@ -67,7 +67,7 @@ set devices {
     XMSA0  n    1    2     2  2  sf            {sum_pg sen_nb VSS}
     XMRLA  n    2    2     1  1  sf:reg        {reg_mir reg_mir VSS}
     XMRLB  n    2    2     1  1  sf:reg        {reg reg_mir VSS}
-    XMSF   nlvt 2    0.5   3  3  sf            {sum_fol VFG SUM}
+    XMSF   nlvt 6    1.5   3  3  sf            {sum_fol VFG SUM}
     XMSC   nlvt 2    0.5   3  3  sf            {sum_ctl sum_cg sum_fol}
     XMSB1  nlvt 10   0.5   1  1  sf            {sum_cg sum_cg sum_cm}
     XMSB2  nlvt 10   0.5   1  1  sf            {sum_cm sum_cm SUM}

@@ -444,9 +444,52 @@ The clean-clone sign-off run with CT at 0.47 pF read the kernels at 3.1 (tt), 15
 the Laplacian on the all -200 mV pattern after the all +200 mV one: the output moves by only
 19 mV, but every tap's current reverses and seven eighths of it goes to DUMP, so the DUMP
 sensor carries its largest step. With CT at 1.06 pF the same corner read 5.9 mV, so the
-faster TIA lets a disturbance through that the slower one filtered. This row was met by the
-first cut and is listed as missed until the cause is found; it was found at the end of the
-work and no attempt on it has been made yet.
+faster TIA lets a disturbance through that the slower one filtered.
+
+Cause. A copy of the kernels deck stopped after that period, with the summing stage's nodes
+saved (build/s9/diag, ff_hot, both drawn cells extracted), showed DUMP rising from 0.465 V to
+0.809 V 40 ns after the pattern, X leaving VOCM by up to 63 mV and OUT swinging 300 mV, still
+ringing at the sampling edge. The eight outer taps carry sign -1, so their currents into DUMP
+reverse towards the side where the DUMP follower turns off. The control node then slews on its
+10 uA PB source alone, and with 2.6 pF (W=L=36) it needed about 50 ns for the 200 mV that the N
+shunt's gate has to rise. The first cut's class-A DUMP follower ran at 62 uA.
+
+Fix. The control-node capacitor went from W=L=36 to W=L=25 (1.25 pF). Same deck: OUT 0.9 mV from
+the ideal at the sampling edge, DUMP peak 0.641 V; W=L=18 gave 0.8 mV and 0.546 V. Ten more PB
+units on the node instead (same capacitor) moved the DUMP level against SUM by the follower's
+current and read 31 mV. With 1.25 pF and the zero resistor at L=5.2 (the zero unchanged) the
+stability bench read the DUMP loop at 43.0 degrees at ff_hot, the centre tap alone at -FS; L=8
+gave 51.0 and L=11 (about 5.5 kOhm, a zero near 23 MHz) 56.4 degrees there. L=11 then read 41.0
+degrees at ss_hot and 36.3 at ss_cold for DUMP at +FS, and pulled the SUM loop at ff_cold to
+41.0 degrees through the ladders; L=8 (a zero near 32 MHz) read 49.7 to 54.7 degrees worst loop
+at ss_cold, ss_hot and ff_cold with the old followers (build/s11, V3 decks). L=8 was kept. With L=11
+the kernels bench read 7.2 mV at ff_hot, 8.1 at ss_hot and 16.3 at ss_cold (build/s10,
+extracted, with the larger followers below); the figures with L=8 are in the README. Closed.
+
+### Offset sigma above 8 mV (element, tt)
+
+Attempt 3. The offset bench's samples, read beside the stage's device table, pointed at the
+level difference between SUM and DUMP: every code +1 sends six sevenths of each tap's current
+to DUMP, and a follower threshold step moves SUM against DUMP across the nine ladders, which
+carries it to OUT at about the RT-to-ladder resistance ratio. The SUM and DUMP followers had 3
+and 2 um2 (W=2 L=0.5 units). The follower unit went to W=6 L=1.5, nine times the area at the
+same W/L, in the SUM and DUMP followers, the replica's follower and the VFG generator in the bias
+block, so SUM and DUMP still sit at VT0. The offset bench at tt, 30 samples, read 13.74 mV before
+and 9.63 mV after on the schematic (build/s9/off_base, build/off_fol in a work tree), and 9.35
+mV against 12.15 mV with both drawn cells extracted (build/s10/offset_tt). The larger followers
+put about 0.15 pF more on SUM, and the SUM loop fell to 39.7 degrees at ff_hot with every code
++1 at -FS. A zero resistor of L=6 instead of L=3.5 on the SUM control node lifted ff_hot to 51.7
+degrees but left ff_cold at 29.6 and ss_cold at 27.7 degrees. The cause was the DUMP loop's
+zero resistor at L=11 (above), which pulls the SUM loop through the ladders: with DUMP at L=8 and
+SUM back at L=3.5 the stability bench read 48.6 (ss_cold, DUMP at +FS) to 53.4 degrees over
+the five corners with the larger followers (build/s11, V5 decks), and 49.7 to 54.7 with a W=4
+L=1 unit (V4 decks); the larger unit was kept for the offset. The element's noise at ff_hot
+rose from 1253 to 1263 uV (extracted, build/s12). Kept; the row stays missed. What is left is
+the summing stage's own table: the N shunt and its copy at 29 uA (about 4 mV each), the P shunt and copy
+(2.5 mV each), the follower bias and its cancel (2.3 and 1.7 mV). A lower W/L for the N pair
+costs the headroom that Attempt 1 ran out of at ss_cold, and taking the follower's bias out
+at SUM, so the N pair idles near the P pair's 12 uA, needs the replica rebuilt; neither was
+tried.
 
 ## sum_stage layout
 

@@ -54,5 +54,8 @@ missed the weighted-sum row at ss_hot, so CT stays at 0.47 pF (design failures, 
 | summing stage | about 3 | 8.7 | sum_stage_offset device table, tt |
 | element | 6 (at most 8) | see the README | offset, tt, 30 samples |
 
-The summing stage's table is led by its SUM follower (3 um2, 4.1 mV), the N shunt and the N copy
-(4.0 and 3.9 mV) and the P pair (2.5 mV each).
+The summing stage's table (first-round netlist) is led by its SUM follower (3 um2, 4.1 mV), the
+N shunt and the N copy (4.0 and 3.9 mV) and the P pair (2.5 mV each). In the element the SUM and
+DUMP followers also set the level difference between SUM and DUMP, which reaches OUT through the
+ladders; with both followers at nine times the area the element's offset went from 12.15 to
+9.35 mV (offset, tt, 30 samples, extracted, build/s10/offset_tt).

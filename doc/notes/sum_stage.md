@@ -141,7 +141,7 @@ sum_stage_offset at tt: each device's DC sensitivity times its Pelgrom sigma (3.
 | all others | | | | under 0.2 each |
 | total | | | | 8.70 |
 
-The follower's share is its threshold moving SUM against VT0 through the 9 kOhm stand-in. In the element the DUMP follower adds the same through the ladders, because the SUM-to-DUMP level difference is what reaches OUT. The N pair's share follows from its transconductance at 29 uA (0.49 mS) through RT.
+This table is from the W=2 L=0.5 follower unit; the unit is now W=6 L=1.5 (nine times the area, same W/L), which puts the follower's share near 1.4 mV by the same sigma law (not rerun). The follower's share is its threshold moving SUM against VT0 through the 9 kOhm stand-in. In the element the DUMP follower adds the same through the ladders, because the SUM-to-DUMP level difference is what reaches OUT. The N pair's share follows from its transconductance at 29 uA (0.49 mS) through RT.
 
 ## Not met
 
