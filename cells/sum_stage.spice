@@ -146,6 +146,6 @@ XCC OUT tia_z sky130_fd_pr__cap_mim_m3_1 W=9 L=9 $ 0.17 pF balances the Miller l
 * TRANSIMPEDANCE
 XRT1 X rt_mid VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
 XRT2 rt_mid OUT VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
-XCT X OUT sky130_fd_pr__cap_mim_m3_1 W=15 L=15 $ 0.47 pF, output pole near 21 MHz at ss_hot; 1.06 pF met the noise row but the kernels then read 39.5 mV at ss_hot
+XCT X OUT sky130_fd_pr__cap_mim_m3_1 W=19 L=19 $ 0.75 pF narrows the noise band; 1.06 pF read 33.9 mV in the kernels at ss_hot, the full-scale step not settled
 
 .ends sum_stage

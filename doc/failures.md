@@ -437,6 +437,16 @@ its three attempts recorded here (the second-round Miller network and CT of 0.75
 filters with CT of 0.9 pF, and CT of 1.06 pF). Closing it needs a quieter TIA first stage and
 SUM shunt pair, not a narrower noise band, because the band and the settling share one pole.
 
+Attempt 4. Part of the ss_hot error with the larger CT was the DUMP slew found at ff_hot (see
+the next entry). With the DUMP control node at 1.25 pF, copies of the extracted decks with CT
+changed read, for CT of 0.75 and 1.06 pF: kernels 8.6 and 33.9 mV at ss_hot (box blur on the all
+-200 mV pattern, the full-scale step not settled at 1.06 pF), 14.5 and 16.7 mV at ss_cold, and
+noise 1100 and 971 uV at ff_hot, against 1263 uV with 0.47 pF (build/s12). With 0.75 pF the
+stability bench read 48.6 to 53.4 degrees worst loop over the five corners, every worst one a
+DUMP loop, with the Miller capacitor left at 0.17 pF; 0.21 pF put the X loop at 46.8 degrees at
+ff_cold (build/s11, W1 and W2 decks). CT is now 0.75 pF (W=L=19). The row stays missed; the
+figures of the drawn CT are in the README.
+
 ### Weighted-sum error at ff_hot (element, extracted)
 
 The clean-clone sign-off run with CT at 0.47 pF read the kernels at 3.1 (tt), 15.0 (ss_cold),
