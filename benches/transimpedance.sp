@@ -30,7 +30,7 @@ Xtap vdd vref vt0_tap 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=2 ad=1.45 as=1.45 pd=1
 Itap vt0_tap 0 {ib}
 Evt0 vt0 0 vt0_tap 0 1
 Ifg vdd vfg_raw 5u
-Xfg vfg_raw vfg_raw vt0 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xfg vfg_raw vfg_raw vt0 0 sky130_fd_pr__nfet_01v8_lvt W=6 L=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xrfg vfg_raw vfg 0 sky130_fd_pr__res_high_po W=0.69 L=13.14
 Xcfg vfg 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 

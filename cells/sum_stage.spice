@@ -141,11 +141,11 @@ XMOA0 tia_pg tia_nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2
 XMON OUT tia_ng VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=10 m=10 $ shunt W/L at a quarter of the area keeps the level-shift pole high
 XMOP OUT tia_pg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=12 m=12
 XRZ tia_z tia_ctl VSS sky130_fd_pr__res_high_po W=0.69 L=22 $ 11 kOhm, its pole with the gain node lies inside the output stage's own Miller loop
-XCC OUT tia_z sky130_fd_pr__cap_mim_m3_1 W=9 L=9 $ 0.17 pF balances the Miller loop at -FS against the TIA loop at +FS on the extracted stage
+XCC OUT tia_z sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 0.21 pF balances the Miller loop at -FS (ff_cold) against the TIA loop at +FS (ss with low R and C), which the larger CT raises
 
 * TRANSIMPEDANCE
 XRT1 X rt_mid VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
 XRT2 rt_mid OUT VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
-XCT X OUT sky130_fd_pr__cap_mim_m3_1 W=19 L=19 $ 0.75 pF narrows the noise band; 1.06 pF read 33.9 mV in the kernels at ss_hot, the full-scale step not settled
+XCT X OUT sky130_fd_pr__cap_mim_m3_1 W=21 L=21 $ 0.88 pF narrows the noise band to meet the noise row at ff_hot; 1.06 pF left the full-scale step unsettled in the kernels at ss_hot
 
 .ends sum_stage

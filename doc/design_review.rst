@@ -338,7 +338,21 @@ was built. Figures are from the block benches (schematic, five corners) unless s
      - The drawn summing stage put 30 to 90 fF of wiring on the TIA's nets and X, so the noise
        bench read 1022 uV at ff_hot extracted, against 928 uV for the same circuit as a
        schematic in tools/noise_budget.py, and the Miller loop lost margin.
-     - Each loop drawn in its own section with local straps, Miller capacitor at 0.17 pF, and
-       CT at 1.06 pF.
-     - noise, every corner, extracted: at most 959 uV. stability, extracted: 49.6 degrees or
-       more. settling at ss_hot rose to 113 ns (missed before and after).
+     - Each loop drawn in its own section with local straps, and the Miller capacitor at
+       0.17 pF. CT went to 1.06 pF for the noise and back, because the kernels then missed the
+       weighted-sum row at ss_hot; it is 0.75 pF since C13.
+     - noise and stability, every corner, extracted: see the README (noise missed at ss_hot
+       and ff_hot, pending).
+   * - C13
+     - After a pattern that reverses the outer taps' currents into DUMP (the Laplacian, all
+       +200 mV to all -200 mV) the DUMP follower turned off and its 2.6 pF control node slewed
+       on 10 uA. DUMP rose 340 mV and the held sum missed by 27.7 mV at ff_hot (extracted).
+     - DUMP control node at 1.25 pF (W=L=25) with its zero resistor at L=8, about 4 kOhm.
+     - kernels and stability, every corner, extracted: see the README.
+   * - C14
+     - A threshold step in the SUM or the DUMP follower moves SUM against DUMP, and the nine
+       ladders carry the difference to OUT: with 3 and 2 um2 it was the element's largest
+       offset share (12.15 mV sigma in all, extracted).
+     - Follower unit W=6 L=1.5, nine times the area at the same W/L, in the SUM, DUMP and
+       replica followers and the bias block's VFG generator.
+     - offset, tt, 30 samples, extracted: 9.35 mV, missed, pending.

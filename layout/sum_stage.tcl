@@ -114,9 +114,9 @@ set devices {
     XMTLA  p    8    2     1  1  tp:load       {tia_a tia_mir VDD}
     XMTLB  p    8    2     1  1  tp:load       {tia_ctl tia_mir VDD}
 
-    XCC    c    9    9     1  1  tr            {OUT tia_z}
+    XCC    c    10   10    1  1  tr            {OUT tia_z}
     XRZ    r    0.69 22    1  1  tr            {tia_ctl tia_z}
-    XCT    c    19   19    1  1  tr            {X OUT}
+    XCT    c    21   21    1  1  tr            {X OUT}
     XRT2   r    0.69 13.14 1  1  tr            {rt_mid OUT}
     XRT1   r    0.69 13.14 1  1  tr            {rt_mid X}
     XRTIA1 r    0.69 13.14 1  1  tr            {tia_sa tia_sm}

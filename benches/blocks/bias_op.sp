@@ -40,7 +40,7 @@ xppcu pcm pb vddp vddp sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 p
 
 * follower unit at 5 uA on VFG, drain at an FVF shunt gate level, against a tap input device at IB
 vfd fd 0 0.65
-xpf fd vfg fs 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpf fd vfg fs 0 sky130_fd_pr__nfet_01v8_lvt W=6 L=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 ipf fs 0 5u
 xpin vddp ref is 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 ipin is 0 4.5u

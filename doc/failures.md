@@ -501,6 +501,20 @@ costs the headroom that Attempt 1 ran out of at ss_cold, and taking the follower
 at SUM, so the N pair idles near the P pair's 12 uA, needs the replica rebuilt; neither was
 tried.
 
+### Loop margins at the crossed corners (element, extracted)
+
+`make crossings` on the revision with CT at 0.75 pF read the stability bench at 53.2 degrees at
+ff_hot_lowv, 41.0 at ss_lowrc (OUT and X at +FS, the TIA loop) and 33.5 at ff_highrc (the
+centre tap alone at -FS, the tap's buffered mirror loop), against 45 (build/crossings). At
+ss_lowrc the low capacitors shrink the Miller capacitor while the larger CT raises the TIA
+loop's feedback factor. CT back at 0.47 pF read 22.0 degrees there (the SUM response at +FS);
+a Miller capacitor of 0.19 pF read 44.5 and 0.21 pF (W=L=10) 47.3 degrees, and 0.21 pF was
+kept. The five corners of the specification then read 46.8 (ff_cold, X at -FS) to 54.1 degrees
+(build/s11, W2 decks). At ff_highrc the tap's mirror drain capacitor at W=L=5.5, 6 and 7 lifted
+the tap's loop to 48.4 degrees but left another pair in the SUM response at 37.4 to 38.5
+degrees with every code +1 at -FS, and the old W=2 L=0.5 follower unit read 40.1 there (the
+SUM response). Not closed: the ff_highrc case stays in signoff/pending.
+
 ## sum_stage layout
 
 ### Resistors extracted as generic poly (layout, LVS)
