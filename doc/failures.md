@@ -442,10 +442,16 @@ the next entry). With the DUMP control node at 1.25 pF, copies of the extracted 
 changed read, for CT of 0.75 and 1.06 pF: kernels 8.6 and 33.9 mV at ss_hot (box blur on the all
 -200 mV pattern, the full-scale step not settled at 1.06 pF), 14.5 and 16.7 mV at ss_cold, and
 noise 1100 and 971 uV at ff_hot, against 1263 uV with 0.47 pF (build/s12). With 0.75 pF the
-stability bench read 48.6 to 53.4 degrees worst loop over the five corners, every worst one a
-DUMP loop, with the Miller capacitor left at 0.17 pF; 0.21 pF put the X loop at 46.8 degrees at
-ff_cold (build/s11, W1 and W2 decks). CT is now 0.75 pF (W=L=19). The row stays missed; the
-figures of the drawn CT are in the README.
+stability bench read 48.6 to 53.4 degrees worst loop over the five corners with the Miller
+capacitor at 0.17 pF (build/s11, W1 decks), but 41.0 at the crossed corner ss_lowrc (see Loop
+margins at the crossed corners), which a 0.21 pF Miller capacitor mends. With 0.21 pF and CT at
+0.75 pF the element read 1038.5 uV at ff_hot and 957.7 at ss_hot, kernels 8.3 (ss_hot), 14.6
+(ss_cold) and 6.0 mV (ff_cold), and settling 88.1 ns at ss_hot (build/s14, extracted). CT at
+W=L=20 and W=L=21 then read 1007 and 978 uV at ff_hot, and W=L=21 (0.88 pF) read the kernels at
+17.4 mV at ss_hot and 15.5 mV at ss_cold, the stability bench at 46.5 (ff_cold, X at -FS) to
+53.8 degrees, and 48.7 degrees at ss_lowrc (build/s14, build/s11 Q decks, build/crossings c21).
+CT is now 0.88 pF (W=L=21) and the Miller capacitor 0.21 pF (W=L=10). The figures of the drawn
+values are in the README.
 
 ### Weighted-sum error at ff_hot (element, extracted)
 
@@ -510,10 +516,13 @@ ss_lowrc the low capacitors shrink the Miller capacitor while the larger CT rais
 loop's feedback factor. CT back at 0.47 pF read 22.0 degrees there (the SUM response at +FS);
 a Miller capacitor of 0.19 pF read 44.5 and 0.21 pF (W=L=10) 47.3 degrees, and 0.21 pF was
 kept. The five corners of the specification then read 46.8 (ff_cold, X at -FS) to 54.1 degrees
-(build/s11, W2 decks). At ff_highrc the tap's mirror drain capacitor at W=L=5.5, 6 and 7 lifted
+(build/s11, W2 decks), and 46.5 to 53.8 with CT at 0.88 pF (Q decks), which reads 48.7 at
+ss_lowrc. The rerun of `make crossings` on the final netlists is in the crossed-corners notes. At ff_highrc the tap's mirror drain capacitor at W=L=5.5, 6 and 7 lifted
 the tap's loop to 48.4 degrees but left another pair in the SUM response at 37.4 to 38.5
 degrees with every code +1 at -FS, and the old W=2 L=0.5 follower unit read 40.1 there (the
-SUM response). Not closed: the ff_highrc case stays in signoff/pending.
+SUM response). The rerun of `make crossings` on the final netlists (CT 0.88 pF, Miller 0.21 pF)
+read 52.0 degrees at ff_hot_lowv, 49.0 at ss_lowrc and 32.8 at ff_highrc, where the SUM response
+with every code +1 at -FS reads 37.1. Not closed: the ff_highrc case stays in signoff/pending.
 
 ## sum_stage layout
 

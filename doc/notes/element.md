@@ -35,9 +35,10 @@ every block as a schematic). The noise bench of the sign-off run reads the whole
 the drawn cells extracted (see the README). In the summing stage the TIA's first stage (tail,
 load pair, mirror lift), the SUM N shunt and its copy, and the SUM level shift with its sink are
 the largest shares. A CT of 1.06 pF met the 1000 uV row at every corner, but the kernels then
-missed the weighted-sum row at ss_hot. With the DUMP control node at 1.25 pF, CT is 0.75 pF, which
-holds the kernels at ss_hot and brings ff_hot from 1263 to about 1100 uV (design failures,
-sum_stage, noise, Attempt 4).
+missed the weighted-sum row at ss_hot. With the DUMP control node at 1.25 pF, CT is 0.88 pF and
+the Miller capacitor 0.21 pF, which hold the kernels at ss_hot and bring ff_hot from 1263 to
+below 1000 uV (design failures, sum_stage, noise, Attempt 4). The table above is from the
+first sign-off revision (CT 0.47 pF) and was not rerun.
 
 ## Settling at ss_hot
 

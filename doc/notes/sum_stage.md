@@ -8,7 +8,7 @@ IAB comes from a replica inside the cell: one follower unit, one N shunt unit fe
 
 The SUM N shunt current is copied 1:1 into node X by a matched device whose drain a regulated cascode holds at the SUM level (a pfet pair at 4 uA drives an lvt cascode, with 0.4 pF on its gate for the low-current end near -FS). The P shunt current is copied by a matched pfet whose cascode has its gate on VSS as well, so both P drains sit at one level (4 to 7 mV apart). Seventeen PB units, through a pfet cascode that holds them near the resting control-node level, return the follower and diode bias at X. Only the signal current then reaches RT.
 
-The TIA is a two-stage amplifier with RT (two res_high_po units W=0.69 L=13.14) and CT (0.75 pF, see the element section below) from X to OUT. The input pair (lvt W=20 L=1, VOCM on the non-inverting side) has one 20 uA tail at the middle of two RT units of degeneration, so the tail noise is common mode and the linear range at X is about 0.25 V. The mirror load's diode is closed through an lvt follower (two units at 5 uA, the density of the output level shifts), which lifts the A-side drain to the level of the gain node, so the load pair sees equal drain voltages. The gain node drives a scaled copy of the sensor pair: two level shifts of 10 uA at half the VFG density (four units each, so the gain node stays low enough for the load pair at ss_cold), the same IAB shift to the output pfet gate with a 0.8 pF bypass, and an output pair of ten nfet and twelve pfet W=2 L=0.5 units (the shunt W/L at a quarter of the area, which keeps the level-shift poles high). The output idles at 27 to 39 uA. Miller compensation is 0.17 pF with 11 kOhm in series. The resistor's pole with the gain node lies inside the output stage's own Miller loop (OUT through CC to the gain node and back through the level shifts), so it is kept small, and CC balances that loop at -FS against the TIA loop at +FS, whose feedback factor the larger CT raises. CT is set by the element's rising step and its noise rather than by the TIA loop. The taps deliver full scale in about 20 ns, and with 0.47 pF X left the first stage's linear range and OUT overshot by 130 mV. CT went from 0.47 to 0.75 pF for the noise row once the DUMP control node was cut from 2.6 to 1.25 pF, because DUMP then no longer slews after a pattern that reverses the taps' currents into DUMP (design failures, sum_stage). Every NB load of the cell sits behind a local RC filter (one RT unit and 0.5 pF), as the TIA tail did in the first cut.
+The TIA is a two-stage amplifier with RT (two res_high_po units W=0.69 L=13.14) and CT (0.88 pF, see the element section below) from X to OUT. The input pair (lvt W=20 L=1, VOCM on the non-inverting side) has one 20 uA tail at the middle of two RT units of degeneration, so the tail noise is common mode and the linear range at X is about 0.25 V. The mirror load's diode is closed through an lvt follower (two units at 5 uA, the density of the output level shifts), which lifts the A-side drain to the level of the gain node, so the load pair sees equal drain voltages. The gain node drives a scaled copy of the sensor pair: two level shifts of 10 uA at half the VFG density (four units each, so the gain node stays low enough for the load pair at ss_cold), the same IAB shift to the output pfet gate with a 0.8 pF bypass, and an output pair of ten nfet and twelve pfet W=2 L=0.5 units (the shunt W/L at a quarter of the area, which keeps the level-shift poles high). The output idles at 27 to 39 uA. Miller compensation is 0.21 pF with 11 kOhm in series. The resistor's pole with the gain node lies inside the output stage's own Miller loop (OUT through CC to the gain node and back through the level shifts), so it is kept small, and CC balances that loop at -FS against the TIA loop at +FS, whose feedback factor the larger CT raises. CT is set by the element's rising step and its noise rather than by the TIA loop. The taps deliver full scale in about 20 ns, and with 0.47 pF X left the first stage's linear range and OUT overshot by 130 mV. CT went from 0.47 to 0.88 pF, and the Miller capacitor from 0.17 to 0.21 pF, for the noise row once the DUMP control node was cut from 2.6 to 1.25 pF, because DUMP then no longer slews after a pattern that reverses the taps' currents into DUMP (design failures, sum_stage). Every NB load of the cell sits behind a local RC filter (one RT unit and 0.5 pF), as the TIA tail did in the first cut.
 
 Scaled copies of a bus unit are written as the unit with m and mult, because a single wide device carries the wrong current in this kit.
 
