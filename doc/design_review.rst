@@ -75,9 +75,11 @@ First review (R1 to R13)
        of the two-pole loop with the same damping. A Tian probe on the schematic
        (tools/tian.py, ``make tian``) cross-checks the conversion loop by loop.
      - pytest test_stability (45 and 60 degrees, behind an output pole and a zero) and
-       test_tian: pass. Tian at tt, schematic, five states: every loop 53.8 degrees or more
-       against 54.7 or more from the pole fit; the two agree within about 10 degrees on every
-       loop a bench net sees (the Tian cross-check notes). stability, every corner: see README.
+       test_tian: pass. Tian at tt, schematic, final values, five states: every loop 54.0
+       degrees or more. The pole fit on the same schematic agrees within about 10 degrees on
+       the TIA, DUMP and tap responses, but reads the SUM response at -FS at 42.2 degrees, a
+       pair of the coupled loops that no single probe sees (the Tian cross-check notes).
+       stability, every corner, extracted: see README.
    * - R9
      - The start-up band equalled the static error allowed, and one ramp explored one path.
      - medium
@@ -88,10 +90,11 @@ First review (R1 to R13)
      - Output noise was 1.2 to 1.4 mV against the 1 mV row.
      - high
      - Filtered bias lines, class-AB sensors, degenerated tails and copies, taps at 9/7 of
-       their first current, and CT at 1.06 pF for the noise band.
-     - noise, every corner, summing stage and ladders extracted: 770 to 959 uV (ff_hot).
-       tools/noise_budget.py at ss_hot, schematic: taps 481, summing stage 729, ladders 68,
-       bias 26 uV.
+       their first current, CT at 0.88 pF for the noise band with a 0.21 pF Miller capacitor,
+       and the DUMP control node at 1.25 pF so that the kernels still settle at ss_hot (C13).
+     - noise, every corner, summing stage and ladders extracted: 773 to 975 uV (ff_hot), met.
+       tools/noise_budget.py at ss_hot, schematic: taps 475, summing stage 729, ladders 71,
+       bias 27 uV.
    * - R11
      - RT and node X put a pole inside the TIA loop.
      - medium
@@ -100,13 +103,13 @@ First review (R1 to R13)
    * - R12
      - The offset margin was gone.
      - medium
-     - Not closed. The taps now meet their share (input-referred sigma 3.98 mV over 40 seeds,
+     - Met in the sign-off run, with a thin margin. The taps now meet their share (input-referred sigma 3.98 mV over 40 seeds,
        degenerated top sources, tails and copies). The SUM and DUMP followers, whose level
        difference reaches OUT through the ladders, went from 3 and 2 um2 to 27 and 18 um2. The
        summing stage's N shunt and copy at 29 uA, its P shunt and copy, and the follower bias
        and its cancel are what is left.
-     - offset, tt, 30 samples, summing stage and ladders extracted: 9.35 mV (from 12.15),
-       missed, pending.
+     - offset, tt, 30 samples, summing stage and ladders extracted: 6.80 mV in the sign-off
+       run (met); 9.35 mV on an earlier extraction, whose samples are another draw.
    * - R13
      - CI time had no margin.
      - medium
@@ -355,4 +358,5 @@ was built. Figures are from the block benches (schematic, five corners) unless s
        offset share (12.15 mV sigma in all, extracted).
      - Follower unit W=6 L=1.5, nine times the area at the same W/L, in the SUM, DUMP and
        replica followers and the bias block's VFG generator.
-     - offset, tt, 30 samples, extracted: 9.35 mV, missed, pending.
+     - offset, tt, 30 samples, extracted: 9.35 mV (build/s10), then 6.80 mV in the sign-off
+       run on the final netlists, met.

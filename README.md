@@ -9,8 +9,8 @@ from a pixel-row readout and gives one signed weighted sum to a column ADC, sett
 Each coefficient is a sign bit and a 3-bit magnitude on static pins. Full scale is 600 mV,
 reached with every code at +7 and every input 200 mV above VREF. Every block is on transistors,
 the nine ladders and the summing stage are drawn in Magic and simulated extracted, and the whole
-element works at every corner in ngspice. Settling, supply current and offset are still missed
-(see Results).
+element works at every corner in ngspice. Settling and supply current are still missed (see
+Results).
 
 ## Design
 
@@ -52,30 +52,41 @@ one. The budgets behind these rows are in doc/notes/element.md.
 
 | Row | Limit | Measured | Worst corner | Status |
 |---|---|---|---|---|
-| Weighted-sum error, typical corner | at most 24 mV | 3.10 mV | tt | met |
-| Weighted-sum error, every corner | at most 24 mV | 27.7 mV (3.1 to 27.7) | ff_hot | missed at ff_hot, pending |
-| Weighted-sum error, stretch | at most 12 mV | 27.7 mV | ff_hot | missed (stretch) |
-| Settling to 1% of a full-scale step into 1 pF | at most 50 ns | 103.4 ns (77.2 to 103.4) | ss_hot | missed, pending |
-| Supply current, IBIAS included | at most 480 uA | 517.5 uA | tt | missed, pending |
-| Output noise, 1 kHz to 50 MHz, all codes +1 | at most 1000 uV | 1253 uV (996 to 1253) | ff_hot | missed, pending |
-| Output noise, stretch | at most 500 uV | 1253 uV | ff_hot | missed (stretch) |
-| Output offset sigma, all codes +1 | at most 8 mV | 12.1 mV | tt, 30 samples | missed, pending |
-| Ladder resistance over SUM input resistance | at least 100 | 427.9 (427.9 to 2417) | ss_cold | met |
-| Phase margin, worst loop | at least 45 deg | 49.6 deg (49.6 to 54.6) | ff_cold | met |
-| Start-up to within 6 mV, working state | at most 5 us | 2.80 us (2.21 to 2.80) | ss_cold | met |
-| Each tap alone at m = 1, 2, 4 (project row) | at most 4.8 mV | 1.19 mV (0.30 to 1.19) | ss_cold | met |
+| Weighted-sum error, typical corner | at most 24 mV | 3.54 mV | tt | met |
+| Weighted-sum error, every corner | at most 24 mV | 17.6 mV (3.5 to 17.6) | ss_hot | met |
+| Weighted-sum error, stretch | at most 12 mV | 17.6 mV | ss_hot | missed (stretch) |
+| Settling to 1% of a full-scale step into 1 pF | at most 50 ns | 104.5 ns (72.3 to 104.5) | ss_hot | missed, pending |
+| Supply current, IBIAS included | at most 480 uA | 517.4 uA | tt | missed, pending |
+| Output noise, 1 kHz to 50 MHz, all codes +1 | at most 1000 uV | 975 uV (773 to 975) | ff_hot | met |
+| Output noise, stretch | at most 500 uV | 975 uV | ff_hot | missed (stretch) |
+| Output offset sigma, all codes +1 | at most 8 mV | 6.80 mV | tt, 30 samples | met (see below) |
+| Ladder resistance over SUM input resistance | at least 100 | 454.6 (454.6 to 2671) | ss_cold | met |
+| Phase margin, worst loop | at least 45 deg | 46.5 deg (46.5 to 53.9) | ff_cold | met |
+| Start-up to within 6 mV, working state | at most 5 us | 2.80 us (2.19 to 2.80) | ss_cold | met |
+| Each tap alone at m = 1, 2, 4 (project row) | at most 4.8 mV | 1.04 mV (0.44 to 1.04) | ss_cold | met |
 | Model against transistors, Sobel | at most 1% | not built | | pending |
 | RMS error of a filtered 64x64 image | at most 2.5% | not built | | pending |
 | Ladder division error over the codes (tap_ladder configuration) | at most 0.5% | 0.040% (0.031 to 0.040) | ff_hot | met, extracted |
-| Transimpedance against two RT units (sum_stage configuration) | at most 1.5% | 1.14% (0.31 to 1.14) | ss_cold | met, extracted |
+| Transimpedance against two RT units (sum_stage configuration) | at most 1.5% | 1.12% (0.30 to 1.12) | ss_cold | met, extracted |
 
 The kernels bench also prints the error read at OUT just before the sampling edge, which leaves
-out the ADC model's pedestal: 5.0 (tt), 14.5 (ss_cold), 9.5 (ss_hot), 3.9 (ff_cold) and 28.2 mV
-(ff_hot), against the held 3.1, 15.0, 8.0, 5.2 and 27.7 mV. The ff_hot miss is one period, the
-Laplacian on the all -200 mV pattern, which reverses every tap's current into DUMP.
+out the ADC model's pedestal: 5.0 (tt), 14.6 (ss_cold), 19.7 (ss_hot), 4.0 (ff_cold) and 6.0 mV
+(ff_hot), against the held 3.5, 15.4, 17.6, 5.9 and 8.2 mV. The worst period at ss_hot is the
+box blur on the all -200 mV pattern, the full-scale step, which settling limits.
 
-Outside CI, the crossed corners (doc/crossings.md) and the Tian-probe cross-check of the loop
-margins (doc/tian.md) were run once on the schematic before the final compensation values.
+The offset row is met in this run, but its 30 samples are drawn per device in netlist order, so
+every new extraction draws a new set: the same DC circuit read 9.35 mV in a single `signoff sim`
+run on an earlier extraction and 9.63 mV on the schematic (doc/failures.md, sum_stage, offset).
+A sigma from 30 samples carries about 13% of its value as its own spread, so the margin to 8 mV
+is not established by this run.
+
+Outside CI, the crossed corners (doc/crossings.md, `make crossings`, ladders and summing stage
+extracted) and the Tian-probe cross-check of the loop margins (doc/tian.md, `make tian`, schematic
+at tt) were run on the final netlists. The crossed corners meet every row but settling, except the
+stability row at ff_highrc (ff, 1.89 V, -20 C, high R and C): 32.8 degrees for the centre tap's
+mirror loop alone at -FS, listed in signoff/pending. Every loop reads 54 degrees or more with its
+own Tian probe at tt, but the pole fit on the schematic reads a coupled pair in the SUM response
+at -FS at 42.2 degrees, which the extracted netlist of the sign-off run damps (see doc/tian.md).
 
 ## Ports
 

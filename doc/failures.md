@@ -500,8 +500,11 @@ zero resistor at L=11 (above), which pulls the SUM loop through the ladders: wit
 SUM back at L=3.5 the stability bench read 48.6 (ss_cold, DUMP at +FS) to 53.4 degrees over
 the five corners with the larger followers (build/s11, V5 decks), and 49.7 to 54.7 with a W=4
 L=1 unit (V4 decks); the larger unit was kept for the offset. The element's noise at ff_hot
-rose from 1253 to 1263 uV (extracted, build/s12). Kept; the row stays missed. What is left is
-the summing stage's own table: the N shunt and its copy at 29 uA (about 4 mV each), the P shunt and copy
+rose from 1253 to 1263 uV (extracted, build/s12). Kept. The clean-clone sign-off run on the
+final netlists read 6.80 mV, which meets the row; its 30 samples are another draw, because the
+mismatch is drawn per device in netlist order and every extraction orders the devices anew, and a
+30-sample sigma has about 13% spread of its own, so the three figures (9.63, 9.35 and 6.80 mV)
+leave the margin to 8 mV unproven. What is left is the summing stage's own table: the N shunt and its copy at 29 uA (about 4 mV each), the P shunt and copy
 (2.5 mV each), the follower bias and its cancel (2.3 and 1.7 mV). A lower W/L for the N pair
 costs the headroom that Attempt 1 ran out of at ss_cold, and taking the follower's bias out
 at SUM, so the N pair idles near the P pair's 12 uA, needs the replica rebuilt; neither was

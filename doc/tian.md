@@ -7,81 +7,87 @@ inside its cell by a Tian probe (a series voltage source and a shunt current sou
 runs), which gives the return ratio itself. The states are those of the stability bench: every
 code +1 at zero, +FS and -FS, and the centre tap alone at +FS and -FS.
 
-This run was made on the schematic before the last compensation values were set: CT was 0.9 pF
-(now 0.47 pF), the output stage's Miller capacitor 0.21 pF (now 0.17 pF) and the tap's mirror
-drain capacitor about 35 fF (now 50 fF). It was not repeated on the final values, whose
-margins come from the stability bench of the sign-off run (see the README).
+This run was made on the final values: CT 0.88 pF, the output stage's Miller capacitor 0.21 pF,
+the DUMP control node 1.25 pF with its zero resistor at L=8, the follower unit W=6 L=1.5 and
+the tap's mirror drain capacitor about 50 fF.
 
 ## Tian probe margins
 
 | Loop | State | Unity gain (MHz) | Phase margin (deg) |
 |---|---|---|---|
-| sum | zero | 32.6 | 74.5 |
-| sum | +FS | 44.3 | 70.0 |
-| sum | -FS | 19.4 | 81.8 |
-| sum | centre tap alone at +FS | 60.3 | 86.3 |
-| sum | centre tap alone at -FS | 52.6 | 89.1 |
-| dump | zero | 22.7 | 95.3 |
-| dump | +FS | 24.4 | 95.3 |
-| dump | -FS | 21.0 | 94.4 |
-| dump | centre tap alone at +FS | 27.8 | 60.0 |
-| dump | centre tap alone at -FS | 14.6 | 67.3 |
-| tia | zero | 31.3 | 59.8 |
-| tia | +FS | 30.2 | 53.8 |
-| tia | -FS | 31.8 | 64.8 |
-| tia | centre tap alone at +FS | 31.1 | 59.2 |
-| tia | centre tap alone at -FS | 31.4 | 60.4 |
-| miller | zero | 113.1 | 66.7 |
-| miller | +FS | 90.4 | 67.0 |
-| miller | -FS | 135.4 | 55.6 |
-| miller | centre tap alone at +FS | 111.2 | 69.1 |
-| miller | centre tap alone at -FS | 115.3 | 64.6 |
+| sum | zero | 32.3 | 72.3 |
+| sum | +FS | 44.3 | 66.5 |
+| sum | -FS | 19.0 | 80.3 |
+| sum | centre tap alone at +FS | 59.0 | 78.8 |
+| sum | centre tap alone at -FS | 51.6 | 82.4 |
+| dump | zero | 63.8 | 79.0 |
+| dump | +FS | 69.7 | 76.8 |
+| dump | -FS | 57.9 | 82.4 |
+| dump | centre tap alone at +FS | 53.0 | 58.1 |
+| dump | centre tap alone at -FS | 26.5 | 63.9 |
+| tia | zero | 31.4 | 60.0 |
+| tia | +FS | 30.4 | 54.0 |
+| tia | -FS | 31.9 | 65.0 |
+| tia | centre tap alone at +FS | 31.2 | 59.4 |
+| tia | centre tap alone at -FS | 31.5 | 60.6 |
+| miller | zero | 114.0 | 66.6 |
+| miller | +FS | 91.1 | 66.9 |
+| miller | -FS | 136.4 | 55.4 |
+| miller | centre tap alone at +FS | 112.1 | 69.0 |
+| miller | centre tap alone at -FS | 116.1 | 64.5 |
 | regulator | zero | 8.6 | 86.9 |
 | regulator | +FS | 8.6 | 87.1 |
-| regulator | -FS | 8.6 | 85.9 |
+| regulator | -FS | 8.6 | 86.0 |
 | regulator | centre tap alone at +FS | 8.6 | 87.0 |
 | regulator | centre tap alone at -FS | 8.6 | 86.9 |
-| lift | zero | 18.2 | 64.4 |
-| lift | +FS | 18.4 | 63.1 |
-| lift | -FS | 18.0 | 65.2 |
-| lift | centre tap alone at +FS | 18.2 | 64.3 |
-| lift | centre tap alone at -FS | 18.2 | 64.6 |
+| lift | zero | 18.2 | 64.5 |
+| lift | +FS | 18.4 | 63.2 |
+| lift | -FS | 18.0 | 65.3 |
+| lift | centre tap alone at +FS | 18.2 | 64.4 |
+| lift | centre tap alone at -FS | 18.2 | 64.7 |
 | replica | zero | 3.9 | 77.1 |
 | replica | +FS | 3.9 | 77.1 |
 | replica | -FS | 3.9 | 77.1 |
 | replica | centre tap alone at +FS | 3.9 | 77.1 |
 | replica | centre tap alone at -FS | 3.9 | 77.1 |
-| tap_a | zero | 18.9 | 74.1 |
+| tap_a | zero | 19.0 | 74.1 |
 | tap_a | +FS | 10.6 | 77.0 |
-| tap_a | -FS | 22.1 | 65.9 |
+| tap_a | -FS | 22.1 | 65.8 |
 | tap_a | centre tap alone at +FS | 10.6 | 77.0 |
-| tap_a | centre tap alone at -FS | 22.2 | 66.3 |
-| tap_b | zero | 18.4 | 72.1 |
+| tap_a | centre tap alone at -FS | 22.2 | 66.1 |
+| tap_b | zero | 18.4 | 72.2 |
 | tap_b | +FS | 23.0 | 71.2 |
 | tap_b | -FS | 10.5 | 74.0 |
 | tap_b | centre tap alone at +FS | 23.0 | 71.2 |
-| tap_b | centre tap alone at -FS | 10.5 | 74.0 |
-| tap_mirror | zero | 46.1 | 69.0 |
-| tap_mirror | +FS | 49.6 | 70.1 |
-| tap_mirror | -FS | 35.2 | 67.9 |
-| tap_mirror | centre tap alone at +FS | 49.6 | 70.1 |
-| tap_mirror | centre tap alone at -FS | 35.2 | 68.0 |
+| tap_b | centre tap alone at -FS | 10.5 | 74.1 |
+| tap_mirror | zero | 34.1 | 74.4 |
+| tap_mirror | +FS | 36.8 | 75.1 |
+| tap_mirror | -FS | 25.9 | 73.8 |
+| tap_mirror | centre tap alone at +FS | 36.8 | 75.1 |
+| tap_mirror | centre tap alone at -FS | 25.9 | 73.8 |
 
 ## Against the pole-fit margins
 
+The pole-fit column is the stability bench at tt on the same schematic (build/s15, `signoff sim
+signoff/vibkernelmac.toml stability --corner tt --schematic`), worst response of each group.
+
 | Loop | Tian, worst state (deg) | Pole-fit response, worst state (deg) |
 |---|---|---|
-| TIA (OUT and X) | 53.8 at +FS | 60.5 (X, -FS) |
-| SUM sensor | 70.0 at +FS | 66.0 (-FS) |
-| DUMP sensor | 60.0 with the centre tap alone at +FS | 54.7 (+FS) |
-| tap local loops and mirror (centre tap output) | 65.9 (loop A, -FS) | 62.3 (-FS) |
-| output stage Miller loop | 55.6 at -FS | no response of its own |
-| regulated cascode, mirror lift, idle replica | 63.1 and above | no response of their own |
+| TIA (OUT and X) | 54.0 at +FS | 60.3 (X, -FS) |
+| SUM sensor | 66.5 at +FS | 42.2 (-FS, a 26.4 MHz pair) |
+| DUMP sensor | 58.1 with the centre tap alone at +FS | 59.0 (zero) |
+| tap local loops and mirror (centre tap output) | 65.8 (loop A, -FS) | 59.8 (zero) |
+| output stage Miller loop | 55.4 at -FS | no response of its own |
+| regulated cascode, mirror lift, idle replica | 63.2 and above | no response of their own |
 
-The two methods agree within about 10 degrees on every loop that a bench net can see, and both
-put every loop above 50 degrees at tt. The pole fit reads the DUMP sensor 5 degrees lower and the
-TIA 7 degrees higher than the probe does, because one closed-loop response carries the poles of
-several loops. The local loops inside the output stage and the summing stage's bias loops have no
-net of their own in the element, so only the probe sees them. At ff_cold the probe found the
-tap's mirror follower loop at 24 degrees before its drain capacitor was added, while the pole fit
-read the same ringing as 21.7 degrees at the centre tap's output.
+Every single loop reads 54 degrees or more with its own probe, and the pole fit agrees within
+about 10 degrees on the TIA, DUMP and tap responses. It does not on the SUM response with every
+code +1 at -FS: the closed-loop response has a 26.4 MHz pair at damping 0.39 (42.2 degrees),
+while the SUM loop's own probe reads 80.3 degrees at 19 MHz in that state. The pair lies between
+the SUM loop's crossover, the taps' mirror loops (25.9 MHz at -FS) and the TIA (31.9 MHz), so it
+belongs to the coupled loops, which a probe that breaks one loop at a time does not see. The
+stability row is judged with the summing stage extracted, where the same bench reads the SUM
+response higher (see the README); the schematic figure is a miss that no row gates, recorded
+here. At ff_cold the probe found the tap's mirror follower loop at 24 degrees before its drain
+capacitor was added, while the pole fit read the same ringing as 21.7 degrees at the centre
+tap's output.

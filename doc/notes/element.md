@@ -24,11 +24,11 @@ stage idle (about 31 uA each side) and its 10 uA level shifts are the items over
 
 | Source | Planned at ss_hot, uV | Measured at ss_hot, uV |
 |---|---|---|
-| nine taps | 680 | 592 |
-| summing stage | 480 | 933 |
-| bias lines | 50 | 32 |
-| ladders | 100 | 88 |
-| total | 850 | 1109 |
+| nine taps | 680 | 475 |
+| summing stage | 480 | 729 |
+| bias lines | 50 | 27 |
+| ladders | 100 | 71 |
+| total | 850 | 874 |
 
 Measured by `make noise-budget` (tools/noise_budget.py, .noise with per-device contributions,
 every block as a schematic). The noise bench of the sign-off run reads the whole element with
@@ -37,8 +37,8 @@ load pair, mirror lift), the SUM N shunt and its copy, and the SUM level shift w
 the largest shares. A CT of 1.06 pF met the 1000 uV row at every corner, but the kernels then
 missed the weighted-sum row at ss_hot. With the DUMP control node at 1.25 pF, CT is 0.88 pF and
 the Miller capacitor 0.21 pF, which hold the kernels at ss_hot and bring ff_hot from 1263 to
-below 1000 uV (design failures, sum_stage, noise, Attempt 4). The table above is from the
-first sign-off revision (CT 0.47 pF) and was not rerun.
+below 1000 uV (design failures, sum_stage, noise, Attempt 4). The table above is from that
+final netlist (CT 0.88 pF), schematic, at ss_hot.
 
 ## Settling at ss_hot
 
