@@ -165,7 +165,10 @@ operating states and converts the worst-damped pole pair to a two-pole phase mar
 
 .ci/run installs the Python packages, runs `make test` (pytest, the layout with Magic's DRC, then
 `signoff run` on signoff/sum_stage.toml, signoff/tap_ladder.toml and signoff/vibkernelmac.toml),
-and prints signoff/pending. The last clean-clone run took 1397 s (about 23 minutes) on 8 cores;
-the element's configuration at five corners with 30 mismatch samples took 730 s and its planted
-fault's rerun 602 s. That run listed the weighted-sum miss at ff_hot as unexpected, and the
-pending list has carried it since.
+and prints signoff/pending. The last clean-clone run (commit 3d78c2a) took 1737 s (about 29
+minutes) on 8 cores with an empty HOME: the element's configuration at five corners with 30
+mismatch samples took 1019 s and its planted fault's rerun 640 s, and the analog configurations
+of the ladder and the summing stage about 1 minute each. It ended SIGNOFF PASS for sum_stage
+and tap_ladder and SIGNOFF OPEN for vibkernelmac, with every open row on the pending list. The
+figures in Results are from that run and from the run before it on the same circuit, which read
+the same values.
