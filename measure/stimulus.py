@@ -106,8 +106,8 @@ def sampler_clock(count):
     return points
 
 
-def write_stimulus(path):
-    periods = schedule()
+def write_stimulus(path, periods=None):
+    periods = schedule() if periods is None else periods
     weights = np.array([period[2] for period in periods])
     offsets = np.array([period[3] for period in periods])
     lines = [
