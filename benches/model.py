@@ -16,6 +16,8 @@ from model.spice import SimulationError, environment, figures, mismatch_header, 
 
 # SWEEPS
 SUM_RANGE = 20e-6        # A into SUM, past the full-scale 16 uA
+# Few sweep points: with the sign-off run's simulator settings every DC point of the summing
+# stage starts with gmin stepping, at about a second a point.
 SUM_STEP = 15e-6         # A, the step for the output pole
 TAP_RANGE = 3e-6         # A into a ladder, past a tap's full-scale current
 HOLD_STEP = 0.05         # V either side of the idle SUM level, for the tap's output conductance
@@ -41,17 +43,21 @@ def one(values, name):
 def blocks(header, netlist, folder, vdd):
     """Simulate every block alone and fit its part of the model."""
     common = dict(HEADER=header, NETLIST=netlist, VDD=vdd)
-    folders, levels, rdeg = [], {}, {}
+    folders, levels, rdeg, currents = [], {}, {}, {}
     for vref in VREF_LEVELS:
         inner = folder / f"vref{vref:.2f}"
         inner.mkdir(exist_ok=True)
-        log = run("stage.sp", inner, "stage", VREF=vref, IFS=SUM_RANGE, ISWEEP=SUM_RANGE / 80, **common)
+        log = run("stage.sp", inner, "stage", VREF=vref, IFS=SUM_RANGE, ISWEEP=SUM_RANGE / 10,
+                  IDUMPSWEEP=SUM_RANGE / 5, **common)
         found = figures(log)
         levels[vref] = one(found, "vsum0"), one(found, "vdump0")
         vsum0 = levels[vref][0]
         log = run("tap.sp", inner, "tap", VREF=vref, VLOW=vref - 0.24, VHIGH=vref + 0.24, VHOLD=vsum0,
                   VHOLDHI=vsum0 + HOLD_STEP, VHOLDLO=vsum0 - HOLD_STEP, **common)
         rdeg[vref] = one(figures(log), "rdeg")
+        if vref == NOMINAL_VREF:
+            currents = dict(taps=9 * one(figures(log), "idd_tap"), stage=one(found, "idd_stage"),
+                            bias=one(found, "idd_bias"))
         folders.append(inner)
     run("stage_dynamic.sp", folder, "stage_dynamic", ISTEP=SUM_STEP, **common)
     stage, residual = fit.stage(folders, VREF_LEVELS, folder, STEPS)
@@ -61,11 +67,11 @@ def blocks(header, netlist, folder, vdd):
     log = run("ladder.sp", folder, "ladder", VSUM=vsum0, VDUMP=vdump0, VSUMHI=vsum0 + PORT_STEP,
               VDUMPHI=vdump0 + PORT_STEP, IFS=TAP_RANGE, ISWEEP=TAP_RANGE / 30, **common)
     ladder = fit.ladder(folder, log)
-    return Element([tap] * 9, ladder, stage), vsum0, residual
+    return Element([tap] * 9, ladder, stage), vsum0, residual, currents
 
 
 def mismatched(header, netlist, folder, element, vsum0):
-    """The element with nine simulated mismatched taps and a mismatched stage, from fixed seeds."""
+    """Nine simulated mismatched taps and the stage's mismatched offset, from fixed seeds."""
     tap = element.taps[0]
     taps = []
     for seed in TAP_SEEDS:
@@ -79,8 +85,7 @@ def mismatched(header, netlist, folder, element, vsum0):
         taps.append(tap.with_mismatch(offset, gain))
     seeded = mismatch_header(header, STAGE_SEED, folder)
     log = run("stage_mismatch.sp", folder, "stage_mismatch", HEADER=seeded, NETLIST=netlist)
-    stage = element.stage.with_offset(one(figures(log), "vout0") - element.stage.offset)
-    return Element(taps, element.ladder, stage)
+    return taps, one(figures(log), "vout0") - element.stage.offset
 
 
 def sobel_sequence():
@@ -113,7 +118,7 @@ def filter_image(element):
 
 def main():
     header, netlist, folder, vdd = environment()
-    nominal, vsum0, residual = blocks(header, netlist, folder, vdd)
+    nominal, vsum0, residual, currents = blocks(header, netlist, folder, vdd)
     tap, ladder, stage = nominal.taps[0], nominal.ladder, nominal.stage
 
     # MODEL AGAINST TRANSISTORS
@@ -124,9 +129,15 @@ def main():
     agreement = worst_disagreement(predicted, measured)
 
     # FILTERED IMAGE
-    element = mismatched(header, netlist, folder, nominal, vsum0)
+    # The row takes the taps' mismatch; the stage's own drawn offset is added in a second,
+    # printed figure, because one draw of it moves the image error by its whole value.
+    taps, stage_offset = mismatched(header, netlist, folder, nominal, vsum0)
+    element = Element(taps, ladder, stage)
     picture, results = filter_image(element)
     image_error = image.rms_error([r["output"] for r in results.values()], [r["ideal"] for r in results.values()])
+    _, with_stage = filter_image(Element(taps, ladder, stage.with_offset(stage_offset)))
+    image_error_stage = image.rms_error([r["output"] for r in with_stage.values()],
+                                        [r["ideal"] for r in with_stage.values()])
 
     # REPORT
     coefficients = tap.coefficients(False)
@@ -137,28 +148,32 @@ def main():
           f"r_dump {stage.r_dump:.2f} Ohm")
     print(f"rt {stage.rt / 1e3:.4f} kOhm, rt/rdeg {stage.rt / tap.rdeg:.5f} (2/9 = 0.22222), "
           f"offset {stage.offset * 1e3:.3f} mV, tau {stage.tau * 1e9:.2f} ns, fit residual {residual * 1e3:.3f} mV")
+    print("supply by block at idle: " + ", ".join(f"{name} {value * 1e6:.1f} uA" for name, value in currents.items())
+          + f", total {sum(currents.values()) * 1e6:.1f} uA (bias with IBIAS)")
     for index, period in enumerate(periods):
         print(f"{period[1]:>14}: transistors {measured[index] * 1e3:+8.2f} mV, model {predicted[index] * 1e3:+8.2f} mV, "
               f"ideal {ideal(codes[index], pins[index]) * 1e3:+8.2f} mV")
     print("mismatched taps (offset, gain): " + ", ".join(
         f"{(t.current(0.0, False) - tap.current(0.0, False)) * 1e9:+.1f} nA {(t.gm / tap.gm - 1) * 100:+.2f}%"
         for t in element.taps))
-    print(f"mismatched stage offset {(element.stage.offset - stage.offset) * 1e3:+.2f} mV")
+    print(f"mismatched stage offset {stage_offset * 1e3:+.2f} mV")
     for kernel, result in results.items():
         error = np.sqrt(np.mean((result["output"] - result["ideal"]) ** 2))
         print(f"image {kernel}: RMS error {error * 1e3:.2f} mV, noise {result['noise'] * 1e6:.0f} uV")
     print(f"model_noise_uv = {nominal.noise_rms([MAX_CODE] * 9) * 1e6:.1f}")
     print(f"sobel_agreement_pct = {agreement:.4f}")
+    print(f"image_error_stage_pct = {image_error_stage / FULL_SCALE * 100:.4f}")
     print(f"image_error_pct = {image_error / FULL_SCALE * 100:.4f}")
 
     # RUN RECORD
     record = dict(rdeg=tap.rdeg, gm=tap.gm, n_body=tap.n_body, g_out=tap.g_out, tap_vref=tap.vref.tolist(),
                   tap_positive=tap.positive.tolist(), tap_negative=tap.negative.tolist(),
                   ladder_ratio=ladder.ratio.tolist(), ladder_r_out=ladder.r_out.tolist(),
-                  rt=stage.rt, offset=stage.offset, r_sum=stage.r_sum, tau=stage.tau,
+                  idd=currents, rt=stage.rt, offset=stage.offset, r_sum=stage.r_sum, tau=stage.tau,
                   periods=[p[1] for p in periods], measured=measured.tolist(), predicted=predicted.tolist(),
                   model_noise=nominal.noise_rms([MAX_CODE] * 9),
-                  sobel_agreement_pct=agreement, image_error_pct=image_error / FULL_SCALE * 100)
+                  sobel_agreement_pct=agreement, image_error_pct=image_error / FULL_SCALE * 100,
+                  stage_mismatch_offset=stage_offset, image_error_stage_pct=image_error_stage / FULL_SCALE * 100)
     (folder / "model.json").write_text(json.dumps(record, indent=1))
     sweep = np.linspace(-0.2, 0.2, 81)
     centre = np.zeros((sweep.size, 9))

@@ -6,13 +6,15 @@ vibkernelmac model: the summing stage alone, transfer and input resistances at o
 .include @ROOT@/benches/parts/testbench.spice
 
 * SUPPLIES
+* The bias block and IBIAS have their own source, so the block's current reads alone.
 Vdd vdd 0 {vdd}
+Vddbias vddbias 0 {vdd}
 Vref vref 0 @VREF@
 
 * BIAS
-Xibias ibias_source vdd bias_source
+Xibias ibias_source vddbias bias_source
 Vibias ibias_source ibias 0
-Xbias vdd 0 ibias vref pb pbc nb nbc vfg bias
+Xbias vddbias 0 ibias vref pb pbc nb nbc vfg bias
 
 * DUT
 * SUM and DUMP are fed by current sources, as by the ladders' high output resistance.
@@ -42,14 +44,18 @@ let vdump0 = v(dump)
 let vout0 = v(out) - v(vocm)
 echo "vsum0 = $&vsum0"
 echo "vdump0 = $&vdump0"
+let idd_stage = -i(vdd)
+let idd_bias = -i(vddbias)
 echo "vout0 = $&vout0"
+echo "idd_stage = $&idd_stage"
+echo "idd_bias = $&idd_bias"
 
 * TRANSFER AND SUM INPUT RESISTANCE
 dc isum -@IFS@ @IFS@ @ISWEEP@
 wrdata stage_sum.txt v(out) v(vocm) v(sum) v(dump)
 
 * DUMP INPUT RESISTANCE
-dc idump -@IFS@ @IFS@ @ISWEEP@
+dc idump -@IFS@ @IFS@ @IDUMPSWEEP@
 wrdata stage_dump.txt v(out) v(vocm) v(sum) v(dump)
 
 .endc

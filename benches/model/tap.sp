@@ -6,13 +6,15 @@ vibkernelmac model: one tap alone, V-I transfer of both signs, output conductanc
 .include @ROOT@/benches/parts/testbench.spice
 
 * SUPPLIES
+* The bias block and IBIAS have their own source, so the block's current reads alone.
 Vdd vdd 0 {vdd}
+Vddbias vddbias 0 {vdd}
 Vref vref 0 @VREF@
 
 * BIAS
-Xibias ibias_source vdd bias_source
+Xibias ibias_source vddbias bias_source
 Vibias ibias_source ibias 0
-Xbias vdd 0 ibias vref pb pbc nb nbc vfg bias
+Xbias vddbias 0 ibias vref pb pbc nb nbc vfg bias
 
 * DUT
 * IOUT is held at the summing stage's idle SUM level; Hsense reads its current as a voltage.
@@ -42,10 +44,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* RDEG
+* RDEG AND SUPPLY CURRENT
 op
 let rdeg = 0.1/(-i(vrdeg))
+let idd_tap = -i(vdd)
 echo "rdeg = $&rdeg"
+echo "idd_tap = $&idd_tap"
 
 * TRANSFER, BOTH SIGNS, OUTPUT AT THE SUM LEVEL AND 50 MV EITHER SIDE
 dc vin @VLOW@ @VHIGH@ 0.01
