@@ -32,6 +32,7 @@ STAGE_SEED = 1001
 # SOBEL SEQUENCE
 PATH = dict(column=28, start=42, count=12)
 PIN_LEAD = 1.5e-9            # pins and OUT read just before the ADC opens
+CODES = list(range(-MAX_CODE, MAX_CODE + 1))
 
 
 def one(values, name):
@@ -160,6 +161,22 @@ def main():
     for kernel, result in results.items():
         error = np.sqrt(np.mean((result["output"] - result["ideal"]) ** 2))
         print(f"image {kernel}: RMS error {error * 1e3:.2f} mV, noise {result['noise'] * 1e6:.0f} uV")
+    sweep = np.linspace(-0.2, 0.2, 81)
+    centre = np.zeros((sweep.size, 9))
+    centre[:, 4] = sweep
+    code_outputs = np.array([nominal.output(image.single(4, code), centre) for code in CODES])
+    gains, deviations = [], []
+    for code, outputs in zip(CODES, code_outputs):
+        expected = ideal(image.single(4, code), centre)
+        if code:
+            slope = np.polyfit(sweep, outputs, 1)[0]
+            gains.append(f"{code:+d} {(slope / (code / MAX_CODE / 3) - 1) * 100:+.2f}%")
+        deviations.append(np.max(np.abs(outputs - expected)))
+    print("centre tap alone, gain error by code: " + ", ".join(gains))
+    print(f"centre tap alone, worst |OUT - ideal| over every code and input: {max(deviations) * 1e3:.2f} mV")
+    density = nominal.noise_density([MAX_CODE] * 9)
+    print("output noise density, every code +7: " + ", ".join(
+        f"{f:.0e} Hz {np.interp(f, stage.frequency, density) * 1e9:.0f} nV/rtHz" for f in (1e3, 1e4, 1e5, 1e6, 1e7, 3e7)))
     print(f"model_noise_uv = {nominal.noise_rms([MAX_CODE] * 9) * 1e6:.1f}")
     print(f"sobel_agreement_pct = {agreement:.4f}")
     print(f"image_error_stage_pct = {image_error_stage / FULL_SCALE * 100:.4f}")
@@ -175,10 +192,7 @@ def main():
                   sobel_agreement_pct=agreement, image_error_pct=image_error / FULL_SCALE * 100,
                   stage_mismatch_offset=stage_offset, image_error_stage_pct=image_error_stage / FULL_SCALE * 100)
     (folder / "model.json").write_text(json.dumps(record, indent=1))
-    sweep = np.linspace(-0.2, 0.2, 81)
-    centre = np.zeros((sweep.size, 9))
-    centre[:, 4] = sweep
-    np.savez(folder / "image.npz", transfer_x=sweep,
+    np.savez(folder / "image.npz", transfer_x=sweep, transfer_codes=np.array(CODES), transfer_by_code=code_outputs,
              transfer_box=nominal.output([MAX_CODE] * 9, np.repeat(sweep[:, None], 9, axis=1)),
              transfer_centre_pos=nominal.output(image.single(4, MAX_CODE), centre),
              transfer_centre_neg=nominal.output(image.single(4, -MAX_CODE), centre), picture=picture, **{f"{k}_output": r["output"] for k, r in results.items()},

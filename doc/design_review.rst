@@ -25,6 +25,7 @@ First review (R1 to R13)
      - RT and RDEG from one res_high_po unit, RT = 2 units and RDEG = 9 (W=0.69 L=13.14 since
        the revision). The deep n-well body tie was not needed for the typical row.
      - tap_vi_dc, five corners, schematic: n_body 1.164 to 1.171 (1.167 in the gain constant).
+       model, five corners, signoff: n_body 1.165 to 1.173 and rt/rdeg 0.2204 to 0.2217.
        kernels, sum_error_typical: see README.
    * - R2
      - A 1 uA level shift could not drive the matched tail gates.

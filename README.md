@@ -9,8 +9,9 @@ from a pixel-row readout and gives one signed weighted sum to a column ADC, sett
 Each coefficient is a sign bit and a 3-bit magnitude on static pins. Full scale is 600 mV,
 reached with every code at +7 and every input 200 mV above VREF. Every block is on transistors,
 the nine ladders and the summing stage are drawn in Magic and simulated extracted, and the whole
-element works at every corner in ngspice. Settling and supply current are still missed (see
-Results).
+element works at every corner in ngspice. A Python model fitted from the blocks at each corner
+agrees with the transistors and filters a test image, and the datasheet (doc/datasheet.md)
+gives every figure by corner. Settling and supply current are still missed (see Results).
 
 ## Design
 
@@ -64,10 +65,14 @@ one. The budgets behind these rows are in doc/notes/element.md.
 | Phase margin, worst loop | at least 45 deg | 46.5 deg (46.5 to 53.9) | ff_cold | met |
 | Start-up to within 6 mV, working state | at most 5 us | 2.80 us (2.19 to 2.80) | ss_cold | met |
 | Each tap alone at m = 1, 2, 4 (project row) | at most 4.8 mV | 1.04 mV (0.44 to 1.04) | ss_cold | met |
-| Model against transistors, Sobel | at most 1% | not built | | pending |
-| RMS error of a filtered 64x64 image | at most 2.5% | not built | | pending |
+| Model against transistors, Sobel | at most 1% | 0.46% (0.17 to 0.46) | ss_cold | met, model |
+| RMS error of a filtered 64x64 image | at most 2.5% | 0.56% (0.34 to 0.56) | ss_cold | met, model |
+| The same with the summing stage's drawn offset (project row) | at most 2.5% | 3.18% (2.18 to 3.18) | ss_cold | missed, pending |
 | Ladder division error over the codes (tap_ladder configuration) | at most 0.5% | 0.040% (0.031 to 0.040) | ff_hot | met, extracted |
 | Transimpedance against two RT units (sum_stage configuration) | at most 1.5% | 1.12% (0.30 to 1.12) | ss_cold | met, extracted |
+
+Every figure by corner, with min, typ and max, the block currents, the settling of both steps and
+the model's records, is in the datasheet (doc/datasheet.md).
 
 The kernels bench also prints the error read at OUT just before the sampling edge, which leaves
 out the ADC model's pedestal: 5.0 (tt), 14.6 (ss_cold), 19.7 (ss_hot), 4.0 (ff_cold) and 6.0 mV
@@ -79,6 +84,19 @@ every new extraction draws a new set: the same DC circuit read 9.35 mV in a sing
 run on an earlier extraction and 9.63 mV on the schematic (doc/failures.md, sum_stage, offset).
 A sigma from 30 samples carries about 13% of its value as its own spread, so the margin to 8 mV
 is not established by this run.
+
+The two model rows come from the command bench `model` (benches/model.py, doc/notes/model.md).
+At each corner it runs the tap, the ladder and the summing stage alone through the sign-off
+header and netlist, fits the transfer function's terms (the tap's polynomial with n_body, the
+ladder ratio per code, the SUM and DUMP input resistances, rt, the offset, the output pole and
+the noise densities), runs the whole element on 12 windows of the test image with Sobel x and
+then Sobel y, and compares the two at OUT before the ADC opens. It then filters a seeded 64x64
+image with the four kernels through the model, with its noise and with nine taps drawn from
+mismatch runs at fixed seeds. The summing stage's own drawn offset (+15.3 mV at tt, seed 1001,
+against the offset row's sigma of 6.80 mV) takes the image error to 3.18%, which is kept as a
+project row on the pending list. The second planted circuit fault
+(tests/faults/rdeg_unit_left_out.patch, one RDEG unit of every tap left out) moves the model's
+n_body from 1.166 to 1.039 and is caught by the image error row (2.72 to 2.98%).
 
 Outside CI, the crossed corners (doc/crossings.md, `make crossings`, ladders and summing stage
 extracted) and the Tian-probe cross-check of the loop margins (doc/tian.md, `make tian`, schematic
@@ -107,6 +125,7 @@ at -FS at 42.2 degrees, which the extracted netlist of the sign-off run damps (s
     make test          # what CI runs: pytest, the layout, then signoff run on every configuration in signoff/
     make layout        # build/layout/tap_ladder.gds and sum_stage.gds from layout/*.tcl, with Magic's DRC
     make layout-png    # doc/tap_ladder.png and doc/sum_stage.png (needs $PYTHON_EXE with klayout)
+    make plots         # the datasheet's plots in doc/plots/, from its own model and settling runs
     make crossings     # outside CI: block benches and element rows at the crossed corners, into doc/crossings.md
     make tian          # outside CI: Tian-probe margins of every loop at tt on the schematic
     make noise-budget  # outside CI: the element's output noise by block at ss_hot, from .noise
@@ -142,8 +161,7 @@ ladder script) is caught by LVS.
 ## Pending list
 
 signoff/pending holds every row of the specification that is not met yet, with its measured
-value, and every part that is not built yet (the model, the datasheet and the second circuit
-fault). CI prints it. A row is removed as soon as its item passes, because signoff fails a
+value, and every part that is not built yet. CI prints it. A row is removed as soon as its item passes, because signoff fails a
 pending row under which nothing fails.
 
 ## Testbench

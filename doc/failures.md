@@ -636,6 +636,44 @@ and rt_mid 7 ns, tia_a and tia_mir 2 ns, the output gate nets 2 ns). The lifted 
 capacitor XCTA at 0.5 pF instead of 1 pF gave 89.2 / 83.3 ns, which is a change to the first
 stage and was not made here.
 
+## Model
+
+### Offset and gain off at ss_cold (model against transistors)
+
+The first model, with every block run at VREF = 1.0 V, disagreed with the transistors by 1.19%
+of full scale at ss_cold (7.1 mV on the Sobel x window at row 48), about 3.6 mV of offset and
+1.8% of gain. The testbench's VREF follower gives 0.951 V at ss_cold, and VFG is made from VREF,
+so SUM sat at 0.299 V in the element against 0.342 V in the stage's own run, and the taps' idle
+current moved with it. Attempt 2 ran the taps at VREF 0.90, 1.00 and 1.10 V and read 3.61%,
+because at ss_cold and VREF 0.90 V the tap leaves its range at x = -0.21 V (VIN 0.69 V) and
+that point pulled the cubic. Attempt 3 runs the taps and the stage's static sweeps at 0.94,
+1.00 and 1.06 V and fits over +-0.21 V: 0.47% at ss_cold (dev runs on the tt extraction).
+
+### Model noise short of the element's (tt)
+
+The first noise model read 679 uV against 833 uV from `make noise-budget` (tt, schematic). It
+weighted the taps at m = 1, while every code +1 in the specification's terms is m = 7 on the
+pins, and it took the stage's noise with SUM and DUMP unloaded. With m = 7, the stage's noise and
+transimpedances measured with 0, 80 and 160 uS between SUM and DUMP, and each tap's DUMP share
+carried to OUT with its phase, it reads 835 uV.
+
+### Stage sweeps at a second a point in the sign-off run (every corner)
+
+Run by signoff, the simulator reads a .spiceinit with the HSPICE compatibility mode, and every
+DC point of the extracted summing stage then starts with gmin stepping. A 161-point sweep took
+5 minutes against 8 s outside the run, and the model bench 18 minutes a corner. The stage's
+sweeps now take 21 and 11 points, which the cubic fits do not need more than.
+
+### Image error with the stage's drawn offset (every corner)
+
+The summing stage's offset drawn at the fixed seed 1001 is +15.3 mV at tt, about 2.2 times the
+offset row's sigma of 6.80 mV, and it adds to every pixel of every kernel. With it the filtered
+image reads 2.18 to 3.18% of full scale against 2.5%, and without it (the locked row, which
+takes the taps' mismatch) 0.34 to 0.56% (dev runs on the tt extraction). The stricter figure is
+kept as the project row image_error_stage_offset and listed as pending. No change was tried for
+it: the stage's offset belongs to the offset row, met at 6.80 mV, and a seed is never chosen by
+its result.
+
 ## Testbench
 
 ### ADC sampler off near mid-supply (ss_cold)
