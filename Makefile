@@ -29,8 +29,9 @@ layout:
 	grep -q "^drc errors: 0$$" build/layout/sum_stage.log
 
 layout-png: layout
-	$(PYTHON_EXE) layout/plot.py build/layout/tap_ladder.gds doc/tap_ladder.png
-	$(PYTHON_EXE) layout/plot.py build/layout/sum_stage.gds doc/sum_stage.png
+	mkdir -p doc/plots
+	$(PYTHON_EXE) layout/plot.py build/layout/tap_ladder.gds doc/plots/tap_ladder.png
+	$(PYTHON_EXE) layout/plot.py build/layout/sum_stage.gds doc/plots/sum_stage.png
 
 # Outside CI: block benches at the crossed corners, and Tian probes on the schematic.
 crossings: layout

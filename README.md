@@ -106,7 +106,7 @@ at -FS at 42.2 degrees, which the extracted netlist of the sign-off run damps (s
     make sim           # the kernels bench at tt, with its table of results
     make test          # what CI runs: pytest, the layout, then signoff run on every configuration in signoff/
     make layout        # build/layout/tap_ladder.gds and sum_stage.gds from layout/*.tcl, with Magic's DRC
-    make layout-png    # doc/tap_ladder.png and doc/sum_stage.png (needs $PYTHON_EXE with klayout)
+    make layout-png    # doc/plots/tap_ladder.png and sum_stage.png (needs $PYTHON_EXE with klayout)
     make crossings     # outside CI: block benches and element rows at the crossed corners, into doc/crossings.md
     make tian          # outside CI: Tian-probe margins of every loop at tt on the schematic
     make noise-budget  # outside CI: the element's output noise by block at ss_hot, from .noise
@@ -130,7 +130,7 @@ signoff/tap_ladder.toml (division error over the codes, at most 0.5%) and signof
 (tests/faults/ladder_msb_outputs_exchanged.patch, the MSB's SUM and DUMP halves exchanged in the
 ladder script) is caught by LVS.
 
-![tap_ladder](doc/tap_ladder.png)
+![tap_ladder](doc/plots/tap_ladder.png)
 
 ## Tools
 

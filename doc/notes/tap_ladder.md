@@ -41,7 +41,7 @@ Notes on the figures:
 
 ## Layout
 
-The cell is drawn by layout/tap_ladder.tcl from the kit's Magic generators (`make layout` writes build/layout/tap_ladder.gds, `make layout-png` the picture doc/tap_ladder.png). The 16 units sit in one row at a 3.5 um pitch with a dummy unit at each end. Every pair of halves is mirrored about the row centre, so each 2R leg, the termination and the two series units share one centroid:
+The cell is drawn by layout/tap_ladder.tcl from the kit's Magic generators (`make layout` writes build/layout/tap_ladder.gds, `make layout-png` the picture doc/plots/tap_ladder.png). The 16 units sit in one row at a 3.5 um pitch with a dummy unit at each end. Every pair of halves is mirrored about the row centre, so each 2R leg, the termination and the two series units share one centroid:
 
 | Position | 1 to 8 | 9 to 16 |
 |---|---|---|
