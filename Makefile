@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff stimulus layout layout-png crossings tian noise-budget
+.PHONY: sim test pytest signoff stimulus layout layout-png plots crossings tian noise-budget
 
 sim: layout
 	signoff sim signoff/vibkernelmac.toml kernels --corner tt
@@ -32,6 +32,28 @@ layout-png: layout
 	mkdir -p doc/plots
 	$(PYTHON_EXE) layout/plot.py build/layout/tap_ladder.gds doc/plots/tap_ladder.png
 	$(PYTHON_EXE) layout/plot.py build/layout/sum_stage.gds doc/plots/sum_stage.png
+
+# Datasheet plots. A missed row makes signoff sim exit 1 (as settling does at ss_hot), so each
+# run is judged instead by whether its spec/values.csv holds a value for every row it ran.
+PLOT_CORNERS := tt ss_cold ff_hot
+PLOT_RUNS := $(PLOT_CORNERS:%=model_%) settling_ss_hot
+
+plots: layout-png
+	mkdir -p build/plots
+	for corner in $(PLOT_CORNERS); do \
+		signoff sim signoff/vibkernelmac.toml model --corner $$corner -j 1 --out build/plots/model_$$corner \
+			> build/plots/model_$$corner.log 2>&1 & \
+	done; \
+	signoff sim signoff/vibkernelmac.toml settling --corner ss_hot -j 1 --out build/plots/settling_ss_hot \
+		> build/plots/settling_ss_hot.log 2>&1 & \
+	wait
+	@for run in $(PLOT_RUNS); do \
+		tail -n 3 build/plots/$$run.log; \
+		awk -F, 'NR > 1 { rows++; if ($$3 == "") empty++ } END { exit !(rows && !empty) }' \
+			build/plots/$$run/spec/values.csv || { echo "plots: $$run left a row unmeasured, see build/plots/$$run.log"; exit 1; }; \
+	done
+	python3 tools/plots.py --model $(foreach corner,$(PLOT_CORNERS),$(corner)=build/plots/model_$(corner)/spec/model/$(corner)) \
+		--settling ss_hot=build/plots/settling_ss_hot/spec/settling/ss_hot --out doc/plots
 
 # Outside CI: block benches at the crossed corners, and Tian probes on the schematic.
 crossings: layout

@@ -107,6 +107,7 @@ at -FS at 42.2 degrees, which the extracted netlist of the sign-off run damps (s
     make test          # what CI runs: pytest, the layout, then signoff run on every configuration in signoff/
     make layout        # build/layout/tap_ladder.gds and sum_stage.gds from layout/*.tcl, with Magic's DRC
     make layout-png    # doc/plots/tap_ladder.png and sum_stage.png (needs $PYTHON_EXE with klayout)
+    make plots         # outside CI: model runs at tt, ss_cold and ff_hot, settling at ss_hot, then doc/plots/*.png
     make crossings     # outside CI: block benches and element rows at the crossed corners, into doc/crossings.md
     make tian          # outside CI: Tian-probe margins of every loop at tt on the schematic
     make noise-budget  # outside CI: the element's output noise by block at ss_hot, from .noise
