@@ -158,15 +158,20 @@ def write_tap(folder, vref, coefficients, conductance=4e-7, step=0.05):
                                            "inoise_spectrum": np.full(FREQUENCY.size, 1e-7)})
 
 
-def test_tap_fit_recovers_gm_n_body_and_output_conductance(tmp_path):
-    gm = 2.0 / (N_BODY * RDEG)
+def tap_runs(root, coefficients):
+    """Tap runs at every VREF level, each with the same polynomial."""
     folders = []
     for level in LEVELS:
-        folder = tmp_path / f"vref{level:.2f}"
+        folder = root / f"vref{level:.2f}"
         folder.mkdir()
-        write_tap(folder, level, [-5e-9, gm, -6e-7, 2e-6])
+        write_tap(folder, level, coefficients)
         folders.append(folder)
-    tap = fit.tap(folders, list(LEVELS), RDEG, 0.05)
+    return folders
+
+
+def test_tap_fit_recovers_gm_n_body_and_output_conductance(tmp_path):
+    gm = 2.0 / (N_BODY * RDEG)
+    tap = fit.tap(tap_runs(tmp_path, [-5e-9, gm, -6e-7, 2e-6]), list(LEVELS), RDEG, 0.05)
     assert tap.gm == pytest.approx(gm, rel=1e-6)
     assert tap.n_body == pytest.approx(N_BODY, rel=1e-6)
     assert tap.g_out == pytest.approx(4e-7, rel=1e-6)
@@ -175,14 +180,8 @@ def test_tap_fit_recovers_gm_n_body_and_output_conductance(tmp_path):
 
 def test_tap_fit_refuses_a_sign_slip(tmp_path):
     gm = 2.0 / (N_BODY * RDEG)
-    folders = []
-    for level in LEVELS:
-        folder = tmp_path / f"vref{level:.2f}"
-        folder.mkdir()
-        write_tap(folder, level, [0.0, -gm, 0.0, 0.0])
-        folders.append(folder)
     with pytest.raises(fit.FitError):
-        fit.tap(folders, list(LEVELS), RDEG, 0.05)
+        fit.tap(tap_runs(tmp_path, [0.0, -gm, 0.0, 0.0]), list(LEVELS), RDEG, 0.05)
 
 
 def test_missing_simulation_result_fails(tmp_path):

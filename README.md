@@ -156,7 +156,7 @@ ladder script) is caught by LVS.
 - signoff, the project's sign-off command. Only its last line SIGNOFF PASS means signed off.
   SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 - ngspice 45 and the SKY130 PDK under $PDK_ROOT (sky130A).
-- Python 3.11 with numpy, scipy, pytest and matplotlib (requirements.txt; .ci/run installs them).
+- Python 3.11 with numpy, scipy, pytest, matplotlib and pillow (requirements.txt; .ci/run installs them).
 
 ## Pending list
 
@@ -183,10 +183,10 @@ operating states and converts the worst-damped pole pair to a two-pole phase mar
 
 .ci/run installs the Python packages, runs `make test` (pytest, the layout with Magic's DRC, then
 `signoff run` on signoff/sum_stage.toml, signoff/tap_ladder.toml and signoff/vibkernelmac.toml),
-and prints signoff/pending. The last clean-clone run (commit 3d78c2a) took 1737 s (about 29
+and prints signoff/pending. The last clean-clone run (commit 70ca2ea) took 2140 s (about 36
 minutes) on 8 cores with an empty HOME: the element's configuration at five corners with 30
-mismatch samples took 1019 s and its planted fault's rerun 640 s, and the analog configurations
-of the ladder and the summing stage about 1 minute each. It ended SIGNOFF PASS for sum_stage
-and tap_ladder and SIGNOFF OPEN for vibkernelmac, with every open row on the pending list. The
-figures in Results are from that run and from the run before it on the same circuit, which read
-the same values.
+mismatch samples and the model bench took 1255 s and its two planted faults' reruns 829 s, and
+the analog configurations of the ladder and the summing stage about 1 minute each. It ended
+SIGNOFF PASS for sum_stage and tap_ladder and SIGNOFF OPEN for vibkernelmac, with every open
+row on the pending list. The model bench, about 7 minutes a corner, takes the run past the
+30 minutes aimed at. The figures in Results and in the datasheet are from that run.

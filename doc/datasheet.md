@@ -34,7 +34,7 @@ corners and is left with the body factor n (1.165 to 1.173 over the corners).
 
 Min, typ and max are over the five corners of the specification (tt; ss at 1.71 V with high R
 and C at -20 and 85 C; ff at 1.89 V with low R and C at -20 and 85 C), typ being tt. Every
-figure is from the sign-off run of commit 70ca2ea on a clean clone (`.ci/run`), with the nine
+figure is from the clean-clone sign-off run named in the README (section CI), with the nine
 ladders and the summing stage extracted from their layouts and the taps and the bias block as
 schematics, unless the run column names another. "model" is the command bench `model` of that
 run, which fits the element's model from its blocks at each corner (doc/notes/model.md).
