@@ -183,10 +183,11 @@ operating states and converts the worst-damped pole pair to a two-pole phase mar
 
 .ci/run installs the Python packages, runs `make test` (pytest, the layout with Magic's DRC, then
 `signoff run` on signoff/sum_stage.toml, signoff/tap_ladder.toml and signoff/vibkernelmac.toml),
-and prints signoff/pending. The last clean-clone run (commit 70ca2ea) took 2140 s (about 36
-minutes) on 8 cores with an empty HOME: the element's configuration at five corners with 30
-mismatch samples and the model bench took 1255 s and its two planted faults' reruns 829 s, and
-the analog configurations of the ladder and the summing stage about 1 minute each. It ended
-SIGNOFF PASS for sum_stage and tap_ladder and SIGNOFF OPEN for vibkernelmac, with every open
-row on the pending list. The model bench, about 7 minutes a corner, takes the run past the
-30 minutes aimed at. The figures in Results and in the datasheet are from that run.
+and prints signoff/pending. The last clean-clone run (commit 123bdce, with an empty HOME) exited
+0 in 2585 s on 8 cores: 80 pytest cases passed, sum_stage and tap_ladder ended SIGNOFF PASS,
+and vibkernelmac SIGNOFF OPEN with every open row on the pending list (its spec check 1711 s
+with 30 mismatch samples and the model bench, its two planted faults' reruns 792 s). For most of
+its spec check that run shared the machine with three other model-bench runs. The run before
+it, on commit 70ca2ea with the same circuit and benches, took 2140 s (spec 1255 s, faults 829 s)
+and read the same figures. The model bench, about 7 minutes a corner, takes the run past the 30
+minutes aimed at. The figures in Results and in the datasheet are from these runs.
