@@ -8,15 +8,22 @@ LEVEL_WINDOW = 40e-9     # final level: mean over the last 40 ns before the next
 BAND = 0.01              # of the step
 
 
-def step_settling(table, node, start, stop, previous):
-    """Settling time of one step and the step's size."""
+def step_band(table, node, start, stop, previous):
+    """Final level, the 1% band either side of it, the step's size and its settling time."""
     before = mean(table, node, previous - LEVEL_WINDOW, previous)
     final = mean(table, node, stop - LEVEL_WINDOW, stop)
     step = final - before
     if abs(step) < 1e-3:
         raise WaveformError(f"{node} did not move at {start:.3g} s ({step * 1e3:.2f} mV)")
+    band = BAND * abs(step)
     scale = next(iter(table.values()))
-    return settle_time(scale, table[node], start, final, BAND * abs(step), stop), step
+    return final, band, step, settle_time(scale, table[node], start, final, band, stop)
+
+
+def step_settling(table, node, start, stop, previous):
+    """Settling time of one step and the step's size."""
+    _, _, step, time = step_band(table, node, start, stop, previous)
+    return time, step
 
 
 def main():

@@ -13,8 +13,7 @@ from PIL import Image
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from measure import settling
-from measure.settle import settle_time
-from measure.waveform import WaveformError, mean, read_table
+from measure.waveform import WaveformError, read_table
 from model.element import BAND, MAX_CODE, band_power, ideal
 from model.image import KERNELS, single
 
@@ -141,13 +140,10 @@ def transfer_ideal(x, codes, centre_only):
 
 def step_band(table, node, start, previous, stop):
     """Final level, the 1% band either side of it, the step and its settling time, as the settling bench reads them."""
-    final = mean(table, node, stop - settling.LEVEL_WINDOW, stop)
-    step = final - mean(table, node, previous - settling.LEVEL_WINDOW, previous)
-    if abs(step) < 1e-3:
-        raise PlotError(f"{node} did not move at {start * 1e6:.2f} us ({step * 1e3:.2f} mV)")
-    band = settling.BAND * abs(step)
-    scale = next(iter(table.values()))
-    return final, band, step, settle_time(scale, table[node], start, final, band, stop)
+    try:
+        return settling.step_band(table, node, start, stop, previous)
+    except WaveformError as error:
+        raise PlotError(str(error)) from error
 
 
 def in_band(frequency, density):
