@@ -11,13 +11,11 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from measure import stimulus
 from measure.waveform import WaveformError, at, read_table
 from model import fit, image
-from model.element import FULL_SCALE, MAX_CODE, NOMINAL_VREF, Element, ideal, worst_disagreement
+from model.element import FULL_SCALE, MAX_CODE, NOMINAL_VREF, Element, band_power, ideal, worst_disagreement
 from model.spice import SimulationError, environment, figures, mismatch_header, run
 
 # SWEEPS
 SUM_RANGE = 20e-6        # A into SUM, past the full-scale 16 uA
-# Few sweep points: with the sign-off run's simulator settings every DC point of the summing
-# stage starts with gmin stepping, at about a second a point.
 SUM_STEP = 15e-6         # A, the step for the output pole
 TAP_RANGE = 3e-6         # A into a ladder, past a tap's full-scale current
 HOLD_STEP = 0.05         # V either side of the idle SUM level, for the tap's output conductance
@@ -48,6 +46,9 @@ def blocks(header, netlist, folder, vdd):
     for vref in VREF_LEVELS:
         inner = folder / f"vref{vref:.2f}"
         inner.mkdir(exist_ok=True)
+
+        # Few sweep points: with the sign-off run's simulator settings every DC point of the
+        # summing stage starts with gmin stepping, at about a second a point.
         log = run("stage.sp", inner, "stage", VREF=vref, IFS=SUM_RANGE, ISWEEP=SUM_RANGE / 10,
                   IDUMPSWEEP=SUM_RANGE / 5, **common)
         found = figures(log)
@@ -55,9 +56,10 @@ def blocks(header, netlist, folder, vdd):
         vsum0 = levels[vref][0]
         log = run("tap.sp", inner, "tap", VREF=vref, VLOW=vref - 0.24, VHIGH=vref + 0.24, VHOLD=vsum0,
                   VHOLDHI=vsum0 + HOLD_STEP, VHOLDLO=vsum0 - HOLD_STEP, **common)
-        rdeg[vref] = one(figures(log), "rdeg")
+        tap_found = figures(log)
+        rdeg[vref] = one(tap_found, "rdeg")
         if vref == NOMINAL_VREF:
-            currents = dict(taps=9 * one(figures(log), "idd_tap"), stage=one(found, "idd_stage"),
+            currents = dict(taps=9 * one(tap_found, "idd_tap"), stage=one(found, "idd_stage"),
                             bias=one(found, "idd_bias"))
         folders.append(inner)
     run("stage_dynamic.sp", folder, "stage_dynamic", ISTEP=SUM_STEP, **common)
@@ -136,9 +138,10 @@ def main():
     element = Element(taps, ladder, stage)
     picture, results = filter_image(element)
     image_error = image.rms_error([r["output"] for r in results.values()], [r["ideal"] for r in results.values()])
-    _, with_stage = filter_image(Element(taps, ladder, stage.with_offset(stage_offset)))
-    image_error_stage = image.rms_error([r["output"] for r in with_stage.values()],
-                                        [r["ideal"] for r in with_stage.values()])
+    offset_element = Element(taps, ladder, stage.with_offset(stage_offset))
+    image_error_stage = image.rms_error(
+        [image.filtered(offset_element, picture, image.KERNELS[kernel], r["noise"]) for kernel, r in results.items()],
+        [r["ideal"] for r in results.values()])
 
     # REPORT
     coefficients = tap.coefficients(False)
@@ -175,9 +178,10 @@ def main():
     print("centre tap alone, gain error by code: " + ", ".join(gains))
     print(f"centre tap alone, worst |OUT - ideal| over every code and input: {max(deviations) * 1e3:.2f} mV")
     density = nominal.noise_density([MAX_CODE] * 9)
+    noise = np.sqrt(band_power(stage.frequency, density))
     print("output noise density, every code +7: " + ", ".join(
         f"{f:.0e} Hz {np.interp(f, stage.frequency, density) * 1e9:.0f} nV/rtHz" for f in (1e3, 1e4, 1e5, 1e6, 1e7, 3e7)))
-    print(f"model_noise_uv = {nominal.noise_rms([MAX_CODE] * 9) * 1e6:.1f}")
+    print(f"model_noise_uv = {noise * 1e6:.1f}")
     print(f"sobel_agreement_pct = {agreement:.4f}")
     print(f"image_error_stage_pct = {image_error_stage / FULL_SCALE * 100:.4f}")
     print(f"image_error_pct = {image_error / FULL_SCALE * 100:.4f}")
@@ -188,16 +192,17 @@ def main():
                   ladder_ratio=ladder.ratio.tolist(), ladder_r_out=ladder.r_out.tolist(),
                   idd=currents, rt=stage.rt, offset=stage.offset, r_sum=stage.r_sum, tau=stage.tau,
                   periods=[p[1] for p in periods], measured=measured.tolist(), predicted=predicted.tolist(),
-                  model_noise=nominal.noise_rms([MAX_CODE] * 9),
+                  model_noise=noise,
                   sobel_agreement_pct=agreement, image_error_pct=image_error / FULL_SCALE * 100,
                   stage_mismatch_offset=stage_offset, image_error_stage_pct=image_error_stage / FULL_SCALE * 100)
     (folder / "model.json").write_text(json.dumps(record, indent=1))
     np.savez(folder / "image.npz", transfer_x=sweep, transfer_codes=np.array(CODES), transfer_by_code=code_outputs,
              transfer_box=nominal.output([MAX_CODE] * 9, np.repeat(sweep[:, None], 9, axis=1)),
-             transfer_centre_pos=nominal.output(image.single(4, MAX_CODE), centre),
-             transfer_centre_neg=nominal.output(image.single(4, -MAX_CODE), centre), picture=picture, **{f"{k}_output": r["output"] for k, r in results.items()},
+             transfer_centre_pos=code_outputs[CODES.index(MAX_CODE)],
+             transfer_centre_neg=code_outputs[CODES.index(-MAX_CODE)], picture=picture,
+             **{f"{k}_output": r["output"] for k, r in results.items()},
              **{f"{k}_ideal": r["ideal"] for k, r in results.items()},
-             frequency=stage.frequency, noise_density=nominal.noise_density([MAX_CODE] * 9))
+             frequency=stage.frequency, noise_density=density)
 
 
 if __name__ == "__main__":

@@ -62,7 +62,7 @@ def convolve(image, codes):
     return GAIN / MAX_CODE * total
 
 
-def scan_path(image, column=36, start=20, count=12):
+def scan_path(image, column, start, count):
     """Windows down one column, one row a clock, as a column readout presents them."""
     return [image[r:r + 3, column:column + 3].ravel() for r in range(start, start + count)]
 
