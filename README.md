@@ -183,11 +183,11 @@ operating states and converts the worst-damped pole pair to a two-pole phase mar
 
 .ci/run installs the Python packages, runs `make test` (pytest, the layout with Magic's DRC, then
 `signoff run` on signoff/sum_stage.toml, signoff/tap_ladder.toml and signoff/vibkernelmac.toml),
-and prints signoff/pending. The last clean-clone run (commit 123bdce, with an empty HOME) exited
-0 in 2585 s on 8 cores: 80 pytest cases passed, sum_stage and tap_ladder ended SIGNOFF PASS,
-and vibkernelmac SIGNOFF OPEN with every open row on the pending list (its spec check 1711 s
-with 30 mismatch samples and the model bench, its two planted faults' reruns 792 s). For most of
-its spec check that run shared the machine with three other model-bench runs. The run before
-it, on commit 70ca2ea with the same circuit and benches, took 2140 s (spec 1255 s, faults 829 s)
-and read the same figures. The model bench, about 7 minutes a corner, takes the run past the 30
-minutes aimed at. The figures in Results and in the datasheet are from these runs.
+and prints signoff/pending. The last clean-clone run (commit ad1963c, with an empty HOME) exited
+0 in 1965 s on 8 cores: 80 pytest cases passed, sum_stage and tap_ladder ended SIGNOFF PASS,
+and vibkernelmac SIGNOFF OPEN with every open row on the pending list (its spec check 1169 s
+with 30 mismatch samples and the model bench, its two planted faults' reruns 715 s). The runs
+before it on 123bdce (2585 s, on a machine shared with three other model-bench runs) and on
+70ca2ea (2140 s) read the same figures. The model bench, about 7 minutes a corner, takes the
+run past the 30 minutes aimed at. The figures in Results and in the datasheet are from these
+runs.
