@@ -43,7 +43,9 @@ def lagrange(levels, at):
 
 @dataclass
 class Tap:
-    """IOUT = i_sign(x), x = VIN - VREF, with the output held at the idle SUM level.
+    """IOUT = i_sign(x), x = VIN - VREF, the current out of IOUT into the ladder, with the output
+    held at the idle SUM level. A positive weight (SGN low, VIN on the B gate) sinks current for
+    x > 0, so gm, the positive sign's slope, is negative.
 
     The polynomials are measured at a few VREF levels and carried between them, because the
     tap's idle current and n_body move with the input common mode.
@@ -51,8 +53,8 @@ class Tap:
 
     rdeg: float                 # ohm, nine res_high_po units
     vref: np.ndarray            # V, levels at which the tap was run
-    positive: np.ndarray        # (levels, degree + 1) polynomial in x, lowest order first, A (SGN low)
-    negative: np.ndarray        # the same with SGN high
+    positive: np.ndarray        # (levels, degree + 1) polynomial in x, lowest order first, SGN low
+    negative: np.ndarray        # the same with SGN high (VIN on the A gate)
     g_out: float                # S, output conductance at IOUT
     frequency: np.ndarray       # Hz
     noise: np.ndarray           # A/sqrt(Hz) into IOUT at x = 0, VREF = 1.0 V
@@ -66,8 +68,8 @@ class Tap:
 
     @property
     def n_body(self):
-        """Gm = 2/(n RDEG) for the pair, both halves reaching IOUT."""
-        return 2.0 / (self.gm * self.rdeg)
+        """|Gm| = 2/(n RDEG) for the pair, both halves reaching IOUT."""
+        return 2.0 / (abs(self.gm) * self.rdeg)
 
     def current(self, x, negative, vref=NOMINAL_VREF):
         return np.where(negative, polynomial.polyval(x, self.coefficients(True, vref)),

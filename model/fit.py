@@ -49,8 +49,8 @@ def tap(folders, levels, rdeg, hold_step):
             _, high = _sweep(folder, f"tap_{sign}_hi.txt", "i(vmeas)", vref)
             _, low = _sweep(folder, f"tap_{sign}_lo.txt", "i(vmeas)", vref)
             conductance.append(-np.mean((high - low)[inside]) / (2 * hold_step))
-        if fits["pos"][-1][1] <= 0 or fits["neg"][-1][1] >= 0:
-            raise FitError("tap slopes have the wrong signs: SGN low must give a rising IOUT")
+        if fits["pos"][-1][1] >= 0 or fits["neg"][-1][1] <= 0:
+            raise FitError("tap slopes have the wrong signs: SGN low must give a falling IOUT (a sinking tap)")
     nominal = folders[list(levels).index(NOMINAL_VREF)]
     spectrum = read_table(nominal / "tap_noise.txt")
     return Tap(rdeg, np.array(levels), np.array(fits["pos"]), np.array(fits["neg"]), float(np.mean(conductance)),

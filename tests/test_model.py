@@ -25,16 +25,19 @@ def write_table(path, columns):
 
 
 def ideal_element(rt=RT, sign=1.0, tap_noise=0.0, stage_noise=0.0):
-    """An element with exact parts: Gm = 2/(n RDEG), ratio m/8, RT, no offset or loading."""
+    """An element with exact parts: Gm = 2/(n RDEG), ratio m/8, RT, no offset or loading.
+
+    A positive weight sinks its tap's current, and the stage inverts: OUT - VOCM = -RT I(SUM).
+    """
     gm = 2.0 / (N_BODY * RDEG)
-    tap = Tap(RDEG, LEVELS, np.tile([0.0, sign * gm, 0.0, 0.0], (3, 1)), np.tile([0.0, -gm, 0.0, 0.0], (3, 1)),
+    tap = Tap(RDEG, LEVELS, np.tile([0.0, -sign * gm, 0.0, 0.0], (3, 1)), np.tile([0.0, gm, 0.0, 0.0], (3, 1)),
               0.0, FREQUENCY, np.full(FREQUENCY.size, tap_noise))
     ratio = np.arange(8) / 8.0
     ladder = Ladder(ratio, 1.0 - ratio, np.full(8, 20e3), np.zeros((8, 2, 2)), FREQUENCY,
                     np.zeros((8, FREQUENCY.size)))
     flat = np.tile([0.0, 0.0, 0.0, 0.0], (3, 1))
-    transfer = np.tile([0.0, rt, 0.0, 0.0], (3, 1))
-    z = np.full((3, FREQUENCY.size), rt, dtype=complex)
+    transfer = np.tile([0.0, -rt, 0.0, 0.0], (3, 1))
+    z = np.full((3, FREQUENCY.size), -rt, dtype=complex)
     stage = Stage(LEVELS, transfer, flat, flat, 10e-9, np.array([0.0, 80e-6, 160e-6]), FREQUENCY,
                   np.full((3, FREQUENCY.size), stage_noise), z, np.zeros_like(z))
     return Element([tap] * 9, ladder, stage)
@@ -46,7 +49,7 @@ def test_ideal_element_gives_the_coded_sum():
     element = ideal_element()
     x = np.array([0.2, -0.1, 0.05, 0.0, 0.2, -0.2, 0.1, 0.15, -0.05])
     for codes in image.KERNELS.values():
-        # RT (m/8) 2x/(n RDEG) with RT = (4/21) n RDEG is (1/3)(m/7) x
+        # -RT (m/8) (-2x/(n RDEG)) with RT = (4/21) n RDEG is (1/3)(m/7) x
         assert element.output(codes, x) == pytest.approx(ideal(codes, x), rel=1e-9)
 
 
@@ -170,18 +173,20 @@ def tap_runs(root, coefficients):
 
 
 def test_tap_fit_recovers_gm_n_body_and_output_conductance(tmp_path):
-    gm = 2.0 / (N_BODY * RDEG)
-    tap = fit.tap(tap_runs(tmp_path, [-5e-9, gm, -6e-7, 2e-6]), list(LEVELS), RDEG, 0.05)
+    # SGN low sinks: the positive sign's slope is -2/(n RDEG)
+    gm = -2.0 / (N_BODY * RDEG)
+    tap = fit.tap(tap_runs(tmp_path, [-5e-9, gm, -6e-7, -2e-6]), list(LEVELS), RDEG, 0.05)
     assert tap.gm == pytest.approx(gm, rel=1e-6)
     assert tap.n_body == pytest.approx(N_BODY, rel=1e-6)
     assert tap.g_out == pytest.approx(4e-7, rel=1e-6)
-    assert tap.current(0.1, True) == pytest.approx(-5e-9 - gm * 0.1 - 6e-7 * 0.01 - 2e-6 * 0.001, rel=1e-6)
+    assert tap.current(0.1, True) == pytest.approx(-5e-9 - gm * 0.1 - 6e-7 * 0.01 + 2e-6 * 0.001, rel=1e-6)
 
 
 def test_tap_fit_refuses_a_sign_slip(tmp_path):
+    # a tap that sources current for a positive weight, as before the polarity swap was exchanged
     gm = 2.0 / (N_BODY * RDEG)
     with pytest.raises(fit.FitError):
-        fit.tap(tap_runs(tmp_path, [0.0, -gm, 0.0, 0.0]), list(LEVELS), RDEG, 0.05)
+        fit.tap(tap_runs(tmp_path, [0.0, gm, 0.0, 0.0]), list(LEVELS), RDEG, 0.05)
 
 
 def test_missing_simulation_result_fails(tmp_path):
@@ -194,8 +199,8 @@ def test_missing_simulation_result_fails(tmp_path):
 def test_garbled_simulation_result_fails(tmp_path):
     folder = tmp_path / "vref1.00"
     folder.mkdir()
-    write_tap(folder, 1.0, [0.0, 30e-6, 0.0, 0.0])
-    (folder / "tap_pos.txt").write_text("v-sweep i(vmeas)\n0.76 -6.5e-06\n0.77 nan-ish\n0.78 -6.2e-06\n")
+    write_tap(folder, 1.0, [0.0, -30e-6, 0.0, 0.0])
+    (folder / "tap_pos.txt").write_text("v-sweep i(vmeas)\n0.76 6.5e-06\n0.77 nan-ish\n0.78 6.2e-06\n")
     with pytest.raises(WaveformError):
         fit.tap([folder], [1.0], RDEG, 0.05)
 

@@ -33,6 +33,8 @@ XREP vddb vref vt0r 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=2 ad=1.45 as=1.45 pd=10.
 Irep vt0r 0 {ib}
 Evt0 vt0 0 vt0r 0 1
 Vhold vt0 hold 0
+* i(vmeas) is the current out of IOUT: SGN low (a positive weight) sinks above VREF, so gm_us
+* is negative and gm_us_neg positive.
 Vmeas iout hold 0
 
 * RDEG REPLICA

@@ -47,7 +47,8 @@ save v(xdut.zca) v(xdut.zcb)
 * margin of the equivalent two-pole loop. No peaking reads as 65.5 degrees, its lower bound.
 let worst_pm = 90
 * The ladder spans about 25 to 60 kOhm over its swing, VT0 - 0.15 to VT0 + 0.35 V, so the
-* larger stand-ins are run only where IOUT stays inside that range.
+* larger stand-ins are run only where IOUT stays inside that range: with SGN low the tap sinks
+* above VREF and sources below it, so 50 kOhm runs at VIN = 0.8 V, where IOUT rises.
 foreach state 1 2 3 4 5 6
   set rl = 25k
   set vi = 0.8
@@ -63,7 +64,7 @@ foreach state 1 2 3 4 5 6
   end
   if $state = 5
     set rl = 50k
-    set vi = 1.2
+    set vi = 0.8
   end
   if $state = 6
     set rl = 80k

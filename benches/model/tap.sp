@@ -18,6 +18,7 @@ Xbias vddbias 0 ibias vref pb pbc nb nbc vfg bias
 
 * DUT
 * IOUT is held at the summing stage's idle SUM level; Hsense reads its current as a voltage.
+* i(vmeas) is the current out of IOUT: SGN low (a positive weight) sinks above VREF.
 Vin vin 0 dc @VREF@ ac 1
 Vsgn sgn 0 0
 Xdut vdd 0 vref vin sgn iout pb pbc nb nbc tap_vi
