@@ -23,12 +23,13 @@ Vpixel_supply pixel_supply 0 {vdd}
 Vpixel_step pixel_step 0 dc 0 ac 0
 
 * PROBES
-* One AC source at a time: current into SUM, DUMP, OUT and the TIA's input node X, and every
-* pixel gate, read at the centre tap's output for its local loops.
+* One AC source at a time: current into SUM, DUMP, OUT and the SUM follower's control node
+* sum_ctl (read at the same node), and every pixel gate, read at the centre tap's output for its
+* local loops.
 Iprobe_sum 0 xdut.sum dc 0 ac 0
 Iprobe_dump 0 xdut.dump dc 0 ac 0
 Iprobe_out 0 out dc 0 ac 0
-Iprobe_x 0 xdut.xsum.x dc 0 ac 0
+Iprobe_ctl 0 xdut.xsum.sum_ctl dc 0 ac 0
 
 .control
 set num_threads=1
@@ -71,10 +72,10 @@ foreach state 1 2 3 4 5
   wrdata loop_{$state}_out.txt v(out)
   alter @iprobe_out[acmag] = 0
 
-  alter @iprobe_x[acmag] = 1
+  alter @iprobe_ctl[acmag] = 1
   ac dec 20 10k 5g
-  wrdata loop_{$state}_x.txt v(xdut.xsum.x)
-  alter @iprobe_x[acmag] = 0
+  wrdata loop_{$state}_sum_ctl.txt v(xdut.xsum.sum_ctl)
+  alter @iprobe_ctl[acmag] = 0
 
   alter @vpixel_step[acmag] = 1
   ac dec 20 10k 5g

@@ -33,7 +33,7 @@ Rbias_out pixel_supply ibias 10meg
 Vpixel_step pixel_step 0 0.1
 
 * HELD NODES
-.ic v(out)={vdd*held} v(hold)={vdd*held} v(xdut.xsum.sum_gate)={vdd*held} v(xdut.xsum.dump_gate)={vdd*held}
+.ic v(out)={vdd*held} v(hold)={vdd*held} v(xdut.xsum.sum_ctl)={vdd*held} v(xdut.xsum.dump_gate)={vdd*held}
 
 .control
 set num_threads=1

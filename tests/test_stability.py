@@ -61,7 +61,7 @@ def test_known_damping_to_margin_points():
 
 
 def write_response(path, response):
-    rows = [" frequency v(x) v(x)"] + [f"{f:.8e} {r.real:.8e} {r.imag:.8e}"
+    rows = [" frequency v(xdut.xsum.sum_ctl) v(xdut.xsum.sum_ctl)"] + [f"{f:.8e} {r.real:.8e} {r.imag:.8e}"
                                         for f, r in zip(FREQUENCY, response)]
     path.write_text("\n".join(rows) + "\n")
 
@@ -70,7 +70,7 @@ def write_response(path, response):
 def test_worst_of_several_responses_in_either_order(tmp_path, monkeypatch, capsys, order):
     for index, margin in enumerate(order):
         loop = two_pole_loop(margin)(S)
-        write_response(tmp_path / f"loop_state_{index}.txt", loop / (1 + loop))
+        write_response(tmp_path / f"loop_{index + 1}_sum_ctl.txt", loop / (1 + loop))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     stability.main()
     figure = [line for line in capsys.readouterr().out.splitlines() if line.startswith("phase_margin_deg")]

@@ -176,8 +176,9 @@ low-threshold nfet and pfet, because an nfet_01v8 and pfet_01v8 gate is off near
 
 The kernels bench runs box blur, Sobel x and y and a Laplacian on eleven patterns, each tap alone
 at +7 and -7 on four patterns, and each tap alone at m = 1, 2 and 4, 144 periods of 100 ns. The
-stability bench fits the closed-loop responses at SUM, DUMP, OUT, node X and a tap output in five
-operating states and converts the worst-damped pole pair to a two-pole phase margin.
+stability bench fits the closed-loop responses at SUM, DUMP, OUT, the SUM follower's control node
+(sum_ctl) and a tap output in five operating states and converts the worst-damped pole pair to a
+two-pole phase margin.
 
 ## CI
 
