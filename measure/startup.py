@@ -1,5 +1,5 @@
 from measure.kernels import ideal_sum
-from measure.settle import settle_time
+from measure.settling import settle_time
 from measure.waveform import mean, read_table, run_dir, run_post
 
 BAND = 6e-3

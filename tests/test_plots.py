@@ -5,7 +5,7 @@ import sys
 import numpy as np
 import pytest
 
-from measure.settle import settle_time
+from measure.settling import settle_time
 from measure.waveform import read_table
 from tools import plots
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.settle import settle_time
+from measure.settling import settle_time
 from measure.waveform import WaveformError
 
 TAU = 5e-9
