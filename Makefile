@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff stimulus layout layout-png plots crossings tian noise-budget
+.PHONY: sim test pytest signoff stimulus layout layout-png plots crossings tian noise-budget offset100
 
 sim: layout
 	signoff sim signoff/vibkernelmac.toml kernels --corner tt
@@ -64,3 +64,16 @@ tian:
 
 noise-budget:
 	python3 tools/noise_budget.py --corner ss_hot
+
+# Outside CI: the offset row with 100 mismatch samples at tt, against the 30 of sign-off, to
+# establish its margin. A missed row makes signoff sim exit 1, so the figure's place is printed
+# either way and the exit status kept.
+OFFSET_SAMPLES := 100
+OFFSET_JOBS ?= $(shell nproc)
+
+offset100: layout
+	@status=0; \
+	signoff sim signoff/vibkernelmac.toml offset --corner tt --samples $(OFFSET_SAMPLES) -j $(OFFSET_JOBS) \
+		--out build/offset100 || status=$$?; \
+	echo "offset100: sigma over $(OFFSET_SAMPLES) samples in build/offset100/spec/table.md (values.csv beside it)"; \
+	exit $$status

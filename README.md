@@ -129,6 +129,7 @@ at -FS at 42.2 degrees, which the extracted netlist of the sign-off run damps (s
     make crossings     # outside CI: block benches and element rows at the crossed corners, into doc/crossings.md
     make tian          # outside CI: Tian-probe margins of every loop at tt on the schematic
     make noise-budget  # outside CI: the element's output noise by block at ss_hot, from .noise
+    make offset100     # outside CI: the offset row with 100 mismatch samples at tt, into build/offset100
 
 `make stimulus` writes benches/parts/kernels_stimulus.spice again from measure/stimulus.py; a
 pytest fails when the committed file is stale. Block design benches run outside sign-off with
