@@ -66,14 +66,14 @@ XRT48 rt4_7 SUM VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
 XCT OUT SUM sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 
 * REST SINK
-XMK1 SUM sink_g sink_s1 VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRK1 sink_s1 VSS VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
-XMK2 SUM sink_g sink_s2 VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRK2 sink_s2 VSS VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
-XMK3 SUM sink_g sink_s3 VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRK3 sink_s3 VSS VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
-XMK4 SUM sink_g sink_s4 VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRK4 sink_s4 VSS VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
+XMK1 SUM sink_g sink_s1 VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRK1 sink_s1 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=54.3
+XMK2 SUM sink_g sink_s2 VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRK2 sink_s2 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=54.3
+XMK3 SUM sink_g sink_s3 VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRK3 sink_s3 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=54.3
+XMK4 SUM sink_g sink_s4 VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRK4 sink_s4 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=54.3
 
 * REST REPLICA
 XMRF rep_ctl VFG rep_sum VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -90,8 +90,8 @@ XRR5 rr4 rr5 VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
 XRR6 rr5 rr6 VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
 XRR7 rr6 rr7 VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
 XRR8 rr7 rep_sum VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
-XMRK rep_sum sink_r rep_s VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRRK rep_s VSS VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
+XMRK rep_sum sink_r rep_s VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRRK rep_s VSS VSS sky130_fd_pr__res_high_po W=2.85 L=54.3
 
 * REST CONTROL
 * Sets the sink so that the replica output sits at VOCM; its offset reaches OUT one to one.
@@ -101,7 +101,7 @@ XMVLA vo_d vo_d VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 
 XMVLB sink_r vo_d VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMVT vo_t sen_nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
 XCKR sink_r VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
-XRKF sink_r sink_g VSS sky130_fd_pr__res_high_po W=0.35 L=368
+XRKF sink_r sink_g VSS sky130_fd_pr__res_high_po W=0.69 L=100
 XCKF sink_g VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * DUMP FOLLOWER (second build)
