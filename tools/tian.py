@@ -23,14 +23,10 @@ STATE_PARAMS = {1: "dv_all=0", 2: "dv_all=0.2", 3: "dv_all=-0.2", 4: "dv_all=0.2
 # to the probe's far side, so every forward path out of the net passes through the probe. A port
 # net is read under its name in the element.
 LOOPS = {
-    "sum": {"cell": "sum_stage", "path": "xdut.xsum", "net": "sum_ctl", "devices": ["XMSL", "XMSM"]},
+    "sum": {"cell": "sum_stage", "path": "xdut.xsum", "net": "sum_ctl", "devices": ["XMOP", "XCAB"]},
     "dump": {"cell": "sum_stage", "path": "xdut.xsum", "net": "dump_ctl", "devices": ["XMDL", "XMDM"]},
-    "tia": {"cell": "sum_stage", "path": "xdut.xsum", "net": "OUT", "devices": ["XRT2", "XCT"],
-            "outer": "out"},
-    "miller": {"cell": "sum_stage", "path": "xdut.xsum", "net": "OUT", "devices": ["XCC"], "outer": "out"},
-    "regulator": {"cell": "sum_stage", "path": "xdut.xsum", "net": "reg", "devices": ["XMCC"]},
-    "lift": {"cell": "sum_stage", "path": "xdut.xsum", "net": "tia_a", "devices": ["XMTF"]},
     "replica": {"cell": "sum_stage", "path": "xdut.xsum", "net": "AB", "devices": ["XMQAB"]},
+    "rest": {"cell": "sum_stage", "path": "xdut.xsum", "net": "rep_out", "devices": ["XMVB"]},
     "tap_a": {"cell": "tap_vi", "path": "xdut.xtap5", "net": "DA", "devices": ["XLSA"]},
     "tap_b": {"cell": "tap_vi", "path": "xdut.xtap5", "net": "DB", "devices": ["XLSB"]},
     "tap_mirror": {"cell": "tap_vi", "path": "xdut.xtap5", "net": "PG", "devices": ["XMIN", "XMOUT"]},

@@ -71,7 +71,7 @@ XLAD9 vdd 0 mag9 mag9 mag9 in9 sum dump tap_ladder
 IPS 0 sum dc 0 ac 0
 IPD 0 dump dc 0 ac 0
 IPO 0 out dc 0 ac 0
-IPX 0 xdut.x dc 0 ac 0
+IPC 0 xdut.sum_ctl dc 0 ac 0
 
 * DUT
 XDUT vdd 0 vocm sum dump out pb pbc nb nbc vfg sum_stage
@@ -81,7 +81,7 @@ XDUT vdd 0 vocm sum dump out pb pbc nb nbc vfg sum_stage
 XADC out adc vdd 0 adc_sampler
 
 * RT CALIBRATION
-* Full scale is taken as 0.62 V over two bare units at the corner.
+* Full scale is 0.6 V over two bare units at the corner.
 IRU 0 ru_top 10u
 XRU1 ru_top ru_mid 0 sky130_fd_pr__res_high_po W=0.69 L=13.14
 XRU2 ru_mid ru_bot 0 sky130_fd_pr__res_high_po W=0.69 L=13.14
@@ -92,7 +92,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-let full_scale = 0.62 * 10u / (v(ru_top) - v(ru_bot))
+let full_scale = 0.6 * 10u / (v(ru_top) - v(ru_bot))
 let full_scale_ua = 1e6 * full_scale
 echo "full_scale_ua = $&full_scale_ua"
 set fs = $&full_scale
@@ -104,11 +104,11 @@ foreach state 0 1 2 3
     set level = zero
   end
   if $state = 1
-    alterparam itap = $ft
+    alterparam itap = -$ft
     set level = pos
   end
   if $state = 2
-    alterparam itap = -$ft
+    alterparam itap = $ft
     set level = neg
   end
   if $state = 3
@@ -129,10 +129,10 @@ foreach state 0 1 2 3
   ac dec 20 10k 5g
   wrdata loop_{$level}_out.txt v(out)
   alter @ipo[acmag] = 0
-  alter @ipx[acmag] = 1
+  alter @ipc[acmag] = 1
   ac dec 20 10k 5g
-  wrdata loop_{$level}_x.txt v(xdut.x)
-  alter @ipx[acmag] = 0
+  wrdata loop_{$level}_sum_ctl.txt v(xdut.sum_ctl)
+  alter @ipc[acmag] = 0
 end
 .endc
 .end

@@ -26,8 +26,8 @@ XNBC nbc nbc nbc_s 0 sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=
 .include ../parts/vfg_stand_in.spice
 
 * LADDER STAND-INS
-* Nine ladders at code +7 give about 9 kOhm and 0.6 pF at SUM. Both nodes carry full scale
-* at the same sign in the pos and neg states.
+* Nine ladders at code +7 give about 9 kOhm and 0.6 pF at SUM. DUMP carries 8/7 of the SUM
+* full scale at the same sign in the pos and neg states.
 ISUM 0 sum dc {isum}
 IDUMP 0 dump dc {idump}
 RSUM sum vt0 9k
@@ -39,7 +39,7 @@ CDUMP dump 0 0.6p
 IPS 0 sum dc 0 ac 0
 IPD 0 dump dc 0 ac 0
 IPO 0 out dc 0 ac 0
-IPX 0 xdut.x dc 0 ac 0
+IPC 0 xdut.sum_ctl dc 0 ac 0
 
 * DUT
 XDUT vdd 0 vocm sum dump out pb pbc nb nbc vfg sum_stage
@@ -49,7 +49,7 @@ XDUT vdd 0 vocm sum dump out pb pbc nb nbc vfg sum_stage
 XADC out adc vdd 0 adc_sampler
 
 * RT CALIBRATION
-* Full scale is taken as 0.62 V over two bare units at the corner.
+* Full scale is 0.6 V over two bare units at the corner.
 IRU 0 ru_top 10u
 XRU1 ru_top ru_mid 0 sky130_fd_pr__res_high_po W=0.69 L=13.14
 XRU2 ru_mid ru_bot 0 sky130_fd_pr__res_high_po W=0.69 L=13.14
@@ -60,9 +60,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-let full_scale = 0.62 * 10u / (v(ru_top) - v(ru_bot))
+let full_scale = 0.6 * 10u / (v(ru_top) - v(ru_bot))
 let full_scale_ua = 1e6 * full_scale
-let dump_scale = full_scale * 62 / 55
+let dump_scale = full_scale * 8 / 7
 set fd = $&dump_scale
 echo "full_scale_ua = $&full_scale_ua"
 set fs = $&full_scale
@@ -73,13 +73,13 @@ foreach state 0 1 2
     set level = zero
   end
   if $state = 1
-    alterparam isum = $fs
-    alterparam idump = $fd
+    alterparam isum = -$fs
+    alterparam idump = -$fd
     set level = pos
   end
   if $state = 2
-    alterparam isum = -$fs
-    alterparam idump = -$fd
+    alterparam isum = $fs
+    alterparam idump = $fd
     set level = neg
   end
   reset
@@ -95,10 +95,10 @@ foreach state 0 1 2
   ac dec 20 10k 5g
   wrdata loop_{$level}_out.txt v(out)
   alter @ipo[acmag] = 0
-  alter @ipx[acmag] = 1
+  alter @ipc[acmag] = 1
   ac dec 20 10k 5g
-  wrdata loop_{$level}_x.txt v(xdut.x)
-  alter @ipx[acmag] = 0
+  wrdata loop_{$level}_sum_ctl.txt v(xdut.sum_ctl)
+  alter @ipc[acmag] = 0
 end
 .endc
 .end
