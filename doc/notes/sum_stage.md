@@ -1,185 +1,235 @@
 # sum_stage
 
-SUM and DUMP are each held at VT0 by a class-AB flipped voltage follower. At SUM the follower is three VFG units (nfet_01v8_lvt W=2 L=0.5) at 15 uA, cascoded by three more units whose gate sits two lvt diodes above the input node. Its drain, the control node, drives two matched lvt followers of 10 uA each. The first one drives the N shunt (nfet_01v8, eight W=4 L=1 units) directly. The second one drives the P shunt (pfet_01v8, six W=4 L=1 units) through a resistor that carries a controlled current IAB less a fixed 2 uA, bypassed by a MIM capacitor, so the P gate can sit above or below the N gate. Both shunt gates move together with the control node, which gives push-pull with a defined idle. The P shunt reaches SUM through a pfet cascode whose gate is on VSS, which holds its drain one Vsg above ground (1.10 to 1.32 V over corners and states). DUMP has no copy, so its follower is two units at 10 uA and its level shifts run at 5 uA, with the shift resistor doubled.
+SUM is the transimpedance stage's own input. An nfet_01v8_lvt follower (XMSF, four W=6 L=1.5 units) has its gate on the filtered VFG, its source on SUM and its drain on the control node sum_ctl. Four degenerated pfet units (XMSP1 to XMSP4, each over 100 um of res_high_po) feed it IF, copied from one reference unit (XMBR) that five NB units (XMBN) pull, with its gate filtered by XRBF and XCBF. The control node drives the output pfet XMOP (sixteen W=5 L=0.5 units) directly. The output nfet XMON (sixteen W=2 L=0.5 units) has its gate out_ng coupled to sum_ctl through XCAB and biased through the 400 um resistor XRAB from a diode (XMOD) fed by three PB units, so at DC it is a fixed sink (about 25 uA in sum_stage_dc) and above the XRAB XCAB corner both devices push and pull. RT and CT run from OUT back to SUM. RT is 32 res_high_po units, four strings of eight in parallel, which is two units' value. CT is an 11 x 11 um MIM capacitor. A lead (XRZ, 40 um of res_high_po, in series with XCZ, 20 x 20 um, to VSS) sits at sum_ctl.
 
-The control node carries 1.8 pF (1.25 pF at DUMP) in series with a short res_high_po (1.8 kOhm at SUM, 4 kOhm at DUMP), which sets the dominant pole against the second pole at SUM (the follower's gm over the SUM capacitance) and adds a zero below it.
+OUT rests at VOCM and SUM at VT0, so RT carries (VOCM - VT0)/RT at rest, and the follower's IF enters SUM as well. Four degenerated sinks (XMK1 to XMK4, nfet_01v8 W=16 L=4 over 2.85 x 54.3 um of res_high_po) take both. Their gate sink_g comes from a 1:4 replica of the SUM branch: one follower unit (XMRF) fed by one bias unit (XMRP), an output pair at a quarter of the output stage's units (XMRO, XMRN with its gate on out_nb), eight RT units in series (XRR1 to XRR8, four times RT) and one sink unit (XMRK). An nfet pair with a pfet mirror load (XMVA, XMVB, XMVLA, XMVLB, tail XMVT) drives the replica sink's gate sink_r so that the replica output rep_out sits at VOCM, and sink_g follows sink_r through XRKF and XCKF. The DUMP sensor (class-AB FVF, no copy) and the idle replica that sets its P shunt's idle through AB are those of the second build.
 
-IAB comes from a replica inside the cell: one follower unit, one N shunt unit fed 3.5 uA at its control node, the two level shifts at half current and a one-unit P shunt whose current is mirrored against 2 uA of PB units on the AB line. The AB node (3.2 pF) is the only high-impedance node of that loop, and the replica's own shift resistor has no bypass, so the loop has one dominant pole. The SUM and DUMP sensors and the TIA output stage take their IAB sources from AB. The SUM shunts idle at about 29 uA (N) and 11.5 uA (P) at every corner, and the DUMP shunts at 25 and 12.7 uA. N and P differ by the follower bias and the 2 uA of the cascode-gate diodes, which enter the node through the follower.
+Each loop has one governing relation.
 
-The SUM N shunt current is copied 1:1 into node X by a matched device whose drain a regulated cascode holds at the SUM level (a pfet pair at 4 uA drives an lvt cascode, with 0.4 pF on its gate for the low-current end near -FS). The P shunt current is copied by a matched pfet whose cascode has its gate on VSS as well, so both P drains sit at one level (4 to 7 mV apart). Seventeen PB units, through a pfet cascode that holds them near the resting control-node level, return the follower and diode bias at X. Only the signal current then reaches RT.
+- SUM loop: the input resistance is the follower's 1/gm divided by the loop gain through sum_ctl and the output stage, so it is highest where the output pfet carries least current, which is -FS (OUT low). Its crossover is set by the follower's gm against the capacitance at SUM, with CT feeding back to sum_ctl through the follower (cascode compensation).
+- Lead: Rz C1 = RT (C_L + CT) places the zero at sum_ctl on OUT's own pole, with Rz built of RT's unit and C1 a MIM capacitor, so that the two track over the corners.
+- Rest loop: the replica's sink carries IF/4 + (VOCM - VT0)/(4 RT) when rep_out sits at VOCM, and the stage's sinks copy it four times, so OUT - VOCM at zero input equals the replica's own error (rep_out - VOCM and the pair's offset) one to one.
+- DUMP loop: the FVF's input resistance is the follower's 1/gm over its gain at dump_ctl, as in the second build.
+- Idle replica: AB is set so that a one-unit copy of the DUMP P shunt carries its idle against PB units.
 
-The TIA is a two-stage amplifier with RT (two res_high_po units W=0.69 L=13.14) and CT (0.88 pF, see the element section below) from X to OUT. The input pair (lvt W=20 L=1, VOCM on the non-inverting side) has one 20 uA tail at the middle of two RT units of degeneration, so the tail noise is common mode and the linear range at X is about 0.25 V. The mirror load's diode is closed through an lvt follower (two units at 5 uA, the density of the output level shifts), which lifts the A-side drain to the level of the gain node, so the load pair sees equal drain voltages. The gain node drives a scaled copy of the sensor pair: two level shifts of 10 uA at half the VFG density (four units each, so the gain node stays low enough for the load pair at ss_cold), the same IAB shift to the output pfet gate with a 0.8 pF bypass, and an output pair of ten nfet and twelve pfet W=2 L=0.5 units (the shunt W/L at a quarter of the area, which keeps the level-shift poles high). The output idles at 27 to 39 uA. Miller compensation is 0.21 pF with 11 kOhm in series. The resistor's pole with the gain node lies inside the output stage's own Miller loop (OUT through CC to the gain node and back through the level shifts), so it is kept small, and CC balances that loop at -FS against the TIA loop at +FS, whose feedback factor the larger CT raises. CT is set by the element's rising step and its noise rather than by the TIA loop. The taps deliver full scale in about 20 ns, and with 0.47 pF X left the first stage's linear range and OUT overshot by 130 mV. CT went from 0.47 to 0.88 pF, and the Miller capacitor from 0.17 to 0.21 pF, for the noise row once the DUMP control node was cut from 2.6 to 1.25 pF, because DUMP then no longer slews after a pattern that reverses the taps' currents into DUMP (design failures, sum_stage). Every NB load of the cell sits behind a local RC filter (one RT unit and 0.5 pF), as the TIA tail did in the first cut.
-
-Scaled copies of a bus unit are written as the unit with m and mult, because a single wide device carries the wrong current in this kit.
+A scaled copy of a bus unit is written as the unit with m and mult, because a single wide device carries the wrong current in this kit (design failures, kit devices).
 
 ## Ports
 
 | Pin | Level | Notes |
 |---|---|---|
 | VDD, VSS | 1.71 to 1.89 V | |
-| VOCM | 0.9 V | gate load only |
-| SUM | VT0 | current input, full scale 0.62 V over RT (40 to 54 uA) |
-| DUMP | VT0 | current input, up to 62/55 of the SUM full scale |
-| OUT | VOCM + RT I(SUM) | into the ADC sampler and its 1 pF |
-| PB, PBC, NB, NBC | bias bus | 1 uA units, NB and NBC filtered again inside |
-| VFG | about 1.05 V at tt | gate load only |
+| VOCM | 0.9 V | gate load only (XMVA) |
+| SUM | VT0 | current input, full scale 0.6 V over RT (38.7 to 52.6 uA over the corners) |
+| DUMP | VT0 | current input, up to 8/7 of the SUM full scale |
+| OUT | VOCM - RT I(SUM) | into the ADC sampler and its 1 pF |
+| PB, PBC, NB, NBC | bias bus | 1 uA units; NB filtered again inside, NBC unused |
+| VFG | VT0 plus a follower unit's Vgs | gate load only |
 
-Internal nets that the element benches probe: x (node X), sum_gate and dump_gate (N shunt gates).
+Internal nets that the benches probe are sum_ctl, out_ng, sink_g, rep_out, rep_sum and dump_ctl.
 
 ## Benches
 
-All figures below are from the schematic, run with tools/blockrun.py on the block benches in benches/blocks/, at the five corners of the locked limits file. OUT drives the element testbench's own ADC sampler (a tracking lvt transmission gate onto 1 pF). The other stand-ins are ideal: a bias bus of diode-connected units fed by current sources, VT0 from a tap input device (W=5 L=2) at 4.5 uA, VFG from a follower unit at VT0 behind one RT unit and 1 pF, and ladders as a resistor to VT0 (3 kOhm in the DC, transient and noise benches, 9 kOhm and 0.6 pF in the loop bench, 9 kOhm in the offset bench). Full scale in the DC and loop benches is 0.62 V over two bare RT units at the corner, with DUMP at 62/55 of it and the same sign.
+The figures below come from the schematic, run with tools/blockrun.py on the decks in benches/blocks/ at the five corners of the locked limits file (one run folder a deck and corner, build/blocks/DECK/CORNER). OUT drives the element testbench's own ADC sampler (a tracking lvt transmission gate onto 1 pF). The other stand-ins are ideal: a bias bus of diode-connected units fed by 1 uA sources, VT0 from a tap input device (W=5 L=2) at 4.5 uA, VFG from a follower unit at VT0 behind one RT unit and 1 pF, and ladders as 9 kOhm to VT0 on SUM and on DUMP (with 0.6 pF in the loop, transient and noise decks). Full scale is 0.6 V over two bare RT units at the corner. The stage inverts, so +FS (OUT high) draws full scale out of SUM, and DUMP carries 8/7 of it at the same sign.
 
 | Bench | Figures |
 |---|---|
-| sum_stage_dc | transfer, RT error, INL, N-to-P gain step, levels, idle currents, supply by branch, saturation margins, Rin |
-| sum_stage_loop | closed-loop responses at SUM, DUMP, OUT and X, judged with measure.stability |
-| sum_stage_ladder_loop | the same with nine tap_ladder cells on SUM and DUMP, fed by ideal tap currents with 50 fF each, codes all +7 and the centre tap alone |
-| sum_stage_tran | full-scale step of +-40 uA with 1 ns edges into SUM, settling to 1% at the ADC capacitor |
-| sum_stage_noise | .noise at OUT from 1 kHz to 50 MHz with per-device contributions |
-| sum_stage_offset | DC sensitivity of OUT to a 1 mV threshold step of each device, times its Pelgrom sigma |
+| sum_stage_dc | RT, CT and C1 at the corner, transfer slope and its deviation from a line, levels at zero, +FS and -FS, OUT - VOCM with and without the stand-in's current, branch currents, supply by branch, saturation margins, Rin at SUM and DUMP (AC at 1 Hz, the stand-in taken out), and OUT and supply after a 1 us supply ramp |
+| sum_stage_tran | -FS to +FS and back with 15 ns edges: settling to 1% at the ADC capacitor from the start of the edge, SUM excursion, sum_ctl swing, 20 to 80% slope at OUT, and the slope again with 1 ns edges |
+| sum_stage_loop | closed-loop responses at SUM, DUMP, OUT and sum_ctl at zero, +FS and -FS, judged with `SIGNOFF_DIR=build/blocks/sum_stage_loop/CORNER python3 -m measure.stability` |
+| sum_stage_ladder_loop | the same with nine tap_ladder cells between SUM and DUMP fed by ideal tap currents with 50 fF each, codes all +7, and the centre tap alone (single) |
+| sum_stage_noise | .noise at OUT from 1 kHz to 50 MHz with noiseless ladder stand-ins: density at 1 and 10 MHz, with and without the stand-ins, integrated noise, and the stage's devices summed by group |
+| sum_stage_offset | with nine tap_ladder cells at code +7 between SUM and DUMP and the tap inputs open: OUT - VOCM, and each device's DC sensitivity of OUT to a 1 mV threshold step or a 1% resistor step times its sigma, with the root-sum-square |
 
-## Results
+The offset deck is the only one in which SUM and DUMP see each other through the ladders, as in the element. The other decks tie each node to VT0 through its own stand-in, which draws (VT0 - SUM)/9 kOhm at rest, so sum_stage_dc prints OUT - VOCM both as simulated and with that current taken out (the stage's own).
 
-The loop, noise and settling rows are from this revision (11 kOhm and 0.21 pF of Miller compensation, CT 0.75 pF). The other rows are from the first round's netlist, whose DC circuit this revision keeps unchanged, and the ladder loop bench and the noise at ss_cold, ff_cold and ff_hot were not rerun.
+## Targets against measured
+
+The targets are the summing stage's block targets in the architecture's Budgets section. Schematic, block decks at each corner. A figure outside its target is marked with its excess.
+
+| Target | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| settling to 1%, 15 ns edge, fall / rise, at most 30 ns | sum_stage_tran | 23.1 / 32.2 (+2.2) | 26.6 / 35.2 (+5.2) | 28.0 / 39.1 (+9.1) | 26.6 / 27.9 | 29.2 / 30.9 (+0.9) |
+| SUM loop, zero / +FS / -FS, at least 55 deg | sum_stage_loop | 52.9 / 49.9 / 61.2 (-5.1) | 63.1 / 55.0 / 60.3 | 60.3 / 56.6 / 64.6 | 46.3 / 44.2 / 57.6 (-10.8) | 49.3 / 46.0 / 62.6 (-9.0) |
+| SUM loop with nine ladders, zero / +FS / -FS, at least 55 deg | sum_stage_ladder_loop | 52.1 / 52.1 / 56.5 (-2.9) | 60.0 / 58.8 / 56.0 | 61.6 / 62.4 / 64.6 | 43.6 / 43.5 / 50.9 (-11.5) | 47.6 / 47.8 / 55.5 (-7.4) |
+| SUM excursion in a full-scale step, at most 40 mV | sum_stage_tran | 34.6 | 32.1 | 40.2 (+0.2) | 29.0 | 42.5 (+2.5) |
+| density at OUT at 10 MHz, stage alone, at most 70 nV/rtHz | sum_stage_noise | 59.9 | 54.9 | 69.9 | 51.8 | 64.4 |
+| the same with the VFG, VT0 and bias bus stand-ins | sum_stage_noise | 70.3 (+0.3) | 63.5 | 81.7 (+11.7) | 61.0 | 76.8 (+6.8) |
+| CT, at most 0.32 pF | sum_stage_dc | 0.249 | 0.282 | 0.282 | 0.218 | 0.218 |
+| stage at rest, at most 140 uA | sum_stage_dc | 166.8 (+26.8) | 162.2 (+22.2) | 159.2 (+19.2) | 175.8 (+35.8) | 169.6 (+29.6) |
+| Rin at SUM, zero / +FS / -FS, at most 20 Ohm | sum_stage_dc | 12.1 / 10.7 / 34.4 (+14.4) | 15.6 / 22.6 / 30.8 (+10.8) | 15.2 / 19.2 / 37.9 (+17.9) | 9.7 / 7.9 / 31.6 (+11.6) | 11.8 / 9.1 / 46.1 (+26.1) |
+| offset shares, root-sum-square, at most 3 mV | sum_stage_offset | 5.38 (+2.38) | 5.61 (+2.61) | 5.05 (+2.05) | 5.79 (+2.79) | 4.97 (+1.97) |
+| OUT - VOCM at zero with nine ladders, within 3 mV | sum_stage_offset | 1.88 | 5.34 (+2.34) | 3.40 (+0.40) | 1.44 | 3.32 (+0.32) |
+| OUT - VOCM at zero, the stage's own, within 3 mV | sum_stage_dc | -1.00 | -1.90 | -1.21 | -0.82 | -0.23 |
+
+The stage's own OUT - VOCM at zero is the replica's error: rep_out sits 0.22 to 1.89 mV below VOCM, which is within 0.02 mV of the stage's own figure at every corner. With the ladders between SUM and DUMP the followers' level difference adds to it. SUM sits 1.1 to 4.2 mV above DUMP (sum_stage_offset), most at ss_cold and ss_hot, and the current that this drives through the ladders leaves through RT.
+
+## Levels and currents
+
+sum_stage_dc, schematic.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| block supply at zero input, uA | 213.3 | 207.1 | 212.8 | 214.3 | 220.2 |
-| SUM N / P shunt idle, uA | 29.0 / 11.5 | 28.6 / 11.7 | 29.0 / 11.5 | 29.0 / 11.5 | 29.2 / 11.3 |
-| DUMP N / P shunt idle, uA | 25.3 / 12.7 | 24.9 / 12.9 | 25.3 / 12.7 | 25.3 / 12.7 | 25.5 / 12.6 |
-| output N / P idle, uA | 31.5 / 32.1 | 26.7 / 26.9 | 31.2 / 31.8 | 32.4 / 33.0 | 37.9 / 38.8 |
-| P shunt at +FS (SUM), uA | 5.1 | 5.4 | 5.7 | 4.4 | 4.7 |
-| N shunt at -FS (SUM), uA | 4.3 | 5.2 | 6.0 | 2.7 | 3.3 |
-| RT error against two bare units, % | -0.40 | -1.15 | -0.70 | -0.31 | -0.34 |
-| deviation from a line over full scale, mV | 0.06 | 0.34 | 0.12 | 0.04 | 0.07 |
-| N-to-P gain step at zero current, % | 0.018 | 0.022 | -0.000 | 0.013 | 0.023 |
-| OUT - VOCM at zero, own (bench stand-in removed), mV | 1.6 | 2.5 | 1.1 | 1.4 | -1.3 |
-| X - VOCM at zero / +FS / -FS, mV | 2.6 / 1.6 / 3.6 | 7.4 / 5.3 / 11.3 | 3.6 / 2.1 / 5.3 | 1.9 / 0.9 / 2.7 | -0.7 / -1.7 / 0.1 |
-| Rin SUM at zero / +FS / -FS, Ohm | 3.4 / 3.0 / 4.2 | 10.1 / 16.8 / 7.3 | 7.1 / 8.5 / 6.9 | 2.1 / 1.6 / 2.8 | 2.7 / 1.9 / 3.8 |
-| worst saturation margin over the states, mV | 82 (xmop) | 3 (xmtlb) | -26 (xmop, +FS) | 184 (xmop) | 42 (xmpk) |
-| worst loop margin, deg | 60.1 (SUM, +FS) | 55.9 (SUM, +FS) | 60.6 (X, +FS) | 55.2 (OUT, -FS) | 55.3 (OUT, -FS) |
-| SUM loop, worst of three states, deg | 60.1 | 55.9 | 60.8 | 58.1 | 61.5 |
-| DUMP loop, worst of three states, deg | 70.1 | 66.7 | 69.5 | 69.2 | 69.4 |
-| worst loop margin with nine ladders, deg (first round) | 56.5 (X, +FS) | 56.5 (OUT, +FS) | 54.5 (OUT, zero) | 51.6 (X, +FS) | 51.7 (DUMP, single) |
-| output noise, block alone, uV rms | 737 | | 801 | | |
-| offset sigma, block alone, mV | 8.7 | 10.2 | 9.2 | 8.1 | 7.3 |
-| settling to 1%, rise / fall, ns | 57.0 / 70.8 | 76.6 / 81.7 | 81.5 / 96.5 | 36.5 / 51.3 | 43.9 / 62.9 |
-
-The own offset at zero removes the current that the bench's 3 kOhm stand-in draws because SUM sits 1.4 to 3.1 mV below VT0; SUM and DUMP sit at the same level, so in the element that current is not there. Rin at ss_cold and +FS (16.8 Ohm) is still 345 times below 5.8 kOhm, the nine ladders' value at ff_cold, and more against the ladders' own value at ss_cold. The -26 mV at ss_hot is the output pfet at +FS, with OUT at 1.53 V on a 1.71 V supply; X stays within 2.1 mV there, so the loop still holds.
-
-## Budgets
+| RT from two bare units, kOhm | 13.43 | 14.74 | 15.51 | 11.42 | 12.01 |
+| transfer slope against RT, % | -0.27 | -0.32 | -0.32 | -0.23 | -0.29 |
+| deviation from a line over full scale, mV | 0.44 | 0.26 | 0.46 | 0.44 | 0.67 |
+| C1 of the lead, pF | 0.81 | 0.91 | 0.91 | 0.72 | 0.72 |
+| SUM - VT0 at zero / +FS / -FS, mV | 0.8 / 0.3 / 1.6 | 3.7 / 3.0 / 4.5 | 2.9 / 2.4 / 3.8 | 0.1 / -0.4 / 0.9 | 1.0 / 0.5 / 2.0 |
+| DUMP - VT0 at zero, mV | -1.1 | -0.5 | -1.1 | -1.1 | -1.7 |
+| OUT - VOCM at zero, with the 9 kOhm stand-in's current, mV | 0.16 | 4.14 | 3.81 | -0.75 | 1.16 |
+| the same after a 1 us supply ramp, mV | 0.16 | 4.14 | 3.81 | -0.75 | 1.16 |
+| sum_ctl at zero / +FS / -FS, V | 0.75 / 0.70 / 0.84 | 0.57 / 0.52 / 0.64 | 0.75 / 0.70 / 0.85 | 0.77 / 0.73 / 0.86 | 0.96 / 0.90 / 1.08 |
+| follower IF, uA | 19.0 | 17.0 | 18.4 | 19.2 | 19.6 |
+| rest sink, uA | 57.5 | 54.4 | 51.4 | 64.6 | 59.3 |
+| RT at rest, uA | 38.6 | 37.8 | 33.4 | 45.4 | 39.9 |
+| sink against replica sink | 4.000 | 4.000 | 4.000 | 4.000 | 4.000 |
+| output pfet at zero / +FS / -FS, uA | 63.5 / 110.0 / 16.6 | 62.5 / 105.1 / 19.5 | 58.2 / 98.5 / 17.5 | 70.4 / 125.1 / 15.4 | 65.0 / 116.7 / 12.9 |
+| output nfet at zero / +FS / -FS, uA | 24.9 / 26.8 / 22.5 | 24.7 / 26.7 / 22.3 | 24.9 / 26.5 / 22.7 | 25.0 / 27.1 / 22.4 | 25.1 / 26.9 / 22.8 |
+| Rin at DUMP, zero / +FS / -FS, Ohm | 3.4 / 3.7 / 2.8 | 9.1 / 6.0 / 15.7 | 6.7 / 6.0 / 8.0 | 2.1 / 2.4 / 1.5 | 2.6 / 3.2 / 1.8 |
+| saturation margin, output pfet at +FS, mV | 154 | 73 | 51 | 252 | 229 |
+| saturation margin, follower at +FS, mV | 222 | 94 | 196 | 261 | 362 |
+| saturation margin, rest sink, mV | 130 | 116 | 109 | 151 | 148 |
 
 ### Supply by branch
 
-Measured at zero input, from the supply_* figures of sum_stage_dc (every device of the cell that draws from VDD). The bench's own stand-ins add 12.5 uA to its idd figure.
+sum_stage_dc at zero input, every device of the cell that draws from VDD, measured on the stage's own supply source.
 
-| Branch | Plan, uA | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| SUM follower and cascode-gate diodes | | 16.8 | 16.4 | 16.9 |
-| SUM P shunt (returns through the N shunt) | | 11.5 | 11.7 | 11.3 |
-| SUM copies: P copy, follower cancel, regulated cascode | | 32.2 | 32.2 | 32.2 |
-| idle replica | | 18.4 | 18.3 | 18.4 |
-| SUM sensor with copies, cancel and replica | 75 | 78.9 | 78.6 | 78.8 |
-| SUM level shifts (two followers, IAB and I0) | 20 with the cascodes | 21.9 | 21.9 | 22.0 |
-| DUMP sensor with its level shifts | 30 | 35.5 | 35.4 | 35.5 |
-| TIA first stage with the mirror lift | 45 with the output | 23.8 | 23.5 | 24.1 |
-| TIA output with its level shifts | | 53.1 | 47.8 | 59.9 |
-| total | 170 | 213.3 | 207.1 | 220.2 |
+| Branch | Budget, uA | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| follower bias and its reference (XMSP1 to XMSP4, XMBR) | 20 to 30 | 23.7 | 21.2 | 23.0 | 24.0 | 24.5 |
+| output stage: RT's rest current and the nfet idle through XMOP, and XMOB | 45 to 60 beyond IF for the rest path, 25 for the output | 66.5 | 65.5 | 61.2 | 73.4 | 68.0 |
+| rest replica and its control pair | | 22.5 | 21.6 | 21.0 | 24.3 | 23.0 |
+| DUMP sensor | 30 | 35.7 | 35.5 | 35.6 | 35.7 | 35.7 |
+| idle replica | none | 18.4 | 18.3 | 18.4 | 18.4 | 18.4 |
+| stage at rest | at most 140 | 166.8 | 162.2 | 159.2 | 175.8 | 169.6 |
 
-At -FS the block draws 271 (tt) to 291 uA (ff_cold), because the P shunts and the P copy carry the signal from VDD.
+At +FS the stage draws 222 to 267 uA, because the output pfet carries the signal, and at -FS about 110 uA. The output stage's nfet has its gate on a fixed level at DC and takes about 25 uA in every state, so the output pfet carries RT's rest current plus that idle. The idle replica now serves the DUMP sensor alone.
 
-### Noise by device
+## Transient
 
-Output noise from 1 kHz to 50 MHz at ss_hot, sum_stage_noise, the DUT's per-device contributions summed in power (the stand-ins are left out). The plan allows 480 uV in all.
-
-| Source | ss_hot, uV | tt, uV |
-|---|---|---|
-| SUM N copy (xmcp) | 334 | 313 |
-| SUM N shunt (xmss) | 276 | 265 |
-| SUM N level shift and its NB sink (xmsl, xmsli) | 296 | 268 |
-| SUM follower and its PB bias (xmsf, xmsp) | 298 | 262 |
-| follower cancel (xmxp) | 120 | 114 |
-| SUM P copy and P shunt (xmpc, xmsps) | 139 | 135 |
-| TIA tail, loads, lift and pair (xmtt, xmtlb, xmtla, xmtf, xmtfi, xmta, xmtb) | 399 | 365 |
-| everything else (RT, output stage, replica, DUMP, bias filters) | 292 | 265 |
-| block alone | 801 | 737 |
-
-The density at 1 MHz is 224 nV/rtHz at ss_hot with the stand-ins. The block is about 150 uV quieter than in the first round, mostly because the larger CT and CC narrow the band that reaches OUT. The N shunt gate carries the level-shift noise to the copy above the SUM loop's bandwidth, and the N pair at 29 uA is the largest single group.
-
-### Settling by stage
-
-sum_stage_tran, a -40 to +40 uA step into SUM with 1 ns edges, 1% of the step at the ADC capacitor.
-
-| Stage | Plan | tt | ss_hot | ff_hot |
-|---|---|---|---|---|
-| SUM copy current, t90 after the edge | SUM loop above 60 MHz | 24.7 ns | 33.7 ns | 24.4 ns |
-| X excursion up / down | linear within 200 mV | 229 / 192 mV | 261 / 209 mV | 207 / 164 mV |
-| OUT slew rise / fall, V/us | 100 both ways | 43 / 52 | 37 / 44 | 43 / 54 |
-| settling rise / fall to 1%, ns | 35 | 57.0 / 70.8 | 81.5 / 96.5 | 43.9 / 62.9 |
-
-At ss_cold and ff_cold the settling is 76.6 / 81.7 and 36.5 / 51.3 ns, and the copy current's t90 is 26.0 and 18.4 ns. The larger CT and CC cost this bench up to 17 ns against the first round, because its ideal 1 ns step reaches X at once, while in the element the taps' own rise sets how far X moves (see Element benches).
-
-The sensor, not the TIA, sets the time. A positive step cuts the follower off, and its 17 uA then slew the 1.8 pF control node by about 0.17 V (T4 foresaw this). A negative step hands the current to the P shunt, whose gate follows its level shift only partly through the bypass capacitor and the rest through the 93 kOhm shift resistor, so SUM sits 11 mV below VT0 40 ns after the edge and recovers with a time constant near 35 ns. A smaller control-node capacitor speeds the sensor but then drives X beyond the first stage's linear range (see the design failures, sum_stage).
-
-### Offset by device
-
-sum_stage_offset at tt: each device's DC sensitivity times its Pelgrom sigma (3.4, 5.5 and 5.9 mV um over the root of its whole area). The plan's share for this block is about 3 mV.
-
-| Device | Area, um2 | Sigma of Vth, mV | OUT per mV | Share, mV |
-|---|---|---|---|---|
-| SUM follower (xmsf) | 3 | 3.18 | 1.30 | 4.14 |
-| SUM N shunt (xmss) | 32 | 0.60 | 6.59 | 3.96 |
-| SUM N copy (xmcp) | 32 | 0.60 | 6.54 | 3.92 |
-| SUM P copy (xmpc) | 24 | 1.20 | 2.07 | 2.50 |
-| SUM P shunt (xmsps) | 24 | 1.20 | 2.07 | 2.49 |
-| follower bias (xmsp) | 60 | 0.76 | 2.96 | 2.25 |
-| follower cancel (xmxp) | 68 | 0.72 | 2.38 | 1.70 |
-| TIA load pair (xmtla, xmtlb) | 16 each | 1.48 | 0.91 | 1.34, 1.36 |
-| TIA input pair (xmta, xmtb) | 20 each | 1.23 | 1.00 | 1.23, 1.23 |
-| cascode-gate diode bias (xmsbp) | 8 | 2.09 | 0.25 | 0.53 |
-| all others | | | | under 0.2 each |
-| total | | | | 8.70 |
-
-This table is from the W=2 L=0.5 follower unit; the unit is now W=6 L=1.5 (nine times the area, same W/L), which puts the follower's share near 1.4 mV by the same sigma law (not rerun). The follower's share is its threshold moving SUM against VT0 through the 9 kOhm stand-in. In the element the DUMP follower adds the same through the ladders, because the SUM-to-DUMP level difference is what reaches OUT. The N pair's share follows from its transconductance at 29 uA (0.49 mS) through RT.
-
-## Not met
-
-- Supply: 213 uA at tt against about 175 uA, which leaves the element at 552 uA against 480 (kernels at tt). The idle replica (18 uA), the TIA output idle (31 uA) and its 10 uA level shifts are the largest items outside the plan. Halving the P idle and cutting the replica's shift current to a fifth saved 26 uA, but the replica's shift follower then turned off at ff_hot and the lower P idle slowed the falling step (see the design failures, sum_stage).
-- Noise: 801 uV at ss_hot for the block alone against 480 uV. The element meets its limit by 6%.
-- Offset: 8.7 mV sigma at tt against the 3 mV share (first round's table, the DC circuit is unchanged).
-- Settling: 78.7 / 73.4 ns in the element at ss_hot against 50, and 81.5 / 96.5 ns on the block bench against 35.
-- Slew: OUT moves at 37 to 50 V/us rising and 44 to 60 V/us falling (sum_stage_tran, every corner) against 100 V/us.
-- The output pfet leaves saturation at ss_hot and +FS by 26 mV.
-- SUM loop bandwidth: the margins are 56 to 70 degrees, but with 0.6 pF at SUM the loop settles the copy current in about 34 ns rather than the 60 MHz of T4.
-
-## Element benches
-
-These figures are from `signoff sim` on the schematic of this revision, with the rebuilt taps (IB 4.5 uA), the rebuilt bias and the drawn ladder, one run folder a bench and corner (build/sum2/BENCH_CORNER_cc10). The summing bench ran on the 0.17 pF Miller capacitor, which leaves the DC circuit as it is.
+sum_stage_tran, schematic, -FS to +FS (1.19 V at the ADC capacitor) and back with 15 ns edges, then with 1 ns edges.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| stability, the bench's worst response (centre tap's output, every code at -FS), deg | 28.6 | 38.7 | 36.5 | 21.7 | 26.1 |
-| stability, worst response at OUT, X, SUM or DUMP, deg | 58.5 (DUMP, +FS) | 62.2 (OUT, +FS) | 55.2 (OUT, centre tap at -FS) | 50.9 (OUT, -FS) | 52.1 (DUMP, centre tap at +FS) |
-| settling, rise / fall, ns | | | 78.7 / 73.4 | | |
-| noise at OUT, uV | | | 943.0 | | |
-| kernels: weighted-sum error, mV | 2.91 | 13.48 | | | |
-| kernels: magnitude step error, mV | 0.52 | 1.10 | | | |
-| kernels: element supply, uA | 552.3 | 541.7 | | | |
-| summing node ratio | | | | 1940 | |
-| start-up, us | | 2.38 | | | |
+| settling to 1%, fall / rise, ns | 23.1 / 32.2 | 26.6 / 35.2 | 28.0 / 39.1 | 26.6 / 27.9 | 29.2 / 30.9 |
+| undershoot after the fall / overshoot after the rise, mV | 8.7 / 0.0 | 0.1 / 0.0 | 0.1 / 0.0 | 26.1 / 0.0 | 33.8 / 0.1 |
+| SUM excursion, up in the fall / down in the rise, mV | 34.6 / 29.7 | 32.1 / 24.9 | 40.2 / 31.9 | 29.0 / 28.5 | 42.5 / 38.4 |
+| sum_ctl swing, mV | 220 | 206 | 244 | 198 | 239 |
+| slope at OUT, 15 ns edges, fall / rise, V/us | 76 / 82 | 71 / 74 | 71 / 75 | 78 / 86 | 78 / 90 |
+| slope at OUT, 1 ns edges, fall / rise, V/us | 151 / 203 | 138 / 135 | 124 / 133 | 166 / 305 | 148 / 266 |
 
-The worst response of the stability bench is a 102 to 127 MHz pair at the centre tap's output at every corner, and it did not move with any change in this cell. A Tian probe at the tap's mirror gate reads 24.3 degrees at 103 MHz at ff_cold and -FS, so it is the tap's buffered mirror loop (see the design failures, sum_stage). At the stage's own nets the damping is 0.49 or more everywhere. tools/tian.py at ff_cold puts the output stage's Miller loop at 64.7 and 50.6 degrees (+FS and -FS) and the TIA loop at 51.9 and 64.4 degrees.
+The 15 ns edge itself moves OUT at 80 V/us, so the slope with those edges follows the input. With 1 ns edges the output stage slews at 124 V/us or more both ways, against the 100 V/us of the settling budget. The rising output (current drawn out of SUM) settles last at every corner but ff_cold. Its 1% band is 12 mV, and OUT enters it from below without overshoot.
 
-The rising step sets the settling. The taps deliver the full-scale current within about 20 ns, X moves by about 250 mV, and OUT overshoots and then undershoots by about 11 mV near 80 ns after the edge, close to the 1% band. The figure therefore jumps by up to 15 ns with small changes (75.6 and 85.0 ns with 0.17 pF of CC and 12 or 11 kOhm). The noise limit is met by 6%, and the larger CT and CC are what bring it there (1017.6 uV with 0.67 pF of CT and 0.17 pF of CC). The element's supply of 552 uA at tt is the same with the first round's netlist (kernels at tt, 552.25 uA), because this revision changes no bias current.
+## Loop responses
+
+measure.stability on the closed-loop responses, degrees. The worst of each deck is listed with its response.
+
+| Response | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| sum_stage_loop, SUM, zero / +FS / -FS | 52.9 / 49.9 / 61.2 | 63.1 / 55.0 / 60.3 | 60.3 / 56.6 / 64.6 | 46.3 / 44.2 / 57.6 | 49.3 / 46.0 / 62.6 |
+| sum_stage_loop, OUT and sum_ctl, worst | 49.6 (+FS) | 54.6 (+FS) | 56.2 (+FS) | 44.1 (+FS) | 46.2 (+FS) |
+| sum_stage_loop, DUMP, zero / +FS / -FS | 56.0 / 64.1 / 44.9 | 49.6 / 59.1 / 38.9 | 56.2 / 63.7 / 46.7 | 56.1 / 64.4 / 42.7 | 60.9 / 67.2 / 48.5 |
+| sum_stage_ladder_loop, SUM, zero / +FS / -FS / single | 52.1 / 52.1 / 56.5 / 65.5 | 60.0 / 58.8 / 56.0 / 70.9 | 61.6 / 62.4 / 64.6 / 66.8 | 43.6 / 43.5 / 50.9 / 61.8 | 47.6 / 47.8 / 55.5 / 62.9 |
+| sum_stage_ladder_loop, DUMP, worst | 61.9 (-FS) | 52.9 (-FS) | 58.1 (-FS) | 46.9 (+FS) | 45.7 (+FS) |
+| sum_stage_ladder_loop, worst of the deck | 52.1 (SUM, +FS) | 52.9 (DUMP, -FS) | 58.1 (DUMP, -FS) | 43.5 (SUM, +FS) | 45.7 (DUMP, +FS) |
+
+The SUM loop is weakest at +FS, where the output pfet carries the most current, and at the fast corners. The DUMP sensor at -FS of sum_stage_loop carries 8/7 of full scale into DUMP, the whole of every tap's current, which only codes at zero give. It reads 38.9 degrees at ss_cold there, and 52.9 degrees with the ladders.
+
+### Tian probe
+
+`python3 tools/tian.py --corner tt --jobs 2` (the command of `make tian`, with two simulations at a time) on the schematic of the whole element in the element testbench, every code +7 at zero and with every input 200 mV above (+FS) or below (-FS) VREF, and the centre tap alone at +FS and -FS. The SUM loop is broken at sum_ctl (the output pfet's gate and XCAB on the probe's far side), the DUMP loop at dump_ctl, the idle replica at AB, and the rest loop at rep_out (the control pair's gate XMVB on the far side).
+
+| Loop | zero | +FS | -FS | centre tap alone, +FS | centre tap alone, -FS |
+|---|---|---|---|---|---|
+| sum, deg at MHz | 51.3 at 52.8 | 52.0 at 60.8 | 57.2 at 34.9 | 57.5 at 77.0 | 56.4 at 72.5 |
+| dump, deg at MHz | 79.0 at 65.2 | 81.7 at 60.2 | 77.6 at 69.3 | 63.9 at 26.6 | 58.1 at 53.1 |
+| idle replica (AB), deg at MHz | 76.5 at 4.1 | 76.5 at 4.1 | 76.5 at 4.1 | 76.5 at 4.1 | 76.5 at 4.1 |
+| rest, deg at MHz | 83.8 at 4.7 | 83.8 at 4.7 | 83.8 at 4.7 | 83.8 at 4.7 | 83.8 at 4.7 |
+| tap_a, deg at MHz | 73.2 at 18.8 | 70.8 at 23.0 | 76.1 at 10.7 | 70.9 at 22.9 | 76.1 at 10.7 |
+| tap_b, deg at MHz | 74.5 at 19.8 | 78.6 at 11.0 | 66.6 at 23.4 | 78.6 at 11.0 | 66.6 at 23.4 |
+| tap_mirror, deg at MHz | 74.5 at 34.3 | 73.9 at 25.7 | 75.2 at 37.1 | 73.9 at 25.7 | 75.3 at 37.1 |
+
+The SUM loop's own return ratio crosses at 35 to 77 MHz with 51.3 to 57.5 degrees, close to the block deck's pole fit at tt (49.9 to 61.2 degrees), and short of 55 degrees at zero and +FS. The rest and idle replica loops do not see the signal, so their margins do not change with the state.
+
+## Noise
+
+sum_stage_noise, schematic, .noise at OUT from 1 kHz to 50 MHz with noiseless ladder stand-ins. The groups are the stage's own devices summed in power.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| density at 1 MHz, stage alone / with stand-ins, nV/rtHz | 155 / 216 | 122 / 148 | 156 / 205 | 141 / 199 | 167 / 235 |
+| density at 10 MHz, stage alone / with stand-ins, nV/rtHz | 59.9 / 70.3 | 54.9 / 63.5 | 69.9 / 81.7 | 51.8 / 61.0 | 64.4 / 76.8 |
+| integrated, stage alone, uV | 474 | 404 | 517 | 419 | 527 |
+| integrated, with stand-ins, uV | 551 | 452 | 595 | 490 | 613 |
+
+| Group | tt, uV | ss_hot, uV |
+|---|---|---|
+| rest sink (XMK1 to XMK4, XRK1 to XRK4) | 263 | 285 |
+| follower (XMSF) | 208 | 253 |
+| follower bias with its reference and filter (XMSP, XRSP, XMBR, XRBR, XMBN, XRBF) | 213 | 213 |
+| rest replica and its control pair, with the sink gate filter | 197 | 204 |
+| lead resistor (XRZ) | 109 | 126 |
+| RT | 97 | 105 |
+| output stage (XMOP, XMON, XRAB, XMOD, XMOB) | 66 | 77 |
+| DUMP sensor | 31 | 33 |
+| bias filter (XRFS) | 31 | 27 |
+| idle replica | 17 | 19 |
+| stage alone | 474 | 517 |
+| stand-ins: VFG, VT0, bias bus | 172, 101, 200 | 196, 134, 174 |
+
+The noise budget gives the summing stage 450 uV at ss_hot, and the stage alone reads 517 uV. The sink, the follower's bias and the rest replica each reach OUT through RT as current noise at SUM, the replica's through sink_g.
+
+## Offset by device
+
+sum_stage_offset. Each share is the DC sensitivity of OUT to a 1 mV threshold step (1% for a resistor) times the device's sigma: the kit's 3.4 (nfet_01v8), 5.5 (nfet_01v8_lvt) and 5.9 (pfet_01v8) mV um over the root of the whole area W L m, and 1.19% for one res_high_po unit (W=0.69 L=13.14) over the root of the area ratio. A device written with m counts its whole area. Sensitivities are those at tt, and for a row of several devices that of one of them. Such a row gives the root-sum-square of its devices' shares.
+
+| Device | Kind | Area, um2 | Sigma | OUT per step at tt, mV | Share tt, mV | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|---|---|
+| replica RT, 8 units (XRR1 to XRR8) | res_high_po | 9.1 each | 1.19 % | 0.64 per 1% | 2.17 | 2.31 | 2.15 | 2.17 | 2.00 |
+| SUM follower (XMSF) | nfet_01v8_lvt | 36.0 | 0.92 mV | 2.22 per mV | 2.04 | 2.18 | 1.74 | 2.37 | 1.85 |
+| DUMP follower (XMDF) | nfet_01v8_lvt | 18.0 | 1.30 mV | 1.34 per mV | 1.74 | 1.95 | 1.30 | 2.23 | 1.48 |
+| replica follower unit (XMRF) | nfet_01v8_lvt | 9.0 | 1.83 mV | 0.90 per mV | 1.65 | 1.64 | 1.67 | 1.63 | 1.64 |
+| replica sink (XMRK) | nfet_01v8 | 64.0 | 0.42 mV | 3.87 per mV | 1.65 | 1.75 | 1.60 | 1.68 | 1.50 |
+| replica follower bias (XMRP) | pfet_01v8 | 8.0 | 2.09 mV | 0.76 per mV | 1.58 | 1.61 | 1.59 | 1.56 | 1.53 |
+| replica sink resistor (XRRK) | res_high_po | 154.8 | 0.29 % | 4.32 per 1% | 1.24 | 1.39 | 1.27 | 1.19 | 1.04 |
+| RT, 32 units (XRT11 to XRT48) | res_high_po | 9.1 each | 1.19 % | 0.16 per 1% | 1.09 | 1.17 | 1.09 | 1.09 | 1.01 |
+| follower bias reference sink (XMBN) | nfet_01v8 | 10.0 | 1.08 mV | 0.96 per mV | 1.03 | 0.54 | 0.60 | 1.37 | 0.95 |
+| follower bias, 4 devices (XMSP1 to XMSP4) | pfet_01v8 | 8.0 each | 2.09 mV | 0.24 per mV | 0.99 | 1.02 | 0.95 | 1.05 | 0.96 |
+| replica follower bias resistor (XRRP) | res_high_po | 69.0 | 0.43 % | 2.04 per 1% | 0.88 | 0.88 | 0.99 | 0.75 | 0.79 |
+| rest sink, 4 devices (XMK1 to XMK4) | nfet_01v8 | 64.0 each | 0.42 mV | 0.97 per mV | 0.82 | 0.88 | 0.80 | 0.84 | 0.75 |
+| DUMP follower bias (XMDP) | pfet_01v8 | 40.0 | 0.93 mV | 0.85 per mV | 0.79 | 0.88 | 0.59 | 1.03 | 0.68 |
+| rest sink resistors (XRK1 to XRK4) | res_high_po | 154.8 each | 0.29 % | 1.07 per 1% | 0.62 | 0.69 | 0.63 | 0.59 | 0.52 |
+| rest control pair (XMVB) | nfet_01v8 | 32.0 | 0.60 mV | 1.01 per mV | 0.60 | 0.61 | 0.60 | 0.60 | 0.60 |
+| rest control pair (XMVA) | nfet_01v8 | 32.0 | 0.60 mV | 1.00 per mV | 0.60 | 0.60 | 0.60 | 0.60 | 0.60 |
+| rest control load (XMVLB) | pfet_01v8 | 32.0 | 1.04 mV | 0.57 per mV | 0.60 | 0.59 | 0.62 | 0.58 | 0.62 |
+| rest control load (XMVLA) | pfet_01v8 | 32.0 | 1.04 mV | 0.57 per mV | 0.59 | 0.58 | 0.61 | 0.58 | 0.61 |
+| follower bias resistors (XRSP1 to XRSP4) | res_high_po | 69.0 each | 0.43 % | 0.64 per 1% | 0.55 | 0.55 | 0.59 | 0.50 | 0.50 |
+| follower bias reference (XMBR) | pfet_01v8 | 8.0 | 2.09 mV | 0.18 per mV | 0.37 | 0.20 | 0.22 | 0.51 | 0.37 |
+| follower bias reference resistor (XRBR) | res_high_po | 69.0 | 0.43 % | 0.48 per 1% | 0.21 | 0.11 | 0.14 | 0.24 | 0.19 |
+| all others (45 devices), together | | | | | 0.08 | 0.11 | 0.07 | 0.10 | 0.08 |
+| root-sum-square | | | | | 5.38 | 5.61 | 5.05 | 5.79 | 4.97 |
+
+The replica's eight RT units are the largest share. RT is 32 units and its replica 8, so a step in one replica unit moves OUT four times as much as a step in one RT unit, and the replica's units together give twice RT's share. The architecture (Blocks, and U3 of the design review) builds RT from eight units and the replica from 32, the other way round. The replica's sink (XMRK, XRRK), its follower unit (XMRF) and its bias unit (XMRP) are each a single device against four in the stage. The SUM and DUMP followers come next, through the ladders.
+
+## Not met
+
+Schematic, block decks, against the block targets above.
+
+- Supply: 159 to 176 uA at rest against 140 uA, 19 to 36 uA over. The idle replica (18.4 uA), which now only sets the DUMP P shunt's idle, and the DUMP sensor's 5.7 uA over its 30 uA are the items outside the budget.
+- Rin at -FS: 30.8 to 46.1 Ohm against 20 Ohm at every corner, and 22.6 Ohm at +FS at ss_cold. The output nfet is a fixed sink at DC, so at -FS the output pfet carries only 13 to 20 uA, and the loop gain falls with its gm.
+- SUM loop: 44.2 to 52.9 degrees at zero or +FS at tt, ff_cold and ff_hot against 55 (sum_stage_loop), and 43.5 degrees with the ladders at ff_cold.
+- Settling: the rising output takes 32.2 (tt), 35.2 (ss_cold), 39.1 (ss_hot) and 30.9 ns (ff_hot) against 30 ns.
+- SUM excursion: 40.2 mV at ss_hot and 42.5 mV at ff_hot against 40 mV.
+- Offset: 4.97 to 5.79 mV against 3 mV. The rest replica's own devices (XRR1 to XRR8, XMRF, XMRK, XMRP, XRRK, XRRP) give 3.9 mV of the 5.38 mV at tt.
+- OUT at zero with the ladders: 5.34 (ss_cold), 3.40 (ss_hot) and 3.32 mV (ff_hot) against 3 mV, from the SUM-to-DUMP level difference. The stage's own figure is within 1.9 mV.
+- Noise: the stage alone meets the 70 nV/rtHz density at 10 MHz at every corner (69.9 at ss_hot), but with the bench's VFG, VT0 and bias stand-ins it reads 81.7 at ss_hot, and the stage's integrated 517 uV at ss_hot is over its 450 uV share.
+- DUMP loop: 38.9 to 48.5 degrees with 8/7 of full scale into DUMP (sum_stage_loop, -FS), and 45.7 and 46.9 degrees with the ladders at ff_hot and ff_cold.
 
 ## Not run
 
-- The element's settling and noise at corners other than ss_hot, and kernels at ss_hot, ff_cold and ff_hot.
-- The ladder loop bench, and the block noise at ss_cold, ff_cold and ff_hot, in this revision.
-- A mismatch run of the block; the offset figure is the per-device table above.
-- A block-level start-up bench for the replica loop.
-- The crossings outside the five corners, and any extracted netlist.
+- The element benches (settling, noise, stability, kernels, offset) with this stage.
+- The crossed corners, mismatch samples of the block, and any extracted netlist of this stage.
+- A block start-up deck beyond the 1 us supply ramp of sum_stage_dc.
 
 ## Layout
 
