@@ -9,12 +9,111 @@
 # dummies; their fingers must be 1. Rows on the left end at the channel, so the devices of the
 # loop-critical nets come last there and first on the right.
 set devices {
+    XMVT   n    1    2     2  2  vn            {vo_t sen_nb VSS}
+    XMRN   n    2    0.5   4  4  vn            {rep_out out_nb VSS}
+    XMVA   n    4    8     1  1  vn:pair       {vo_d VOCM vo_t}
+    XMVB   n    4    8     1  1  vn:pair       {sink_r rep_out vo_t}
+
+    XMVLA  p    4    8     1  1  vp:load       {vo_d vo_d VDD}
+    XMVLB  p    4    8     1  1  vp:load       {sink_r vo_d VDD}
+    XMRO   p    5    0.5   4  4  vp            {rep_out rep_ctl VDD}
+
+    XRR1   r    0.69 13.14 1  1  rr            {rr1 rep_out}
+    XRR2   r    0.69 13.14 1  1  rr            {rr1 rr2}
+    XRR3   r    0.69 13.14 1  1  rr            {rr3 rr2}
+    XRR4   r    0.69 13.14 1  1  rr            {rr3 rr4}
+    XRR5   r    0.69 13.14 1  1  rr            {rr5 rr4}
+    XRR6   r    0.69 13.14 1  1  rr            {rr5 rr6}
+    XRR7   r    0.69 13.14 1  1  rr            {rr7 rr6}
+    XRR8   r    0.69 13.14 1  1  rr            {rr7 rep_sum}
+    XRK1   r    0.69 13.14 1  1  rr            {sink_s1 VSS}
+    XRK2   r    0.69 13.14 1  1  rr            {sink_s2 VSS}
+    XRRK   r    0.69 13.14 1  1  rr            {rep_s VSS}
+    XRK3   r    0.69 13.14 1  1  rr            {sink_s3 VSS}
+    XRK4   r    0.69 13.14 1  1  rr            {sink_s4 VSS}
+
+    XCRC   c    10   10    1  1  rc            {rep_ctl VSS}
+    XCKR   c    20   20    1  1  rc            {sink_r VSS}
+    XRKF   r35  0.35 23.14 1  16 rc            {sink_r sink_g}
+    XCKF   c    30   30    1  1  rc            {sink_g VSS}
+
+    XMK1   n    8    2     1  1  sk:sink       {SUM sink_g sink_s1}
+    XMK2   n    8    2     1  1  sk:sink       {SUM sink_g sink_s2}
+    XMRK   n    8    2     1  1  sk:sink       {rep_sum sink_r rep_s}
+    XMK3   n    8    2     1  1  sk:sink       {SUM sink_g sink_s3}
+    XMK4   n    8    2     1  1  sk:sink       {SUM sink_g sink_s4}
+
+    XMSF   nlvt 6    1.5   4  1  fol:follow    {sum_ctl VFG SUM}
+    XMDF   nlvt 6    1.5   2  1  fol:follow    {dump_fol VFG DUMP}
+    XMRF   nlvt 6    1.5   1  1  fol:follow    {rep_ctl VFG rep_sum}
+
+    XMBN   n    1    2     5  5  on            {fb_d sen_nb VSS}
+    XMOD   n    2    0.5   2  2  on            {out_nb out_nb VSS}
+    XMON   n    2    0.5   16 16 on            {OUT out_ng VSS}
+
+    XMSP1  p    4    2     1  1  bp:bias       {sum_ctl fb_g fb_s1}
+    XMSP2  p    4    2     1  1  bp:bias       {sum_ctl fb_g fb_s2}
+    XMBR   p    4    2     1  1  bp:bias       {fb_d fb_d fb_sr}
+    XMRP   p    4    2     1  1  bp:bias       {rep_ctl fb_g fb_s5}
+    XMSP3  p    4    2     1  1  bp:bias       {sum_ctl fb_g fb_s3}
+    XMSP4  p    4    2     1  1  bp:bias       {sum_ctl fb_g fb_s4}
+
+    XMOB   p    2    2     3  3  op            {out_nb PB VDD}
+    XMOP   p    5    0.5   16 16 op            {OUT sum_ctl VDD}
+
+    XRT11  r    0.69 13.14 1  1  rt1           {rt1_1 OUT}
+    XRT12  r    0.69 13.14 1  1  rt1           {rt1_1 rt1_2}
+    XRT13  r    0.69 13.14 1  1  rt1           {rt1_3 rt1_2}
+    XRT14  r    0.69 13.14 1  1  rt1           {rt1_3 rt1_4}
+    XRT15  r    0.69 13.14 1  1  rt1           {rt1_5 rt1_4}
+    XRT16  r    0.69 13.14 1  1  rt1           {rt1_5 rt1_6}
+    XRT17  r    0.69 13.14 1  1  rt1           {rt1_7 rt1_6}
+    XRT18  r    0.69 13.14 1  1  rt1           {rt1_7 SUM}
+    XRT21  r    0.69 13.14 1  1  rt1           {rt2_1 OUT}
+    XRT22  r    0.69 13.14 1  1  rt1           {rt2_1 rt2_2}
+    XRT23  r    0.69 13.14 1  1  rt1           {rt2_3 rt2_2}
+    XRT24  r    0.69 13.14 1  1  rt1           {rt2_3 rt2_4}
+    XRT25  r    0.69 13.14 1  1  rt1           {rt2_5 rt2_4}
+    XRT26  r    0.69 13.14 1  1  rt1           {rt2_5 rt2_6}
+    XRT27  r    0.69 13.14 1  1  rt1           {rt2_7 rt2_6}
+    XRT28  r    0.69 13.14 1  1  rt1           {rt2_7 SUM}
+    XRT31  r    0.69 13.14 1  1  rt2           {rt3_1 OUT}
+    XRT32  r    0.69 13.14 1  1  rt2           {rt3_1 rt3_2}
+    XRT33  r    0.69 13.14 1  1  rt2           {rt3_3 rt3_2}
+    XRT34  r    0.69 13.14 1  1  rt2           {rt3_3 rt3_4}
+    XRT35  r    0.69 13.14 1  1  rt2           {rt3_5 rt3_4}
+    XRT36  r    0.69 13.14 1  1  rt2           {rt3_5 rt3_6}
+    XRT37  r    0.69 13.14 1  1  rt2           {rt3_7 rt3_6}
+    XRT38  r    0.69 13.14 1  1  rt2           {rt3_7 SUM}
+    XRT41  r    0.69 13.14 1  1  rt2           {rt4_1 OUT}
+    XRT42  r    0.69 13.14 1  1  rt2           {rt4_1 rt4_2}
+    XRT43  r    0.69 13.14 1  1  rt2           {rt4_3 rt4_2}
+    XRT44  r    0.69 13.14 1  1  rt2           {rt4_3 rt4_4}
+    XRT45  r    0.69 13.14 1  1  rt2           {rt4_5 rt4_4}
+    XRT46  r    0.69 13.14 1  1  rt2           {rt4_5 rt4_6}
+    XRT47  r    0.69 13.14 1  1  rt2           {rt4_7 rt4_6}
+    XRT48  r    0.69 13.14 1  1  rt2           {rt4_7 SUM}
+
+    XCT    c    11   11    1  1  sc            {OUT SUM}
+    XCAB   c    10   10    1  1  sc            {sum_ctl out_ng}
+    XRZ    r    0.69 19.5  1  2  sc            {sum_ctl sum_cz}
+    XCZ    c    20   20    1  1  sc            {sum_cz VSS}
+    XRAB   r35  0.35 25.14 1  16 sc            {out_nb out_ng}
+
+    XRSP1  r    0.69 24.85 1  4  sr            {fb_s1 VDD}
+    XRSP2  r    0.69 24.85 1  4  sr            {fb_s2 VDD}
+    XRBR   r    0.69 24.85 1  4  sr            {fb_sr VDD}
+    XRRP   r    0.69 24.85 1  4  sr            {fb_s5 VDD}
+    XRSP3  r    0.69 24.85 1  4  sr            {fb_s3 VDD}
+    XRSP4  r    0.69 24.85 1  4  sr            {fb_s4 VDD}
+    XRBF   r    0.69 24.85 1  4  sr            {fb_d fb_g}
+    XCBF   c    20   20    1  1  sr            {fb_g VDD}
+
     XMDLI  n    1    2     5  5  dsink         {dump_gate sen_nb VSS}
     XMDMI  n    1    2     5  5  dsink         {dump_s2 sen_nb VSS}
     XMDA0  n    1    2     1  1  dsink         {dump_pg sen_nb VSS}
     XMDS   n    4    1     8  8  dsink         {DUMP dump_gate VSS}
 
-    XMDF   nlvt 6    1.5   2  2  dfollow       {dump_fol VFG DUMP}
     XMDC   nlvt 2    0.5   2  2  dfollow       {dump_ctl dump_cg dump_fol}
     XMDB1  nlvt 10   0.5   1  1  dfollow       {dump_cg dump_cg dump_cm}
     XMDB2  nlvt 10   0.5   1  1  dfollow       {dump_cm dump_cm DUMP}
@@ -56,96 +155,29 @@ set devices {
     XCQC   c    10   10    1  1  qrc           {q_ctl VSS}
     XRQAB  r    0.69 23    1  16 qrc           {q_pg q_s2}
     XCQE   c    40   40    1  1  qrc           {AB VDD}
-
-    XMSLI  n    1    2     10 10 sn            {sum_gate sen_nb VSS}
-    XMSL   nlvt 2    0.5   2  1  sn:shift      {VDD sum_ctl sum_gate}
-    XMSM   nlvt 2    0.5   2  1  sn:shift      {VDD sum_ctl sum_s2}
-    XMSS   n    4    1     8  1  sn:sum        {SUM sum_gate VSS}
-    XMCP   n    4    1     8  1  sn:sum        {copy sum_gate VSS}
-
-    XMSMI  n    1    2     10 10 sf            {sum_s2 sen_nb VSS}
-    XMSA0  n    1    2     2  2  sf            {sum_pg sen_nb VSS}
-    XMRLA  n    2    2     1  1  sf:reg        {reg_mir reg_mir VSS}
-    XMRLB  n    2    2     1  1  sf:reg        {reg reg_mir VSS}
-    XMSF   nlvt 6    1.5   3  3  sf            {sum_fol VFG SUM}
-    XMSC   nlvt 2    0.5   3  3  sf            {sum_ctl sum_cg sum_fol}
-    XMSB1  nlvt 10   0.5   1  1  sf            {sum_cg sum_cg sum_cm}
-    XMSB2  nlvt 10   0.5   1  1  sf            {sum_cm sum_cm SUM}
-    XMCC   nlvt 20   0.5   1  1  sf            {X reg copy}
-
-    XMSPS  p    4    1     6  1  sp1:sum       {sum_pd sum_pg VDD}
-    XMPC   p    4    1     6  1  sp1:sum       {pcopy sum_pg VDD}
-    XMSPK  p    2    0.5   6  1  sp1:cascode   {SUM VSS sum_pd}
-    XMPK   p    2    0.5   6  1  sp1:cascode   {X VSS pcopy}
-    XMRA   p    4    1     1  1  sp1:reg       {reg_mir SUM reg_tail}
-    XMRB   p    4    1     1  1  sp1:reg       {reg copy reg_tail}
-    XMXK   p    2    0.5   3  3  sp1           {X VSS x_ps}
-
-    XMSBP  p    2    2     2  2  sp2           {sum_cbs PB VDD}
-    XMSBC  p    2    1     2  2  sp2           {sum_cg PBC sum_cbs}
-    XMSP   p    2    2     15 15 sp2           {sum_ctl PB VDD}
-    XMRT   p    2    2     4  4  sp2           {reg_tail PB VDD}
-    XMXP   p    2    2     17 17 sp2           {x_ps PB VDD}
-    XMSAB  p    2    2     6  6  sp2           {sum_pg AB VDD}
-
-    XCSC   c    30   30    1  1  src           {sum_ctl sum_cz}
-    XRSZ   r    0.69 3.5   1  1  src           {sum_cz VSS}
-    XCRG   c    14   14    1  1  src           {reg VSS}
-    XCSAB  c    25   25    1  1  src           {sum_pg sum_s2}
-    XRSAB  r    0.69 23    1  8  src           {sum_pg sum_s2}
-
-    XMTT   n    1    2     20 20 tsink         {tia_tc tia_nb VSS}
-    XMTC   n    1    1     20 20 tsink         {tia_sm tia_nbc tia_tc}
-    XMTFI  n    1    2     5  5  tsink         {tia_mir tia_nb VSS}
-
-    XMTF   nlvt 2    0.5   2  2  tpair         {VDD tia_a tia_mir}
-    XMTA   nlvt 20   1     1  1  tpair:input   {tia_a X tia_sa}
-    XMTB   nlvt 20   1     1  1  tpair:input   {tia_ctl VOCM tia_sb}
-
-    XMOMI  n    1    2     10 10 out           {tia_s2 tia_nb VSS}
-    XMOLI  n    1    2     10 10 out           {tia_ng tia_nb VSS}
-    XMOM   nlvt 2    0.5   4  4  out           {VDD tia_ctl tia_s2}
-    XMOL   nlvt 2    0.5   4  4  out           {VDD tia_ctl tia_ng}
-    XMOA0  n    1    2     1  1  out           {tia_pg tia_nb VSS}
-    XMON   n    2    0.5   10 10 out           {OUT tia_ng VSS}
-
-    XMOAB  p    2    2     3  3  tp            {tia_pg AB VDD}
-    XMOP   p    2    0.5   12 12 tp            {OUT tia_pg VDD}
-    XMTLA  p    8    2     1  1  tp:load       {tia_a tia_mir VDD}
-    XMTLB  p    8    2     1  1  tp:load       {tia_ctl tia_mir VDD}
-
-    XCC    c    10   10    1  1  tr            {OUT tia_z}
-    XRZ    r    0.69 22    1  1  tr            {tia_ctl tia_z}
-    XCT    c    21   21    1  1  tr            {X OUT}
-    XRT2   r    0.69 13.14 1  1  tr            {rt_mid OUT}
-    XRT1   r    0.69 13.14 1  1  tr            {rt_mid X}
-    XRTIA1 r    0.69 13.14 1  1  tr            {tia_sa tia_sm}
-    XRTIA2 r    0.69 13.14 1  1  tr            {tia_sb tia_sm}
-    XCOAB  c    20   20    1  1  tc            {tia_pg tia_s2}
-    XROAB  r    0.69 23    1  16 tc            {tia_pg tia_s2}
-    XRFN   r    0.69 13.14 1  1  tc            {NB tia_nb}
-    XRFC   r    0.69 13.14 1  1  tc            {NBC tia_nbc}
-    XCFN   c    30   30    1  1  tc            {tia_nb VSS}
-    XCFC   c    30   30    1  1  tc            {tia_nbc VSS}
-    XCTA   c    22   22    1  1  tc            {tia_a VDD}
-
 }
 
 # One section a loop, from the bottom up, and in each the rows from the bottom up on each side
 # of the channel: n for nfets, p for pfets in one well, r resistors, c capacitors. A section
 # starts above the taller side of the one below it, so a net local to a loop keeps a short trunk.
 set sections {
+    rest    {vn n left  vp p left  rr c right  rc c right}
+    sum     {sk n left  fol n left  on n left  bp p left  op p left  rt1 c right  rt2 c right  sc c right  sr c right}
     dump    {dsink n left  dfollow n left  dp p left  drc c right}
     replica {qn n left  qp p left  qrc c right}
-    sum     {sn n left  sf n left  sp1 p left  sp2 p left  src c right}
-    tia     {tsink n left  tpair n left  out n left  tp p left  tr c right  tc c right}
+}
+
+# Unit order of an interleaved group, where it is not round robin in table order: the SUM,
+# DUMP and replica followers centred on one another
+set orders {
+    fol:follow {XMSF XMDF XMSF XMRF XMSF XMDF XMSF}
 }
 
 set ports {VDD VSS VOCM SUM DUMP OUT PB PBC NB NBC VFG}
 
 # Trunk places in the channel, from the left, taken in this order: nets whose sections do not
 # overlap share a place, and the loop-critical nets come first so that their tracks stay short
-set channel {VSS VDD tia_ctl OUT X tia_pg SUM sum_gate tia_a tia_ng tia_z}
+set channel {VSS VDD sum_ctl SUM OUT out_ng sum_cz fb_g sink_g rep_ctl rep_sum rep_out sink_r}
 
 set rows {}
 set number 0
@@ -160,6 +192,7 @@ set generator(n) sky130::sky130_fd_pr__nfet_01v8
 set generator(nlvt) sky130::sky130_fd_pr__nfet_01v8_lvt
 set generator(p) sky130::sky130_fd_pr__pfet_01v8
 set generator(r) sky130::sky130_fd_pr__res_high_po_0p69
+set generator(r35) sky130::sky130_fd_pr__res_high_po_0p35
 set generator(c) sky130::sky130_fd_pr__cap_mim_m3_1
 
 # GEOMETRY
@@ -227,12 +260,23 @@ proc place {cell name x y} {
 
 proc is_mos {type} {expr {$type in {n nlvt p}}}
 
+# Snake geometry by resistor generator: segment pitch, and how far the bare ends stand below
+# the bottom of the segments (l/2 below the centre); the 0.35 um generator has its heads
+# inside the segments
+set snake_pitch(r) 1.17
+set snake_drop(r) 1.34
+set snake_pitch(r35) 0.83
+set snake_drop(r35) 0.0
+
 # Width that a cell takes in its row
 proc slot {type w l fingers} {
     global gap
     switch $type {
         n - nlvt - p {return [expr {$fingers * ($l + 0.29) + 1.0 + $gap}]}
-        r {return [expr {($fingers - 1) * 1.17 + 2.4 + $gap}]}
+        r - r35 {
+            global snake_pitch
+            return [expr {($fingers - 1) * $snake_pitch($type) + 2.4 + $gap}]
+        }
         c {return [expr {$w + 3.86}]}
     }
 }
@@ -246,6 +290,7 @@ proc height {type w l fingers} {
             if {$fingers == 1} {return [expr {$l + 4.1}]}
             return [expr {$l + 2.84}]
         }
+        r35 {return [expr {$l + 0.5}]}
         c {return [expr {$l + 1.6}]}
     }
 }
@@ -257,10 +302,11 @@ set done {}
 foreach {name type w l m fingers place nets} $devices {
     lassign [split $place :] row group
     if {[is_mos $type] && $m % $fingers != 0} {error "$name: m is no multiple of fingers"}
-    if {$type eq "r" && $fingers > 1 && $fingers % 2 != 0} {error "$name: a snake needs an even count"}
+    if {$type in {r r35} && $fingers > 1 && $fingers % 2 != 0} {error "$name: a snake needs an even count"}
+    if {$type eq "r35" && $fingers == 1} {error "$name: a 0.35 um resistor is drawn as a snake"}
     if {$group ne "" && $fingers != 1} {error "$name: an interleaved device needs fingers 1"}
     if {$group eq ""} {
-        set cells [expr {$type in {r c} ? $m : $m / $fingers}]
+        set cells [expr {$type in {r r35 c} ? $m : $m / $fingers}]
         for {set k 0} {$k < $cells} {incr k} {
             lappend content($row) [list ${name}_$k $type $w $l $fingers $nets 0]
         }
@@ -280,10 +326,26 @@ foreach {name type w l m fingers place nets} $devices {
     }
     set dummy [list ${row}_${group}_dummy $type $w $l 1 {} 1]
     lappend content($row) [lreplace $dummy 0 0 [lindex $dummy 0]_left]
-    for {set k 0} {$k < $most} {incr k} {
+    if {[dict exists $orders $place]} {
+        array unset unit
+        foreach other [dict get $orders $place] {
+            set member [lsearch -inline -index 0 $members $other]
+            if {$member eq ""} {error "$place: $other is no member"}
+            lassign $member other otype ow ol om onets
+            if {![info exists unit($other)]} {set unit($other) 0}
+            lappend content($row) [list ${other}_$unit($other) $otype $ow $ol 1 $onets 0]
+            incr unit($other)
+        }
         foreach member $members {
             lassign $member other otype ow ol om onets
-            if {$k < $om} {lappend content($row) [list ${other}_$k $otype $ow $ol 1 $onets 0]}
+            if {$unit($other) != $om} {error "$place: the order has $unit($other) units of $other, not $om"}
+        }
+    } else {
+        for {set k 0} {$k < $most} {incr k} {
+            foreach member $members {
+                lassign $member other otype ow ol om onets
+                if {$k < $om} {lappend content($row) [list ${other}_$k $otype $ow $ol 1 $onets 0]}
+            }
         }
     }
     lappend content($row) [lreplace $dummy 0 0 [lindex $dummy 0]_right]
@@ -295,11 +357,11 @@ proc generated {type w l fingers} {
     set key $type/$w/$l/$fingers
     if {![info exists made($key)]} {
         switch $type {
-            r {
+            r - r35 {
                 if {$fingers == 1} {
-                    set made($key) [magic::gencell_makecell $generator(r) w $w l $l nx 1 m 1 guard 0]
+                    set made($key) [magic::gencell_makecell $generator($type) w $w l $l nx 1 m 1 guard 0]
                 } else {
-                    set made($key) [magic::gencell_makecell $generator(r) \
+                    set made($key) [magic::gencell_makecell $generator($type) \
                         w $w l $l nx $fingers snake 1 m 1 guard 0]
                 }
             }
@@ -498,10 +560,10 @@ foreach {row kind side} $rows {
             stub $cx [expr {$cy + $l / 2.0 + 2.05}] $first upper
             stub $cx $base $second lower
             set x [expr {$x + [slot $type $w $l $fingers]}]
-        } elseif {$type eq "r"} {
-            set spread [expr {($fingers - 1) * 1.17}]
+        } elseif {$type in {r r35}} {
+            set spread [expr {($fingers - 1) * $snake_pitch($type)}]
             set cx [expr {$x + $spread / 2.0 + 1.2}]
-            set cy [expr {$base + $l / 2.0 + 1.34}]
+            set cy [expr {$base + $l / 2.0 + $snake_drop($type)}]
             place $generated_cell $name $cx $cy
             foreach net [list $first $second] end [list -1 1] {
                 set px [expr {$cx + $end * $spread / 2.0}]
@@ -608,6 +670,19 @@ foreach net $all_nets {
     label $net c metal2
     set number [lsearch $ports $net]
     if {$number >= 0} {port make [expr {$number + 1}]}
+}
+
+# A port that no device uses (NBC since the one-loop stage) still gets a labelled metal2 pad,
+# below the channel, so that the layout keeps the schematic's pins
+set spare 0
+foreach net $ports {
+    if {$net in $all_nets} continue
+    set x [expr {-1.0 - 1.2 * $spare}]
+    rect m2 [expr {$x - 0.3}] -1.3 [expr {$x + 0.3}] -0.7
+    area $x -1.0 $x -1.0
+    label $net c metal2
+    port make [expr {[lsearch $ports $net] + 1}]
+    incr spare
 }
 
 # GDS before DRC, because the DRC style changes the output style and loses the resistor markers
