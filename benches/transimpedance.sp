@@ -66,7 +66,8 @@ let current = "i-sweep"
 let mean_current = mean(current)
 let mean_out = mean(v(out))
 let slope = mean((current - mean_current) * (v(out) - mean_out)) / mean((current - mean_current) * (current - mean_current))
-let signed_pct = 100 * (slope / $rt_units - 1)
+* The stage inverts, OUT - VOCM = -RT I(SUM), so -slope is compared with the two units
+let signed_pct = 100 * (-slope / $rt_units - 1)
 let error_pct = abs(signed_pct)
 let rt_units_kohm = $rt_units / 1e3
 let slope_kohm = slope / 1e3
