@@ -161,8 +161,8 @@ set devices {
 # of the channel: n for nfets, p for pfets in one well, r resistors, c capacitors. A section
 # starts above the taller side of the one below it, so a net local to a loop keeps a short trunk.
 set sections {
-    rest    {vn n left  vp p left  rr c right  rc c right}
-    sum     {sk n left  fol n left  on n left  bp p left  op p left  rt1 c right  rt2 c right  sc c right  sr c right}
+    rest    {vn n left  vp p left  rr c left  rc c right}
+    sum     {sk n left  fol n left  on n left  bp p left  op p left  sr c left  rt1 c right  rt2 c right  sc c right}
     dump    {dsink n left  dfollow n left  dp p left  drc c right}
     replica {qn n left  qp p left  qrc c right}
 }
@@ -177,7 +177,7 @@ set ports {VDD VSS VOCM SUM DUMP OUT PB PBC NB NBC VFG}
 
 # Trunk places in the channel, from the left, taken in this order: nets whose sections do not
 # overlap share a place, and the loop-critical nets come first so that their tracks stay short
-set channel {VSS VDD sum_ctl SUM OUT out_ng sum_cz fb_g sink_g rep_ctl rep_sum rep_out sink_r}
+set channel {SUM VSS OUT VDD sum_ctl out_ng sum_cz fb_g sink_g rep_ctl rep_sum rep_out sink_r}
 
 set rows {}
 set number 0
