@@ -8,160 +8,164 @@
 # The place is a row, or row:group for devices that are interleaved unit by unit between two
 # dummies; their fingers must be 1. Rows on the left end at the channel, so the devices of the
 # loop-critical nets come last there and first on the right.
+# A resistor's generator follows its w. A snake's l is its drawn segment, set so that the
+# length Magic extracts, which counts the bends, is the schematic's: 4 x 24.85 um is 100 um,
+# 2 x 19.5 um is 40 um, 16 x 25.14 um at 0.35 um wide is 400 um, 4 x 14.935 um at 2.85 um wide
+# is 54.3 um (the 16 x 23 um snakes of DUMP and the replica extract as 366 um of 368).
 set devices {
-    XMVT   n    1    2     2  2  vn            {vo_t sen_nb VSS}
-    XMRN   n    2    0.5   4  4  vn            {rep_out out_nb VSS}
-    XMVA   n    4    8     1  1  vn:pair       {vo_d VOCM vo_t}
-    XMVB   n    4    8     1  1  vn:pair       {sink_r rep_out vo_t}
+    XMVT   n    1    2      2  2  vn            {vo_t sen_nb VSS}
+    XMRN   n    2    0.5    4  4  vn            {rep_out out_nb VSS}
+    XMVA   n    4    8      1  1  vn:pair       {vo_d VOCM vo_t}
+    XMVB   n    4    8      1  1  vn:pair       {sink_r rep_out vo_t}
 
-    XMVLA  p    4    8     1  1  vp:load       {vo_d vo_d VDD}
-    XMVLB  p    4    8     1  1  vp:load       {sink_r vo_d VDD}
-    XMRO   p    5    0.5   4  4  vp            {rep_out rep_ctl VDD}
+    XMVLA  p    4    8      1  1  vp:load       {vo_d vo_d VDD}
+    XMVLB  p    4    8      1  1  vp:load       {sink_r vo_d VDD}
+    XMRO   p    5    0.5    4  4  vp            {rep_out rep_ctl VDD}
 
-    XRR1   r    0.69 13.14 1  1  rr            {rr1 rep_out}
-    XRR2   r    0.69 13.14 1  1  rr            {rr1 rr2}
-    XRR3   r    0.69 13.14 1  1  rr            {rr3 rr2}
-    XRR4   r    0.69 13.14 1  1  rr            {rr3 rr4}
-    XRR5   r    0.69 13.14 1  1  rr            {rr5 rr4}
-    XRR6   r    0.69 13.14 1  1  rr            {rr5 rr6}
-    XRR7   r    0.69 13.14 1  1  rr            {rr7 rr6}
-    XRR8   r    0.69 13.14 1  1  rr            {rr7 rep_sum}
-    XRK1   r    0.69 13.14 1  1  rr            {sink_s1 VSS}
-    XRK2   r    0.69 13.14 1  1  rr            {sink_s2 VSS}
-    XRRK   r    0.69 13.14 1  1  rr            {rep_s VSS}
-    XRK3   r    0.69 13.14 1  1  rr            {sink_s3 VSS}
-    XRK4   r    0.69 13.14 1  1  rr            {sink_s4 VSS}
+    XRR1   r    0.69 13.14  1  1  rr            {rr1 rep_out}
+    XRR2   r    0.69 13.14  1  1  rr            {rr1 rr2}
+    XRR3   r    0.69 13.14  1  1  rr            {rr3 rr2}
+    XRR4   r    0.69 13.14  1  1  rr            {rr3 rr4}
+    XRR5   r    0.69 13.14  1  1  rr            {rr5 rr4}
+    XRR6   r    0.69 13.14  1  1  rr            {rr5 rr6}
+    XRR7   r    0.69 13.14  1  1  rr            {rr7 rr6}
+    XRR8   r    0.69 13.14  1  1  rr            {rr7 rep_sum}
+    XRK1   r    2.85 14.935 1  4  rk            {sink_s1 VSS}
+    XRK2   r    2.85 14.935 1  4  rk            {sink_s2 VSS}
+    XRRK   r    2.85 14.935 1  4  rk            {rep_s VSS}
+    XRK3   r    2.85 14.935 1  4  rk            {sink_s3 VSS}
+    XRK4   r    2.85 14.935 1  4  rk            {sink_s4 VSS}
 
-    XCRC   c    10   10    1  1  rc            {rep_ctl VSS}
-    XCKR   c    20   20    1  1  rc            {sink_r VSS}
-    XRKF   r35  0.35 23.14 1  16 rc            {sink_r sink_g}
-    XCKF   c    30   30    1  1  rc            {sink_g VSS}
+    XCRC   c    10   10     1  1  rc            {rep_ctl VSS}
+    XCKR   c    20   20     1  1  rc            {sink_r VSS}
+    XRKF   r    0.69 24.85  1  4  rc            {sink_r sink_g}
+    XCKF   c    30   30     1  1  rc            {sink_g VSS}
 
-    XMK1   n    8    2     1  1  sk:sink       {SUM sink_g sink_s1}
-    XMK2   n    8    2     1  1  sk:sink       {SUM sink_g sink_s2}
-    XMRK   n    8    2     1  1  sk:sink       {rep_sum sink_r rep_s}
-    XMK3   n    8    2     1  1  sk:sink       {SUM sink_g sink_s3}
-    XMK4   n    8    2     1  1  sk:sink       {SUM sink_g sink_s4}
+    XMK1   n    16   4      1  1  sk:sink       {SUM sink_g sink_s1}
+    XMK2   n    16   4      1  1  sk:sink       {SUM sink_g sink_s2}
+    XMRK   n    16   4      1  1  sk:sink       {rep_sum sink_r rep_s}
+    XMK3   n    16   4      1  1  sk:sink       {SUM sink_g sink_s3}
+    XMK4   n    16   4      1  1  sk:sink       {SUM sink_g sink_s4}
 
-    XMSF   nlvt 6    1.5   4  1  fol:follow    {sum_ctl VFG SUM}
-    XMDF   nlvt 6    1.5   2  1  fol:follow    {dump_fol VFG DUMP}
-    XMRF   nlvt 6    1.5   1  1  fol:follow    {rep_ctl VFG rep_sum}
+    XMSF   nlvt 6    1.5    4  1  fol:follow    {sum_ctl VFG SUM}
+    XMDF   nlvt 6    1.5    2  1  fol:follow    {dump_fol VFG DUMP}
+    XMRF   nlvt 6    1.5    1  1  fol:follow    {rep_ctl VFG rep_sum}
 
-    XMBN   n    1    2     5  5  on            {fb_d sen_nb VSS}
-    XMOD   n    2    0.5   2  2  on            {out_nb out_nb VSS}
-    XMON   n    2    0.5   16 16 on            {OUT out_ng VSS}
+    XMBN   n    1    2      5  5  on            {fb_d sen_nb VSS}
+    XMOD   n    2    0.5    2  2  on            {out_nb out_nb VSS}
+    XMON   n    2    0.5    16 16 on            {OUT out_ng VSS}
 
-    XMSP1  p    4    2     1  1  bp:bias       {sum_ctl fb_g fb_s1}
-    XMSP2  p    4    2     1  1  bp:bias       {sum_ctl fb_g fb_s2}
-    XMBR   p    4    2     1  1  bp:bias       {fb_d fb_d fb_sr}
-    XMRP   p    4    2     1  1  bp:bias       {rep_ctl fb_g fb_s5}
-    XMSP3  p    4    2     1  1  bp:bias       {sum_ctl fb_g fb_s3}
-    XMSP4  p    4    2     1  1  bp:bias       {sum_ctl fb_g fb_s4}
+    XMSP1  p    4    2      1  1  bp:bias       {sum_ctl fb_g fb_s1}
+    XMSP2  p    4    2      1  1  bp:bias       {sum_ctl fb_g fb_s2}
+    XMBR   p    4    2      1  1  bp:bias       {fb_d fb_d fb_sr}
+    XMRP   p    4    2      1  1  bp:bias       {rep_ctl fb_g fb_s5}
+    XMSP3  p    4    2      1  1  bp:bias       {sum_ctl fb_g fb_s3}
+    XMSP4  p    4    2      1  1  bp:bias       {sum_ctl fb_g fb_s4}
 
-    XMOB   p    2    2     3  3  op            {out_nb PB VDD}
-    XMOP   p    5    0.5   16 16 op            {OUT sum_ctl VDD}
+    XMOB   p    2    2      3  3  op            {out_nb PB VDD}
+    XMOP   p    5    0.5    16 16 op            {OUT sum_ctl VDD}
 
-    XRT11  r    0.69 13.14 1  1  rt1           {rt1_1 OUT}
-    XRT12  r    0.69 13.14 1  1  rt1           {rt1_1 rt1_2}
-    XRT13  r    0.69 13.14 1  1  rt1           {rt1_3 rt1_2}
-    XRT14  r    0.69 13.14 1  1  rt1           {rt1_3 rt1_4}
-    XRT15  r    0.69 13.14 1  1  rt1           {rt1_5 rt1_4}
-    XRT16  r    0.69 13.14 1  1  rt1           {rt1_5 rt1_6}
-    XRT17  r    0.69 13.14 1  1  rt1           {rt1_7 rt1_6}
-    XRT18  r    0.69 13.14 1  1  rt1           {rt1_7 SUM}
-    XRT21  r    0.69 13.14 1  1  rt1           {rt2_1 OUT}
-    XRT22  r    0.69 13.14 1  1  rt1           {rt2_1 rt2_2}
-    XRT23  r    0.69 13.14 1  1  rt1           {rt2_3 rt2_2}
-    XRT24  r    0.69 13.14 1  1  rt1           {rt2_3 rt2_4}
-    XRT25  r    0.69 13.14 1  1  rt1           {rt2_5 rt2_4}
-    XRT26  r    0.69 13.14 1  1  rt1           {rt2_5 rt2_6}
-    XRT27  r    0.69 13.14 1  1  rt1           {rt2_7 rt2_6}
-    XRT28  r    0.69 13.14 1  1  rt1           {rt2_7 SUM}
-    XRT31  r    0.69 13.14 1  1  rt2           {rt3_1 OUT}
-    XRT32  r    0.69 13.14 1  1  rt2           {rt3_1 rt3_2}
-    XRT33  r    0.69 13.14 1  1  rt2           {rt3_3 rt3_2}
-    XRT34  r    0.69 13.14 1  1  rt2           {rt3_3 rt3_4}
-    XRT35  r    0.69 13.14 1  1  rt2           {rt3_5 rt3_4}
-    XRT36  r    0.69 13.14 1  1  rt2           {rt3_5 rt3_6}
-    XRT37  r    0.69 13.14 1  1  rt2           {rt3_7 rt3_6}
-    XRT38  r    0.69 13.14 1  1  rt2           {rt3_7 SUM}
-    XRT41  r    0.69 13.14 1  1  rt2           {rt4_1 OUT}
-    XRT42  r    0.69 13.14 1  1  rt2           {rt4_1 rt4_2}
-    XRT43  r    0.69 13.14 1  1  rt2           {rt4_3 rt4_2}
-    XRT44  r    0.69 13.14 1  1  rt2           {rt4_3 rt4_4}
-    XRT45  r    0.69 13.14 1  1  rt2           {rt4_5 rt4_4}
-    XRT46  r    0.69 13.14 1  1  rt2           {rt4_5 rt4_6}
-    XRT47  r    0.69 13.14 1  1  rt2           {rt4_7 rt4_6}
-    XRT48  r    0.69 13.14 1  1  rt2           {rt4_7 SUM}
+    XRT11  r    0.69 13.14  1  1  rt1           {rt1_1 OUT}
+    XRT12  r    0.69 13.14  1  1  rt1           {rt1_1 rt1_2}
+    XRT13  r    0.69 13.14  1  1  rt1           {rt1_3 rt1_2}
+    XRT14  r    0.69 13.14  1  1  rt1           {rt1_3 rt1_4}
+    XRT15  r    0.69 13.14  1  1  rt1           {rt1_5 rt1_4}
+    XRT16  r    0.69 13.14  1  1  rt1           {rt1_5 rt1_6}
+    XRT17  r    0.69 13.14  1  1  rt1           {rt1_7 rt1_6}
+    XRT18  r    0.69 13.14  1  1  rt1           {rt1_7 SUM}
+    XRT21  r    0.69 13.14  1  1  rt1           {rt2_1 OUT}
+    XRT22  r    0.69 13.14  1  1  rt1           {rt2_1 rt2_2}
+    XRT23  r    0.69 13.14  1  1  rt1           {rt2_3 rt2_2}
+    XRT24  r    0.69 13.14  1  1  rt1           {rt2_3 rt2_4}
+    XRT25  r    0.69 13.14  1  1  rt1           {rt2_5 rt2_4}
+    XRT26  r    0.69 13.14  1  1  rt1           {rt2_5 rt2_6}
+    XRT27  r    0.69 13.14  1  1  rt1           {rt2_7 rt2_6}
+    XRT28  r    0.69 13.14  1  1  rt1           {rt2_7 SUM}
+    XRT31  r    0.69 13.14  1  1  rt2           {rt3_1 OUT}
+    XRT32  r    0.69 13.14  1  1  rt2           {rt3_1 rt3_2}
+    XRT33  r    0.69 13.14  1  1  rt2           {rt3_3 rt3_2}
+    XRT34  r    0.69 13.14  1  1  rt2           {rt3_3 rt3_4}
+    XRT35  r    0.69 13.14  1  1  rt2           {rt3_5 rt3_4}
+    XRT36  r    0.69 13.14  1  1  rt2           {rt3_5 rt3_6}
+    XRT37  r    0.69 13.14  1  1  rt2           {rt3_7 rt3_6}
+    XRT38  r    0.69 13.14  1  1  rt2           {rt3_7 SUM}
+    XRT41  r    0.69 13.14  1  1  rt2           {rt4_1 OUT}
+    XRT42  r    0.69 13.14  1  1  rt2           {rt4_1 rt4_2}
+    XRT43  r    0.69 13.14  1  1  rt2           {rt4_3 rt4_2}
+    XRT44  r    0.69 13.14  1  1  rt2           {rt4_3 rt4_4}
+    XRT45  r    0.69 13.14  1  1  rt2           {rt4_5 rt4_4}
+    XRT46  r    0.69 13.14  1  1  rt2           {rt4_5 rt4_6}
+    XRT47  r    0.69 13.14  1  1  rt2           {rt4_7 rt4_6}
+    XRT48  r    0.69 13.14  1  1  rt2           {rt4_7 SUM}
 
-    XCT    c    11   11    1  1  sc            {OUT SUM}
-    XCAB   c    10   10    1  1  sc            {sum_ctl out_ng}
-    XRZ    r    0.69 19.5  1  2  sc            {sum_ctl sum_cz}
-    XCZ    c    20   20    1  1  sc            {sum_cz VSS}
-    XRAB   r35  0.35 25.14 1  16 sc            {out_nb out_ng}
+    XCT    c    11   11     1  1  sc            {OUT SUM}
+    XCAB   c    10   10     1  1  sc            {sum_ctl out_ng}
+    XRZ    r    0.69 19.5   1  2  sc            {sum_ctl sum_cz}
+    XCZ    c    20   20     1  1  sc            {sum_cz VSS}
+    XRAB   r    0.35 25.14  1  16 sc            {out_nb out_ng}
 
-    XRSP1  r    0.69 24.85 1  4  sr            {fb_s1 VDD}
-    XRSP2  r    0.69 24.85 1  4  sr            {fb_s2 VDD}
-    XRBR   r    0.69 24.85 1  4  sr            {fb_sr VDD}
-    XRRP   r    0.69 24.85 1  4  sr            {fb_s5 VDD}
-    XRSP3  r    0.69 24.85 1  4  sr            {fb_s3 VDD}
-    XRSP4  r    0.69 24.85 1  4  sr            {fb_s4 VDD}
-    XRBF   r    0.69 24.85 1  4  sr            {fb_d fb_g}
-    XCBF   c    20   20    1  1  sr            {fb_g VDD}
+    XRSP1  r    0.69 24.85  1  4  sr            {fb_s1 VDD}
+    XRSP2  r    0.69 24.85  1  4  sr            {fb_s2 VDD}
+    XRBR   r    0.69 24.85  1  4  sr            {fb_sr VDD}
+    XRRP   r    0.69 24.85  1  4  sr            {fb_s5 VDD}
+    XRSP3  r    0.69 24.85  1  4  sr            {fb_s3 VDD}
+    XRSP4  r    0.69 24.85  1  4  sr            {fb_s4 VDD}
+    XRBF   r    0.69 24.85  1  4  sr            {fb_d fb_g}
+    XCBF   c    20   20     1  1  sr            {fb_g VDD}
 
-    XMDLI  n    1    2     5  5  dsink         {dump_gate sen_nb VSS}
-    XMDMI  n    1    2     5  5  dsink         {dump_s2 sen_nb VSS}
-    XMDA0  n    1    2     1  1  dsink         {dump_pg sen_nb VSS}
-    XMDS   n    4    1     8  8  dsink         {DUMP dump_gate VSS}
+    XMDLI  n    1    2      5  5  dsink         {dump_gate sen_nb VSS}
+    XMDMI  n    1    2      5  5  dsink         {dump_s2 sen_nb VSS}
+    XMDA0  n    1    2      1  1  dsink         {dump_pg sen_nb VSS}
+    XMDS   n    4    1      8  8  dsink         {DUMP dump_gate VSS}
 
-    XMDC   nlvt 2    0.5   2  2  dfollow       {dump_ctl dump_cg dump_fol}
-    XMDB1  nlvt 10   0.5   1  1  dfollow       {dump_cg dump_cg dump_cm}
-    XMDB2  nlvt 10   0.5   1  1  dfollow       {dump_cm dump_cm DUMP}
-    XMDL   nlvt 2    0.5   1  1  dfollow:shift {VDD dump_ctl dump_gate}
-    XMDM   nlvt 2    0.5   1  1  dfollow:shift {VDD dump_ctl dump_s2}
+    XMDC   nlvt 2    0.5    2  2  dfollow       {dump_ctl dump_cg dump_fol}
+    XMDB1  nlvt 10   0.5    1  1  dfollow       {dump_cg dump_cg dump_cm}
+    XMDB2  nlvt 10   0.5    1  1  dfollow       {dump_cm dump_cm DUMP}
+    XMDL   nlvt 2    0.5    1  1  dfollow:shift {VDD dump_ctl dump_gate}
+    XMDM   nlvt 2    0.5    1  1  dfollow:shift {VDD dump_ctl dump_s2}
 
-    XMDBP  p    2    2     2  2  dp            {dump_cbs PB VDD}
-    XMDBC  p    2    1     2  2  dp            {dump_cg PBC dump_cbs}
-    XMDP   p    2    2     10 10 dp            {dump_ctl PB VDD}
-    XMDAB  p    2    2     3  3  dp            {dump_pg AB VDD}
-    XMDPS  p    4    1     6  6  dp            {dump_pd dump_pg VDD}
-    XMDPK  p    2    0.5   6  6  dp            {DUMP VSS dump_pd}
+    XMDBP  p    2    2      2  2  dp            {dump_cbs PB VDD}
+    XMDBC  p    2    1      2  2  dp            {dump_cg PBC dump_cbs}
+    XMDP   p    2    2      10 10 dp            {dump_ctl PB VDD}
+    XMDAB  p    2    2      3  3  dp            {dump_pg AB VDD}
+    XMDPS  p    4    1      6  6  dp            {dump_pd dump_pg VDD}
+    XMDPK  p    2    0.5    6  6  dp            {DUMP VSS dump_pd}
 
-    XCDC   c    25   25    1  1  drc           {dump_ctl dump_cz}
-    XRDZ   r    0.69 8     1  1  drc           {dump_cz VSS}
-    XCDAB  c    25   25    1  1  drc           {dump_pg dump_s2}
-    XRDAB  r    0.69 23    1  16 drc           {dump_pg dump_s2}
+    XCDC   c    25   25     1  1  drc           {dump_ctl dump_cz}
+    XRDZ   r    0.69 8      1  1  drc           {dump_cz VSS}
+    XCDAB  c    25   25     1  1  drc           {dump_pg dump_s2}
+    XRDAB  r    0.69 23     1  16 drc           {dump_pg dump_s2}
 
-    XMQLI  n    1    2     5  5  qn            {q_gate sen_nb VSS}
-    XMQMI  n    1    2     5  5  qn            {q_s2 sen_nb VSS}
-    XMQA0  n    1    2     1  1  qn            {q_pg sen_nb VSS}
-    XMQD   n    1    2     1  1  qn:det        {q_det q_det VSS}
-    XMQE   n    1    2     1  1  qn:det        {AB q_det VSS}
-    XMQS   n    4    1     1  1  qn            {q_sum q_gate VSS}
-    XMQL   nlvt 2    0.5   1  1  qn            {VDD q_ctl q_gate}
-    XMQM   nlvt 2    0.5   1  1  qn            {VDD q_ctl q_s2}
-    XMQF   nlvt 6    1.5   1  1  qn            {q_ctl VFG q_sum}
+    XMQLI  n    1    2      5  5  qn            {q_gate sen_nb VSS}
+    XMQMI  n    1    2      5  5  qn            {q_s2 sen_nb VSS}
+    XMQA0  n    1    2      1  1  qn            {q_pg sen_nb VSS}
+    XMQD   n    1    2      1  1  qn:det        {q_det q_det VSS}
+    XMQE   n    1    2      1  1  qn:det        {AB q_det VSS}
+    XMQS   n    4    1      1  1  qn            {q_sum q_gate VSS}
+    XMQL   nlvt 2    0.5    1  1  qn            {VDD q_ctl q_gate}
+    XMQM   nlvt 2    0.5    1  1  qn            {VDD q_ctl q_s2}
+    XMQF   nlvt 6    1.5    1  1  qn            {q_ctl VFG q_sum}
 
-    XMQP   p    2    2     3  3  qp            {q_ctl PB VDD}
-    XMQH1  p    2    2     1  1  qp            {q_h1 PB VDD}
-    XMQH2  p    2    2     1  1  qp            {q_ctl PB q_h1}
-    XMQR   p    2    2     2  2  qp            {AB PB VDD}
-    XMQAB  p    2    2     3  3  qp            {q_pg AB VDD}
-    XMQPS  p    4    1     1  1  qp            {q_pd q_pg VDD}
-    XMQPK  p    2    0.5   1  1  qp            {q_det VSS q_pd}
+    XMQP   p    2    2      3  3  qp            {q_ctl PB VDD}
+    XMQH1  p    2    2      1  1  qp            {q_h1 PB VDD}
+    XMQH2  p    2    2      1  1  qp            {q_ctl PB q_h1}
+    XMQR   p    2    2      2  2  qp            {AB PB VDD}
+    XMQAB  p    2    2      3  3  qp            {q_pg AB VDD}
+    XMQPS  p    4    1      1  1  qp            {q_pd q_pg VDD}
+    XMQPK  p    2    0.5    1  1  qp            {q_det VSS q_pd}
 
-    XRFS   r    0.69 13.14 1  1  qrc           {NB sen_nb}
-    XCFS   c    30   30    1  1  qrc           {sen_nb VSS}
-    XCQC   c    10   10    1  1  qrc           {q_ctl VSS}
-    XRQAB  r    0.69 23    1  16 qrc           {q_pg q_s2}
-    XCQE   c    40   40    1  1  qrc           {AB VDD}
+    XRFS   r    0.69 13.14  1  1  qrc           {NB sen_nb}
+    XCFS   c    30   30     1  1  qrc           {sen_nb VSS}
+    XCQC   c    10   10     1  1  qrc           {q_ctl VSS}
+    XRQAB  r    0.69 23     1  16 qrc           {q_pg q_s2}
+    XCQE   c    40   40     1  1  qrc           {AB VDD}
 }
 
 # One section a loop, from the bottom up, and in each the rows from the bottom up on each side
 # of the channel: n for nfets, p for pfets in one well, r resistors, c capacitors. A section
 # starts above the taller side of the one below it, so a net local to a loop keeps a short trunk.
 set sections {
-    rest    {vn n left  vp p left  rr c left  rc c right}
+    rest    {vn n left  vp p left  rr c left  rc c right  rk c right}
     sum     {sk n left  fol n left  on n left  bp p left  op p left  sr c left  rt1 c right  rt2 c right  sc c right}
     dump    {dsink n left  dfollow n left  dp p left  drc c right}
     replica {qn n left  qp p left  qrc c right}
@@ -191,8 +195,9 @@ foreach {section section_rows} $sections {
 set generator(n) sky130::sky130_fd_pr__nfet_01v8
 set generator(nlvt) sky130::sky130_fd_pr__nfet_01v8_lvt
 set generator(p) sky130::sky130_fd_pr__pfet_01v8
-set generator(r) sky130::sky130_fd_pr__res_high_po_0p69
-set generator(r35) sky130::sky130_fd_pr__res_high_po_0p35
+set generator(r,0.35) sky130::sky130_fd_pr__res_high_po_0p35
+set generator(r,0.69) sky130::sky130_fd_pr__res_high_po_0p69
+set generator(r,2.85) sky130::sky130_fd_pr__res_high_po_2p85
 set generator(c) sky130::sky130_fd_pr__cap_mim_m3_1
 
 # GEOMETRY
@@ -260,23 +265,18 @@ proc place {cell name x y} {
 
 proc is_mos {type} {expr {$type in {n nlvt p}}}
 
-# Snake geometry by resistor generator: segment pitch, and how far the bare ends stand below
-# the bottom of the segments (l/2 below the centre); the 0.35 um generator has its heads
-# inside the segments
-set snake_pitch(r) 1.17
-set snake_drop(r) 1.34
-set snake_pitch(r35) 0.83
-set snake_drop(r35) 0.0
+# A resistor's generator follows its width (0.35, 0.69 or 2.85 um). A snake's segments stand
+# w + 0.48 um apart, and its bare ends l/2 + 1.34 um below its centre, except on the 0.35 um
+# generator, whose heads lie inside the segments (l/2 below the centre). Straight resistors
+# are drawn 0.69 um wide only.
+proc snake_drop {w} {expr {$w == 0.35 ? 0.0 : 1.34}}
 
 # Width that a cell takes in its row
 proc slot {type w l fingers} {
     global gap
     switch $type {
         n - nlvt - p {return [expr {$fingers * ($l + 0.29) + 1.0 + $gap}]}
-        r - r35 {
-            global snake_pitch
-            return [expr {($fingers - 1) * $snake_pitch($type) + 2.4 + $gap}]
-        }
+        r {return [expr {($fingers - 1) * ($w + 0.48) + $w + 1.71 + $gap}]}
         c {return [expr {$w + 3.86}]}
     }
 }
@@ -290,7 +290,6 @@ proc height {type w l fingers} {
             if {$fingers == 1} {return [expr {$l + 4.1}]}
             return [expr {$l + 2.84}]
         }
-        r35 {return [expr {$l + 0.5}]}
         c {return [expr {$l + 1.6}]}
     }
 }
@@ -302,11 +301,12 @@ set done {}
 foreach {name type w l m fingers place nets} $devices {
     lassign [split $place :] row group
     if {[is_mos $type] && $m % $fingers != 0} {error "$name: m is no multiple of fingers"}
-    if {$type in {r r35} && $fingers > 1 && $fingers % 2 != 0} {error "$name: a snake needs an even count"}
-    if {$type eq "r35" && $fingers == 1} {error "$name: a 0.35 um resistor is drawn as a snake"}
+    if {$type eq "r" && ![info exists generator(r,$w)]} {error "$name: no resistor generator $w um wide"}
+    if {$type eq "r" && $fingers > 1 && $fingers % 2 != 0} {error "$name: a snake needs an even count"}
+    if {$type eq "r" && $fingers == 1 && $w != 0.69} {error "$name: a straight resistor is 0.69 um wide"}
     if {$group ne "" && $fingers != 1} {error "$name: an interleaved device needs fingers 1"}
     if {$group eq ""} {
-        set cells [expr {$type in {r r35 c} ? $m : $m / $fingers}]
+        set cells [expr {$type in {r c} ? $m : $m / $fingers}]
         for {set k 0} {$k < $cells} {incr k} {
             lappend content($row) [list ${name}_$k $type $w $l $fingers $nets 0]
         }
@@ -357,11 +357,11 @@ proc generated {type w l fingers} {
     set key $type/$w/$l/$fingers
     if {![info exists made($key)]} {
         switch $type {
-            r - r35 {
+            r {
                 if {$fingers == 1} {
-                    set made($key) [magic::gencell_makecell $generator($type) w $w l $l nx 1 m 1 guard 0]
+                    set made($key) [magic::gencell_makecell $generator(r,$w) w $w l $l nx 1 m 1 guard 0]
                 } else {
-                    set made($key) [magic::gencell_makecell $generator($type) \
+                    set made($key) [magic::gencell_makecell $generator(r,$w) \
                         w $w l $l nx $fingers snake 1 m 1 guard 0]
                 }
             }
@@ -560,10 +560,10 @@ foreach {row kind side} $rows {
             stub $cx [expr {$cy + $l / 2.0 + 2.05}] $first upper
             stub $cx $base $second lower
             set x [expr {$x + [slot $type $w $l $fingers]}]
-        } elseif {$type in {r r35}} {
-            set spread [expr {($fingers - 1) * $snake_pitch($type)}]
-            set cx [expr {$x + $spread / 2.0 + 1.2}]
-            set cy [expr {$base + $l / 2.0 + $snake_drop($type)}]
+        } elseif {$type eq "r"} {
+            set spread [expr {($fingers - 1) * ($w + 0.48)}]
+            set cx [expr {$x + $spread / 2.0 + $w / 2.0 + 0.855}]
+            set cy [expr {$base + $l / 2.0 + [snake_drop $w]}]
             place $generated_cell $name $cx $cy
             foreach net [list $first $second] end [list -1 1] {
                 set px [expr {$cx + $end * $spread / 2.0}]
