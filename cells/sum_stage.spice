@@ -15,12 +15,12 @@ XRSP4 VDD fb_s4 VSS sky130_fd_pr__res_high_po W=0.69 L=100
 XMBR fb_d fb_d fb_sr VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRBR VDD fb_sr VSS sky130_fd_pr__res_high_po W=0.69 L=100
 XMBN fb_d sen_nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=5 m=5
-XRBF fb_d fb_g VSS sky130_fd_pr__res_high_po W=0.69 L=100
-XCBF fb_g VDD sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XRBF fb_d fb_g VSS sky130_fd_pr__res_high_po W=0.69 L=400
+XCBF fb_g VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * LEAD AT THE CONTROL NODE
-XRZ sum_ctl sum_cz VSS sky130_fd_pr__res_high_po W=0.69 L=40
-XCZ sum_cz VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XRZ sum_ctl sum_cz VSS sky130_fd_pr__res_high_po W=0.69 L=20
+XCZ sum_cz VSS sky130_fd_pr__cap_mim_m3_1 W=28 L=28
 
 * OUTPUT STAGE
 XMOP OUT sum_ctl VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=16 m=16
@@ -63,7 +63,7 @@ XRT45 rt4_4 rt4_5 VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
 XRT46 rt4_5 rt4_6 VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
 XRT47 rt4_6 rt4_7 VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
 XRT48 rt4_7 SUM VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
-XCT OUT SUM sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+XCT OUT SUM sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 
 * REST SINK
 XMK1 SUM sink_g sink_s1 VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58

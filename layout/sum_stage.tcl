@@ -98,10 +98,10 @@ set devices {
     XRT47  r    0.69 13.14  1  1  rt2           {rt4_7 rt4_6}
     XRT48  r    0.69 13.14  1  1  rt2           {rt4_7 SUM}
 
-    XCT    c    11   11     1  1  sc            {OUT SUM}
+    XCT    c    12   12     1  1  sc            {OUT SUM}
     XCAB   c    10   10     1  1  sc            {sum_ctl out_ng}
-    XRZ    r    0.69 19.5   1  2  sc            {sum_ctl sum_cz}
-    XCZ    c    20   20     1  1  sc            {sum_cz VSS}
+    XRZ    r    0.69 9.483  1  2  sc            {sum_ctl sum_cz}
+    XCZ    c    28   28     1  1  sc            {sum_cz VSS}
     XRAB   r    0.35 25.14  1  16 sc            {out_nb out_ng}
 
     XRSP1  r    0.69 24.85  1  4  sr            {fb_s1 VDD}
@@ -110,8 +110,8 @@ set devices {
     XRRP   r    0.69 24.85  1  4  sr            {fb_s5 VDD}
     XRSP3  r    0.69 24.85  1  4  sr            {fb_s3 VDD}
     XRSP4  r    0.69 24.85  1  4  sr            {fb_s4 VDD}
-    XRBF   r    0.69 24.85  1  4  sr            {fb_d fb_g}
-    XCBF   c    20   20     1  1  sr            {fb_g VDD}
+    XRBF   r    0.69 25.125 1  16 sr            {fb_d fb_g}
+    XCBF   c    30   30     1  1  sr            {fb_g VDD}
 
     XMDLI  n    1    2      5  5  dsink         {dump_gate sen_nb VSS}
     XMDMI  n    1    2      5  5  dsink         {dump_s2 sen_nb VSS}
