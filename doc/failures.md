@@ -636,6 +636,87 @@ and rt_mid 7 ns, tia_a and tia_mir 2 ns, the output gate nets 2 ns). The lifted 
 capacitor XCTA at 0.5 pF instead of 1 pF gave 89.2 / 83.3 ns, which is a change to the first
 stage and was not made here.
 
+## sum_stage, one-loop stage
+
+The copy-based stage above was replaced by the one-loop stage of the third revision. The
+entries below are in the order in which they were met. Block figures come from trial decks of
+the same form as benches/blocks/sum_stage_tran.sp, sum_stage_loop.sp and sum_stage_dc.sp
+(schematic, ladders as 9 kOhm and 0.6 pF to VT0, full scale 0.6 V over RT); element figures name
+their run.
+
+### Rest current set at the wrong drain levels (ss_cold)
+
+The first cut set the rest sink from a replica follower fed by five PB units, with four times RT
+from a node held at VOCM. OUT sat 11.8 mV low at ss_cold and 4.8 mV low at tt. The main
+follower's PB units worked at 1.16 V of Vsd and the replica's at 0.82 V, so the main follower
+carried about 3% more than four times the replica's. Cascoding both (PBC) left -9.0 mV. The rest
+came from the resistors: RT as two units carried 0.28 V a unit and the replica's eight units
+0.07 V, and res_high_po's voltage coefficient put the two 0.9% apart (5 mV at OUT). The replica
+now copies the whole SUM branch at a quarter (follower unit, output pfet and nfet, four times RT
+as one string of eight units), an OTA holds its output at VOCM through the sink gate, and RT is
+four strings of eight units, so every unit of RT and of the replica carries the same voltage.
+OUT at zero input then read -2.7, -7.1, -2.8, -2.2 and +0.8 mV at tt, ss_cold, ss_hot, ff_cold
+and ff_hot, the ss_cold figure from SUM sitting 3.1 mV below VT0 (next entry).
+
+### Input resistance at -FS (every corner)
+
+At -FS the output pfet carries only the nfet's standing current less the 6 to 10 uA that RT
+returns from SUM, so it runs in weak inversion (0.15 mS at 8.7 uA, tt) and the control node's
+gain is set by the follower's own output resistance (lvt L=1.5, about 320 kOhm at 20 uA). SUM
+read 57 to 66 Ohm at -FS against 20 Ohm, and the element's row allows about 58 Ohm at ff_cold.
+
+- Attempt 1: a wider output nfet (W=2 L=0.5, 8 to 16 units) changed nothing, so its triode
+  conductance at 0.3 V was not the cause.
+- Attempt 2: a cascode on the follower, its gate one follower unit above a VT0 copy, gave 3 to
+  18 Ohm, but the window between SUM and the control node is 0.21 V at ss_cold. The follower ran
+  at 0.09 V of Vds, SUM fell 8 to 11 mV below VT0 and the cascode left saturation at +FS. It was
+  removed.
+- Attempt 3: the nfet's standing current went from 15 to 23 uA (three PB units into its diode),
+  which gave 32 to 44 Ohm.
+
+The element reads 26 to 57 Ohm and a ratio of 168.6 or more (summing, five corners, extracted),
+which meets the row. The 20 Ohm target is missed at -FS; a class-AB drive of the nfet from the
+control node would meet it, at the cost of a second idle control.
+
+### Lead network left the loop ringing (ff_cold)
+
+With the lead at 30 kOhm and 0.5 pF the closed loop peaked 1.4 dB at ff_cold once the follower
+bias was cascoded, and 5.7 dB with the follower cascode. Above the lead's zero the loop gain
+flattens at gm(out) Rz CT / (C_L + CT), which is about 5 at ff_cold where the output pfet carries
+60 uA, so the margin was set by the SUM pole and the control node's gate load. The lead went to
+20 kOhm and 0.8 pF with CT at 0.24 pF (no peaking at block level), but the element read 37.8
+degrees at ff_cold, 40.8 at ff_hot and 44.2 at ss_cold (stability, extracted, the DUMP response
+at zero input and the SUM responses at zero and +FS). With the lead at 10 kOhm and 1.6 pF and
+CT at 0.29 pF the schematic reads 48.2, 47.0 and 48.9 degrees at those corners; the extracted
+figures are in the README. The closed loop is slower, so the element's settling at ss_hot moved
+from 67 to about 75 ns on the schematic (settling probe of the taps and OUT, ss_hot).
+
+### Start-up at 5.9 us (tt)
+
+The sink gate was filtered by 370 kOhm and 1.8 pF to keep the replica's noise out of SUM. After
+a fast supply ramp OUT crept up with that time constant and the start-up row read 5.89 us. The
+filter resistor is 50 kOhm, and start-up reads 2.2 us at tt (startup, schematic).
+
+### Offset sigma at 7.8 mV (tt)
+
+The first one-loop element read 7.82 mV of offset sigma (offset, tt, 30 samples, schematic). The
+sink units and the replica's sink were W=8 L=2 with one W=0.69 resistor unit each, about 0.8% a
+unit, which the 57 uA rest current and RT turn into 6.8 mV. The five units are now W=16 L=4 with
+W=2.85 L=54.3 resistors (four times the area at the same current density), and the row read
+6.47 mV on the schematic and 6.27 mV with the stage extracted. The shares of the rest replica's
+own devices remain the largest (doc/notes/sum_stage.md).
+
+### Stage noise above its share (element)
+
+The element read 933 uV at ff_hot on the schematic with the stage at 591 uV of it
+(tools/noise_budget.py, ff_hot). The largest shares were the follower (269 uV, its voltage noise
+times 1 + C(SUM)/CT), the four sink units (131 uV each), the follower bias reference (183 uV,
+because each of the four bias units copies the reference's noise), the lead resistor and the
+sink gate filter. The reference's gate filter went from 50 kOhm and 0.8 pF to 200 kOhm and
+1.8 pF, CT from 0.24 to 0.29 pF and the lead resistor to 10 kOhm, and the element read 816 uV
+at ff_hot on the schematic. A 5 pF sink gate capacitor took 11 uV more and was left out for its
+area.
+
 ## Model
 
 ### Offset and gain off at ss_cold (model against transistors)

@@ -20,7 +20,7 @@ The cell differs from the first cut in these points:
 | VREF | 1.0 V | gate loads only (input pair through the swap, copy-B cascode) |
 | VIN | VREF +- 200 mV | gate load only through the swap |
 | SGN | 0 or VDD | high makes the weight negative |
-| IOUT | VT0 - 0.15 to VT0 + 0.35 V | sources +2 (VIN - VREF)/(n RDEG) while SGN is low |
+| IOUT | VT0 - 0.15 to VT0 + 0.35 V | sinks 2 (VIN - VREF)/(n RDEG) while SGN is low |
 | PB, PBC | bias bus | not used |
 | NB | bias bus | reference sinks (1.5 units), level-shift sinks (3 units each), mirror follower sink (2 units) |
 | NBC | bias bus | cascodes of the reference sinks |
@@ -53,6 +53,8 @@ The supply splits as follows at tt (tap_vi_dc and an operating point of the same
 The first round's tap drew 31.4 uA (reference 3 uA, level shifts 8 uA). IB, set by the reference, is 4.42 to 4.49 uA over the five corners (tap_vi_headroom, VIN = 0.8 to 1.2 V).
 
 ## Results
+
+The polarity swap's senses were exchanged for the one-loop summing stage, which inverts: SGN low now puts VIN on the B gate and VREF on the A gate, so a positive weight sinks current from the ladder. The tables below were taken before that change. Only the swap's gate wiring changed, so each figure now belongs to the other SGN level: the rows marked SGN low describe SGN high, tap_vi_step_neg describes SGN low, and the worst loop case is the B half at VIN = 0.8 V with SGN high. tap_vi_dc at tt read the same gm, n_body, offset and supply with the sign of IOUT reversed (28.40 uS, 1.165, -8.4 nA, 27.71 uA).
 
 All figures are from the schematic with estimated wire loads. The bias bus is made by ideal-current-fed unit devices, with the NB master cascoded by NBC as in the bias block. tap_vi_dc and tap_vi_noise hold IOUT at the VT0 of an lvt replica at 4.5 uA, and the _lo and _hi rows hold it at VT0 - 0.15 V and VT0 + 0.15 V. tap_vi_step loads IOUT with a ladder stand-in of 50 kOhm to VT0 and 20 fF, and tap_vi_loop with 25, 50 and 80 kOhm. tap_vi_step_neg is the same step with SGN high, so VIN drives the B half and IOUT steps the other way.
 
