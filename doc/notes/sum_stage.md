@@ -1,6 +1,6 @@
 # sum_stage
 
-SUM is the transimpedance stage's own input. An nfet_01v8_lvt follower (XMSF, four W=6 L=1.5 units) has its gate on the filtered VFG, its source on SUM and its drain on the control node sum_ctl. Four degenerated pfet units (XMSP1 to XMSP4, each over 100 um of res_high_po) feed it IF, copied from one reference unit (XMBR) that five NB units (XMBN) pull, with its gate filtered by XRBF and XCBF. The control node drives the output pfet XMOP (sixteen W=5 L=0.5 units) directly. The output nfet XMON (sixteen W=2 L=0.5 units) has its gate out_ng coupled to sum_ctl through XCAB and biased through the 400 um resistor XRAB from a diode (XMOD) fed by three PB units, so at DC it is a fixed sink (about 25 uA in sum_stage_dc) and above the XRAB XCAB corner both devices push and pull. RT and CT run from OUT back to SUM. RT is 32 res_high_po units, four strings of eight in parallel, which is two units' value. CT is an 11 x 11 um MIM capacitor. A lead (XRZ, 40 um of res_high_po, in series with XCZ, 20 x 20 um, to VSS) sits at sum_ctl.
+SUM is the transimpedance stage's own input. An nfet_01v8_lvt follower (XMSF, four W=6 L=1.5 units) has its gate on the filtered VFG, its source on SUM and its drain on the control node sum_ctl. Four degenerated pfet units (XMSP1 to XMSP4, each over 100 um of res_high_po) feed it IF, copied from one reference unit (XMBR) that five NB units (XMBN) pull, with its gate filtered by XRBF (400 um of res_high_po) and XCBF (30 x 30 um). The control node drives the output pfet XMOP (sixteen W=5 L=0.5 units) directly. The output nfet XMON (sixteen W=2 L=0.5 units) has its gate out_ng coupled to sum_ctl through XCAB and biased through the 400 um resistor XRAB from a diode (XMOD) fed by three PB units, so at DC it is a fixed sink (about 25 uA in sum_stage_dc) and above the XRAB XCAB corner both devices push and pull. RT and CT run from OUT back to SUM. RT is 32 res_high_po units, four strings of eight in parallel, which is two units' value. CT is a 12 x 12 um MIM capacitor. A lead (XRZ, 20 um of res_high_po or about 10 kOhm, in series with XCZ, 28 x 28 um, to VSS) sits at sum_ctl.
 
 OUT rests at VOCM and SUM at VT0, so RT carries (VOCM - VT0)/RT at rest, and the follower's IF enters SUM as well. Four degenerated sinks (XMK1 to XMK4, nfet_01v8 W=16 L=4 over 2.85 x 54.3 um of res_high_po) take both. Their gate sink_g comes from a 1:4 replica of the SUM branch: one follower unit (XMRF) fed by one bias unit (XMRP), an output pair at a quarter of the output stage's units (XMRO, XMRN with its gate on out_nb), eight RT units in series (XRR1 to XRR8, four times RT) and one sink unit (XMRK). An nfet pair with a pfet mirror load (XMVA, XMVB, XMVLA, XMVLB, tail XMVT) drives the replica sink's gate sink_r so that the replica output rep_out sits at VOCM, and sink_g follows sink_r through XRKF and XCKF. The DUMP sensor (class-AB FVF, no copy) and the idle replica that sets its P shunt's idle through AB are those of the second build.
 
@@ -30,7 +30,7 @@ Internal nets that the benches probe are sum_ctl, out_ng, sink_g, rep_out, rep_s
 
 ## Benches
 
-The figures below come from the schematic, run with tools/blockrun.py on the decks in benches/blocks/ at the five corners of the locked limits file (one run folder a deck and corner, build/blocks/DECK/CORNER). OUT drives the element testbench's own ADC sampler (a tracking lvt transmission gate onto 1 pF). The other stand-ins are ideal: a bias bus of diode-connected units fed by 1 uA sources, VT0 from a tap input device (W=5 L=2) at 4.5 uA, VFG from a follower unit at VT0 behind one RT unit and 1 pF, and ladders as 9 kOhm to VT0 on SUM and on DUMP (with 0.6 pF in the loop, transient and noise decks). Full scale is 0.6 V over two bare RT units at the corner. The stage inverts, so +FS (OUT high) draws full scale out of SUM, and DUMP carries 8/7 of it at the same sign.
+The figures below come from the schematic, run with tools/blockrun.py on the decks in benches/blocks/ at the five corners of the locked limits file (one run folder a deck and corner, build/blocks/DECK/CORNER). They are for the lead at XRZ L=20 and XCZ W=L=28, CT at XCT W=L=12 and the follower-bias reference filter at XRBF L=400 and XCBF W=L=30. OUT drives the element testbench's own ADC sampler (a tracking lvt transmission gate onto 1 pF). The other stand-ins are ideal: a bias bus of diode-connected units fed by 1 uA sources, VT0 from a tap input device (W=5 L=2) at 4.5 uA, VFG from a follower unit at VT0 behind one RT unit and 1 pF, and ladders as 9 kOhm to VT0 on SUM and on DUMP (with 0.6 pF in the loop, transient and noise decks). Full scale is 0.6 V over two bare RT units at the corner. The stage inverts, so +FS (OUT high) draws full scale out of SUM, and DUMP carries 8/7 of it at the same sign.
 
 | Bench | Figures |
 |---|---|
@@ -49,13 +49,13 @@ The targets are the summing stage's block targets in the architecture's Budgets 
 
 | Target | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| settling to 1%, 15 ns edge, fall / rise, at most 30 ns | sum_stage_tran | 23.1 / 32.2 (+2.2) | 26.6 / 35.2 (+5.2) | 28.0 / 39.1 (+9.1) | 26.6 / 27.9 | 29.2 / 30.9 (+0.9) |
-| SUM loop, zero / +FS / -FS, at least 55 deg | sum_stage_loop | 52.9 / 49.9 / 61.2 (-5.1) | 63.1 / 55.0 / 60.3 | 60.3 / 56.6 / 64.6 | 46.3 / 44.2 / 57.6 (-10.8) | 49.3 / 46.0 / 62.6 (-9.0) |
-| SUM loop with nine ladders, zero / +FS / -FS, at least 55 deg | sum_stage_ladder_loop | 52.1 / 52.1 / 56.5 (-2.9) | 60.0 / 58.8 / 56.0 | 61.6 / 62.4 / 64.6 | 43.6 / 43.5 / 50.9 (-11.5) | 47.6 / 47.8 / 55.5 (-7.4) |
-| SUM excursion in a full-scale step, at most 40 mV | sum_stage_tran | 34.6 | 32.1 | 40.2 (+0.2) | 29.0 | 42.5 (+2.5) |
-| density at OUT at 10 MHz, stage alone, at most 70 nV/rtHz | sum_stage_noise | 59.9 | 54.9 | 69.9 | 51.8 | 64.4 |
-| the same with the VFG, VT0 and bias bus stand-ins | sum_stage_noise | 70.3 (+0.3) | 63.5 | 81.7 (+11.7) | 61.0 | 76.8 (+6.8) |
-| CT, at most 0.32 pF | sum_stage_dc | 0.249 | 0.282 | 0.282 | 0.218 | 0.218 |
+| settling to 1%, 15 ns edge, fall / rise, at most 30 ns | sum_stage_tran | 34.0 / 40.7 (+10.7) | 39.9 / 46.8 (+16.8) | 43.4 / 52.4 (+22.4) | 26.0 / 31.8 (+1.8) | 27.9 / 35.1 (+5.1) |
+| SUM loop, zero / +FS / -FS, at least 55 deg | sum_stage_loop | 63.6 / 59.3 / 70.3 | 69.1 / 60.6 / 67.4 | 67.4 / 62.9 / 70.1 | 60.9 / 56.7 / 71.3 | 65.7 / 60.6 / 73.8 |
+| SUM loop with nine ladders, zero / +FS / -FS, at least 55 deg | sum_stage_ladder_loop | 69.6 / 68.3 / 70.0 | 74.2 / 69.1 / 55.4 | 73.0 / 75.0 / 70.5 | 62.5 / 62.8 / 67.9 | 64.3 / 64.5 / 67.5 |
+| SUM excursion in a full-scale step, at most 40 mV | sum_stage_tran | 55.6 (+15.6) | 45.1 (+5.1) | 59.8 (+19.8) | 50.3 (+10.3) | 70.5 (+30.5) |
+| density at OUT at 10 MHz, stage alone, at most 70 nV/rtHz | sum_stage_noise | 58.3 | 54.2 | 68.3 | 49.3 | 62.1 |
+| the same with the VFG, VT0 and bias bus stand-ins | sum_stage_noise | 68.3 | 62.3 | 79.1 (+9.1) | 58.6 | 74.3 (+4.3) |
+| CT, at most 0.32 pF | sum_stage_dc | 0.295 | 0.334 (+0.014) | 0.334 (+0.014) | 0.259 | 0.259 |
 | stage at rest, at most 140 uA | sum_stage_dc | 166.8 (+26.8) | 162.2 (+22.2) | 159.2 (+19.2) | 175.8 (+35.8) | 169.6 (+29.6) |
 | Rin at SUM, zero / +FS / -FS, at most 20 Ohm | sum_stage_dc | 12.1 / 10.7 / 34.4 (+14.4) | 15.6 / 22.6 / 30.8 (+10.8) | 15.2 / 19.2 / 37.9 (+17.9) | 9.7 / 7.9 / 31.6 (+11.6) | 11.8 / 9.1 / 46.1 (+26.1) |
 | offset shares, root-sum-square, at most 3 mV | sum_stage_offset | 5.38 (+2.38) | 5.61 (+2.61) | 5.05 (+2.05) | 5.79 (+2.79) | 4.97 (+1.97) |
@@ -63,6 +63,8 @@ The targets are the summing stage's block targets in the architecture's Budgets 
 | OUT - VOCM at zero, the stage's own, within 3 mV | sum_stage_dc | -1.00 | -1.90 | -1.21 | -0.82 | -0.23 |
 
 The stage's own OUT - VOCM at zero is the replica's error: rep_out sits 0.22 to 1.89 mV below VOCM, which is within 0.02 mV of the stage's own figure at every corner. With the ladders between SUM and DUMP the followers' level difference adds to it. SUM sits 1.1 to 4.2 mV above DUMP (sum_stage_offset), most at ss_cold and ss_hot, and the current that this drives through the ladders leaves through RT.
+
+CT now exceeds its target at ss_cold and ss_hot, because XCT grew from 11 x 11 to 12 x 12 um and the capacitors are at their high corner there. The settling and SUM excursion rows got worse with the new lead (see Transient).
 
 ## Levels and currents
 
@@ -73,7 +75,7 @@ sum_stage_dc, schematic.
 | RT from two bare units, kOhm | 13.43 | 14.74 | 15.51 | 11.42 | 12.01 |
 | transfer slope against RT, % | -0.27 | -0.32 | -0.32 | -0.23 | -0.29 |
 | deviation from a line over full scale, mV | 0.44 | 0.26 | 0.46 | 0.44 | 0.67 |
-| C1 of the lead, pF | 0.81 | 0.91 | 0.91 | 0.72 | 0.72 |
+| C1 of the lead, pF | 1.59 | 1.78 | 1.78 | 1.40 | 1.40 |
 | SUM - VT0 at zero / +FS / -FS, mV | 0.8 / 0.3 / 1.6 | 3.7 / 3.0 / 4.5 | 2.9 / 2.4 / 3.8 | 0.1 / -0.4 / 0.9 | 1.0 / 0.5 / 2.0 |
 | DUMP - VT0 at zero, mV | -1.1 | -0.5 | -1.1 | -1.1 | -1.7 |
 | OUT - VOCM at zero, with the 9 kOhm stand-in's current, mV | 0.16 | 4.14 | 3.81 | -0.75 | 1.16 |
@@ -111,14 +113,16 @@ sum_stage_tran, schematic, -FS to +FS (1.19 V at the ADC capacitor) and back wit
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| settling to 1%, fall / rise, ns | 23.1 / 32.2 | 26.6 / 35.2 | 28.0 / 39.1 | 26.6 / 27.9 | 29.2 / 30.9 |
-| undershoot after the fall / overshoot after the rise, mV | 8.7 / 0.0 | 0.1 / 0.0 | 0.1 / 0.0 | 26.1 / 0.0 | 33.8 / 0.1 |
-| SUM excursion, up in the fall / down in the rise, mV | 34.6 / 29.7 | 32.1 / 24.9 | 40.2 / 31.9 | 29.0 / 28.5 | 42.5 / 38.4 |
-| sum_ctl swing, mV | 220 | 206 | 244 | 198 | 239 |
-| slope at OUT, 15 ns edges, fall / rise, V/us | 76 / 82 | 71 / 74 | 71 / 75 | 78 / 86 | 78 / 90 |
-| slope at OUT, 1 ns edges, fall / rise, V/us | 151 / 203 | 138 / 135 | 124 / 133 | 166 / 305 | 148 / 266 |
+| settling to 1%, fall / rise, ns | 34.0 / 40.7 | 39.9 / 46.8 | 43.4 / 52.4 | 26.0 / 31.8 | 27.9 / 35.1 |
+| undershoot after the fall / overshoot after the rise, mV | 0.1 / 0.1 | 0.1 / 0.0 | 0.1 / 0.1 | 1.4 / 0.0 | 3.7 / 0.1 |
+| SUM excursion, up in the fall / down in the rise, mV | 55.6 / 33.4 | 45.1 / 27.6 | 59.8 / 36.4 | 50.3 / 31.8 | 70.5 / 44.1 |
+| sum_ctl swing, mV | 195 | 176 | 206 | 183 | 216 |
+| slope at OUT, 15 ns edges, fall / rise, V/us | 64 / 72 | 60 / 64 | 56 / 60 | 69 / 80 | 66 / 80 |
+| slope at OUT, 1 ns edges, fall / rise, V/us | 99 / 101 | 90 / 83 | 77 / 73 | 113 / 150 | 97 / 129 |
 
-The 15 ns edge itself moves OUT at 80 V/us, so the slope with those edges follows the input. With 1 ns edges the output stage slews at 124 V/us or more both ways, against the 100 V/us of the settling budget. The rising output (current drawn out of SUM) settles last at every corner but ff_cold. Its 1% band is 12 mV, and OUT enters it from below without overshoot.
+The 15 ns edge itself moves OUT at 80 V/us. OUT follows it only in the rise at ff_cold and ff_hot, and lags it elsewhere (56 to 72 V/us). With 1 ns edges the output stage slews at 73 to 150 V/us, below the 100 V/us of the settling budget in at least one direction at every corner but ff_cold. The rising output (current drawn out of SUM) settles last at every corner. Its 1% band is 12 mV, and OUT enters it from below without overshoot. The undershoot after the fall at ff_cold and ff_hot is down from 26.1 and 33.8 mV to 1.4 and 3.7 mV.
+
+Settling, SUM excursion and slopes got worse with the new lead, whose C1 at sum_ctl doubled (1.59 against 0.81 pF at tt) behind half the resistance. With the previous lead (XRZ L=40, XCZ W=L=20) and the new CT and filter, sum_stage_tran at tt on a copy of the cell reads 27.1 / 33.3 ns, 34.5 mV and 144 / 157 V/us.
 
 ## Loop responses
 
@@ -126,14 +130,20 @@ measure.stability on the closed-loop responses, degrees. The worst of each deck 
 
 | Response | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| sum_stage_loop, SUM, zero / +FS / -FS | 52.9 / 49.9 / 61.2 | 63.1 / 55.0 / 60.3 | 60.3 / 56.6 / 64.6 | 46.3 / 44.2 / 57.6 | 49.3 / 46.0 / 62.6 |
-| sum_stage_loop, OUT and sum_ctl, worst | 49.6 (+FS) | 54.6 (+FS) | 56.2 (+FS) | 44.1 (+FS) | 46.2 (+FS) |
-| sum_stage_loop, DUMP, zero / +FS / -FS | 56.0 / 64.1 / 44.9 | 49.6 / 59.1 / 38.9 | 56.2 / 63.7 / 46.7 | 56.1 / 64.4 / 42.7 | 60.9 / 67.2 / 48.5 |
-| sum_stage_ladder_loop, SUM, zero / +FS / -FS / single | 52.1 / 52.1 / 56.5 / 65.5 | 60.0 / 58.8 / 56.0 / 70.9 | 61.6 / 62.4 / 64.6 / 66.8 | 43.6 / 43.5 / 50.9 / 61.8 | 47.6 / 47.8 / 55.5 / 62.9 |
-| sum_stage_ladder_loop, DUMP, worst | 61.9 (-FS) | 52.9 (-FS) | 58.1 (-FS) | 46.9 (+FS) | 45.7 (+FS) |
-| sum_stage_ladder_loop, worst of the deck | 52.1 (SUM, +FS) | 52.9 (DUMP, -FS) | 58.1 (DUMP, -FS) | 43.5 (SUM, +FS) | 45.7 (DUMP, +FS) |
+| sum_stage_loop, SUM, zero / +FS / -FS | 63.6 / 59.3 / 70.3 | 69.1 / 60.6 / 67.4 | 67.4 / 62.9 / 70.1 | 60.9 / 56.7 / 71.3 | 65.7 / 60.6 / 73.8 |
+| sum_stage_loop, OUT and sum_ctl, worst | 59.0 (+FS) | 60.2 (+FS) | 62.6 (+FS) | 56.5 (+FS) | 60.6 (+FS) |
+| sum_stage_loop, DUMP, zero / +FS / -FS | 55.9 / 64.0 / 44.9 | 49.6 / 59.1 / 38.9 | 56.2 / 63.7 / 46.7 | 55.9 / 64.3 / 42.7 | 60.6 / 67.1 / 48.5 |
+| sum_stage_ladder_loop, SUM, zero / +FS / -FS / single | 69.6 / 68.3 / 70.0 / 66.8 | 74.2 / 69.1 / 55.4 / 71.4 | 73.0 / 75.0 / 70.5 / 68.7 | 62.5 / 62.8 / 67.9 / 65.0 | 64.3 / 64.5 / 67.5 / 66.6 |
+| sum_stage_ladder_loop, DUMP, worst | 60.8 (+FS) | 52.9 (-FS) | 58.3 (-FS) | 50.5 (-FS) | 56.5 (+FS) |
+| sum_stage_ladder_loop, worst of the deck | 60.8 (DUMP, +FS) | 52.9 (DUMP, -FS) | 58.3 (DUMP, -FS) | 50.5 (DUMP, -FS) | 56.5 (DUMP, +FS) |
 
-The SUM loop is weakest at +FS, where the output pfet carries the most current, and at the fast corners. The DUMP sensor at -FS of sum_stage_loop carries 8/7 of full scale into DUMP, the whole of every tap's current, which only codes at zero give. It reads 38.9 degrees at ss_cold there, and 52.9 degrees with the ladders.
+The SUM loop is weakest at +FS, where the output pfet carries the most current, and at the fast corners, and it meets 55 degrees in every state at every corner. The DUMP sensor at -FS of sum_stage_loop carries 8/7 of full scale into DUMP, the whole of every tap's current, which only codes at zero give. It reads 38.9 degrees at ss_cold there, and 52.9 degrees with the ladders. The DUMP response is now the worst of both decks at every corner.
+
+These figures got worse, judged against the previous values rerun on a copy of the cell with the pole fit of measure.stability.
+
+- The DUMP responses of sum_stage_loop moved by 0.3 degrees or less.
+- The SUM response at -FS with the ladders at ss_cold fell from 56.0 to 55.4 degrees. It is set by a pair near 130 MHz that the new values leave in place (damping 0.554 before, 0.546 now), while the SUM loop's own pair moved from 37.5 MHz at damping 0.58 to 30 MHz at 0.86.
+- The DUMP response with the ladders at +FS at tt fell from 62.4 to 60.8 degrees, because a pair near 160 MHz lost damping (0.66 to 0.63) with the new lead and CT.
 
 ### Tian probe
 
@@ -141,15 +151,15 @@ The SUM loop is weakest at +FS, where the output pfet carries the most current, 
 
 | Loop | zero | +FS | -FS | centre tap alone, +FS | centre tap alone, -FS |
 |---|---|---|---|---|---|
-| sum, deg at MHz | 51.3 at 52.8 | 52.0 at 60.8 | 57.2 at 34.9 | 57.5 at 77.0 | 56.4 at 72.5 |
-| dump, deg at MHz | 79.0 at 65.2 | 81.7 at 60.2 | 77.6 at 69.3 | 63.9 at 26.6 | 58.1 at 53.1 |
+| sum, deg at MHz | 70.4 at 45.6 | 69.7 at 54.8 | 77.5 at 26.1 | 74.1 at 72.3 | 74.1 at 66.8 |
+| dump, deg at MHz | 79.6 at 64.9 | 82.3 at 59.6 | 77.7 at 69.5 | 63.9 at 26.6 | 58.1 at 53.1 |
 | idle replica (AB), deg at MHz | 76.5 at 4.1 | 76.5 at 4.1 | 76.5 at 4.1 | 76.5 at 4.1 | 76.5 at 4.1 |
 | rest, deg at MHz | 83.8 at 4.7 | 83.8 at 4.7 | 83.8 at 4.7 | 83.8 at 4.7 | 83.8 at 4.7 |
-| tap_a, deg at MHz | 73.2 at 18.8 | 70.8 at 23.0 | 76.1 at 10.7 | 70.9 at 22.9 | 76.1 at 10.7 |
+| tap_a, deg at MHz | 73.2 at 18.8 | 70.8 at 23.0 | 76.0 at 10.7 | 70.9 at 22.9 | 76.1 at 10.7 |
 | tap_b, deg at MHz | 74.5 at 19.8 | 78.6 at 11.0 | 66.6 at 23.4 | 78.6 at 11.0 | 66.6 at 23.4 |
 | tap_mirror, deg at MHz | 74.5 at 34.3 | 73.9 at 25.7 | 75.2 at 37.1 | 73.9 at 25.7 | 75.3 at 37.1 |
 
-The SUM loop's own return ratio crosses at 35 to 77 MHz with 51.3 to 57.5 degrees, close to the block deck's pole fit at tt (49.9 to 61.2 degrees), and short of 55 degrees at zero and +FS. The rest and idle replica loops do not see the signal, so their margins do not change with the state.
+The SUM loop's own return ratio crosses at 26 to 72 MHz with 69.7 to 77.5 degrees in every state, against 51.3 to 57.5 degrees with the previous values. The block decks' pole fit at tt reads 59.3 to 70.3 degrees without the ladders and 66.8 to 70.0 degrees with them. The rest and idle replica loops do not see the signal, so their margins do not change with the state. The DUMP loop gained up to 0.6 degrees. Only tap_a at -FS got worse, by 0.1 degree, and since the tap itself is unchanged this comes from the stage's new impedance at SUM and DUMP, which the tap's output sees through its ladder.
 
 ## Noise
 
@@ -157,27 +167,29 @@ sum_stage_noise, schematic, .noise at OUT from 1 kHz to 50 MHz with noiseless la
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| density at 1 MHz, stage alone / with stand-ins, nV/rtHz | 155 / 216 | 122 / 148 | 156 / 205 | 141 / 199 | 167 / 235 |
-| density at 10 MHz, stage alone / with stand-ins, nV/rtHz | 59.9 / 70.3 | 54.9 / 63.5 | 69.9 / 81.7 | 51.8 / 61.0 | 64.4 / 76.8 |
-| integrated, stage alone, uV | 474 | 404 | 517 | 419 | 527 |
-| integrated, with stand-ins, uV | 551 | 452 | 595 | 490 | 613 |
+| density at 1 MHz, stage alone / with stand-ins, nV/rtHz | 126 / 144 | 113 / 123 | 130 / 149 | 120 / 137 | 137 / 160 |
+| density at 10 MHz, stage alone / with stand-ins, nV/rtHz | 58.3 / 68.3 | 54.2 / 62.3 | 68.3 / 79.1 | 49.3 / 58.6 | 62.1 / 74.3 |
+| integrated, stage alone, uV | 414 | 367 | 447 | 375 | 458 |
+| integrated, with stand-ins, uV | 467 | 404 | 506 | 421 | 520 |
 
 | Group | tt, uV | ss_hot, uV |
 |---|---|---|
-| rest sink (XMK1 to XMK4, XRK1 to XRK4) | 263 | 285 |
-| follower (XMSF) | 208 | 253 |
-| follower bias with its reference and filter (XMSP, XRSP, XMBR, XRBR, XMBN, XRBF) | 213 | 213 |
-| rest replica and its control pair, with the sink gate filter | 197 | 204 |
-| lead resistor (XRZ) | 109 | 126 |
-| RT | 97 | 105 |
-| output stage (XMOP, XMON, XRAB, XMOD, XMOB) | 66 | 77 |
-| DUMP sensor | 31 | 33 |
-| bias filter (XRFS) | 31 | 27 |
-| idle replica | 17 | 19 |
-| stage alone | 474 | 517 |
-| stand-ins: VFG, VT0, bias bus | 172, 101, 200 | 196, 134, 174 |
+| rest sink (XMK1 to XMK4, XRK1 to XRK4) | 230 | 242 |
+| follower (XMSF) | 178 | 209 |
+| follower bias with its reference and filter (XMSP, XRSP, XMBR, XRBR, XMBN, XRBF) | 133 | 140 |
+| rest replica and its control pair, with the sink gate filter | 195 | 202 |
+| lead resistor (XRZ) | 128 | 142 |
+| RT | 88 | 93 |
+| output stage (XMOP, XMON, XRAB, XMOD, XMOB) | 79 | 88 |
+| DUMP sensor | 26 | 26 |
+| bias filter (XRFS) | 14 | 12 |
+| idle replica | 14 | 15 |
+| stage alone | 414 | 447 |
+| stand-ins: VFG, VT0, bias bus | 164, 88, 109 | 186, 111, 95 |
 
-The noise budget gives the summing stage 450 uV at ss_hot, and the stage alone reads 517 uV. The sink, the follower's bias and the rest replica each reach OUT through RT as current noise at SUM, the replica's through sink_g.
+The noise budget gives the summing stage 450 uV at ss_hot, and the stage alone reads 447 uV. The sink, the follower's bias and the rest replica each reach OUT through RT as current noise at SUM, the replica's through sink_g. The larger reference filter (XRBF, XCBF) gives most of the fall in the follower-bias group (213 to 133 uV at tt) and all of the fall in the bias-bus stand-in (200 to 109 uV).
+
+The lead resistor's and the output stage's groups got worse (109 to 128 uV and 66 to 79 uV at tt) with the new lead, since on a copy of the cell with the previous lead and the new CT and filter they read 102 and 62 uV.
 
 ## Offset by device
 
@@ -217,13 +229,13 @@ Schematic, block decks, against the block targets above.
 
 - Supply: 159 to 176 uA at rest against 140 uA, 19 to 36 uA over. The idle replica (18.4 uA), which now only sets the DUMP P shunt's idle, and the DUMP sensor's 5.7 uA over its 30 uA are the items outside the budget.
 - Rin at -FS: 30.8 to 46.1 Ohm against 20 Ohm at every corner, and 22.6 Ohm at +FS at ss_cold. The output nfet is a fixed sink at DC, so at -FS the output pfet carries only 13 to 20 uA, and the loop gain falls with its gm.
-- SUM loop: 44.2 to 52.9 degrees at zero or +FS at tt, ff_cold and ff_hot against 55 (sum_stage_loop), and 43.5 degrees with the ladders at ff_cold.
-- Settling: the rising output takes 32.2 (tt), 35.2 (ss_cold), 39.1 (ss_hot) and 30.9 ns (ff_hot) against 30 ns.
-- SUM excursion: 40.2 mV at ss_hot and 42.5 mV at ff_hot against 40 mV.
+- CT: 0.334 pF at ss_cold and ss_hot against 0.32 pF.
+- Settling: the rising output takes 40.7 (tt), 46.8 (ss_cold), 52.4 (ss_hot), 31.8 (ff_cold) and 35.1 ns (ff_hot) against 30 ns, and the falling output 34.0 (tt), 39.9 (ss_cold) and 43.4 ns (ss_hot).
+- SUM excursion: 45.1 (ss_cold) to 70.5 mV (ff_hot) against 40 mV, at every corner.
 - Offset: 4.97 to 5.79 mV against 3 mV. The rest replica's own devices (XRR1 to XRR8, XMRF, XMRK, XMRP, XRRK, XRRP) give 3.9 mV of the 5.38 mV at tt.
 - OUT at zero with the ladders: 5.34 (ss_cold), 3.40 (ss_hot) and 3.32 mV (ff_hot) against 3 mV, from the SUM-to-DUMP level difference. The stage's own figure is within 1.9 mV.
-- Noise: the stage alone meets the 70 nV/rtHz density at 10 MHz at every corner (69.9 at ss_hot), but with the bench's VFG, VT0 and bias stand-ins it reads 81.7 at ss_hot, and the stage's integrated 517 uV at ss_hot is over its 450 uV share.
-- DUMP loop: 38.9 to 48.5 degrees with 8/7 of full scale into DUMP (sum_stage_loop, -FS), and 45.7 and 46.9 degrees with the ladders at ff_hot and ff_cold.
+- Noise: the stage alone meets the 70 nV/rtHz density at 10 MHz at every corner (68.3 at ss_hot) and its 450 uV share at ss_hot (447 uV), but with the bench's VFG, VT0 and bias stand-ins it reads 79.1 at ss_hot and 74.3 at ff_hot.
+- DUMP loop: 38.9 to 48.5 degrees with 8/7 of full scale into DUMP (sum_stage_loop, -FS) and 49.6 degrees at zero at ss_cold, and 50.5 (ff_cold) and 52.9 degrees (ss_cold) at -FS with the ladders.
 
 ## Not run
 
