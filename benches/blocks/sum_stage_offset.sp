@@ -112,108 +112,19 @@ foreach dev xmsp1 xmsp2 xmsp3 xmsp4 xmbr xmop xmob xmrp xmro xmvla xmvlb xmdbp x
 end
 
 * RESISTORS
-* One loop a resistor size. Head and body both step by 1%, and the sigma in percent is 1.19
-* for one W=0.69 L=13.14 unit, over the root of the area ratio.
-set sigma_pct = 0.4314
-foreach dev xrsp1 xrsp2 xrsp3 xrsp4 xrbr xrbf xrrp xrkf
-  let r_body = @r.xdut.{$dev}.rbody[resistance]
-  set r_body = "$&r_body"
-  let r_head = @r.xdut.{$dev}.rhead[resistance]
-  set r_head = "$&r_head"
-  alter @r.xdut.{$dev}.rbody[resistance] = $r_body * 1.01
-  alter @r.xdut.{$dev}.rhead[resistance] = $r_head * 1.01
-  op
-  let share = abs(1e3 * (v(out) - $out0)) * $sigma_pct
-  let sum_squares = $total + share * share
-  set total = "$&sum_squares"
-  echo "offset_{$dev}_mv = $&share"
-  alter @r.xdut.{$dev}.rbody[resistance] = $r_body
-  alter @r.xdut.{$dev}.rhead[resistance] = $r_head
-end
-set sigma_pct = 0.6820
-foreach dev xrz
-  let r_body = @r.xdut.{$dev}.rbody[resistance]
-  set r_body = "$&r_body"
-  let r_head = @r.xdut.{$dev}.rhead[resistance]
-  set r_head = "$&r_head"
-  alter @r.xdut.{$dev}.rbody[resistance] = $r_body * 1.01
-  alter @r.xdut.{$dev}.rhead[resistance] = $r_head * 1.01
-  op
-  let share = abs(1e3 * (v(out) - $out0)) * $sigma_pct
-  let sum_squares = $total + share * share
-  set total = "$&sum_squares"
-  echo "offset_{$dev}_mv = $&share"
-  alter @r.xdut.{$dev}.rbody[resistance] = $r_body
-  alter @r.xdut.{$dev}.rhead[resistance] = $r_head
-end
-set sigma_pct = 0.3028
-foreach dev xrab
-  let r_body = @r.xdut.{$dev}.rbody[resistance]
-  set r_body = "$&r_body"
-  let r_head = @r.xdut.{$dev}.rhead[resistance]
-  set r_head = "$&r_head"
-  alter @r.xdut.{$dev}.rbody[resistance] = $r_body * 1.01
-  alter @r.xdut.{$dev}.rhead[resistance] = $r_head * 1.01
-  op
-  let share = abs(1e3 * (v(out) - $out0)) * $sigma_pct
-  let sum_squares = $total + share * share
-  set total = "$&sum_squares"
-  echo "offset_{$dev}_mv = $&share"
-  alter @r.xdut.{$dev}.rbody[resistance] = $r_body
-  alter @r.xdut.{$dev}.rhead[resistance] = $r_head
-end
-set sigma_pct = 1.1900
-foreach dev xrt11 xrt12 xrt13 xrt14 xrt15 xrt16 xrt17 xrt18 xrt21 xrt22 xrt23 xrt24 xrt25 xrt26
-+ xrt27 xrt28 xrt31 xrt32 xrt33 xrt34 xrt35 xrt36 xrt37 xrt38 xrt41 xrt42 xrt43 xrt44 xrt45
-+ xrt46 xrt47 xrt48 xrr1 xrr2 xrr3 xrr4 xrr5 xrr6 xrr7 xrr8 xrfs
-  let r_body = @r.xdut.{$dev}.rbody[resistance]
-  set r_body = "$&r_body"
-  let r_head = @r.xdut.{$dev}.rhead[resistance]
-  set r_head = "$&r_head"
-  alter @r.xdut.{$dev}.rbody[resistance] = $r_body * 1.01
-  alter @r.xdut.{$dev}.rhead[resistance] = $r_head * 1.01
-  op
-  let share = abs(1e3 * (v(out) - $out0)) * $sigma_pct
-  let sum_squares = $total + share * share
-  set total = "$&sum_squares"
-  echo "offset_{$dev}_mv = $&share"
-  alter @r.xdut.{$dev}.rbody[resistance] = $r_body
-  alter @r.xdut.{$dev}.rhead[resistance] = $r_head
-end
-set sigma_pct = 0.2880
-foreach dev xrk1 xrk2 xrk3 xrk4 xrrk
-  let r_body = @r.xdut.{$dev}.rbody[resistance]
-  set r_body = "$&r_body"
-  let r_head = @r.xdut.{$dev}.rhead[resistance]
-  set r_head = "$&r_head"
-  alter @r.xdut.{$dev}.rbody[resistance] = $r_body * 1.01
-  alter @r.xdut.{$dev}.rhead[resistance] = $r_head * 1.01
-  op
-  let share = abs(1e3 * (v(out) - $out0)) * $sigma_pct
-  let sum_squares = $total + share * share
-  set total = "$&sum_squares"
-  echo "offset_{$dev}_mv = $&share"
-  alter @r.xdut.{$dev}.rbody[resistance] = $r_body
-  alter @r.xdut.{$dev}.rhead[resistance] = $r_head
-end
-set sigma_pct = 1.5251
-foreach dev xrdz
-  let r_body = @r.xdut.{$dev}.rbody[resistance]
-  set r_body = "$&r_body"
-  let r_head = @r.xdut.{$dev}.rhead[resistance]
-  set r_head = "$&r_head"
-  alter @r.xdut.{$dev}.rbody[resistance] = $r_body * 1.01
-  alter @r.xdut.{$dev}.rhead[resistance] = $r_head * 1.01
-  op
-  let share = abs(1e3 * (v(out) - $out0)) * $sigma_pct
-  let sum_squares = $total + share * share
-  set total = "$&sum_squares"
-  echo "offset_{$dev}_mv = $&share"
-  alter @r.xdut.{$dev}.rbody[resistance] = $r_body
-  alter @r.xdut.{$dev}.rhead[resistance] = $r_head
-end
-set sigma_pct = 0.2249
-foreach dev xrdab xrqab
+* Head and body both step by 1%. The sigma is 1.19% for one W=0.69 L=13.14 unit (one of RT's),
+* over the root of the body's area against that unit's.
+let unit_area = @r.xdut.xrt11.rbody[w] * @r.xdut.xrt11.rbody[l]
+set unit_area = "$&unit_area"
+foreach dev xrsp1 xrsp2 xrsp3 xrsp4 xrbr xrbf xrz xrab xrt11 xrt12 xrt13 xrt14
++ xrt15 xrt16 xrt17 xrt18 xrt21 xrt22 xrt23 xrt24 xrt25 xrt26 xrt27 xrt28
++ xrt31 xrt32 xrt33 xrt34 xrt35 xrt36 xrt37 xrt38 xrt41 xrt42 xrt43 xrt44
++ xrt45 xrt46 xrt47 xrt48 xrk1 xrk2 xrk3 xrk4 xrrp xrr101 xrr102 xrr103
++ xrr104 xrr105 xrr106 xrr107 xrr108 xrr109 xrr110 xrr111 xrr112 xrr113 xrr114 xrr115
++ xrr116 xrr201 xrr202 xrr203 xrr204 xrr205 xrr206 xrr207 xrr208 xrr209 xrr210 xrr211
++ xrr212 xrr213 xrr214 xrr215 xrr216 xrrk xrkf xrdz xrdab xrqab xrfs
+  let sigma_pct = 1.19 * sqrt($unit_area / (@r.xdut.{$dev}.rbody[w] * @r.xdut.{$dev}.rbody[l]))
+  set sigma_pct = "$&sigma_pct"
   let r_body = @r.xdut.{$dev}.rbody[resistance]
   set r_body = "$&r_body"
   let r_head = @r.xdut.{$dev}.rhead[resistance]
