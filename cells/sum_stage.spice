@@ -14,7 +14,7 @@ XRSP4 VDD fb_s4 VSS sky130_fd_pr__res_high_po W=1.41 L=204
 * FOLLOWER BIAS REFERENCE
 XMBR fb_d fb_d fb_sr VDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRBR VDD fb_sr VSS sky130_fd_pr__res_high_po W=1.41 L=204
-XMBN fb_d sen_nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=5 m=5 $ five NB units, at four times the unit's area for matching
+XMBN fb_d sen_nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=5 m=5 $ five NB units; a larger unit copies NB wrong and moves SUM against DUMP
 XRBF fb_d fb_g VSS sky130_fd_pr__res_high_po W=0.69 L=400 $ the reference's noise reaches all five units, so its gate is filtered to about 400 kHz
 XCBF fb_g VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 

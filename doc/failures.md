@@ -647,16 +647,16 @@ their run.
 ### Rest current set at the wrong drain levels (ss_cold)
 
 The first cut set the rest sink from a replica follower fed by five PB units, with four times RT
-from a node held at VOCM. OUT sat 11.8 mV low at ss_cold and 4.8 mV low at tt. The main
+from a node held at VOCM by an OTA. OUT sat 11.8 mV low at ss_cold and 4.8 mV low at tt. The main
 follower's PB units worked at 1.16 V of Vsd and the replica's at 0.82 V, so the main follower
-carried about 3% more than four times the replica's. Cascoding both (PBC) left -9.0 mV. The rest
-came from the resistors: RT as two units carried 0.28 V a unit and the replica's eight units
-0.07 V, and res_high_po's voltage coefficient put the two 0.9% apart (5 mV at OUT). The replica
-now copies the whole SUM branch at a quarter (follower unit, output pfet and nfet, four times RT
-as one string of eight units), an OTA holds its output at VOCM through the sink gate, and RT is
-four strings of eight units, so every unit of RT and of the replica carries the same voltage.
-OUT at zero input then read -2.7, -7.1, -2.8, -2.2 and +0.8 mV at tt, ss_cold, ss_hot, ff_cold
-and ff_hot, the ss_cold figure from SUM sitting 3.1 mV below VT0 (next entry).
+carried about 3% more than four times the replica's. Cascoding both (PBC) left -9.0 mV. The
+replica now copies the whole SUM branch at a quarter (follower unit, output pfet and nfet, four
+times RT and one sink unit), and the OTA holds the replica's output at VOCM through the sink gate.
+rep_ctl then sits 0.4 mV from sum_ctl at ss_cold (operating point of the trial deck), and the
+stage's own OUT error at zero input is -1.0 to -0.2 mV (sum_stage_dc, five corners). What remains with ladders is SUM sitting
+1.1 to 4.2 mV above DUMP (sum_stage_offset with nine ladders: 5.3 mV at OUT at ss_cold), because
+the SUM follower works at 0.2 to 0.4 V of Vds and the DUMP follower behind its cascode at about
+0.35 V. We did not find a way to hold both at one Vds inside the control node's window.
 
 ### Input resistance at -FS (every corner)
 
@@ -672,39 +672,53 @@ read 57 to 66 Ohm at -FS against 20 Ohm, and the element's row allows about 58 O
   at 0.09 V of Vds, SUM fell 8 to 11 mV below VT0 and the cascode left saturation at +FS. It was
   removed.
 - Attempt 3: the nfet's standing current went from 15 to 23 uA (three PB units into its diode),
-  which gave 32 to 44 Ohm.
+  which gave 31 to 46 Ohm (sum_stage_dc, five corners).
 
-The element reads 26 to 57 Ohm and a ratio of 168.6 or more (summing, five corners, extracted),
-which meets the row. The 20 Ohm target is missed at -FS; a class-AB drive of the nfet from the
-control node would meet it, at the cost of a second idle control.
+The 20 Ohm target is missed at -FS. The element's ratio stays above 100 (README). A class-AB
+drive of the nfet from the control node would meet it, at the cost of a second idle control.
 
-### Lead network left the loop ringing (ff_cold)
+### Loop margins and the lead network (ff_cold, ff_hot, ss_cold)
 
-With the lead at 30 kOhm and 0.5 pF the closed loop peaked 1.4 dB at ff_cold once the follower
-bias was cascoded, and 5.7 dB with the follower cascode. Above the lead's zero the loop gain
-flattens at gm(out) Rz CT / (C_L + CT), which is about 5 at ff_cold where the output pfet carries
-60 uA, so the margin was set by the SUM pole and the control node's gate load. The lead went to
-20 kOhm and 0.8 pF with CT at 0.24 pF (no peaking at block level), but the element read 37.8
-degrees at ff_cold, 40.8 at ff_hot and 44.2 at ss_cold (stability, extracted, the DUMP response
-at zero input and the SUM responses at zero and +FS). With the lead at 10 kOhm and 1.6 pF and
-CT at 0.29 pF the schematic reads 48.2, 47.0 and 48.9 degrees at those corners; the extracted
-figures are in the README. The closed loop is slower, so the element's settling at ss_hot moved
-from 67 to about 75 ns on the schematic (settling probe of the taps and OUT, ss_hot).
+Above the lead's zero the SUM loop's gain flattens at gm(out) Rz CT / (C_L + CT), about 5 at
+ff_cold with Rz at 30 kOhm, where the output pfet carries 60 uA, so the margin was set by the SUM
+pole and the control node's gate load.
+
+- Attempt 1: Rz 20 kOhm, C1 0.8 pF, CT 0.24 pF. No peaking at block level, but the element read
+  37.8 degrees at ff_cold, 40.8 at ff_hot and 44.2 at ss_cold (stability, extracted stage): the
+  DUMP response at zero input and the SUM responses at zero and +FS.
+- Attempt 2: Rz 10 kOhm, C1 1.6 pF, CT 0.29 pF. Every SUM response read 55 degrees or more, but
+  the element read 35.3 degrees at ff_hot (stability, extracted): with the centre tap alone at
+  +FS the other eight taps sink about 50 uA from DUMP, and the DUMP loop's pair shows in the centre
+  tap's response. The closed loop was also slow, and the element's settling at ss_hot went from
+  67 to 76 ns.
+- Attempt 3: the DUMP control node from 1.25 to 2 pF (W=L=32), and C1 back to 0.8 pF with Rz at
+  10 kOhm. The schematic reads 47.9, 57.2, 50.0, 58.1 and 55.0 degrees at ff_cold, ff_hot,
+  ss_cold, tt and ss_hot (stability), and the element settles at ss_hot within 3 ns of the taps'
+  own output (53 ns on the schematic). 2.6 pF on the DUMP control node had let DUMP slew in the
+  second build (C13 of the design review); with 2 pF the kernels at ff_hot read 9.4 mV on the
+  schematic. C1 at 1.15 pF gave 44.6 degrees at ff_cold and was not kept.
 
 ### Start-up at 5.9 us (tt)
 
 The sink gate was filtered by 370 kOhm and 1.8 pF to keep the replica's noise out of SUM. After
 a fast supply ramp OUT crept up with that time constant and the start-up row read 5.89 us. The
-filter resistor is 50 kOhm, and start-up reads 2.2 us at tt (startup, schematic).
+filter resistor is 50 kOhm, and start-up read 2.2 us at tt (startup, schematic).
 
-### Offset sigma at 7.8 mV (tt)
+### Offset sigma at 7.8 and 8.2 mV (tt)
 
 The first one-loop element read 7.82 mV of offset sigma (offset, tt, 30 samples, schematic). The
 sink units and the replica's sink were W=8 L=2 with one W=0.69 resistor unit each, about 0.8% a
-unit, which the 57 uA rest current and RT turn into 6.8 mV. The five units are now W=16 L=4 with
-W=2.85 L=54.3 resistors (four times the area at the same current density), and the row read
-6.47 mV on the schematic and 6.27 mV with the stage extracted. The shares of the rest replica's
-own devices remain the largest (doc/notes/sum_stage.md).
+unit, which the 58 uA rest current and RT turn into 6.8 mV.
+
+- Attempt 1: the five sink units at W=16 L=4 with W=2.85 resistors read 6.47 mV (schematic),
+  6.27 mV (first sign-off run, extracted stage) and then 8.23 mV on the next extraction, whose
+  order of devices draws another set. The share table read 5.38 mV for the stage
+  (sum_stage_offset, tt), the rest replica's own devices 3.9 mV of it.
+- Attempt 2: sinks at W=32 L=8 with W=5.73 resistors, the follower-bias units and their
+  reference at W=8 L=4 with W=1.41 resistors, the rest-control OTA at W=8 L=16, and four times RT
+  from 32 units instead of 8. The table reads 4.03 mV. The SUM, DUMP and replica followers
+  (2.06, 1.74 and 1.65 mV) now set it; they are the W=6 L=1.5 unit of the bias block's VFG
+  generator, and a larger unit adds its gate capacitance to SUM.
 
 ### Stage noise above its share (element)
 
@@ -714,8 +728,9 @@ times 1 + C(SUM)/CT), the four sink units (131 uV each), the follower bias refer
 because each of the four bias units copies the reference's noise), the lead resistor and the
 sink gate filter. The reference's gate filter went from 50 kOhm and 0.8 pF to 200 kOhm and
 1.8 pF, CT from 0.24 to 0.29 pF and the lead resistor to 10 kOhm, and the element read 816 uV
-at ff_hot on the schematic. A 5 pF sink gate capacitor took 11 uV more and was left out for its
-area.
+with C1 at 1.6 pF and 918 uV with C1 at 0.8 pF (ff_hot, schematic), the wider closed loop
+letting more of the taps' and the sinks' noise through. A 5 pF sink gate capacitor took 11 uV
+more and was left out for its area.
 
 ## Model
 
