@@ -10,57 +10,84 @@
 # loop-critical nets come last there and first on the right.
 # A resistor's generator follows its w. A snake's l is its drawn segment, set so that the
 # length Magic extracts, which counts the bends, is the schematic's: 4 x 24.85 um is 100 um,
-# 2 x 19.5 um is 40 um, 16 x 25.14 um at 0.35 um wide is 400 um, 4 x 14.935 um at 2.85 um wide
-# is 54.3 um (the 16 x 23 um snakes of DUMP and the replica extract as 366 um of 368).
+# 2 x 19.5 um is 40 um, 16 x 25.14 um at 0.35 um wide is 400 um, 4 x 51.4 um at 1.41 um wide
+# is 204 um, 2 x 56.545 um at 5.73 um wide is 109.3 um (the 16 x 23 um snakes of DUMP and the
+# replica extract as 366 um of 368). Each bend takes off about 0.22 um at 0.69 um wide, 0.93 um
+# at 1.41 um and 5.25 um at 5.73 um. The 5.73 um snake's length moves in uneven steps with l,
+# so its l was found by trial.
 set devices {
     XMVT   n    1    2      2  2  vn            {vo_t sen_nb VSS}
     XMRN   n    2    0.5    4  4  vn            {rep_out out_nb VSS}
-    XMVA   n    4    8      1  1  vn:pair       {vo_d VOCM vo_t}
-    XMVB   n    4    8      1  1  vn:pair       {sink_r rep_out vo_t}
+    XMVA   n    8    16     1  1  vn:pair       {vo_d VOCM vo_t}
+    XMVB   n    8    16     1  1  vn:pair       {sink_r rep_out vo_t}
 
-    XMVLA  p    4    8      1  1  vp:load       {vo_d vo_d VDD}
-    XMVLB  p    4    8      1  1  vp:load       {sink_r vo_d VDD}
+    XMVLA  p    8    16     1  1  vp:load       {vo_d vo_d VDD}
+    XMVLB  p    8    16     1  1  vp:load       {sink_r vo_d VDD}
     XMRO   p    5    0.5    4  4  vp            {rep_out rep_ctl VDD}
 
-    XRR1   r    0.69 13.14  1  1  rr            {rr1 rep_out}
-    XRR2   r    0.69 13.14  1  1  rr            {rr1 rr2}
-    XRR3   r    0.69 13.14  1  1  rr            {rr3 rr2}
-    XRR4   r    0.69 13.14  1  1  rr            {rr3 rr4}
-    XRR5   r    0.69 13.14  1  1  rr            {rr5 rr4}
-    XRR6   r    0.69 13.14  1  1  rr            {rr5 rr6}
-    XRR7   r    0.69 13.14  1  1  rr            {rr7 rr6}
-    XRR8   r    0.69 13.14  1  1  rr            {rr7 rep_sum}
-    XRK1   r    2.85 14.935 1  4  rk            {sink_s1 VSS}
-    XRK2   r    2.85 14.935 1  4  rk            {sink_s2 VSS}
-    XRRK   r    2.85 14.935 1  4  rk            {rep_s VSS}
-    XRK3   r    2.85 14.935 1  4  rk            {sink_s3 VSS}
-    XRK4   r    2.85 14.935 1  4  rk            {sink_s4 VSS}
+    XRR101 r    0.69 13.14  1  1  rr1           {rr1_1 rep_out}
+    XRR102 r    0.69 13.14  1  1  rr1           {rr1_1 rr1_2}
+    XRR103 r    0.69 13.14  1  1  rr1           {rr1_3 rr1_2}
+    XRR104 r    0.69 13.14  1  1  rr1           {rr1_3 rr1_4}
+    XRR105 r    0.69 13.14  1  1  rr1           {rr1_5 rr1_4}
+    XRR106 r    0.69 13.14  1  1  rr1           {rr1_5 rr1_6}
+    XRR107 r    0.69 13.14  1  1  rr1           {rr1_7 rr1_6}
+    XRR108 r    0.69 13.14  1  1  rr1           {rr1_7 rr1_8}
+    XRR109 r    0.69 13.14  1  1  rr1           {rr1_9 rr1_8}
+    XRR110 r    0.69 13.14  1  1  rr1           {rr1_9 rr1_10}
+    XRR111 r    0.69 13.14  1  1  rr1           {rr1_11 rr1_10}
+    XRR112 r    0.69 13.14  1  1  rr1           {rr1_11 rr1_12}
+    XRR113 r    0.69 13.14  1  1  rr1           {rr1_13 rr1_12}
+    XRR114 r    0.69 13.14  1  1  rr1           {rr1_13 rr1_14}
+    XRR115 r    0.69 13.14  1  1  rr1           {rr1_15 rr1_14}
+    XRR116 r    0.69 13.14  1  1  rr1           {rr1_15 rep_sum}
+    XRR201 r    0.69 13.14  1  1  rr2           {rr2_1 rep_out}
+    XRR202 r    0.69 13.14  1  1  rr2           {rr2_1 rr2_2}
+    XRR203 r    0.69 13.14  1  1  rr2           {rr2_3 rr2_2}
+    XRR204 r    0.69 13.14  1  1  rr2           {rr2_3 rr2_4}
+    XRR205 r    0.69 13.14  1  1  rr2           {rr2_5 rr2_4}
+    XRR206 r    0.69 13.14  1  1  rr2           {rr2_5 rr2_6}
+    XRR207 r    0.69 13.14  1  1  rr2           {rr2_7 rr2_6}
+    XRR208 r    0.69 13.14  1  1  rr2           {rr2_7 rr2_8}
+    XRR209 r    0.69 13.14  1  1  rr2           {rr2_9 rr2_8}
+    XRR210 r    0.69 13.14  1  1  rr2           {rr2_9 rr2_10}
+    XRR211 r    0.69 13.14  1  1  rr2           {rr2_11 rr2_10}
+    XRR212 r    0.69 13.14  1  1  rr2           {rr2_11 rr2_12}
+    XRR213 r    0.69 13.14  1  1  rr2           {rr2_13 rr2_12}
+    XRR214 r    0.69 13.14  1  1  rr2           {rr2_13 rr2_14}
+    XRR215 r    0.69 13.14  1  1  rr2           {rr2_15 rr2_14}
+    XRR216 r    0.69 13.14  1  1  rr2           {rr2_15 rep_sum}
+    XRK1   r    5.73 56.545 1  2  rk            {sink_s1 VSS}
+    XRK2   r    5.73 56.545 1  2  rk            {sink_s2 VSS}
+    XRRK   r    5.73 56.545 1  2  rk            {rep_s VSS}
+    XRK3   r    5.73 56.545 1  2  rk            {sink_s3 VSS}
+    XRK4   r    5.73 56.545 1  2  rk            {sink_s4 VSS}
 
     XCRC   c    10   10     1  1  rc            {rep_ctl VSS}
     XCKR   c    20   20     1  1  rc            {sink_r VSS}
     XRKF   r    0.69 24.85  1  4  rc            {sink_r sink_g}
     XCKF   c    30   30     1  1  rc            {sink_g VSS}
 
-    XMK1   n    16   4      1  1  sk:sink       {SUM sink_g sink_s1}
-    XMK2   n    16   4      1  1  sk:sink       {SUM sink_g sink_s2}
-    XMRK   n    16   4      1  1  sk:sink       {rep_sum sink_r rep_s}
-    XMK3   n    16   4      1  1  sk:sink       {SUM sink_g sink_s3}
-    XMK4   n    16   4      1  1  sk:sink       {SUM sink_g sink_s4}
+    XMK1   n    32   8      1  1  sk:sink       {SUM sink_g sink_s1}
+    XMK2   n    32   8      1  1  sk:sink       {SUM sink_g sink_s2}
+    XMRK   n    32   8      1  1  sk:sink       {rep_sum sink_r rep_s}
+    XMK3   n    32   8      1  1  sk:sink       {SUM sink_g sink_s3}
+    XMK4   n    32   8      1  1  sk:sink       {SUM sink_g sink_s4}
 
     XMSF   nlvt 6    1.5    4  1  fol:follow    {sum_ctl VFG SUM}
     XMDF   nlvt 6    1.5    2  1  fol:follow    {dump_fol VFG DUMP}
     XMRF   nlvt 6    1.5    1  1  fol:follow    {rep_ctl VFG rep_sum}
 
-    XMBN   n    1    2      5  5  on            {fb_d sen_nb VSS}
+    XMBN   n    2    4      5  5  on            {fb_d sen_nb VSS}
     XMOD   n    2    0.5    2  2  on            {out_nb out_nb VSS}
     XMON   n    2    0.5    16 16 on            {OUT out_ng VSS}
 
-    XMSP1  p    4    2      1  1  bp:bias       {sum_ctl fb_g fb_s1}
-    XMSP2  p    4    2      1  1  bp:bias       {sum_ctl fb_g fb_s2}
-    XMBR   p    4    2      1  1  bp:bias       {fb_d fb_d fb_sr}
-    XMRP   p    4    2      1  1  bp:bias       {rep_ctl fb_g fb_s5}
-    XMSP3  p    4    2      1  1  bp:bias       {sum_ctl fb_g fb_s3}
-    XMSP4  p    4    2      1  1  bp:bias       {sum_ctl fb_g fb_s4}
+    XMSP1  p    8    4      1  1  bp:bias       {sum_ctl fb_g fb_s1}
+    XMSP2  p    8    4      1  1  bp:bias       {sum_ctl fb_g fb_s2}
+    XMBR   p    8    4      1  1  bp:bias       {fb_d fb_d fb_sr}
+    XMRP   p    8    4      1  1  bp:bias       {rep_ctl fb_g fb_s5}
+    XMSP3  p    8    4      1  1  bp:bias       {sum_ctl fb_g fb_s3}
+    XMSP4  p    8    4      1  1  bp:bias       {sum_ctl fb_g fb_s4}
 
     XMOB   p    2    2      3  3  op            {out_nb PB VDD}
     XMOP   p    5    0.5    16 16 op            {OUT sum_ctl VDD}
@@ -101,17 +128,17 @@ set devices {
     XCT    c    12   12     1  1  sc            {OUT SUM}
     XCAB   c    10   10     1  1  sc            {sum_ctl out_ng}
     XRZ    r    0.69 9.483  1  2  sc            {sum_ctl sum_cz}
-    XCZ    c    28   28     1  1  sc            {sum_cz VSS}
+    XCZ    c    20   20     1  1  sc            {sum_cz VSS}
     XRAB   r    0.35 25.14  1  16 sc            {out_nb out_ng}
+    XCBF   c    30   30     1  1  sc            {fb_g VDD}
 
-    XRSP1  r    0.69 24.85  1  4  sr            {fb_s1 VDD}
-    XRSP2  r    0.69 24.85  1  4  sr            {fb_s2 VDD}
-    XRBR   r    0.69 24.85  1  4  sr            {fb_sr VDD}
-    XRRP   r    0.69 24.85  1  4  sr            {fb_s5 VDD}
-    XRSP3  r    0.69 24.85  1  4  sr            {fb_s3 VDD}
-    XRSP4  r    0.69 24.85  1  4  sr            {fb_s4 VDD}
+    XRSP1  r    1.41 51.4   1  4  sr            {fb_s1 VDD}
+    XRSP2  r    1.41 51.4   1  4  sr            {fb_s2 VDD}
+    XRBR   r    1.41 51.4   1  4  sr            {fb_sr VDD}
+    XRRP   r    1.41 51.4   1  4  sr            {fb_s5 VDD}
+    XRSP3  r    1.41 51.4   1  4  sr            {fb_s3 VDD}
+    XRSP4  r    1.41 51.4   1  4  sr            {fb_s4 VDD}
     XRBF   r    0.69 25.125 1  16 sr            {fb_d fb_g}
-    XCBF   c    30   30     1  1  sr            {fb_g VDD}
 
     XMDLI  n    1    2      5  5  dsink         {dump_gate sen_nb VSS}
     XMDMI  n    1    2      5  5  dsink         {dump_s2 sen_nb VSS}
@@ -131,7 +158,7 @@ set devices {
     XMDPS  p    4    1      6  6  dp            {dump_pd dump_pg VDD}
     XMDPK  p    2    0.5    6  6  dp            {DUMP VSS dump_pd}
 
-    XCDC   c    25   25     1  1  drc           {dump_ctl dump_cz}
+    XCDC   c    32   32     1  1  drc           {dump_ctl dump_cz}
     XRDZ   r    0.69 8      1  1  drc           {dump_cz VSS}
     XCDAB  c    25   25     1  1  drc           {dump_pg dump_s2}
     XRDAB  r    0.69 23     1  16 drc           {dump_pg dump_s2}
@@ -165,7 +192,7 @@ set devices {
 # of the channel: n for nfets, p for pfets in one well, r resistors, c capacitors. A section
 # starts above the taller side of the one below it, so a net local to a loop keeps a short trunk.
 set sections {
-    rest    {vn n left  vp p left  rr c left  rc c right  rk c right}
+    rest    {vn n left  vp p left  rr1 c left  rr2 c left  rc c right  rk c right}
     sum     {sk n left  fol n left  on n left  bp p left  op p left  sr c left  rt1 c right  rt2 c right  sc c right}
     dump    {dsink n left  dfollow n left  dp p left  drc c right}
     replica {qn n left  qp p left  qrc c right}
@@ -197,7 +224,9 @@ set generator(nlvt) sky130::sky130_fd_pr__nfet_01v8_lvt
 set generator(p) sky130::sky130_fd_pr__pfet_01v8
 set generator(r,0.35) sky130::sky130_fd_pr__res_high_po_0p35
 set generator(r,0.69) sky130::sky130_fd_pr__res_high_po_0p69
+set generator(r,1.41) sky130::sky130_fd_pr__res_high_po_1p41
 set generator(r,2.85) sky130::sky130_fd_pr__res_high_po_2p85
+set generator(r,5.73) sky130::sky130_fd_pr__res_high_po_5p73
 set generator(c) sky130::sky130_fd_pr__cap_mim_m3_1
 
 # GEOMETRY
@@ -265,7 +294,7 @@ proc place {cell name x y} {
 
 proc is_mos {type} {expr {$type in {n nlvt p}}}
 
-# A resistor's generator follows its width (0.35, 0.69 or 2.85 um). A snake's segments stand
+# A resistor's generator follows its width (0.35, 0.69, 1.41, 2.85 or 5.73 um). A snake's segments stand
 # w + 0.48 um apart, and its bare ends l/2 + 1.34 um below its centre, except on the 0.35 um
 # generator, whose heads lie inside the segments (l/2 below the centre). Straight resistors
 # are drawn 0.69 um wide only.
@@ -613,6 +642,17 @@ foreach {row kind side} $rows {
             area [expr {$tie - 0.085}] $upper_strip [expr {$tie + 0.085}] [expr {$upper_strip + 0.17}]
             sky130::mcon_draw
             stub $tie [expr {$upper_strip + 0.06}] $rail lower
+
+            # The W=32 sinks still reach 16 um from both strips, so every gap gets a tap at
+            # mid height, joined on metal1 to the tie below it
+            set middle [expr {($strip + $upper_strip) / 2.0}]
+            foreach tie [linsert $gaps 0 [expr {$start - 0.3}]] {
+                area [expr {$tie - 0.085}] [expr {$middle - 0.5}] [expr {$tie + 0.085}] [expr {$middle + 0.5}]
+                sky130::subconn_draw
+                area [expr {$tie - 0.085}] [expr {$middle - 0.085}] [expr {$tie + 0.085}] [expr {$middle + 0.085}]
+                sky130::mcon_draw
+                rect m1 [expr {$tie - 0.115}] $strip [expr {$tie + 0.115}] [expr {$middle + 0.2}]
+            }
         }
         if {$kind eq "p"} {
             rect nwell [expr {$start - 1.2}] [expr {$strip - 0.5}] [expr {$end + 0.6}] [expr {$top + 0.4}]

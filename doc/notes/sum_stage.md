@@ -249,25 +249,25 @@ The cell is drawn by layout/sum_stage.tcl from the kit's Magic generators (`make
 
 - A MOS with m units is drawn as m/fingers generated cells of that many fingers, with the gate contacts below and guard 0. LVS merges the fingers and cells back into one device with m units.
 - The place is a row, or row:group for a matched set. The devices of one group are interleaved unit by unit (fingers 1), in table order or in the order that the script's `orders` list gives, and closed by a dummy of the same unit at each end. The dummies have drain, gate and source joined on metal1 and taken to the rail, so LVS drops them as shorted devices.
-- A resistor's generator follows its width (0.35, 0.69 or 2.85 um). A resistor with fingers 1 is one straight 0.69 um resistor, and its first net leaves upwards, so a series string alternates the order of its nets and each inner node stays a short track beside the row. Fingers above 1 are the segments of one snake, whose drawn segment is set so that the extracted length is the schematic's: the 100 um resistors are 4 x 24.85 um, RZ 2 x 19.5 um, RAB 16 x 25.14 um at 0.35 um, the sink resistors 4 x 14.935 um at 2.85 um.
+- A resistor's generator follows its width (0.35, 0.69, 1.41, 2.85 or 5.73 um). A resistor with fingers 1 is one straight 0.69 um resistor, and its first net leaves upwards, so a series string alternates the order of its nets and each inner node stays a short track beside the row. Fingers above 1 are the segments of one snake, whose drawn segment is set so that the extracted length is the schematic's: the 100 um resistors are 4 x 24.85 um, RZ 2 x 19.5 um, RAB 16 x 25.14 um at 0.35 um, the follower-bias resistors 4 x 51.4 um at 1.41 um, the sink resistors 2 x 56.545 um at 5.73 um (109.3 um extracted).
 - A capacitor's top plate is the first net. A port that no device uses (NBC) gets a labelled metal2 pad below the channel.
 
-The cell is 209.6 by 279.8 um (58653 um2), built in four sections from the bottom up. Each section has rows on both sides of a trunk channel and starts above the taller side of the section below. In the channel the SUM trunk sits beside VSS and OUT between VSS and VDD, so that neither runs beside the other or beside sum_ctl.
+The cell is 224.1 by 368.0 um (82460 um2), built in four sections from the bottom up. Each section has rows on both sides of a trunk channel and starts above the taller side of the section below. In the channel the SUM trunk sits beside VSS and OUT between VSS and VDD, so that neither runs beside the other or beside sum_ctl.
 
 | Section | Left rows, from the bottom | Right rows |
 |---|---|---|
-| rest control | the OTA tail, the replica output nfet and the OTA pair (interleaved); the OTA load pair (interleaved) and the replica output pfet; the replica's eight RT units | the replica control-node capacitor, the sink_r capacitor, the sink-gate filter (the 100 um snake) and its capacitor; the five sink resistors, 2.85 um snakes in one row |
-| SUM | the rest sinks and the replica sink, K1 K2 R K3 K4 between dummies; the followers, S D S R S D S between dummies (SUM, DUMP, rest replica); the reference sink, the out_nb diode and the output nfet; the follower-bias pfets and the reference, SP1 SP2 BR RP SP3 SP4 between dummies; the PB units of out_nb and the output pfet; the six degeneration snakes, the fb_g filter snake and its capacitor | RT strings 1 and 2; RT strings 3 and 4; CT, CAB, RZ and CZ, and RAB |
+| rest control | the OTA tail, the replica output nfet and the OTA pair (interleaved); the OTA load pair (interleaved) and the replica output pfet; the replica's two strings of 16 RT units, one row each | the replica control-node capacitor, the sink_r capacitor, the sink-gate filter (the 100 um snake) and its capacitor; the five sink resistors, 5.73 um snakes in one row |
+| SUM | the rest sinks and the replica sink, K1 K2 R K3 K4 between dummies; the followers, S D S R S D S between dummies (SUM, DUMP, rest replica); the reference sink, the out_nb diode and the output nfet; the follower-bias pfets and the reference, SP1 SP2 BR RP SP3 SP4 between dummies; the PB units of out_nb and the output pfet; the six degeneration snakes and the fb_g filter snake | RT strings 1 and 2; RT strings 3 and 4; CT, CAB, RZ, CZ, RAB and the fb_g filter capacitor |
 | DUMP | unchanged, but for its follower, which moved into the SUM follower row | |
 | idle replica | unchanged (its follower XMQF stays in its own row) | |
 
-Matching: the followers share one row and one generated W=6 L=1.5 unit, with the SUM, DUMP and replica units centred on one another; the four sink units and the replica sink are one common-centroid row, and their five resistors are one generated 2.85 um snake in a row of their own; the six follower-bias pfets are one row of one unit, and their six degeneration resistors (with the fb_g filter and the sink-gate filter) are one generated 100 um snake; RT's 32 units and the replica's 8 are the generated W=0.69 L=13.14 unit that the ladders, the two bench units and RFS use, RT as two rows of 16 on the right of the channel and the replica as one row of 8 on the left just below them.
+Matching: the followers share one row and one generated W=6 L=1.5 unit, with the SUM, DUMP and replica units centred on one another. The four W=32 L=8 sink units and the replica sink are one common-centroid row (K1 K2 R K3 K4 between dummies), and their five resistors are one generated 5.73 um snake in a row of their own. The six W=8 L=4 follower-bias pfets, the reference among them, are one row of one unit, and their six degeneration resistors are one generated 1.41 um snake in one row. RT's 32 units and the replica's 32 are the generated W=0.69 L=13.14 unit that the ladders, the two bench units and RFS use, RT as two rows of 16 on the right of the channel and the replica as two rows of 16, one string each, on the left just below them.
 
-Drains and sources leave each row on metal1 upwards to one metal2 track for each net, and gates leave downwards to the gate and rail tracks. A p-tap strip under every nfet row ties the substrate to VSS at every gap between cells, and rows whose devices stand taller than 12 um (the W=16 sinks) get a second strip above them. The pfet rows sit in one n-well each, with an n-tap strip tied to VDD in the same way. Nets that have more than one track are joined by metal3 trunks in the channel, and tracks of the right-hand side cross the channel on metal4 to their trunks. Every net is labelled on its first track, so the extracted netlist keeps the schematic's names (sum_ctl, dump_ctl, dump_gate, out_ng, rep_out and sink_g, which benches probe, among them), and the ports are made in the schematic's port order.
+Drains and sources leave each row on metal1 upwards to one metal2 track for each net, and gates leave downwards to the gate and rail tracks. A p-tap strip under every nfet row ties the substrate to VSS at every gap between cells, and rows whose devices stand taller than 12 um (the W=32 sinks) get a second strip above them. The sinks still reach 16 um from both strips, so every gap of their row also gets a tap at mid height, tied to the strip below on metal1. The pfet rows sit in one n-well each, with an n-tap strip tied to VDD in the same way. Nets that have more than one track are joined by metal3 trunks in the channel, and tracks of the right-hand side cross the channel on metal4 to their trunks. Every net is labelled on its first track, so the extracted netlist keeps the schematic's names (sum_ctl, dump_ctl, dump_gate, out_ng, rep_out and sink_g, which benches probe, among them), and the ports are made in the schematic's port order.
 
 | Figure | Value | Run |
 |---|---|---|
-| area | 209.6 x 279.8 um, 58653 um2 | signoff run signoff/sum_stage.toml |
+| area | 224.1 x 368.0 um, 82460 um2 | signoff run signoff/sum_stage.toml |
 | DRC, Magic drc(full) | 0 errors | make layout, and the drc check of that run |
 | DRC, the kit's KLayout deck | 0 errors | drc check of that run |
 | LVS | matched, 128 devices and 11 ports; 14 dummies dropped | lvs check of that run |
