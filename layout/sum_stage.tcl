@@ -78,7 +78,7 @@ set devices {
     XMDF   nlvt 6    1.5    2  1  fol:follow    {dump_fol VFG DUMP}
     XMRF   nlvt 6    1.5    1  1  fol:follow    {rep_ctl VFG rep_sum}
 
-    XMBN   n    2    4      5  5  on            {fb_d sen_nb VSS}
+    XMBN   n    1    2      5  5  on            {fb_d sen_nb VSS}
     XMOD   n    2    0.5    2  2  on            {out_nb out_nb VSS}
     XMON   n    2    0.5    16 16 on            {OUT out_ng VSS}
 
@@ -225,7 +225,6 @@ set generator(p) sky130::sky130_fd_pr__pfet_01v8
 set generator(r,0.35) sky130::sky130_fd_pr__res_high_po_0p35
 set generator(r,0.69) sky130::sky130_fd_pr__res_high_po_0p69
 set generator(r,1.41) sky130::sky130_fd_pr__res_high_po_1p41
-set generator(r,2.85) sky130::sky130_fd_pr__res_high_po_2p85
 set generator(r,5.73) sky130::sky130_fd_pr__res_high_po_5p73
 set generator(c) sky130::sky130_fd_pr__cap_mim_m3_1
 
@@ -294,7 +293,7 @@ proc place {cell name x y} {
 
 proc is_mos {type} {expr {$type in {n nlvt p}}}
 
-# A resistor's generator follows its width (0.35, 0.69, 1.41, 2.85 or 5.73 um). A snake's segments stand
+# A resistor's generator follows its width (0.35, 0.69, 1.41 or 5.73 um). A snake's segments stand
 # w + 0.48 um apart, and its bare ends l/2 + 1.34 um below its centre, except on the 0.35 um
 # generator, whose heads lie inside the segments (l/2 below the centre). Straight resistors
 # are drawn 0.69 um wide only.
