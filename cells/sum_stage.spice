@@ -2,27 +2,27 @@
 
 * SUM FOLLOWER
 XMSF sum_ctl VFG SUM VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=4 m=4 $ four VFG units at 5 uA each put SUM at VT0
-XMSP1 sum_ctl fb_g fb_s1 VDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ degenerated 5 uA units copied from the reference below
-XRSP1 VDD fb_s1 VSS sky130_fd_pr__res_high_po W=1.41 L=204 $ about 0.2 V at 5 uA, which divides the unit's noise and mismatch by 1 + gm R
-XMSP2 sum_ctl fb_g fb_s2 VDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRSP2 VDD fb_s2 VSS sky130_fd_pr__res_high_po W=1.41 L=204
-XMSP3 sum_ctl fb_g fb_s3 VDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRSP3 VDD fb_s3 VSS sky130_fd_pr__res_high_po W=1.41 L=204
-XMSP4 sum_ctl fb_g fb_s4 VDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRSP4 VDD fb_s4 VSS sky130_fd_pr__res_high_po W=1.41 L=204
+XMSP1 sum_ctl fb_g fb_s1 VDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2 $ degenerated 5 uA units copied from the reference below
+XRSP1 VDD fb_s1 VSS sky130_fd_pr__res_high_po W=1.41 L=136 $ about 0.15 V at 5 uA divides the unit's noise and mismatch by 1 + gm R; more starves the reference sink at ss_cold
+XMSP2 sum_ctl fb_g fb_s2 VDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
+XRSP2 VDD fb_s2 VSS sky130_fd_pr__res_high_po W=1.41 L=136
+XMSP3 sum_ctl fb_g fb_s3 VDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
+XRSP3 VDD fb_s3 VSS sky130_fd_pr__res_high_po W=1.41 L=136
+XMSP4 sum_ctl fb_g fb_s4 VDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
+XRSP4 VDD fb_s4 VSS sky130_fd_pr__res_high_po W=1.41 L=136
 
 * FOLLOWER BIAS REFERENCE
-XMBR fb_d fb_d fb_sr VDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRBR VDD fb_sr VSS sky130_fd_pr__res_high_po W=1.41 L=204
+XMBR fb_d fb_d fb_sr VDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
+XRBR VDD fb_sr VSS sky130_fd_pr__res_high_po W=1.41 L=136
 XMBN fb_d sen_nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=5 m=5 $ five NB units; a larger unit copies NB wrong and moves SUM against DUMP
 XRBF fb_d fb_g VSS sky130_fd_pr__res_high_po W=0.69 L=400 $ the reference's noise reaches all five units, so its gate is filtered to about 400 kHz
 XCBF fb_g VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * LEAD AT THE CONTROL NODE
 * The zero Rz C1 sits near the pole RT (C_L + CT). Above it the loop gain is gm(out) Rz CT / (C_L + CT),
-* which 10 kOhm keeps near one at ff_cold; a larger C1 settles slower and a larger Rz rings.
+* which 10 kOhm keeps near one at ff_cold. C1 at 0.8 pF settles faster but lets more noise through.
 XRZ sum_ctl sum_cz VSS sky130_fd_pr__res_high_po W=0.69 L=20
-XCZ sum_cz VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XCZ sum_cz VSS sky130_fd_pr__cap_mim_m3_1 W=28 L=28
 
 * OUTPUT STAGE
 XMOP OUT sum_ctl VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=16 m=16 $ sources 100 uA at 0.21 V of Vsd (+FS, ss_cold)
@@ -83,9 +83,10 @@ XRK4 sink_s4 VSS VSS sky130_fd_pr__res_high_po W=5.73 L=109.2
 * The SUM branch at a quarter: one follower unit, a quarter of the output stage, four times RT and one
 * sink unit. rep_ctl then sits at the level of sum_ctl, so both followers work at the same Vds.
 XMRF rep_ctl VFG rep_sum VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMRP rep_ctl fb_g fb_s5 VDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRRP VDD fb_s5 VSS sky130_fd_pr__res_high_po W=1.41 L=204
-XCRC rep_ctl VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ dominant pole of the replica's own follower loop
+XMRP rep_ctl fb_g fb_s5 VDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
+XRRP VDD fb_s5 VSS sky130_fd_pr__res_high_po W=1.41 L=136
+XCRC rep_ctl VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XCRM rep_out rep_ctl sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ the replica has no C_L, CT or lead, and without this its own loop oscillated near 22 MHz
 XMRO rep_out rep_ctl VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
 XMRN rep_out out_nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
 * four times RT as two strings of sixteen units
@@ -126,13 +127,15 @@ XRRK rep_s VSS VSS sky130_fd_pr__res_high_po W=5.73 L=109.2
 
 * REST CONTROL
 * Sets the sink so that the replica output sits at VOCM; its offset reaches OUT one to one.
-XMVA vo_d VOCM vo_t VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ L=16 for 0.3 mV of offset share each
-XMVB sink_r rep_out vo_t VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMVLA vo_d vo_d VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMVLB sink_r vo_d VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMVT vo_t sen_nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
-XCKR sink_r VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ the rest loop crosses near 5 MHz at tt
-XRKF sink_r sink_g VSS sky130_fd_pr__res_high_po W=0.69 L=100 $ with XCKF keeps the replica's noise off SUM above about 2 MHz and still starts in 0.1 us
+XMVA vo_d VOCM vo_sa VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ L=16 for 0.3 mV of offset share each
+XMVB sink_r rep_out vo_sb VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRVA vo_sa vo_t VSS sky130_fd_pr__res_high_po W=0.69 L=33 $ keeps the pair's gm near its 2 uA value at a 6 uA tail, which slews sink_r three times faster at start-up
+XRVB vo_sb vo_t VSS sky130_fd_pr__res_high_po W=0.69 L=33
+XMVLA vo_d vo_d VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMVLB sink_r vo_d VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMVT vo_t sen_nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=6 m=6
+XCKR sink_r VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ dominant pole of the rest loop
+XRKF sink_r sink_g VSS sky130_fd_pr__res_high_po W=0.69 L=30 $ with the sink gates and XCKF, about 0.1 us: the replica's noise stays off SUM above 2 MHz and start-up stays under 5 us
 XCKF sink_g VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * DUMP FOLLOWER
@@ -144,7 +147,7 @@ XMDBP dump_cbs PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.5
 XMDBC dump_cg PBC dump_cbs VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 XMDP dump_ctl PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=10 m=10
 XCDC dump_ctl dump_cz sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pF for the DUMP loop at ff_cold with the centre tap alone; 2.6 pF let DUMP slew in the second build
-XRDZ dump_cz VSS VSS sky130_fd_pr__res_high_po W=0.69 L=8 $ zero near 32 MHz
+XRDZ dump_cz VSS VSS sky130_fd_pr__res_high_po W=0.69 L=6 $ L=8 left the DUMP loop at 42 degrees at ss_cold once the control node had 2 pF
 
 * DUMP LEVEL SHIFTS
 XMDL VDD dump_ctl dump_gate VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

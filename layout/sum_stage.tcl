@@ -16,13 +16,13 @@
 # at 1.41 um and 5.25 um at 5.73 um. The 5.73 um snake's length moves in uneven steps with l,
 # so its l was found by trial.
 set devices {
-    XMVT   n    1    2      2  2  vn            {vo_t sen_nb VSS}
+    XMVT   n    1    2      6  6  vn            {vo_t sen_nb VSS}
     XMRN   n    2    0.5    4  4  vn            {rep_out out_nb VSS}
-    XMVA   n    8    16     1  1  vn:pair       {vo_d VOCM vo_t}
-    XMVB   n    8    16     1  1  vn:pair       {sink_r rep_out vo_t}
+    XMVA   n    8    16     1  1  vn:pair       {vo_d VOCM vo_sa}
+    XMVB   n    8    16     1  1  vn:pair       {sink_r rep_out vo_sb}
 
-    XMVLA  p    8    16     1  1  vp:load       {vo_d vo_d VDD}
-    XMVLB  p    8    16     1  1  vp:load       {sink_r vo_d VDD}
+    XMVLA  p    4    8      1  1  vp:load       {vo_d vo_d VDD}
+    XMVLB  p    4    8      1  1  vp:load       {sink_r vo_d VDD}
     XMRO   p    5    0.5    4  4  vp            {rep_out rep_ctl VDD}
 
     XRR101 r    0.69 13.14  1  1  rr1           {rr1_1 rep_out}
@@ -64,8 +64,11 @@ set devices {
     XRK4   r    5.73 56.545 1  2  rk            {sink_s4 VSS}
 
     XCRC   c    10   10     1  1  rc            {rep_ctl VSS}
-    XCKR   c    20   20     1  1  rc            {sink_r VSS}
-    XRKF   r    0.69 24.85  1  4  rc            {sink_r sink_g}
+    XCRM   c    10   10     1  1  rc            {rep_out rep_ctl}
+    XRVA   r    0.69 15.98  1  2  rc            {vo_sa vo_t}
+    XRVB   r    0.69 15.98  1  2  rc            {vo_sb vo_t}
+    XCKR   c    32   32     1  1  rc            {sink_r VSS}
+    XRKF   r    0.69 14.48  1  2  rc            {sink_r sink_g}
     XCKF   c    30   30     1  1  rc            {sink_g VSS}
 
     XMK1   n    32   8      1  1  sk:sink       {SUM sink_g sink_s1}
@@ -82,12 +85,12 @@ set devices {
     XMOD   n    2    0.5    2  2  on            {out_nb out_nb VSS}
     XMON   n    2    0.5    16 16 on            {OUT out_ng VSS}
 
-    XMSP1  p    8    4      1  1  bp:bias       {sum_ctl fb_g fb_s1}
-    XMSP2  p    8    4      1  1  bp:bias       {sum_ctl fb_g fb_s2}
-    XMBR   p    8    4      1  1  bp:bias       {fb_d fb_d fb_sr}
-    XMRP   p    8    4      1  1  bp:bias       {rep_ctl fb_g fb_s5}
-    XMSP3  p    8    4      1  1  bp:bias       {sum_ctl fb_g fb_s3}
-    XMSP4  p    8    4      1  1  bp:bias       {sum_ctl fb_g fb_s4}
+    XMSP1  p    8    4      2  1  bp:bias       {sum_ctl fb_g fb_s1}
+    XMSP2  p    8    4      2  1  bp:bias       {sum_ctl fb_g fb_s2}
+    XMBR   p    8    4      2  1  bp:bias       {fb_d fb_d fb_sr}
+    XMRP   p    8    4      2  1  bp:bias       {rep_ctl fb_g fb_s5}
+    XMSP3  p    8    4      2  1  bp:bias       {sum_ctl fb_g fb_s3}
+    XMSP4  p    8    4      2  1  bp:bias       {sum_ctl fb_g fb_s4}
 
     XMOB   p    2    2      3  3  op            {out_nb PB VDD}
     XMOP   p    5    0.5    16 16 op            {OUT sum_ctl VDD}
@@ -128,16 +131,16 @@ set devices {
     XCT    c    12   12     1  1  sc            {OUT SUM}
     XCAB   c    10   10     1  1  sc            {sum_ctl out_ng}
     XRZ    r    0.69 9.483  1  2  sc            {sum_ctl sum_cz}
-    XCZ    c    20   20     1  1  sc            {sum_cz VSS}
+    XCZ    c    28   28     1  1  sc            {sum_cz VSS}
     XRAB   r    0.35 25.14  1  16 sc            {out_nb out_ng}
     XCBF   c    30   30     1  1  sc            {fb_g VDD}
 
-    XRSP1  r    1.41 51.4   1  4  sr            {fb_s1 VDD}
-    XRSP2  r    1.41 51.4   1  4  sr            {fb_s2 VDD}
-    XRBR   r    1.41 51.4   1  4  sr            {fb_sr VDD}
-    XRRP   r    1.41 51.4   1  4  sr            {fb_s5 VDD}
-    XRSP3  r    1.41 51.4   1  4  sr            {fb_s3 VDD}
-    XRSP4  r    1.41 51.4   1  4  sr            {fb_s4 VDD}
+    XRSP1  r    1.41 34.4   1  4  sr            {fb_s1 VDD}
+    XRSP2  r    1.41 34.4   1  4  sr            {fb_s2 VDD}
+    XRBR   r    1.41 34.4   1  4  sr            {fb_sr VDD}
+    XRRP   r    1.41 34.4   1  4  sr            {fb_s5 VDD}
+    XRSP3  r    1.41 34.4   1  4  sr            {fb_s3 VDD}
+    XRSP4  r    1.41 34.4   1  4  sr            {fb_s4 VDD}
     XRBF   r    0.69 25.125 1  16 sr            {fb_d fb_g}
 
     XMDLI  n    1    2      5  5  dsink         {dump_gate sen_nb VSS}
@@ -159,7 +162,7 @@ set devices {
     XMDPK  p    2    0.5    6  6  dp            {DUMP VSS dump_pd}
 
     XCDC   c    32   32     1  1  drc           {dump_ctl dump_cz}
-    XRDZ   r    0.69 8      1  1  drc           {dump_cz VSS}
+    XRDZ   r    0.69 6      1  1  drc           {dump_cz VSS}
     XCDAB  c    25   25     1  1  drc           {dump_pg dump_s2}
     XRDAB  r    0.69 23     1  16 drc           {dump_pg dump_s2}
 
@@ -208,7 +211,7 @@ set ports {VDD VSS VOCM SUM DUMP OUT PB PBC NB NBC VFG}
 
 # Trunk places in the channel, from the left, taken in this order: nets whose sections do not
 # overlap share a place, and the loop-critical nets come first so that their tracks stay short
-set channel {SUM VSS OUT VDD sum_ctl out_ng sum_cz fb_g sink_g rep_ctl rep_sum rep_out sink_r}
+set channel {SUM VSS OUT VDD sum_ctl out_ng sum_cz fb_g sink_g rep_ctl rep_sum rep_out sink_r vo_t vo_sa vo_sb}
 
 set rows {}
 set number 0
