@@ -2,19 +2,19 @@
 
 * SUM FOLLOWER
 XMSF sum_ctl VFG SUM VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=4 m=4 $ four VFG units at 5 uA each put SUM at VT0
-XMSP1 sum_ctl fb_g fb_s1 VDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2 $ degenerated 5 uA units copied from the reference below
-XRSP1 VDD fb_s1 VSS sky130_fd_pr__res_high_po W=1.41 L=136 $ about 0.15 V at 5 uA divides the unit's noise and mismatch by 1 + gm R; more starves the reference sink at ss_cold
-XMSP2 sum_ctl fb_g fb_s2 VDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
-XRSP2 VDD fb_s2 VSS sky130_fd_pr__res_high_po W=1.41 L=136
-XMSP3 sum_ctl fb_g fb_s3 VDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
-XRSP3 VDD fb_s3 VSS sky130_fd_pr__res_high_po W=1.41 L=136
-XMSP4 sum_ctl fb_g fb_s4 VDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
-XRSP4 VDD fb_s4 VSS sky130_fd_pr__res_high_po W=1.41 L=136
+XMSP1 sum_ctl fb_g fb_s1 VDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ degenerated 5 uA units copied from the reference below
+XRSP1 VDD fb_s1 VSS sky130_fd_pr__res_high_po W=1.41 L=204 $ about 0.2 V at 5 uA divides the unit's noise and mismatch by 1 + gm R
+XMSP2 sum_ctl fb_g fb_s2 VDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRSP2 VDD fb_s2 VSS sky130_fd_pr__res_high_po W=1.41 L=204
+XMSP3 sum_ctl fb_g fb_s3 VDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRSP3 VDD fb_s3 VSS sky130_fd_pr__res_high_po W=1.41 L=204
+XMSP4 sum_ctl fb_g fb_s4 VDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRSP4 VDD fb_s4 VSS sky130_fd_pr__res_high_po W=1.41 L=204
 
 * FOLLOWER BIAS REFERENCE
-XMBR fb_d fb_d fb_sr VDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
-XRBR VDD fb_sr VSS sky130_fd_pr__res_high_po W=1.41 L=136
-XMBN fb_d sen_nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=5 m=5 $ five NB units; a larger unit copies NB wrong and moves SUM against DUMP
+XMBR fb_d fb_d fb_sr VDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRBR VDD fb_sr VSS sky130_fd_pr__res_high_po W=1.41 L=204
+XMBN fb_d sen_nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=5 m=5 $ five NB units; at ss_cold they run near 0.1 V and IF falls to about 16.5 uA, which keeps the follower, at 0.24 V of Vds there, near DUMP's level
 XRBF fb_d fb_g VSS sky130_fd_pr__res_high_po W=0.69 L=400 $ the reference's noise reaches all five units, so its gate is filtered to about 400 kHz
 XCBF fb_g VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
@@ -83,8 +83,8 @@ XRK4 sink_s4 VSS VSS sky130_fd_pr__res_high_po W=5.73 L=109.2
 * The SUM branch at a quarter: one follower unit, a quarter of the output stage, four times RT and one
 * sink unit. rep_ctl then sits at the level of sum_ctl, so both followers work at the same Vds.
 XMRF rep_ctl VFG rep_sum VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMRP rep_ctl fb_g fb_s5 VDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
-XRRP VDD fb_s5 VSS sky130_fd_pr__res_high_po W=1.41 L=136
+XMRP rep_ctl fb_g fb_s5 VDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRRP VDD fb_s5 VSS sky130_fd_pr__res_high_po W=1.41 L=204
 XCRC rep_ctl VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCRM rep_out rep_ctl sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ the replica has no C_L, CT or lead, and without this its own loop oscillated near 22 MHz
 XMRO rep_out rep_ctl VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4

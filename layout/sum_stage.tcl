@@ -85,12 +85,12 @@ set devices {
     XMOD   n    2    0.5    2  2  on            {out_nb out_nb VSS}
     XMON   n    2    0.5    16 16 on            {OUT out_ng VSS}
 
-    XMSP1  p    8    4      2  1  bp:bias       {sum_ctl fb_g fb_s1}
-    XMSP2  p    8    4      2  1  bp:bias       {sum_ctl fb_g fb_s2}
-    XMBR   p    8    4      2  1  bp:bias       {fb_d fb_d fb_sr}
-    XMRP   p    8    4      2  1  bp:bias       {rep_ctl fb_g fb_s5}
-    XMSP3  p    8    4      2  1  bp:bias       {sum_ctl fb_g fb_s3}
-    XMSP4  p    8    4      2  1  bp:bias       {sum_ctl fb_g fb_s4}
+    XMSP1  p    8    4      1  1  bp:bias       {sum_ctl fb_g fb_s1}
+    XMSP2  p    8    4      1  1  bp:bias       {sum_ctl fb_g fb_s2}
+    XMBR   p    8    4      1  1  bp:bias       {fb_d fb_d fb_sr}
+    XMRP   p    8    4      1  1  bp:bias       {rep_ctl fb_g fb_s5}
+    XMSP3  p    8    4      1  1  bp:bias       {sum_ctl fb_g fb_s3}
+    XMSP4  p    8    4      1  1  bp:bias       {sum_ctl fb_g fb_s4}
 
     XMOB   p    2    2      3  3  op            {out_nb PB VDD}
     XMOP   p    5    0.5    16 16 op            {OUT sum_ctl VDD}
@@ -135,12 +135,12 @@ set devices {
     XRAB   r    0.35 25.14  1  16 sc            {out_nb out_ng}
     XCBF   c    30   30     1  1  sc            {fb_g VDD}
 
-    XRSP1  r    1.41 34.4   1  4  sr            {fb_s1 VDD}
-    XRSP2  r    1.41 34.4   1  4  sr            {fb_s2 VDD}
-    XRBR   r    1.41 34.4   1  4  sr            {fb_sr VDD}
-    XRRP   r    1.41 34.4   1  4  sr            {fb_s5 VDD}
-    XRSP3  r    1.41 34.4   1  4  sr            {fb_s3 VDD}
-    XRSP4  r    1.41 34.4   1  4  sr            {fb_s4 VDD}
+    XRSP1  r    1.41 51.4   1  4  sr            {fb_s1 VDD}
+    XRSP2  r    1.41 51.4   1  4  sr            {fb_s2 VDD}
+    XRBR   r    1.41 51.4   1  4  sr            {fb_sr VDD}
+    XRRP   r    1.41 51.4   1  4  sr            {fb_s5 VDD}
+    XRSP3  r    1.41 51.4   1  4  sr            {fb_s3 VDD}
+    XRSP4  r    1.41 51.4   1  4  sr            {fb_s4 VDD}
     XRBF   r    0.69 25.125 1  16 sr            {fb_d fb_g}
 
     XMDLI  n    1    2      5  5  dsink         {dump_gate sen_nb VSS}
