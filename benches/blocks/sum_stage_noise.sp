@@ -120,13 +120,16 @@ let stage = stage + power
 let noise_uv = 1e6 * sqrt(power)
 echo "noise_sink_uv = $&noise_uv"
 let power = onoise_total.m.xdut.xmrf.msky130_fd_pr__nfet_01v8_lvt + onoise_total.m.xdut.xmrp.msky130_fd_pr__pfet_01v8 + onoise_total_r.xdut.xrrp.rbody + onoise_total_r.xdut.xrrp.rhead
-let power = power + onoise_total.m.xdut.xmro.msky130_fd_pr__pfet_01v8 + onoise_total.m.xdut.xmrn.msky130_fd_pr__nfet_01v8 + onoise_total_r.xdut.xrr1.rbody + onoise_total_r.xdut.xrr1.rhead
-let power = power + onoise_total_r.xdut.xrr2.rbody + onoise_total_r.xdut.xrr2.rhead + onoise_total_r.xdut.xrr3.rbody + onoise_total_r.xdut.xrr3.rhead
-let power = power + onoise_total_r.xdut.xrr4.rbody + onoise_total_r.xdut.xrr4.rhead + onoise_total_r.xdut.xrr5.rbody + onoise_total_r.xdut.xrr5.rhead
-let power = power + onoise_total_r.xdut.xrr6.rbody + onoise_total_r.xdut.xrr6.rhead + onoise_total_r.xdut.xrr7.rbody + onoise_total_r.xdut.xrr7.rhead
-let power = power + onoise_total_r.xdut.xrr8.rbody + onoise_total_r.xdut.xrr8.rhead + onoise_total.m.xdut.xmrk.msky130_fd_pr__nfet_01v8 + onoise_total_r.xdut.xrrk.rbody
+let power = power + onoise_total.m.xdut.xmro.msky130_fd_pr__pfet_01v8 + onoise_total.m.xdut.xmrn.msky130_fd_pr__nfet_01v8
+let power = power + onoise_total.m.xdut.xmrk.msky130_fd_pr__nfet_01v8 + onoise_total_r.xdut.xrrk.rbody
 let power = power + onoise_total_r.xdut.xrrk.rhead + onoise_total.m.xdut.xmva.msky130_fd_pr__nfet_01v8 + onoise_total.m.xdut.xmvb.msky130_fd_pr__nfet_01v8 + onoise_total.m.xdut.xmvla.msky130_fd_pr__pfet_01v8
 let power = power + onoise_total.m.xdut.xmvlb.msky130_fd_pr__pfet_01v8 + onoise_total.m.xdut.xmvt.msky130_fd_pr__nfet_01v8 + onoise_total_r.xdut.xrkf.rbody + onoise_total_r.xdut.xrkf.rhead
+foreach dev xrr101 xrr102 xrr103 xrr104 xrr105 xrr106 xrr107 xrr108
++ xrr109 xrr110 xrr111 xrr112 xrr113 xrr114 xrr115 xrr116
++ xrr201 xrr202 xrr203 xrr204 xrr205 xrr206 xrr207 xrr208
++ xrr209 xrr210 xrr211 xrr212 xrr213 xrr214 xrr215 xrr216
+  let power = power + onoise_total_r.xdut.{$dev}.rbody + onoise_total_r.xdut.{$dev}.rhead
+end
 let stage = stage + power
 let noise_uv = 1e6 * sqrt(power)
 echo "noise_rest_control_uv = $&noise_uv"
