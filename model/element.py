@@ -167,7 +167,7 @@ class Element:
         return current / (1.0 + np.array([tap.g_out for tap in self.taps]) * self.ladder.r_in[magnitude])
 
     def sum_current(self, codes, x, vref=NOMINAL_VREF, passes=6):
-        """Current into the summing stage, with SUM and DUMP moved by their input resistances."""
+        """Current into the summing stage, with SUM and DUMP at their own levels through the ladders' ports."""
         magnitude = np.abs(np.asarray(codes))
         tap = self.currents(codes, x, vref)
         into_sum = tap @ self.ladder.ratio[magnitude]
@@ -176,9 +176,11 @@ class Element:
         sum_level = self.stage.static("sum_level", vref)
         dump_level = self.stage.static("dump_level", vref)
         i_sum, i_dump = into_sum, into_dump
+        # Both ports are taken from SUM's idle level, so the ladders also carry DUMP's idle
+        # offset against SUM (a few mV at ss_cold) to the stage.
         for _ in range(passes):
             v_sum = polynomial.polyval(i_sum, sum_level) - sum_level[0]
-            v_dump = polynomial.polyval(i_dump, dump_level) - dump_level[0]
+            v_dump = polynomial.polyval(i_dump, dump_level) - sum_level[0]
             i_sum = into_sum + ports[0, 0] * v_sum + ports[0, 1] * v_dump
             i_dump = into_dump + ports[1, 0] * v_sum + ports[1, 1] * v_dump
         return i_sum
