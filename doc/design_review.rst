@@ -361,3 +361,113 @@ was built. Figures are from the block benches (schematic, five corners) unless s
        replica followers and the bias block's VFG generator.
      - offset, tt, 30 samples, extracted: 9.35 mV (build/s10), then 6.80 mV in the sign-off
        run on the final netlists, met.
+
+Fourth review (U1 to U5)
+------------------------
+
+The second build met every row but settling and supply, and its measurements led to the one-loop
+summing stage: SUM is the transimpedance stage's own input, an lvt follower drives a class-AB
+output from its drain, and RT with CT from OUT back to SUM closes the follower's loop. The
+revision was read again for faults that could be shown. Block figures are from the summing
+stage's block benches (tools/blockrun.py, schematic, five corners); element figures are from
+the sign-off run named in the README, with the ladders and the summing stage extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - U1
+     - The one-loop stage inverts (OUT = VOCM - RT I(SUM)), and the taps still sourced current
+       for a positive weight, so box blur at +200 mV would have put OUT near 0.3 V.
+     - high
+     - The polarity swap's senses are exchanged: SGN low puts VIN on the B gate and VREF on
+       the A gate, so a positive weight sinks current from its ladder.
+     - tap_vi_dc, tt, schematic: IOUT reverses sign for the same SGN with gm, n_body, offset
+       and supply unchanged. kernels, every corner, extracted: see the README (box blur and
+       the single taps at +7 and -7 among the patterns).
+   * - U2
+     - The rest sink took only (VOCM - VT0)/RT, but the follower's own current IF also enters
+       SUM, so OUT would sit IF RT low (230 to 460 mV).
+     - high
+     - The sink takes IF + (VOCM - VT0)/RT, set by a quarter-size replica of the whole SUM
+       branch (follower unit, output pfet and nfet, four times RT, one sink unit) whose output
+       an OTA holds at VOCM through the sink gate. The replica's own loop is Miller-compensated
+       (it oscillated near 22 MHz with only a capacitor to VSS at its control node).
+     - sum_stage_dc, five corners: the stage's own OUT error at zero input within 3 mV.
+       kernels (all-VREF pattern) and offset: see the README.
+   * - U3
+     - With 0.52 V across RT at rest, RT against its replica and the sink against its replica
+       turn resistor and threshold mismatch into offset (about 8 mV for the element).
+     - high
+     - RT from 32 units (four strings of eight) and the replica resistor from 32 units, the sink
+       and its replica unit W=32 L=8 over W=5.73 resistors, the rest-control OTA pair W=8 L=16
+       with source resistors, every device of the rest path in the offset table. The table
+       reads about 4 mV for the stage, above the plan's 3 mV: the SUM, DUMP and replica
+       followers (the bias block's W=6 L=1.5 VFG unit) now set it.
+     - sum_stage_offset, five corners (doc/notes/sum_stage.md). offset, tt, 30 samples, and
+       the 100-sample run outside CI: see the README.
+   * - U4
+     - Broken at the control node, the loop sees a pole at 1/(RT (C_L + CT)) and an integrator,
+       which leaves 38 to 45 degrees.
+     - high
+     - A lead at the control node, Rz C1 near RT (C_L + CT). Rz is 10 kOhm and C1 1.6 pF rather
+       than the planned 40 kOhm and 0.6 pF, because the output pfet carries the rest current and
+       its gm (about 1 mS, not 0.2 mS) sets the loop gain above the zero, gm Rz CT / (C_L + CT).
+     - sum_stage_loop, sum_stage_ladder_loop and the Tian probe at tt (doc/tian.md).
+       stability, every corner, extracted: see the README.
+   * - U5
+     - The settling cascade left out the ladder, and with it the targets gave 46 ns on the
+       schematic.
+     - medium
+     - CT at 0.29 pF (W=L=12, 0.33 pF at the high capacitor corner). The stage now adds a few
+       nanoseconds to the taps' own settling at ss_hot with C1 at 0.8 pF and about 20 ns with
+       C1 at 1.6 pF, which the noise row took; the taps' output is within 1% of the step only
+       45 to 50 ns after the input edge at ss_hot.
+     - settling, every corner, extracted, and a probe of the taps' output inside the element:
+       see the README. The row stays open for the taps.
+
+Changes made for the one-loop stage
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - Case
+     - Failing case
+     - Change
+     - Covering run and result
+   * - D1
+     - The copy-based stage of the second build missed settling (104.5 ns at ss_hot) and supply
+       (517.4 uA at tt) together; its copies, cancel source, node X and TIA first stage drew
+       about 100 uA and set most of its noise.
+     - The one-loop stage was built first, as planned, and kept: it met the supply row and
+       lowered settling and noise at once, so the fallback (the copy-based stage with its
+       standing currents halved) was not built. Both stages' element figures, extracted: copy
+       based 517.4 uA, 104.5 ns, 975 uV, 46.5 degrees, 6.80 mV; one-loop in the README.
+     - kernels, settling, noise, stability and offset, every corner, extracted: see the README.
+   * - D2
+     - At -FS the output pfet carries only the nfet's standing current less RT's return, so
+       the SUM input resistance rose to 57 to 66 Ohm; a follower cascode does not fit in the
+       0.21 V between SUM and the control node at ss_cold.
+     - The output nfet stands at 23 uA (three PB units into its diode). SUM reads 31 to 46 Ohm
+       at -FS against the block target of 20 Ohm.
+     - sum_stage_dc, five corners. summing, every corner, extracted: see the README.
+   * - D3
+     - With the centre tap alone at +FS the other eight taps sink about 50 uA from DUMP, and
+       the DUMP loop's pair read 35.3 degrees at ff_hot in the centre tap's response.
+     - The DUMP control node at 2 pF (W=L=32) with its zero resistor at L=6.
+     - stability, every corner, extracted: see the README.
+   * - D4
+     - The SUM follower works at 0.24 V of Vds at ss_cold, against about 0.35 V for the DUMP
+       follower behind its cascode, so SUM sits below DUMP and the ladders carry the
+       difference to OUT. A stronger follower-bias reference made it 4 mV worse at ss_cold
+       (kernels 27.8 mV there).
+     - The follower-bias reference stays at one W=8 L=4 pfet over 204 um of 1.41 um
+       res_high_po, whose NB sink runs near 0.1 V at ss_cold and lowers IF there.
+     - kernels, ss_cold, schematic: 13.6 mV. kernels, every corner, extracted: see the README.

@@ -11,30 +11,33 @@ reached with every code at +7 and every input 200 mV above VREF. Every block is 
 the nine ladders and the summing stage are drawn in Magic and simulated extracted, and the whole
 element works at every corner in ngspice. A Python model fitted from the blocks at each corner
 agrees with the transistors and filters a test image, and the datasheet (doc/datasheet.md)
-gives every figure by corner. Settling and supply current are still missed (see Results).
+gives every figure by corner. Settling is still missed (see Results).
 
 ## Design
 
     VIN_k --[TG swap by SGN_k]--> tap_vi (x9) --2i--> tap_ladder (x9) --m/8--> SUM --> sum_stage --> OUT
-    VREF  --'                                            '--rest--> DUMP --'     (FVF sensors,
-    IBIAS --> bias (cascoded mirrors, VT0 replica) --> every block              SUM copy into X,
-                                                                                TIA with RT || CT)
+    VREF  --'                                            '--rest--> DUMP --'     (follower into a
+    IBIAS --> bias (cascoded mirrors, VT0 replica) --> every block              class-AB output,
+                                                                                RT || CT to SUM)
 
 - **tap_vi** turns one pixel into a signed current. An nfet_01v8_lvt pair with nine res_high_po
   units of degeneration (RDEG) has split tails, each driven by a local loop through an lvt level
   shift so the input device's current stays at IB = 4.5 uA and Gm = 1/(n RDEG). Degenerated tail
-  copies and a buffered, degenerated PMOS mirror give IOUT = 2 (VIN - VREF)/(n RDEG), swapped in
-  sign by a transmission-gate pair. The top sources are degenerated units copied from a local
-  reference.
+  copies and a buffered, degenerated PMOS mirror give IOUT = -2 (VIN - VREF)/(n RDEG) with SGN
+  low: a transmission-gate pair then puts VIN on the B gate, so a positive weight sinks current.
+  The top sources are degenerated units copied from a local reference.
 - **tap_ladder** is a 3-bit MOS R-2R divider after Bult and Geelen: 16 identical nfet_01v8 units
   in triode, where each switched half is also a resistor. m/8 of the tap current goes to SUM and
   the rest to DUMP.
-- **sum_stage** holds SUM and DUMP at the tails' resting level VT0 with class-AB flipped voltage
-  followers: an N shunt and a P shunt driven from the follower's control node, with their idle
-  current set by a replica loop inside the cell. The SUM N and P shunt currents are copied 1:1
-  into node X, the follower's bias is returned there, and a two-stage TIA with a class-AB output
-  turns the sum into OUT through RT (two resistor units) with CT across it. RT/RDEG = 2/9 sets
-  the gain of 1/3.
+- **sum_stage** makes SUM the input of a one-loop transimpedance stage. An lvt follower (four
+  units of the bias block's VFG unit at 5 uA) has its source on SUM and drives the output pfet
+  from its drain; the output nfet's gate is AC-coupled from that drain and stands at 23 uA. RT
+  (32 res_high_po units, two units' value) and CT (0.29 pF) from OUT back to SUM close the loop,
+  with a lead (10 kOhm, 1.6 pF) at the control node, so OUT - VOCM = -RT I(SUM) and
+  RT/RDEG = 2/9 sets the gain of 1/3. A degenerated sink at SUM takes the follower's 20 uA and
+  RT's rest current (VOCM - VT0)/RT, set by a quarter-size replica of the whole SUM branch whose
+  output a small OTA holds at VOCM. DUMP keeps the class-AB flipped-voltage-follower sensor of
+  the second build, its idle current set by a replica loop.
 - **bias** makes every bias from the 10 uA IBIAS with cascoded mirrors of unit devices, and the
   follower gate level from a replica of a tap input device. Every line leaves the block through
   an RC filter, and a MIM capacitor decouples VREF.

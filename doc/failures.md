@@ -692,11 +692,44 @@ pole and the control node's gate load.
   tap's response. The closed loop was also slow, and the element's settling at ss_hot went from
   67 to 76 ns.
 - Attempt 3: the DUMP control node from 1.25 to 2 pF (W=L=32), and C1 back to 0.8 pF with Rz at
-  10 kOhm. The schematic reads 47.9, 57.2, 50.0, 58.1 and 55.0 degrees at ff_cold, ff_hot,
-  ss_cold, tt and ss_hot (stability), and the element settles at ss_hot within 3 ns of the taps'
-  own output (53 ns on the schematic). 2.6 pF on the DUMP control node had let DUMP slew in the
-  second build (C13 of the design review); with 2 pF the kernels at ff_hot read 9.4 mV on the
-  schematic. C1 at 1.15 pF gave 44.6 degrees at ff_cold and was not kept.
+  10 kOhm. The schematic read 47.9 to 58.1 degrees over the five corners and the element settled
+  at ss_hot within 3 ns of the taps' own output (53 ns on the schematic), but the element's noise
+  rose to 918 uV at ff_hot (next entries) and the extracted stage read 0 degrees at ss_cold: the
+  rest replica's own loop oscillated (entry below).
+- Attempt 4: the replica loop Miller-compensated, the DUMP zero resistor at L=6 (L=8 left the
+  DUMP loop at 42 degrees at ss_cold with the 2 pF control node), and C1 at 1.6 pF for the noise.
+  The extracted stage reads 47.4 to 60.6 degrees (stability, five corners, sign-off run 4 of
+  this build), and the element settles at ss_hot about 20 ns after the taps' output.
+
+### Rest replica oscillated near 22 MHz (every corner, extracted first)
+
+The replica copies the SUM branch but has no load capacitor, no CT and no lead, and its control
+node had only 0.2 pF to VSS. A 0.5 uA step into rep_sum left rep_out ringing at about 22 MHz
+and +-60 mV without decay (trial step deck, ss_cold). Through the sink gate filter this showed
+in the element as a pair of zero damping at OUT and sum_ctl (stability at ss_cold, extracted),
+and it made the model bench's output-pole fit fail at tt. 4 pF at the control node stopped the
+ringing but put a slow pole inside the rest loop, and start-up then never settled. A 0.2 pF
+Miller capacitor from rep_out to rep_ctl damps it with the rest loop intact.
+
+### Start-up at 6.1 us (ss_cold)
+
+With the sink units at W=32 L=8 the sink gates and the replica's sink add about 10 pF that the
+rest-control OTA slews on its 2 uA tail once VFG arrives (about 2.5 us after a fast ramp at
+ss_cold), and the start-up row read 6.07 us (sign-off run 3 of this build, extracted). Three
+times the tail with 17 kOhm in each source of the pair (the pair's gm held), the sink gate
+filter at 15 kOhm and 2 pF on sink_r give 4.9 us at ss_cold (trial run of the extracted stage).
+Six times the tail gave 5.2 us, and the tail without the source resistors left the rest loop
+at 1 degree at ff_cold.
+
+### Weighted-sum error at ss_cold (element)
+
+With the follower-bias units at W=16 L=4 over 0.15 V of degeneration, to give the reference's NB
+sink more than 0.1 V at ss_cold, the kernels read 27.8 mV at ss_cold (sign-off run 4, extracted):
+about -9 mV on every pattern and -25 mV on the box blur with every input at +-200 mV. The full
+20 uA of IF put the SUM follower, at 0.24 V of Vds there, 4 mV further below DUMP. The bias
+units went back to W=8 L=4 over 0.2 V, with IF near 16.5 uA at ss_cold, and the kernels read
+13.6 mV there (schematic). The follower's low Vds at ss_cold is the cause, and no fix that
+holds SUM and DUMP at one Vds was found.
 
 ### Start-up at 5.9 us (tt)
 
