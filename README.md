@@ -147,7 +147,7 @@ layout/sum_stage.tcl); only the scripts are committed, and `make layout` builds 
 ladder's 16 units sit in one common-centroid row with dummies at both ends (87.4 by 15.4 um). The
 summing stage is drawn one section a loop (rest control, SUM, DUMP sensor, idle replica), with
 the SUM, DUMP and replica followers interdigitated, the rest sinks common-centroid around their
-replica, and RT, its replica and every other 13.14 um unit drawn alike (224.1 by 368.0 um). Each drawn cell has a configuration of kind analog with one row on that block alone:
+replica, and RT, its replica and every other 13.14 um unit drawn alike (233.2 by 372.6 um). Each drawn cell has a configuration of kind analog with one row on that block alone:
 signoff/tap_ladder.toml (division error over the codes, at most 0.5%) and signoff/sum_stage.toml
 (transimpedance against two RT units, at most 1.5%). The planted layout fault
 (tests/faults/ladder_msb_outputs_exchanged.patch, the MSB's SUM and DUMP halves exchanged in the
