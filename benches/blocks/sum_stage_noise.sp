@@ -124,6 +124,7 @@ let power = power + onoise_total.m.xdut.xmro.msky130_fd_pr__pfet_01v8 + onoise_t
 let power = power + onoise_total.m.xdut.xmrk.msky130_fd_pr__nfet_01v8 + onoise_total_r.xdut.xrrk.rbody
 let power = power + onoise_total_r.xdut.xrrk.rhead + onoise_total.m.xdut.xmva.msky130_fd_pr__nfet_01v8 + onoise_total.m.xdut.xmvb.msky130_fd_pr__nfet_01v8 + onoise_total.m.xdut.xmvla.msky130_fd_pr__pfet_01v8
 let power = power + onoise_total.m.xdut.xmvlb.msky130_fd_pr__pfet_01v8 + onoise_total.m.xdut.xmvt.msky130_fd_pr__nfet_01v8 + onoise_total_r.xdut.xrkf.rbody + onoise_total_r.xdut.xrkf.rhead
+let power = power + onoise_total_r.xdut.xrva.rbody + onoise_total_r.xdut.xrva.rhead + onoise_total_r.xdut.xrvb.rbody + onoise_total_r.xdut.xrvb.rhead
 foreach dev xrr101 xrr102 xrr103 xrr104 xrr105 xrr106 xrr107 xrr108
 + xrr109 xrr110 xrr111 xrr112 xrr113 xrr114 xrr115 xrr116
 + xrr201 xrr202 xrr203 xrr204 xrr205 xrr206 xrr207 xrr208

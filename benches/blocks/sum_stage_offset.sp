@@ -122,7 +122,7 @@ foreach dev xrsp1 xrsp2 xrsp3 xrsp4 xrbr xrbf xrz xrab xrt11 xrt12 xrt13 xrt14
 + xrt45 xrt46 xrt47 xrt48 xrk1 xrk2 xrk3 xrk4 xrrp xrr101 xrr102 xrr103
 + xrr104 xrr105 xrr106 xrr107 xrr108 xrr109 xrr110 xrr111 xrr112 xrr113 xrr114 xrr115
 + xrr116 xrr201 xrr202 xrr203 xrr204 xrr205 xrr206 xrr207 xrr208 xrr209 xrr210 xrr211
-+ xrr212 xrr213 xrr214 xrr215 xrr216 xrrk xrkf xrdz xrdab xrqab xrfs
++ xrr212 xrr213 xrr214 xrr215 xrr216 xrrk xrva xrvb xrkf xrdz xrdab xrqab xrfs
   let sigma_pct = 1.19 * sqrt($unit_area / (@r.xdut.{$dev}.rbody[w] * @r.xdut.{$dev}.rbody[l]))
   set sigma_pct = "$&sigma_pct"
   let r_body = @r.xdut.{$dev}.rbody[resistance]
