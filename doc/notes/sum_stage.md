@@ -255,7 +255,7 @@ The cell is drawn by layout/sum_stage.tcl from the kit's Magic generators (`make
 - A resistor's generator follows its width (0.35, 0.69, 1.41 or 5.73 um). A resistor with fingers 1 is one straight 0.69 um resistor, and its first net leaves upwards, so a series string alternates the order of its nets and each inner node stays a short track beside the row. Fingers above 1 are the segments of one snake, whose drawn segment is set so that the extracted length is the schematic's: the sink-gate filter RKF is 2 x 14.48 um, the rest control's source resistors RVA and RVB 2 x 15.98 um each, RZ 2 x 9.483 um, the fb_g filter RBF 16 x 25.125 um, RAB 16 x 25.14 um at 0.35 um, the follower-bias resistors 4 x 51.4 um at 1.41 um and the sink resistors 2 x 56.545 um at 5.73 um.
 - A capacitor's top plate is the first net. A port that no device uses (NBC) gets a labelled metal2 pad below the channel.
 
-On the draw that the figures below come from, the cell is 224.1 by 368.0 um (82460 um2), built in four sections from the bottom up. Each section has rows on both sides of a trunk channel and starts above the taller side of the section below. In the channel the SUM trunk sits beside VSS and OUT between VSS and VDD, so that neither runs beside the other or beside sum_ctl.
+The cell is 233.2 by 372.6 um (86903 um2), built in four sections from the bottom up. Each section has rows on both sides of a trunk channel and starts above the taller side of the section below. In the channel the SUM trunk sits beside VSS and OUT between VSS and VDD, so that neither runs beside the other or beside sum_ctl.
 
 | Section | Left rows, from the bottom | Right rows |
 |---|---|---|
@@ -268,19 +268,19 @@ Matching: the followers share one row and one generated W=6 L=1.5 unit, with the
 
 Drains and sources leave each row on metal1 upwards to one metal2 track for each net, and gates leave downwards to the gate and rail tracks. A p-tap strip under every nfet row ties the substrate to VSS at every gap between cells, and rows whose devices stand taller than 12 um (the W=32 sinks) get a second strip above them. The sinks still reach 16 um from both strips, so every gap of their row also gets a tap at mid height, tied to the strip below on metal1. The pfet rows sit in one n-well each, with an n-tap strip tied to VDD in the same way. Nets that have more than one track are joined by metal3 trunks in the channel, and tracks of the right-hand side cross the channel on metal4 to their trunks. Every net is labelled on its first track, so the extracted netlist keeps the schematic's names (sum_ctl, dump_ctl, dump_gate, out_ng, rep_out and sink_g, which benches probe, among them), and the ports are made in the schematic's port order.
 
-The figures in this table and the transimpedance rows below are from the draw before the last changes to the cell (XCZ and XCKR at 20 x 20 um, XRKF at 100 um, XRDZ at 8 um, no XCRM, XRVA or XRVB). layout/sum_stage.tcl now carries the final values, but `make layout` and the sign-off run were not repeated for these notes, so the area, the device counts and the wiring capacitances of the final draw are not given here.
+The figures below are from the final draw, in the clean-clone CI run of the commit that the README names.
 
 | Figure | Value | Run |
 |---|---|---|
-| area | 224.1 x 368.0 um, 82460 um2 | signoff run signoff/sum_stage.toml |
+| area | 233.2 x 372.6 um, 86903 um2 | signoff run signoff/sum_stage.toml |
 | DRC, Magic drc(full) | 0 errors | make layout, and the drc check of that run |
 | DRC, the kit's KLayout deck | 0 errors | drc check of that run |
-| LVS | matched uniquely, 101 devices and 55 nets after netgen's merging, 11 ports | lvs check of that run |
-| extracted devices | 171 MOS (14 of them dummies, each shorted to its rail), 83 resistors, 12 MIM capacitors | build/extracted/sum_stage.spice |
+| LVS | matched uniquely, 104 devices and 57 nets after netgen's merging, 11 ports | lvs check of that run |
+| extracted devices | 175 MOS (dummies included, each shorted to its rail), 85 resistors, 13 MIM capacitors | build/extracted/sum_stage.spice |
 | extracted resistor lengths | within 0.07% of the schematic's, but XRZ 19.935 um (0.3% short), XRBF 401.93 um (0.48% long), XRDAB and XRQAB 366.05 um (0.53% short) | build/extracted/sum_stage.spice |
-| wiring capacitance, whole cell | 2479 fF | pex check of that run |
-| wiring capacitance, sum_ctl, SUM, OUT, out_ng | 69, 99, 79, 42 fF | build/extracted/sum_stage.spice |
-| wiring capacitance, DUMP, VFG, fb_g, sink_g, sink_r, rep_out | 56, 48, 130, 153, 97, 51 fF | build/extracted/sum_stage.spice |
+| wiring capacitance, whole cell | 2580 fF | pex check of that run |
+| wiring capacitance, sum_ctl, SUM, OUT, out_ng | 69, 99, 79, 43 fF | build/extracted/sum_stage.spice |
+| wiring capacitance, DUMP, VFG, fb_g, sink_g, sink_r, rep_out | 56, 48, 132, 159, 157, 72 fF | build/extracted/sum_stage.spice |
 | of these, OUT to SUM (beside CT), sum_ctl to out_ng (beside CAB), SUM to sum_ctl, OUT to sum_ctl | 19, 16, 6, 3 fF | build/extracted/sum_stage.spice |
 
 The extracted netlist is that of `make layout && signoff extract signoff/sum_stage.toml sum_stage`, and the run is `signoff run signoff/sum_stage.toml`, which ended SIGNOFF PASS.
@@ -289,9 +289,9 @@ The sign-off row of this block is its transimpedance error. Bench benches/transi
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| transimpedance error, %, extracted | 0.539 | 0.686 | 0.682 | 0.435 | 0.530 |
-| transimpedance error, %, schematic | 0.539 | 0.686 | 0.682 | 0.435 | 0.530 |
-| the same, extracted, SUM unloaded (1 GOhm in place of 3 kOhm) | 0.108 | 0.126 | 0.128 | 0.097 | 0.120 |
+| transimpedance error, %, extracted, final draw | 0.540 | 0.687 | 0.684 | 0.435 | 0.530 |
+| transimpedance error, %, schematic, cell before the last compensation changes | 0.539 | 0.686 | 0.682 | 0.435 | 0.530 |
+| the same, extracted, SUM unloaded (1 GOhm in place of 3 kOhm), draw before the last compensation changes | 0.108 | 0.126 | 0.128 | 0.097 | 0.120 |
 
 The slope is short of RT at every corner, and the layout adds nothing to it (the two netlists agree to 0.00001 points). Most of the error is the 3 kOhm load: the loop leaves SUM an input resistance of 10 to 17 Ohm, so 0.34 to 0.56% of the current goes into the ladders' stand-in instead of RT. The load still stands for the nine ladders, which did not change, so the bench keeps it.
 
