@@ -48,66 +48,84 @@ doc/failures.md.
 
 ## Results
 
-From a clean-clone run of .ci/run (`signoff run signoff/vibkernelmac.toml`) on the revision that
-this README describes, with the ladders and the summing stage extracted from their layouts and
-the taps and the bias as schematics. signoff labels every row "on the schematic", because two
-of the four cells have no layout. Each row is the worst over the five corners unless it names
-one. The budgets behind these rows are in doc/notes/element.md.
+From the clean-clone run of .ci/run on commit 9b15734 (`signoff run signoff/vibkernelmac.toml`),
+with the ladders and the summing stage extracted from their layouts and the taps and the bias
+block as schematics. signoff labels every row "on the schematic", because two of the four cells
+have no layout. Each row is the worst over the five corners unless it names one; the budgets
+behind these rows are in doc/notes/element.md and the summing stage's own in
+doc/notes/sum_stage.md.
 
 | Row | Limit | Measured | Worst corner | Status |
 |---|---|---|---|---|
-| Weighted-sum error, typical corner | at most 24 mV | 3.54 mV | tt | met |
-| Weighted-sum error, every corner | at most 24 mV | 17.6 mV (3.5 to 17.6) | ss_hot | met |
-| Weighted-sum error, stretch | at most 12 mV | 17.6 mV | ss_hot | missed (stretch) |
-| Settling to 1% of a full-scale step into 1 pF | at most 50 ns | 104.5 ns (72.3 to 104.5) | ss_hot | missed, pending |
-| Supply current, IBIAS included | at most 480 uA | 517.4 uA | tt | missed, pending |
-| Output noise, 1 kHz to 50 MHz, all codes +1 | at most 1000 uV | 975 uV (773 to 975) | ff_hot | met |
-| Output noise, stretch | at most 500 uV | 975 uV | ff_hot | missed (stretch) |
-| Output offset sigma, all codes +1 | at most 8 mV | 6.80 mV | tt, 30 samples | met (see below) |
-| Ladder resistance over SUM input resistance | at least 100 | 454.6 (454.6 to 2671) | ss_cold | met |
-| Phase margin, worst loop | at least 45 deg | 46.5 deg (46.5 to 53.9) | ff_cold | met |
-| Start-up to within 6 mV, working state | at most 5 us | 2.80 us (2.19 to 2.80) | ss_cold | met |
-| Each tap alone at m = 1, 2, 4 (project row) | at most 4.8 mV | 1.04 mV (0.44 to 1.04) | ss_cold | met |
-| Model against transistors, Sobel | at most 1% | 0.46% (0.17 to 0.46) | ss_cold | met, model |
-| RMS error of a filtered 64x64 image | at most 2.5% | 0.56% (0.34 to 0.56) | ss_cold | met, model |
-| The same with the summing stage's drawn offset (project row) | at most 2.5% | 3.18% (2.18 to 3.18) | ss_cold | missed, pending |
-| Ladder division error over the codes (tap_ladder configuration) | at most 0.5% | 0.040% (0.031 to 0.040) | ff_hot | met, extracted |
-| Transimpedance against two RT units (sum_stage configuration) | at most 1.5% | 1.12% (0.30 to 1.12) | ss_cold | met, extracted |
+| Weighted-sum error, typical corner | at most 24 mV | 12.07 mV | tt | met |
+| Weighted-sum error, every corner | at most 24 mV | 17.9 mV (11.8 to 17.9) | ss_hot | met |
+| Weighted-sum error, stretch | at most 12 mV | 17.9 mV | ss_hot | missed (stretch) |
+| Settling to 1% of a full-scale step into 1 pF | at most 50 ns | 74.6 ns (51.2 to 74.6) | ss_hot | missed, pending |
+| Supply current, IBIAS included | at most 480 uA | 448.1 uA | tt | met |
+| Output noise, 1 kHz to 50 MHz, all codes +1 | at most 1000 uV | 861 uV (725 to 861) | ff_hot | met |
+| Output noise, stretch | at most 500 uV | 861 uV | ff_hot | missed (stretch) |
+| Output offset sigma, all codes +1 | at most 8 mV | 5.93 mV | tt, 30 samples | met (6.48 mV over 100, below) |
+| Ladder resistance over SUM input resistance | at least 100 | 175.5 (175.5 to 355.9) | ff_hot | met |
+| Phase margin, worst loop | at least 45 deg | 46.3 deg (46.3 to 60.3) | ff_cold | met |
+| Start-up to within 6 mV, working state | at most 5 us | 4.68 us (3.36 to 4.68) | ss_cold | met |
+| Each tap alone at m = 1, 2, 4 (project row) | at most 4.8 mV | 1.81 mV (0.73 to 1.81) | ff_hot | met |
+| Model against transistors, Sobel | at most 1% | 0.38% (0.16 to 0.38) | ss_hot | met, model |
+| RMS error of a filtered 64x64 image | at most 2.5% | 0.78% (0.50 to 0.78) | ss_hot | met, model |
+| The same with the summing stage's drawn offset (project row) | at most 2.5% | 0.57% (0.37 to 0.57) | ss_hot | met, model |
+| Ladder division error over the codes (tap_ladder configuration) | at most 0.5% | 0.040% | ff_hot | met, extracted |
+| Transimpedance against two RT units (sum_stage configuration) | at most 1.5% | 0.687% (0.435 to 0.687) | ss_cold | met, extracted |
 
-Every figure by corner, with min, typ and max, the block currents, the settling of both steps and
-the model's records, is in the datasheet (doc/datasheet.md).
+By corner (tt, ss_cold, ss_hot, ff_cold, ff_hot), from the same run:
 
-The kernels bench also prints the error read at OUT just before the sampling edge, which leaves
-out the ADC model's pedestal: 5.0 (tt), 14.6 (ss_cold), 19.7 (ss_hot), 4.0 (ff_cold) and 6.0 mV
-(ff_hot), against the held 3.5, 15.4, 17.6, 5.9 and 8.2 mV. The worst period at ss_hot is the
-box blur on the all -200 mV pattern, the full-scale step, which settling limits.
+| Row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| weighted-sum error, held, mV | 12.1 | 13.5 | 17.9 | 11.8 | 12.1 |
+| the same at OUT before the sampling edge, mV | 9.6 | 12.6 | 15.7 | 8.7 | 9.4 |
+| settling, rising / falling step, ns | 62.4 / 51.1 | 51.2 / 49.4 | 74.6 / 60.0 | 55.6 / 48.9 | 69.6 / 58.7 |
+| noise, uV | 796 | 725 | 815 | 750 | 861 |
+| ladder over SUM input resistance | 271.0 | 299.8 | 355.9 | 209.1 | 175.5 |
+| SUM input resistance, worst state, Ohm | 31.8 | 26.3 | 38.2 | 26.9 | 55.1 |
+| phase margin, deg | 60.3 | 53.1 | 55.9 | 46.3 | 49.7 |
+| start-up, us | 3.92 | 4.68 | 4.58 | 3.36 | 3.37 |
+| model against transistors, % | 0.22 | 0.37 | 0.38 | 0.16 | 0.23 |
+| transimpedance error, % | 0.540 | 0.687 | 0.684 | 0.435 | 0.530 |
 
-The offset row is met in this run, but its 30 samples are drawn per device in netlist order, so
-every new extraction draws a new set: the same DC circuit read 9.35 mV in a single `signoff sim`
-run on an earlier extraction and 9.63 mV on the schematic (doc/failures.md, sum_stage, offset).
-A sigma from 30 samples carries about 13% of its value as its own spread, so the margin to 8 mV
-is not established by this run.
+The worst kernel period is the box blur at every corner (at ss_cold on the bright-centre pattern,
+elsewhere on all inputs at +200 mV). The summing stage's own figures against its block targets,
+with the ones it misses (settling with a 15 ns edge, SUM excursion, input resistance at -FS,
+its own offset shares of about 4 mV, and its rest current of 165 to 186 uA), are in
+doc/notes/sum_stage.md.
 
-The two model rows come from the command bench `model` (benches/model.py, doc/notes/model.md).
-At each corner it runs the tap, the ladder and the summing stage alone through the sign-off
-header and netlist, fits the transfer function's terms (the tap's polynomial with n_body, the
-ladder ratio per code, the SUM and DUMP input resistances, rt, the offset, the output pole and
-the noise densities), runs the whole element on 12 windows of the test image with Sobel x and
-then Sobel y, and compares the two at OUT before the ADC opens. It then filters a seeded 64x64
-image with the four kernels through the model, with its noise and with nine taps drawn from
-mismatch runs at fixed seeds. The summing stage's own drawn offset (+15.3 mV at tt, seed 1001,
-against the offset row's sigma of 6.80 mV) takes the image error to 3.18%, which is kept as a
-project row on the pending list. The second planted circuit fault
-(tests/faults/rdeg_unit_left_out.patch, one RDEG unit of every tap left out) moves the model's
-n_body from 1.166 to 1.039 and is caught by the image error row (2.72 to 2.98%).
+Settling is now set by the taps. A copy of the settling bench that also reads the centre tap's
+output (schematic, ss_hot) puts that output within 1% of its step 50.3 ns (rising) and 45.3 ns
+(falling) after the input edge, and OUT 23 and 16 ns later. The stage's lead at 1.6 pF costs
+about 20 ns of that against 0.8 pF and takes about 60 uV of noise off at ff_hot (design
+failures, one-loop stage). The row stays on the pending list for the taps.
 
-Outside CI, the crossed corners (doc/crossings.md, `make crossings`, ladders and summing stage
-extracted) and the Tian-probe cross-check of the loop margins (doc/tian.md, `make tian`, schematic
-at tt) were run on the final netlists. The crossed corners meet every row but settling, except the
-stability row at ff_highrc (ff, 1.89 V, -20 C, high R and C): 32.8 degrees for the centre tap's
-mirror loop alone at -FS, listed in signoff/pending. Every loop reads 54 degrees or more with its
-own Tian probe at tt, but the pole fit on the schematic reads a coupled pair in the SUM response
-at -FS at 42.2 degrees, which the extracted netlist of the sign-off run damps (see doc/tian.md).
+Offset: the 30 samples of the sign-off run are drawn per device in netlist order, so each new
+extraction draws a new set, and earlier netlists of this build read 6.2 to 8.7 mV. The
+100-sample run outside CI (`make offset100`'s command, run with 6 jobs, on the netlists of this
+commit) reads 6.48 mV with a mean of -1.5 mV, so the row is met with a margin of about 19%,
+against a spread of about 7% for a 100-sample sigma. The summing stage's shares sum to about
+4 mV (sum_stage_offset), set by the SUM, DUMP and replica followers.
+
+The model rows come from the command bench `model` (benches/model.py, doc/notes/model.md). At
+each corner it runs the tap, the ladder and the summing stage alone through the sign-off header
+and netlist, fits the transfer function's terms, runs the whole element on 12 windows of the
+test image with Sobel x and then Sobel y, and compares the two at OUT before the ADC opens. It
+then filters a seeded 64x64 image with the four kernels through the model, with its noise and
+with nine taps drawn from mismatch runs at fixed seeds. The model now carries DUMP's idle level
+against SUM's through the ladders, which the one-loop stage makes a few millivolts at ss_cold.
+The second planted circuit fault (tests/faults/rdeg_unit_left_out.patch) is caught by the image
+error row.
+
+Outside CI, on the netlists of this commit: the crossed corners (doc/crossings.md, `make
+crossings`, ladders and summing stage extracted) meet every row but settling (71.2 ns at
+ff_hot_lowv and 65.7 ns at ff_highrc; 49.0 ns at ss_lowrc), and the stability row at
+ff_highrc, which read 32.8 degrees with the second build's stage, reads 52.8 degrees. The
+Tian-probe cross-check at tt (doc/tian.md, schematic) reads the SUM loop at 66.8 to 74.7
+degrees, the DUMP loop at 67.0 degrees or more, the idle and rest loops at 76.5 and 87.2
+degrees, and the tap loops unchanged.
 
 ## Ports
 
@@ -188,11 +206,9 @@ two-pole phase margin.
 
 .ci/run installs the Python packages, runs `make test` (pytest, the layout with Magic's DRC, then
 `signoff run` on signoff/sum_stage.toml, signoff/tap_ladder.toml and signoff/vibkernelmac.toml),
-and prints signoff/pending. The last clean-clone run (commit ad1963c, with an empty HOME) exited
-0 in 1965 s on 8 cores: 80 pytest cases passed, sum_stage and tap_ladder ended SIGNOFF PASS,
-and vibkernelmac SIGNOFF OPEN with every open row on the pending list (its spec check 1169 s
-with 30 mismatch samples and the model bench, its two planted faults' reruns 715 s). The runs
-before it on 123bdce (2585 s, on a machine shared with three other model-bench runs) and on
-70ca2ea (2140 s) read the same figures. The model bench, about 7 minutes a corner, takes the
-run past the 30 minutes aimed at. The figures in Results and in the datasheet are from these
-runs.
+and prints signoff/pending. The last clean-clone run (commit 9b15734, with an empty HOME and a
+copy of shared/ beside the clone) exited 0 in 1326 s on 8 cores, which other runs shared (the
+100-sample offset run, block benches and `make plots`): 80 pytest cases passed, sum_stage and
+tap_ladder ended SIGNOFF PASS, and vibkernelmac SIGNOFF OPEN with its only open row, settling,
+on the pending list (its spec check 884 s with 30 mismatch samples and the model bench, its two
+planted faults' reruns 380 s). The figures in Results and in the datasheet are from this run.

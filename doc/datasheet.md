@@ -13,7 +13,8 @@ with every weight at +1 and every input 200 mV above VREF.
 
 Each tap turns VIN - VREF into a current 2 (VIN - VREF)/(n RDEG) with a degenerated lvt pair,
 a 3-bit MOS R-2R ladder passes m/8 of it to the summing node SUM and the rest to DUMP, and the
-summing stage holds SUM and DUMP at one level and converts the SUM current to OUT through RT.
+summing stage holds SUM at the taps' resting level and returns its current to OUT through RT, so
+OUT - VOCM = -RT I(SUM); a positive weight therefore makes its tap sink current.
 RT and RDEG are two and nine units of one res_high_po resistor, so the gain tracks the resistor
 corners and is left with the body factor n (1.165 to 1.173 over the corners).
 
@@ -41,30 +42,30 @@ run, which fits the element's model from its blocks at each corner (doc/notes/mo
 
 | Parameter | Min | Typ | Max | Unit | Limit | Run |
 |---|---|---|---|---|---|---|
-| Weighted-sum error, held by the ADC model, every kernel and pattern | 3.54 | 3.54 | 17.62 (ss_hot) | mV | 24 | kernels |
-| Error of OUT itself before the ADC opens | 3.95 | 5.01 | 19.74 (ss_hot) | mV | | kernels |
-| Each tap alone at m = 1, 2, 4, change from m = 0 | 0.44 | 0.77 | 1.04 (ss_cold) | mV | 4.8 | kernels |
-| Settling to 1%, every code +1, -200 to +200 mV step (1.18 V at OUT) | 72.3 | 85.4 | 104.5 (ss_hot) | ns | 50 | settling |
-| Settling to 1%, the step back | 64.4 | 77.7 | 96.0 (ss_hot) | ns | 50 | settling |
-| Supply current over the kernels run, IBIAS included | 508.3 | 517.4 | 528.5 (ff_hot) | uA | 480 at tt | kernels |
+| Weighted-sum error, held by the ADC model, every kernel and pattern | 11.83 | 12.07 | 17.90 (ss_hot) | mV | 24 | kernels |
+| Error of OUT itself before the ADC opens | 8.73 | 9.58 | 15.67 (ss_hot) | mV | | kernels |
+| Each tap alone at m = 1, 2, 4, change from m = 0 | 0.73 | 1.35 | 1.81 (ff_hot) | mV | 4.8 | kernels |
+| Settling to 1%, every code +1, -200 to +200 mV step (1.17 V at OUT) | 51.2 | 62.4 | 74.6 (ss_hot) | ns | 50 | settling |
+| Settling to 1%, the step back | 48.9 | 51.1 | 60.0 (ss_hot) | ns | 50 | settling |
+| Supply current over the kernels run, IBIAS included | | 448.1 | | uA | 480 at tt | kernels |
 | Supply current at rest: nine taps | 249.8 | 251.5 | 253.3 | uA | | model |
-| Supply current at rest: summing stage | 216.6 | 222.8 | 230.6 | uA | | model |
+| Supply current at rest: summing stage | 164.8 | 174.9 | 185.7 | uA | | model |
 | Supply current at rest: bias block with IBIAS | 24.6 | 24.7 | 24.9 | uA | | model |
-| Output noise, 1 kHz to 50 MHz, every code +1 | 773 | 868 | 975 (ff_hot) | uV rms | 1000 | noise |
-| The same from the model | 756 | 835 | 916 | uV rms | | model |
-| Output offset sigma, every code +1 | | 6.80 | | mV | 8 | offset, tt, 30 samples |
-| Ladder over SUM input resistance | 455 (ss_cold) | 2100 | 2671 | | at least 100 | summing |
-| Phase margin, worst loop | 46.5 (ff_cold) | 53.9 | 53.9 | deg | at least 45 | stability |
-| Start-up to within 6 mV | 2.19 | 2.47 | 2.80 (ss_cold) | us | 5 | startup |
-| Model against transistors, Sobel x and y, 24 windows | 0.168 | 0.220 | 0.463 (ss_cold) | % of FS | 1 | model |
-| RMS error of the filtered 64x64 image, taps' mismatch | 0.343 | 0.464 | 0.558 (ss_cold) | % of FS | 2.5 | model |
-| The same with the summing stage's drawn offset | 2.18 | 2.90 | 3.18 (ss_cold) | % of FS | 2.5 (project row) | model |
-| Transimpedance against two RT units | 0.30 | 0.40 | 1.12 (ss_cold) | % | 1.5 | transimpedance, sum_stage configuration |
+| Output noise, 1 kHz to 50 MHz, every code +1 | 725 | 796 | 861 (ff_hot) | uV rms | 1000 | noise |
+| The same from the model | 696 | 757 | 811 | uV rms | | model |
+| Output offset sigma, every code +1 | | 5.93 | | mV | 8 | offset, tt, 30 samples |
+| The same over 100 samples | | 6.48 | | mV | | offset, tt, 100 samples, outside CI |
+| Ladder over SUM input resistance | 175.5 (ff_hot) | 271.0 | 355.9 | | at least 100 | summing |
+| Phase margin, worst loop | 46.3 (ff_cold) | 60.3 | 60.3 | deg | at least 45 | stability |
+| Start-up to within 6 mV | 3.36 | 3.92 | 4.68 (ss_cold) | us | 5 | startup |
+| Model against transistors, Sobel x and y, 24 windows | 0.16 | 0.22 | 0.38 (ss_hot) | % of FS | 1 | model |
+| RMS error of the filtered 64x64 image, taps' mismatch | 0.50 | 0.56 | 0.78 (ss_hot) | % of FS | 2.5 | model |
+| The same with the summing stage's drawn offset | 0.37 | 0.37 | 0.57 (ss_hot) | % of FS | 2.5 (project row) | model |
+| Transimpedance against two RT units | 0.435 | 0.540 | 0.687 (ss_cold) | % | 1.5 | transimpedance, sum_stage configuration |
 | Ladder division error over the codes | 0.031 | 0.033 | 0.040 (ff_hot) | % | 0.5 | ladder, tap_ladder configuration |
 
-Settling, the supply current at tt and the image error with the stage's drawn offset are not met
-and stand on the pending list (signoff/pending). The weighted-sum error and the noise also miss
-their stretch goals (12 mV and 500 uV).
+Settling is not met and stands on the pending list (signoff/pending); the taps set most of it.
+The weighted-sum error and the noise also miss their stretch goals (12 mV and 500 uV).
 
 ## Model parameters
 
@@ -75,15 +76,19 @@ SUM; tau is the small-signal tail of a 15 uA step into SUM with 1 pF on OUT.
 | Term | tt | ss_cold | ss_hot | ff_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
 | rdeg | 60.43 | 66.33 | 69.81 | 51.38 | 54.06 | kOhm |
-| gm | 28.38 | 25.70 | 24.52 | 33.41 | 31.76 | uS |
-| n_body | 1.1662 | 1.1731 | 1.1684 | 1.1652 | 1.1649 | |
-| tap output conductance | 368 | 397 | 347 | 401 | 345 | nS |
-| rt | 13.390 | 14.617 | 15.441 | 11.390 | 11.985 | kOhm |
-| rt/rdeg (2/9 = 0.2222) | 0.22158 | 0.22035 | 0.22119 | 0.22170 | 0.22168 | |
-| stage offset, nominal devices | 1.74 | 2.64 | 1.39 | 1.45 | -1.20 | mV |
-| SUM input resistance | 3.31 | 10.10 | 6.94 | 1.99 | 2.54 | Ohm |
-| ladder output resistance, m = 7 | 78.8 | 76.8 | 122.2 | 52.0 | 83.2 | kOhm |
-| output pole tau | 9.63 | 13.03 | 13.72 | 6.19 | 6.33 | ns |
+| gm | 28.38 | 25.71 | 24.52 | 33.41 | 31.76 | uS |
+| n_body | 1.1664 | 1.1729 | 1.1684 | 1.1653 | 1.1649 | |
+| tap output conductance | 367 | 391 | 343 | 401 | 345 | nS |
+| rt | 13.415 | 14.724 | 15.496 | 11.406 | 12.001 | kOhm |
+| rt/rdeg (2/9 = 0.2222) | 0.22200 | 0.22197 | 0.22198 | 0.22202 | 0.22198 | |
+| stage offset, nominal devices, SUM and DUMP open | -2.62 | -8.77 | -6.86 | -1.54 | -1.10 | mV |
+| SUM input resistance | 11.82 | 15.51 | 14.86 | 9.42 | 11.26 | Ohm |
+| ladder output resistance, m = 7 | 78.8 | 77.5 | 123.0 | 51.9 | 83.3 | kOhm |
+| output pole tau | 6.09 | 7.14 | 7.42 | 5.64 | 5.37 | ns |
+
+The stage offset is taken with SUM and DUMP fed by current sources. In the element the ladders
+carry DUMP's idle level against SUM's to the stage, which the model adds and which takes most of
+the ss_cold and ss_hot figure back (doc/notes/sum_stage.md, offset with the ladders).
 
 The ladder's ratio of I(SUM) to I(IN) is m/8 within 0.01% of full scale at every code and corner
 (tt: 1.0003, 2.0002, 3.0005, 3.9991, 4.9995, 5.9994 and 6.9997 eighths).
@@ -98,27 +103,27 @@ other taps at code 0 (model bench, every corner):
 
 | Corner | Gain error over the 14 codes | Worst OUT - ideal over every code and input |
 |---|---|---|
-| tt | -1.00 to -0.91% | 2.30 mV |
-| ss_cold | -2.01 to -1.84% | 3.65 mV |
-| ss_hot | -1.61 to -1.51% | 2.42 mV |
-| ff_cold | -0.73 to -0.64% | 1.84 mV |
-| ff_hot | -0.99 to -0.89% | 1.97 mV |
+| tt | -0.82 to -0.73% | 2.96 mV |
+| ss_cold | -1.27 to -1.10% | 8.77 mV |
+| ss_hot | -1.25 to -1.15% | 7.09 mV |
+| ff_cold | -0.60 to -0.51% | 1.99 mV |
+| ff_hot | -0.86 to -0.77% | 1.70 mV |
 
 The gain error is nearly the same at every code, so it is a gain constant rather than a code
 error. About 0.9% of it is the tap's output conductance (345 to 401 nS) against the ladder's
-input resistance, and the rest is n_body and rt/rdeg away from their design values. The
-largest gain error, at ss_cold, is the main share of the weighted-sum error there.
+input resistance, and the rest is n_body away from its design value. The worst OUT error at
+ss_cold and ss_hot holds the stage's offset at those corners.
 
 Output noise density at OUT with every code +1 (model bench):
 
 | Frequency | tt | ss_cold | ss_hot | ff_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| 1 kHz | 1652 | 1894 | 1745 | 1534 | 1407 | nV/sqrt(Hz) |
-| 10 kHz | 635 | 726 | 674 | 586 | 543 | nV/sqrt(Hz) |
-| 100 kHz | 276 | 307 | 301 | 249 | 245 | nV/sqrt(Hz) |
-| 1 MHz | 172 | 180 | 197 | 149 | 164 | nV/sqrt(Hz) |
-| 10 MHz | 139 | 130 | 156 | 122 | 147 | nV/sqrt(Hz) |
-| 30 MHz | 101 | 80 | 94 | 103 | 122 | nV/sqrt(Hz) |
+| 1 kHz | 890 | 907 | 842 | 954 | 832 | nV/sqrt(Hz) |
+| 10 kHz | 371 | 375 | 366 | 385 | 353 | nV/sqrt(Hz) |
+| 100 kHz | 224 | 219 | 242 | 211 | 224 | nV/sqrt(Hz) |
+| 1 MHz | 181 | 171 | 192 | 169 | 189 | nV/sqrt(Hz) |
+| 10 MHz | 123 | 119 | 138 | 108 | 128 | nV/sqrt(Hz) |
+| 30 MHz | 93 | 80 | 90 | 91 | 103 | nV/sqrt(Hz) |
 
 Flicker noise of the summing stage sets the low end, and the band above 1 MHz, where the
 output pole rolls the taps' and the stage's white noise off, holds most of the integrated
@@ -149,7 +154,7 @@ settling bench (ss_hot), and by `make layout-png`; each plot names its run in it
 - VOCM is a gate load; the benches feed it through 1 kOhm.
 - IBIAS is 10 uA into the pin; the benches use a source with 10 MOhm of output resistance.
   Every internal line is filtered inside the element. Start-up to within 6 mV takes at most
-  2.8 us from the supply and bias ramps.
+  4.7 us from the supply and bias ramps.
 - The codes are static pins. They may change with the pixel step at the start of a period, and
   the kernels bench changes them there.
 - The ADC should sample at the end of the period. The benches read OUT 1.5 ns before a
@@ -161,7 +166,7 @@ settling bench (ss_hot), and by `make layout-png`; each plot names its run in it
 The nine ladders and the summing stage are drawn, each by a short Magic script that places the
 kit's device generators (layout/tap_ladder.tcl, layout/sum_stage.tcl), with zero DRC errors and
 an LVS match in their own configurations. The ladder is 87.4 by 15.4 um (1344 um2) and the
-summing stage 278.1 by 254.8 um (70872 um2), so the drawn core is about 83000 um2 before
+summing stage 233.2 by 372.6 um (86903 um2), so the drawn core is about 99000 um2 before
 placement. The taps and the bias block are not drawn.
 
 ![tap_ladder layout](plots/tap_ladder.png)
@@ -173,10 +178,11 @@ placement. The taps and the bias block are not drawn.
 - The taps and the bias block are simulated as schematics with estimated wire loads. Only the
   ladders and the summing stage are extracted, and no top-level layout exists.
 - The crossed corners (slow process at the high supply, fast at the low, and R and C against
-  process) run outside CI by `make crossings` (doc/crossings.md). At ff, 1.89 V, -20 C with high
-  R and C the centre tap's mirror loop reads 32.8 degrees of margin, below the 45-degree row.
-- Offset sigma was run at tt only, with 30 samples; a 30-sample sigma carries about 13% of
-  spread of its own, and a new extraction draws a new set.
+  process) run outside CI by `make crossings` (doc/crossings.md). Every row holds there but
+  settling (71.2 ns at ff, 1.71 V, 85 C with low R and C, and 65.7 ns at ff, 1.89 V, -20 C with
+  high R and C).
+- Offset sigma was run at tt only, with 30 samples in CI and 100 outside it; a new extraction
+  draws a new set.
 - Noise is from .noise at one operating point (every input at VREF). ngspice has no periodic
   noise analysis, so the sampled noise of the clocked readout is an estimate from .noise.
 - The model holds no large-signal settling (doc/notes/model.md) and no bias-block noise.

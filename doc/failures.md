@@ -698,8 +698,9 @@ pole and the control node's gate load.
   rest replica's own loop oscillated (entry below).
 - Attempt 4: the replica loop Miller-compensated, the DUMP zero resistor at L=6 (L=8 left the
   DUMP loop at 42 degrees at ss_cold with the 2 pF control node), and C1 at 1.6 pF for the noise.
-  The extracted stage reads 47.4 to 60.6 degrees (stability, five corners, sign-off run 4 of
-  this build), and the element settles at ss_hot about 20 ns after the taps' output.
+  The extracted stage read 47.4 to 60.6 degrees (stability, five corners, sign-off run on
+  commit 0cc8c27), and after the next entry's change 46.3 to 60.3 degrees (the clean-clone run
+  in the README). The element settles at ss_hot about 20 ns after the taps' output.
 
 ### Rest replica oscillated near 22 MHz (every corner, extracted first)
 
@@ -715,7 +716,7 @@ Miller capacitor from rep_out to rep_ctl damps it with the rest loop intact.
 
 With the sink units at W=32 L=8 the sink gates and the replica's sink add about 10 pF that the
 rest-control OTA slews on its 2 uA tail once VFG arrives (about 2.5 us after a fast ramp at
-ss_cold), and the start-up row read 6.07 us (sign-off run 3 of this build, extracted). Three
+ss_cold), and the start-up row read 6.07 us (sign-off run on commit 9ef79c0, extracted). Three
 times the tail with 17 kOhm in each source of the pair (the pair's gm held), the sink gate
 filter at 15 kOhm and 2 pF on sink_r give 4.9 us at ss_cold (trial run of the extracted stage).
 Six times the tail gave 5.2 us, and the tail without the source resistors left the rest loop
@@ -724,7 +725,7 @@ at 1 degree at ff_cold.
 ### Weighted-sum error at ss_cold (element)
 
 With the follower-bias units at W=16 L=4 over 0.15 V of degeneration, to give the reference's NB
-sink more than 0.1 V at ss_cold, the kernels read 27.8 mV at ss_cold (sign-off run 4, extracted):
+sink more than 0.1 V at ss_cold, the kernels read 27.8 mV at ss_cold (sign-off run on commit 0cc8c27, extracted):
 about -9 mV on every pattern and -25 mV on the box blur with every input at +-200 mV. The full
 20 uA of IF put the SUM follower, at 0.24 V of Vds there, 4 mV further below DUMP. The bias
 units went back to W=8 L=4 over 0.2 V, with IF near 16.5 uA at ss_cold, and the kernels read
