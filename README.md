@@ -48,7 +48,7 @@ doc/failures.md.
 
 ## Results
 
-From the clean-clone run of .ci/run on commit 9b15734 (`signoff run signoff/vibkernelmac.toml`),
+From the clean-clone runs of .ci/run on commits 9b15734 and 31d3c41 (`signoff run signoff/vibkernelmac.toml`, identical values),
 with the ladders and the summing stage extracted from their layouts and the taps and the bias
 block as schematics. signoff labels every row "on the schematic", because two of the four cells
 have no layout. Each row is the worst over the five corners unless it names one; the budgets
@@ -206,9 +206,10 @@ two-pole phase margin.
 
 .ci/run installs the Python packages, runs `make test` (pytest, the layout with Magic's DRC, then
 `signoff run` on signoff/sum_stage.toml, signoff/tap_ladder.toml and signoff/vibkernelmac.toml),
-and prints signoff/pending. The last clean-clone run (commit 9b15734, with an empty HOME and a
-copy of shared/ beside the clone) exited 0 in 1326 s on 8 cores, which other runs shared (the
-100-sample offset run, block benches and `make plots`): 80 pytest cases passed, sum_stage and
-tap_ladder ended SIGNOFF PASS, and vibkernelmac SIGNOFF OPEN with its only open row, settling,
-on the pending list (its spec check 884 s with 30 mismatch samples and the model bench, its two
-planted faults' reruns 380 s). The figures in Results and in the datasheet are from this run.
+and prints signoff/pending. The last clean-clone run (commit 31d3c41, with an empty HOME and a
+copy of shared/ beside the clone) exited 0 in 956 s on 8 cores: 80 pytest cases passed,
+sum_stage and tap_ladder ended SIGNOFF PASS, and vibkernelmac SIGNOFF OPEN with its only open
+row, settling, on the pending list (its spec check 603 s with 30 mismatch samples and the model
+bench, its two planted faults' reruns 309 s). The run before it, on 9b15734 (1326 s, on cores
+shared with the 100-sample offset run, block benches and `make plots`), wrote the same
+values.csv byte for byte, and the figures in Results and in the datasheet are from these runs.
