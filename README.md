@@ -49,11 +49,11 @@ doc/failures.md.
 ## Results
 
 From the clean-clone runs of .ci/run on commits 9b15734 and 31d3c41, whose `signoff run
-signoff/vibkernelmac.toml` wrote identical values, with the ladders and the summing stage extracted from their layouts and the taps and the bias
-block as schematics. signoff labels every row "on the schematic", because two of the four cells
-have no layout. Each row is the worst over the five corners unless it names one; the budgets
-behind these rows are in doc/notes/element.md and the summing stage's own in
-doc/notes/sum_stage.md.
+signoff/vibkernelmac.toml` wrote identical values, with the ladders and the summing stage
+extracted from their layouts and the taps and the bias block as schematics. signoff labels every
+row "on the schematic", because two of the four cells have no layout. Each row is the worst over
+the five corners unless it names one; the budgets behind these rows are in doc/notes/element.md
+and the summing stage's own in doc/notes/sum_stage.md.
 
 | Row | Limit | Measured | Worst corner | Status |
 |---|---|---|---|---|
