@@ -763,7 +763,10 @@ unit, which the 58 uA rest current and RT turn into 6.8 mV.
   reference at W=8 L=4 with W=1.41 resistors, the rest-control OTA at W=8 L=16, and four times RT
   from 32 units instead of 8. The table reads 4.03 mV. The SUM, DUMP and replica followers
   (2.06, 1.74 and 1.65 mV) now set it; they are the W=6 L=1.5 unit of the bias block's VFG
-  generator, and a larger unit adds its gate capacitance to SUM.
+  generator, and a larger unit adds its gate capacitance to SUM. For start-up the rest-control
+  load later went back to W=4 L=8 under a degenerated pair (Start-up at 6.1 us), and the final
+  cell's table reads 4.25 mV at tt; the element reads 5.93 mV over 30 samples and 6.48 mV over
+  100 (README).
 
 ### Stage noise above its share (element)
 
