@@ -85,9 +85,9 @@ foreach edge 301 501
 end
 
 * small steps at rest and at both ends of the range
-foreach edge 901 1101 1901
+foreach edge 901 1301 1901
   set tag = "mid"
-  if $edge = 1101
+  if $edge = 1301
     set tag = "top"
   end
   if $edge = 1901
