@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff stimulus layout layout-png plots crossings tian noise-budget offset100
+.PHONY: sim test pytest signoff stimulus layout layout-png plots crossings tian noise-budget settle-budget offset100
 
 sim: layout
 	signoff sim signoff/vibkernelmac.toml kernels --corner tt
@@ -64,6 +64,14 @@ tian:
 
 noise-budget:
 	python3 tools/noise_budget.py --corner ss_hot
+
+# Outside CI: when each stage of the element settles after the settling bench's full-scale steps.
+# SETTLE_NETLIST=extracted takes the ladders and the summing stage from their layouts.
+SETTLE_CORNER ?= ss_hot
+SETTLE_NETLIST ?= schematic
+
+settle-budget: layout
+	python3 tools/settle_budget.py --corner $(SETTLE_CORNER) $(if $(filter extracted,$(SETTLE_NETLIST)),--extracted)
 
 # Outside CI: the offset row with 100 mismatch samples at tt, against the 30 of sign-off, to
 # establish its margin. A missed row makes signoff sim exit 1, so the figure's place is printed

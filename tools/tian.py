@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from tools.blockrun import LIMITS, ROOT, corner_header  # noqa: E402
+from tools.blockrun import CROSSINGS, LIMITS, ROOT, corner_header  # noqa: E402
 
 import tomllib  # noqa: E402
 
@@ -161,7 +161,11 @@ def main():
     parser.add_argument("--states", default="1,2,3,4,5")
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args()
-    corners = {c["name"]: c for c in tomllib.loads(LIMITS.read_text())["corner"]}
+    corners = {}
+    for source in (LIMITS, CROSSINGS):
+        corners.update({c["name"]: c for c in tomllib.loads(source.read_text()).get("corner", [])})
+    if args.corner not in corners:
+        raise SystemExit(f"unknown corner {args.corner}; known: {' '.join(corners)}")
     corner = corners[args.corner]
     cases = [(loop, int(state)) for loop in args.loops.split(",") for state in args.states.split(",")]
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:

@@ -147,9 +147,10 @@ degrees, and the tap loops unchanged.
     make layout        # build/layout/tap_ladder.gds and sum_stage.gds from layout/*.tcl, with Magic's DRC
     make layout-png    # doc/plots/tap_ladder.png and sum_stage.png (needs $PYTHON_EXE with klayout)
     make plots         # outside CI: model runs at tt, ss_cold and ff_hot, settling at ss_hot, then doc/plots/*.png
-    make crossings     # outside CI: block benches and element rows at the crossed corners, into doc/crossings.md
+    make crossings     # outside CI: block benches, element rows and the tap's Tian loops at the crossed corners, into doc/crossings.md
     make tian          # outside CI: Tian-probe margins of every loop at tt on the schematic
     make noise-budget  # outside CI: the element's output noise by block at ss_hot, from .noise
+    make settle-budget # outside CI: when each stage settles after the settling bench's steps (SETTLE_CORNER, SETTLE_NETLIST)
     make offset100     # outside CI: the offset row with 100 mismatch samples at tt, into build/offset100
 
 `make stimulus` writes benches/parts/kernels_stimulus.spice again from measure/stimulus.py; a

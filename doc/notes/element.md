@@ -44,10 +44,54 @@ build's 13.7 ns and the taps' share grew with it.
 
 | Stage | Planned | Measured | Run |
 |---|---|---|---|
-| tap IOUT, full-scale step to 1%, in the element | 18 ns to 0.5% | 50.3 / 45.3 ns (rise / fall) | settling probe of the centre tap, ss_hot, schematic |
+| tap IOUT, full-scale step to 1%, in the element | 18 ns to 0.5% | 51.3 / 45.7 ns (rise / fall) | settle-budget, ss_hot, schematic |
 | summing stage alone, full-scale current step with a 15 ns edge, to 1% | 30 ns | see doc/notes/sum_stage.md | sum_stage_tran, ss_hot |
-| summing stage inside the element, after the taps | | 23 / 16 ns | settling probe, ss_hot, schematic |
+| summing stage inside the element, after the taps | | 22 / 16 ns | settle-budget, ss_hot, schematic |
 | element, full-scale input step to 1% | 42 ns | 74.6 / 60.0 ns | settling, ss_hot, extracted |
+
+### Settling by stage
+
+`make settle-budget` (tools/settle_budget.py) runs the settling bench's own stimulus (every code
++7, every pixel stepped from -200 to +200 mV and back with 1 ns edges) on a copy of the element
+with a 0 V source between the centre tap and its ladder. It gives the time after the input edge
+from which each signal stays within 1% of its own step. SUM comes back almost to its old level,
+and whatever it still lacks appears at OUT one to one, so its band is 1% of OUT's step. With the
+ladders and the summing stage extracted (`SETTLE_NETLIST=extracted`) the ADC's held sample reads
+74.6 / 60.0 ns at ss_hot, the settling bench's own figure.
+
+| Signal, rise / fall in ns | ss_hot, schematic | ss_hot, extracted | tt, schematic |
+|---|---|---|---|
+| centre tap IOUT (9.6 uA at ss_hot, 11.2 uA at tt) | 51.3 / 45.7 | 51.2 / 45.1 | 46.4 / 41.6 |
+| copy A (XCPA) | 37.2 / 42.5 | 37.3 / 42.7 | 34.1 / 40.7 |
+| mirror output (XMOUTC) | 57.9 / 47.1 | 57.6 / 46.9 | 52.5 / 41.1 |
+| tail gate GA | 35.7 / 44.5 | 35.7 / 44.6 | 32.1 / 44.3 |
+| tail gate GB | 50.0 / 36.4 | 49.5 / 36.3 | 48.8 / 32.8 |
+| SUM, band 1% of OUT's step | 36.5 / 38.8 | 37.9 / 41.2 | 28.2 / 31.1 |
+| OUT | 73.2 / 61.5 | 74.2 / 59.7 | 61.5 / 53.4 |
+| ADC held sample | 73.7 / 61.7 | 74.6 / 60.0 | 61.8 / 53.5 |
+
+On a rising step at ss_hot, GA and copy A settle in 36 to 37 ns, while GB takes 50 ns and the
+mirror output 58 ns. On a falling step GB settles first (36 ns), GA and copy A at 43 to 45 ns,
+and the mirror output at 47 ns. The mirror output is the last of the tap both ways, 8 to 11 ns
+after GB, and sets IOUT. OUT follows IOUT by 22 ns (rising) and
+16 ns (falling) at ss_hot. SUM moves 34 and 32 mV from its level during the steps (schematic,
+ss_hot) and is back within 12 mV well before OUT settles.
+
+### Lead capacitor against noise
+
+The lead XCZ at sum_ctl was varied in a copy of the summing stage (not committed), with today's
+taps, in the settling and noise benches on the schematic of every block:
+
+| XCZ (W = L, um) | Settling ss_hot, rise / fall, ns | Settling ff_hot, rise / fall, ns | Noise ss_hot, uV | Noise ff_hot, uV |
+|---|---|---|---|---|
+| 28 (1.6 pF, the cell) | 73.7 / 61.7 | 69.7 / 60.9 | 814 | 850 |
+| 24 | 59.8 / 53.7 | 63.7 / 51.5 | 836 | 884 |
+| 20 | 52.9 / 49.2 | 62.5 / 42.0 | 868 | 932 |
+
+At W = L = 24 the stage gives back 14 ns at ss_hot for 34 uV at ff_hot and stays under our own
+900 uV. At 20 the ff_hot noise passes 900 uV. The ff_hot rising step gains little below 24
+(63.7 to 62.5 ns), because there the centre tap's IOUT itself settles only at 56.7 ns
+(settle-budget, ff_hot, schematic, XCZ at 28).
 
 ## Offset sigma, all codes +1
 
