@@ -79,20 +79,21 @@ XRTA ZTA VSS VSS sky130_fd_pr__res_high_po W=0.69 L=13.14 $ one RDEG unit, 45 mV
 XRCA ZCA VSS VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
 XRTB ZTB VSS VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
 XRCB ZCB VSS VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
-XCCB MD VREF YB VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ holds copy B near VT0
+XCCB MD VREF YB VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds copy B near VT0; W=2 centres the systematic offset over the corners
 
 * PMOS MIRROR
 * The mirror gate PG is driven by an lvt follower from the input drain MD, so PG may sit low at
-* ss_cold and the copy-B cascode still works into MD near 1 V. The resistors set the matching, and
-* the small pfets keep PG fast.
-XMIN MD PG MSI VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ no cascode, MD swings 0.7 to 1.5 V over the corners
-XRMI VDD MSI VSS sky130_fd_pr__res_high_po W=0.69 L=70 $ about 33 kOhm, 0.15 V at IB
-XMOUT MXO PG MSO VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRMO VDD MSO VSS sky130_fd_pr__res_high_po W=0.69 L=70
-XMOUTC IOUT VSS MXO VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gate on VSS, pfet Vt near 1 V
-XCMD MD VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ dominant pole of the mirror's follower loop, 70 degrees against the PG pole at ff_cold
-XMF VDD MD PG VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ buffers PG, whose pole otherwise delays the B half
-XMFI PG NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ 2 uA; at 1 uA PG slews and a full-scale step overshoots 12% at ss_hot
+* ss_cold while the copy-B cascode works into MD near 1 V. Both cascodes are gated by PG, so both
+* pfets work at Vsg(XMIN) - Vsg(cascode) whatever the levels of MD and IOUT. MD carries no
+* capacitor, because the degeneration keeps the loop's crossover below the PG pole.
+XMIN MXI PG MSI VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ W/L=32 for a low Vsg, which leaves room for the longer resistor
+XRMI VDD MSI VSS sky130_fd_pr__res_high_po W=0.69 L=90 $ about 42 kOhm, 0.19 V at IB; longer takes the follower sink out of saturation at ss_cold
+XMINC MD PG MXI VDD sky130_fd_pr__pfet_01v8 W=16 L=0.18 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ short and wide for a low Vsg, which sets the mirror pfets' Vsd
+XMOUT MXO PG MSO VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRMO VDD MSO VSS sky130_fd_pr__res_high_po W=0.69 L=90
+XMOUTC IOUT PG MXO VDD sky130_fd_pr__pfet_01v8 W=16 L=0.18 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMF VDD MD PG VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ short for a low Vgs, so MD stays below the input cascode's source at ff_hot
+XMFI PG NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 mult=3 $ 3 uA; at 2 uA PG slews and a rising mirror current lags 1 ns more
 
 * WIRE LOADS
 CwVA VA VSS 2f

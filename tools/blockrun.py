@@ -42,6 +42,33 @@ def corner_header(corner, mismatch=False):
     return "\n".join(lines) + "\n"
 
 
+def tian_probes(lines):
+    """Cells named by `* tian: CELL NET DEVICE...` lines, each with its break."""
+    probes = {}
+    for line in lines:
+        match = re.match(r"\*\s*tian:\s*(\S+)\s+(\S+)\s+(.+)", line, re.I)
+        if match:
+            probes[match.group(1)] = (match.group(2), match.group(3).split())
+    return probes
+
+
+def probed_include(deck, include, probes, run):
+    """A copy of the included cell in the run folder with a Tian probe across its break.
+
+    The listed devices' terminals on the net move to NET_tian, and the probe (Vtian from NET to
+    NET_tian, Itian into NET_tian, AC levels tian_v and tian_i) joins the two sides, as in
+    tools/tian.py.
+    """
+    sys.path.insert(0, str(ROOT))
+    from tools.tian import probed_cell
+
+    source = (deck.parent / include).resolve()
+    net, devices = probes[source.stem]
+    target = run / f"{source.stem}_probed.spice"
+    target.write_text(probed_cell(source.read_text(), net, devices))
+    return target
+
+
 def main():
     parser = argparse.ArgumentParser(description="Run a design bench at one corner, outside sign-off.")
     parser.add_argument("deck")
@@ -61,12 +88,15 @@ def main():
 
     body = []
     title, *rest = deck.read_text().splitlines()
+    probes = tian_probes(rest)
     for line in rest:
         if re.match(r"\s*\.lib\s", line, re.I):
             continue
         match = re.match(r"(\s*\.include\s+)(\S+)(.*)", line, re.I)
         if match and not pathlib.Path(match.group(2)).is_absolute():
             line = f"{match.group(1)}{(deck.parent / match.group(2)).resolve()}{match.group(3)}"
+        if match and pathlib.Path(match.group(2)).stem in probes:
+            line = f"{match.group(1)}{probed_include(deck, match.group(2), probes, run)}{match.group(3)}"
         body.append(line)
     header = corner_header(corners[args.corner], args.mismatch) + f".option seed={args.seed}\n"
     (run / "run.sp").write_text(title + "\n" + header + "\n".join(body) + "\n")

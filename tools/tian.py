@@ -29,7 +29,7 @@ LOOPS = {
     "rest": {"cell": "sum_stage", "path": "xdut.xsum", "net": "rep_out", "devices": ["XMVB"]},
     "tap_a": {"cell": "tap_vi", "path": "xdut.xtap5", "net": "DA", "devices": ["XLSA"]},
     "tap_b": {"cell": "tap_vi", "path": "xdut.xtap5", "net": "DB", "devices": ["XLSB"]},
-    "tap_mirror": {"cell": "tap_vi", "path": "xdut.xtap5", "net": "PG", "devices": ["XMIN", "XMOUT"]},
+    "tap_mirror": {"cell": "tap_vi", "path": "xdut.xtap5", "net": "PG", "devices": ["XMIN", "XMINC", "XMOUT", "XMOUTC"]},
 }
 
 

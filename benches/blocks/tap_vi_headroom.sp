@@ -69,6 +69,12 @@ foreach vin 0.8 1.0 1.2
   echo "margin_mv_mirror_out$tag = $&margin"
   let margin = (abs(@m.xdut.xmfi.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmfi.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
   echo "margin_mv_follower_sink$tag = $&margin"
+  let margin = (abs(@m.xdut.xccb.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xccb.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1e3
+  echo "margin_mv_copy_b_cascode$tag = $&margin"
+  let margin = (abs(@m.xdut.xminc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xminc.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
+  echo "margin_mv_mirror_in_cascode$tag = $&margin"
+  let margin = (abs(@m.xdut.xmoutc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmoutc.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
+  echo "margin_mv_mirror_out_cascode$tag = $&margin"
   let margin = (abs(@m.xdut.xrfn1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xrfn1.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
   echo "margin_mv_ref_sink$tag = $&margin"
   let margin = (abs(@m.xdut.xrfc1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xrfc1.msky130_fd_pr__nfet_01v8[vdsat]))*1e3

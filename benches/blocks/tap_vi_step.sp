@@ -45,11 +45,13 @@ XDUT vddt 0 vref vin sgn iout pb pbc nb nbc tap_vi
 .control
 set num_threads=1
 save i(vmeas) @m.xdut.xcpa.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmoutc.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xcpb.msky130_fd_pr__nfet_01v8[id]
 tran 0.1n 2100n
 linearize
 let y = i(vmeas)
 let ihalf_a = @m.xdut.xcpa.msky130_fd_pr__nfet_01v8[id]
 let ihalf_b = -@m.xdut.xmoutc.msky130_fd_pr__pfet_01v8[id]
+let icopy_b = @m.xdut.xcpb.msky130_fd_pr__nfet_01v8[id]
 let idx = vector(length(y))
 
 * large steps, 0.8 to 1.2 V and back
@@ -82,6 +84,18 @@ foreach edge 301 501
   meas tran tb when ihalf_b=bmid cross=1 from=$&t0
   let skew = (tb - ta)*1e9
   echo "skew_ns_$tag = $&skew"
+
+  * mirror path, output current against copy B, at half swing and to 0.5% of each one's own step
+  let cmid = (icopy_b[k0] + icopy_b[k1])/2
+  let tc = 0
+  meas tran tc when icopy_b=cmid cross=1 from=$&t0
+  let mirror_delay = (tb - tc)*1e9
+  echo "mirror_delay_ns_$tag = $&mirror_delay"
+  let late = (abs(icopy_b - icopy_b[k1]) gt 0.005*abs(icopy_b[k1] - icopy_b[k0]))*(idx lt k1)*idx
+  let copy_settle = vecmax(late)*0.1n
+  let late = (abs(ihalf_b - ihalf_b[k1]) gt 0.005*abs(ihalf_b[k1] - ihalf_b[k0]))*(idx lt k1)*idx
+  let mirror_settle = (vecmax(late)*0.1n - copy_settle)*1e9
+  echo "mirror_settle_ns_$tag = $&mirror_settle"
 end
 
 * small steps at rest and at both ends of the range

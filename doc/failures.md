@@ -79,7 +79,8 @@ loops equal. 60 fF gave 0.03 / 0.69 ns with SGN low and 0.55 / -0.77 ns with SGN
 but the rising full-scale step overshot 1.4% and settled in 57 ns (36 ns before). Into DB directly,
 30 to 45 fF slowed the rising step to 45 to 50 ns. Not kept. Attempt 10: 20 or 40 fF from VA to
 tail gate GB, with the same from GA to VSS. The level-shift follower holds GB against the kick, and
-the skew rose to 4.7 / 6.3 and 5.5 / 7.1 ns with SGN low. Not kept. Open.
+the skew rose to 4.7 / 6.3 and 5.5 / 7.1 ns with SGN low. Not kept. Open. The mirror path's own
+share is the next entry.
 
 ### Local loop slower than 60 MHz (every corner)
 
@@ -145,7 +146,71 @@ pole. A cap_mim_m3_1 of about 35 fF (W=4 L=4, later W=5 L=5, see the noise entry
 at 41 to 66 MHz at ff_cold and 71 to 73 degrees at ss_hot (tools/tian.py, schematic), and the
 element's stability bench reads 51.2 degrees at ff_cold. With 0.2 pF the loop fell to 14 MHz and
 with 50 fF to 30 to 45 MHz. The cost is skew: the B half now reaches IOUT 8.0 to 8.9 ns after
-the A half at ss_hot (tap_vi_step), and the full-scale step settles in 39.7 / 51.7 ns.
+the A half at ss_hot (tap_vi_step), and the full-scale step settles in 39.7 / 51.7 ns. The capacitor
+was removed later (B half late through the PMOS mirror, attempt 6).
+
+### B half late through the PMOS mirror (every corner)
+
+With the 50 fF capacitor on MD, the mirror output crossed half swing 8.1 to 8.7 ns after copy B at
+ss_hot and settled to 0.5% of its step 9.6 to 12.8 ns after copy B did, and the skew read 5.8 /
+5.0 ns with SGN low and 9.7 / 10.6 ns with SGN high (tap_vi_step, tap_vi_step_neg, schematic).
+The capacitor set the loop's crossover at 21 to 49 MHz (tap_vi_mirror_loop), and the 2 uA follower
+sink slewed PG. All figures below are from the schematic at ss_hot unless another corner is named.
+
+Attempt 1. MD capacitor cut to W=L=3 (about 18 fF). The mirror delay fell to 5.1 to 5.6 ns, with
+53.9 to 57.6 degrees at ff_cold (VIN 0.8 to 1.2 V). With the follower at 4 uA, 60.8 to 65.7
+degrees and 5.1 to 5.2 ns, so more follower current bought margin but no speed. With no capacitor
+and 4 uA, 27.9 to 41.4 degrees at ff_cold. Superseded by attempt 6.
+
+Attempt 2. Copy-B cascode XCCB from W=5 L=2 to W=3 L=0.5. tap_vi_dc moved by at most 3.6 nA at
+the five corners, and XCCB's lag behind copy B fell from 1.5 to 1.0 ns. W=1.5 to 6 at L=0.25 to
+0.5 all left 1.0 ns, which is copy B's own drain charge. Kept, at W=2 L=0.5 to centre the offset.
+
+Attempt 3. Output cascode XMOUTC at W=4 L=0.25 (gate on VSS). XMOUT gained 65 mV of margin at
+ss_cold (109 against 44 mV) and the mirror 0.5 ns, but with attempt 2 and the follower at 3 uA
+offset_na at ff_hot read 21.8 nA against 15.4 nA with the old XMOUTC (11.1 nA in the old cell): MD
+and MXO sit at different levels, so the two pfets work at different Vsd. Not kept.
+
+Attempt 4. Input cascode XMINC, with both cascodes gated by PG, so both pfets work at Vsg(XMIN) -
+Vsg(cascode). With W=8 L=0.15 cascodes offset_na read 6.1, 0.2, 3.5, 10.8 and 14.1 nA (tt,
+ss_cold, ss_hot, ff_cold, ff_hot), a spread of 13.9 nA against 35.7. Kept, with W=16 L=0.18.
+
+Attempt 5. MIM capacitor across XRMO, a lead on the output side only. With the attempt 4 cell
+and W=L=5, 6 and 7 the mirror delay read 2.2 to 2.6, 1.6 to 2.2 and 0.7 to 1.8 ns, the last
+with rising and falling edges 1 ns apart. The B path then rises above unity between about 20 and
+100 MHz, and the integrated noise rose to 20.82 and 21.40 nA against 20.14 nA without the lead
+(tap_vi_noise). On the kept cell W=L=4 gives 1.1 to 1.4 ns, skews of -1.32 / -2.72 ns (SGN low)
+and 2.24 / 3.61 ns (SGN high), and 20.95 nA. Not kept.
+
+Attempt 6. Mirror pfets W=16 L=0.5 (8 um2 as before) over res_high_po L=90 instead of W=8 L=1
+over L=70. The lower Vsg leaves room for the longer resistor, gm_eff falls from 16.8 to 14.8 uS
+at tt, the 40-seed offset read 3.81 mV, and the loop's crossover fell enough to drop the MD
+capacitor: 2.4 to 2.7 ns and 50.3 degrees at ff_cold without it (with the cascodes' gates also on
+the probe's far side, since they close the loop as well; with the pfets' gates alone the probe read
+54.1). L=105 took the follower sink 16 mV into triode at ss_cold, and W=12 at L=100 5 mV. Kept.
+
+Attempt 7. Follower size and current without the MD capacitor. At 2 uA the rising mirror current
+lagged 1.1 ns more than the falling one (3.0 / 4.1 ns), because PG slewed on the sink. At 3 uA,
+lvt W=4, 8, 12 and 16 at L=0.25 read 48.7, 51.1, 53.2 and 55.1 degrees at ff_cold, the wider
+followers being slower by up to 0.7 ns, and a W=L=2 capacitor on MD read 60.4 degrees at 3.7 ns.
+W=12 L=0.25 left XMINC 9 mV inside its Vdsat at ff_hot, VIN = 1.2 V, where MD sits highest. L=0.15
+lowers the follower's Vgs, which gives XMINC 109 mV there. Kept: W=16 L=0.15 at 3 uA, no MD
+capacitor, 53.5 to 86.5 degrees over the five corners and 53.7 to 84.5 at the crossed ones, with
+the mirror delay at 2.8 / 2.9 ns.
+
+Attempt 8. Single-ended trial in build/ only: no copy B and no mirror, copy A doubled (two W=16
+L=2 devices, each over its own resistor), and six top-source units with a pfet cascode sourcing
+2 IB into IOUT. There is no skew, but full-scale steps settled in 62.7 / 77.2 ns (SGN low) and 77.1
+/ 63.0 ns (SGN high) with 7.5 and 9.9% overshoot, because the second copy loads tail gate A. The
+noise read 3.85 pA/rtHz at 1 MHz and 26.5 nA rms, lin_err_pct 2.17% at ss_cold, and the output
+conductance doubled (offset_na_lo / _hi up to -121 / 158 nA). The 40-seed offset was 3.76 mV and
+the supply 25.6 uA at tt. Not kept.
+
+The kept cell reads mirror delays of 2.1 to 2.9 ns over the five corners and settles within 1.1
+to 4.2 ns of copy B. With SGN low the skew is -1.9 to 0.9 ns at every corner, and with SGN high
+1.5 to 5.4 ns, because copy B itself lags copy A by up to 2.5 ns there. The integrated noise at
+ss_hot is 20.09 nA against 19.63 nA (the B half's own noise now reaches IOUT above 20 MHz), and
+the supply 28.77 uA at tt. Open: the SGN high skew.
 
 ## tap_ladder
 

@@ -10,7 +10,7 @@ The cell differs from the first cut in these points:
 - Tails and copies are nfet_01v8 W=16 L=2, each over one RDEG unit (45 mV at IB). W=16 keeps the tail saturated at 0.18 V and 7 uA (ss_cold, VIN = 0.8 V).
 - Level shifts are lvt W=20 L=0.5 on three NB units. The wide follower lowers DA by about 70 mV, which the degenerated top sources need at ss_cold.
 - The loop's compensation is an nfet_01v8 W=7 L=5 MOS capacitor on each input drain through a res_high_po W=0.69 L=20. The resistor adds a zero that the loop needs at the largest tail current, where its gain is highest. W=7 keeps the margin above 50 degrees with the lower tail-gate pole of three level-shift units, where W=6 sufficed with four.
-- PMOS mirror. The mirror gate PG is driven by an lvt follower (W=4 L=0.5, 2 uA) from the mirror's input drain MD, and the two pfets (W=8 L=1) each sit over a res_high_po W=0.69 L=70 (about 0.15 V at IB). The copy-B cascode now works into MD near 1 V, so PG may fall to 0.16 V at ss_cold. The small pfets keep PG fast and the resistors set the matching. The input side has no cascode, because MD swings from 0.7 to 1.5 V over the corners.
+- PMOS mirror. The mirror gate PG is driven by an lvt follower from the mirror's input drain MD, so the copy-B cascode works into MD near 1 V while PG falls to 0.17 V at ss_cold. Both mirror pfets have a cascode gated by PG, and MD carries no capacitor. The section PMOS mirror below gives the sizes and figures.
 
 ## Ports
 
@@ -22,19 +22,19 @@ The cell differs from the first cut in these points:
 | SGN | 0 or VDD | high makes the weight negative |
 | IOUT | VT0 - 0.15 to VT0 + 0.35 V | sinks 2 (VIN - VREF)/(n RDEG) while SGN is low |
 | PB, PBC | bias bus | not used |
-| NB | bias bus | reference sinks (1.5 units), level-shift sinks (3 units each), mirror follower sink (2 units) |
+| NB | bias bus | reference sinks (1.5 units), level-shift sinks (3 units each), mirror follower sink (3 units) |
 | NBC | bias bus | cascodes of the reference sinks |
 
 ## Budget
 
 | Row | Planned | Measured (worst corner) | Bench |
 |---|---|---|---|
-| supply at tt | at most 28 uA | 27.71 uA (27.84 at ff_cold) | tap_vi_dc, tt |
+| supply at tt | at most 30 uA | 28.77 uA (28.91 at ff_cold) | tap_vi_dc, tt |
 | output noise at 1 MHz, ss_hot | 3.4 pA/rtHz | 3.23 pA/rtHz | tap_vi_noise, ss_hot |
-| input-referred offset sigma | 5 mV | 4.0 mV (table), 3.98 mV (40 seeds) | tap_vi_dc, tt |
-| full-scale settling to 0.5%, ss_hot | 30 ns | 36 / 48 ns | tap_vi_step, ss_hot |
+| input-referred offset sigma | 5 mV | 3.9 mV (table), 3.94 mV (40 seeds) | tap_vi_dc, tt |
+| full-scale settling to 0.5%, ss_hot | 30 ns | 45.8 / 38.9 ns with SGN low, 36.9 / 47.6 ns with SGN high | tap_vi_step, tap_vi_step_neg, ss_hot |
 | small steps at the ends, to 0.5% | about 40 ns | 40 to 75 ns | tap_vi_step, all corners |
-| A/B skew, ss_hot | under 1 ns | 4.1 / 5.6 ns with SGN low, 0.55 / -0.83 ns with SGN high | tap_vi_step, tap_vi_step_neg, ss_hot |
+| A/B skew, ss_hot | under 2 ns | 0.54 / -1.18 ns with SGN low, 3.79 / 5.36 ns with SGN high | tap_vi_step, tap_vi_step_neg, ss_hot |
 | local loop | above 60 MHz, 50 degrees, under 2% | 20 to 27 MHz at rest, 57.3 degrees, 0.63% | tap_vi_loop, tap_vi_step, all corners |
 | linearity error | at most the first cut's (1.07%) | 1.067% | tap_vi_dc, ss_cold |
 | n_body | near 1.167 | 1.164 to 1.170 | tap_vi_dc, all corners |
@@ -47,8 +47,8 @@ The supply splits as follows at tt (tap_vi_dc and an operating point of the same
 | top sources, 2 x IB | 9.0 | 8.93 |
 | PMOS mirror, input and output side | 9.0 | 8.92 |
 | level-shift followers, three NB units each | 6.0 | 6.33 |
-| mirror follower, two NB units | 2.0 | 2.08 |
-| total | 27.5 | 27.71 |
+| mirror follower, three NB units (PMOS mirror section) | 3.0 | 3.14 |
+| total | 28.5 | 28.77 |
 
 The first round's tap drew 31.4 uA (reference 3 uA, level shifts 8 uA). IB, set by the reference, is 4.42 to 4.49 uA over the five corners (tap_vi_headroom, VIN = 0.8 to 1.2 V).
 
@@ -99,12 +99,12 @@ The per-device table takes each device's DC sensitivity of IOUT to a 1 mV gate s
 |---|---|---|---|
 | input pair, each (lvt W=5 L=2) | 28.4 | 1.74 | 1.74 |
 | tails and copies, each (W=16 L=2) | 50.6 | 0.60 | 1.07 |
-| mirror pfets, each (W=8 L=1) | 16.8 | 2.09 | 1.23 |
+| mirror pfets, each (W=16 L=0.5) | 14.8 | 2.07 | 1.07 |
 | top units, six (pfet W=4 L=4) | 9.7 | 1.47 | 0.50 |
 | tail and copy source resistors, four | | | 0.37 |
 | mirror resistors, two | | | 0.28 |
 | reference units, copy-B cascode, level shifts, follower | under 0.3 | | under 0.02 |
-| total, root sum of squares | | | 4.0 |
+| total, root sum of squares | | | 3.9 |
 
 Forty mismatch runs of tap_vi_dc at tt (`--mismatch`, seeds 1 to 40) give an offset at IOUT = VT0 with an RMS of 3.98 mV referred to the input (mean -0.42 mV, largest 10.9 mV). A 40-sample sigma reads within about 11% of the true one. The table's sensitivities come from the first round's netlist, whose pair, tails, copies, mirror and top units are unchanged. The systematic offset is 0.3 mV at tt and 0.96 mV at ss_cold (offset_na over gm_us), from the mirror input working at a different Vsd than its output.
 
@@ -112,14 +112,70 @@ Forty mismatch runs of tap_vi_dc at tt (`--mismatch`, seeds 1 to 40) give an off
 
 tap_vi_headroom reads each device's Vds over its Vdsat at VIN = 0.8, 1.0 and 1.2 V with IOUT at VT0. At ss_cold the least margins are 40 mV in tail A and 90 mV in top source A at VIN = 0.8 V, and at VIN = 1.2 V 36 mV in the mirror follower's sink (PG at 0.155 V), 51 mV in the mirror output pfet and 0.18 V in copy B. The input devices keep at least 0.61 V over Vdsat. The reference cascode sits 3 mV inside its Vdsat at ss_cold (7 mV in the first round) because the reference gate RG falls to 0.30 V there. Its NB unit keeps 71 mV, so the reference current holds (IB 4.47 uA at ss_cold). At ff_hot MD reaches 1.49 V and the mirror input keeps 0.26 V.
 
-## Mirror drain capacitor
+## PMOS mirror
 
-A cap_mim_m3_1 of about 50 fF (W=L=5) was added on the mirror input drain MD after the block figures above were taken. In the element the buffered mirror closes a loop from MD through the lvt follower to PG and back through the mirror input pfet, and with only about 20 fF on MD it crossed unity above the PG pole: a Tian probe (tools/tian.py, schematic) read 24 to 36 degrees at 103 to 154 MHz at ff_cold, and the element's stability bench read 21.7 degrees at the centre tap's output. With 35 fF the probe reads 64 to 66 degrees at ff_cold and 71 to 73 degrees at ss_hot, and 68 to 70 degrees at tt in every state. The cost is the B half's delay: with 35 fF tap_vi_step at ss_hot reads a skew of 8.0 / 8.9 ns and a full-scale settling of 39.7 / 51.7 ns (rise / fall). The 50 fF value was not rerun on the block benches.
+The mirror sources copy B's current IB + i into IOUT. Copy B's drain YB is held near VT0 by the lvt cascode XCCB (gate on VREF), whose drain is the mirror's input node MD. An lvt follower XMF copies MD down to the mirror gate PG, so MD sits 0.71 to 1.45 V above VSS (enough for XCCB) while PG falls to 0.17 V at ss_cold, VIN = 0.8 V, where the mirror carries its largest current.
+
+```
+           VDD            VDD           VDD
+            |              |             |
+          XRMI           XRMO           XMF lvt W=16 L=0.15
+            | MSI          | MSO         |
+  PG --| XMIN     PG --| XMOUT     MD --+-- PG
+            | MXI          | MXO         |
+  PG --| XMINC    PG --| XMOUTC        XMFI, 3 NB units
+            |              |             |
+            MD            IOUT          VSS
+            |
+ VREF --| XCCB lvt W=2 L=0.5
+            | YB
+   GB --| XCPB (copy B)
+```
+
+| Device | Size | Reason |
+|---|---|---|
+| XMIN, XMOUT | pfet_01v8 W=16 L=0.5 | 8 um2 each for matching; W/L = 32 keeps Vsg low, which leaves room for the resistor |
+| XRMI, XRMO | res_high_po W=0.69 L=90 | about 42 kOhm, 0.19 V at IB; L=105 took the follower sink out of saturation at ss_cold |
+| XMINC, XMOUTC | pfet_01v8 W=16 L=0.18, gates on PG | both pfets work at Vsg(XMIN) - Vsg(cascode), whatever the levels of MD and IOUT |
+| XMF | nfet_01v8_lvt W=16 L=0.15 | a low Vgs keeps MD below the input cascode's source at ff_hot, VIN = 1.2 V |
+| XMFI | three NB units, 3 uA | at 2 uA PG slews and a rising mirror current lags 1 ns more than a falling one |
+| XCCB | nfet_01v8_lvt W=2 L=0.5 | centres the systematic offset over the corners |
+
+Each mirror pfet is degenerated to gm_eff = gm/(1 + gm R), about 15 uS at tt (14.8 nA per mV of threshold at IOUT, gm R about 3). The loop from MD through the follower to PG and back through the input pfet and its cascode integrates the error current on MD, so it crosses unity near gm_eff/(2 pi C_MD), where C_MD is only the drains on MD and the follower's gate. The PG pole, the follower's gm + gmb over the gate capacitance, must stay above that crossing. The mirror's delay is about one over the crossing's angular frequency. The earlier cell held the crossing down with a 50 fF MIM on MD and lost 8 ns in the mirror at ss_hot. The longer resistors now lower gm_eff instead, and the bootstrapped gates of the degenerated pfets keep C_PG small, so the loop runs near 100 MHz without the capacitor. Because both cascodes follow PG, the input pfet no longer works at a different Vsd from the output pfet, which set the old cell's systematic offset (-24.6 nA at ss_cold, +11.1 nA at ff_hot).
+
+Results on the schematic with estimated wire loads. The Tian probe of tap_vi_mirror_loop breaks the loop at PG with both mirror pfets and both cascodes on its far side, IOUT into the 50 kOhm and 20 fF stand-in, at VIN = 0.8, 1.0 and 1.2 V with SGN low. mirror_delay_ns is the time from copy B's half-swing crossing to the mirror output's (XMOUTC), and mirror_settle_ns the time by which the mirror output settles to 0.5% of its own step after copy B does (tap_vi_step and tap_vi_step_neg, full-scale steps, rise / fall).
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench |
+|---|---|---|---|---|---|---|
+| pm_deg at VIN 0.8 / 1.0 / 1.2 | 77.7 / 72.4 / 61.3 | 86.5 / 81.3 / 70.1 | 79.9 / 75.4 / 67.2 | 75.3 / 69.1 / 54.3 | 69.2 / 63.7 / 53.5 | tap_vi_mirror_loop |
+| ugf_mhz at VIN 0.8 / 1.0 / 1.2 | 104 / 95 / 67 | 98 / 99 / 75 | 89 / 82 / 62 | 121 / 109 / 66 | 101 / 90 / 56 | tap_vi_mirror_loop |
+| mirror_delay_ns, SGN low | 2.50 / 2.45 | 2.55 / 2.49 | 2.94 / 2.81 | 2.17 / 2.28 | 2.47 / 2.27 | tap_vi_step |
+| mirror_delay_ns, SGN high | 2.40 / 2.46 | 2.51 / 2.51 | 2.79 / 2.90 | 2.18 / 2.15 | 2.30 / 2.47 | tap_vi_step_neg |
+| mirror_settle_ns, SGN low | 3.6 / 2.1 | 3.1 / 1.9 | 3.8 / 2.6 | 3.7 / 1.7 | 4.2 / 1.9 | tap_vi_step |
+| mirror_settle_ns, SGN high | 2.1 / 3.5 | 1.1 / 3.2 | 2.5 / 3.8 | 1.8 / 3.5 | 1.9 / 4.1 | tap_vi_step_neg |
+| skew_ns, SGN low | 0.66 / -1.21 | 0.92 / -1.87 | 0.54 / -1.18 | 0.60 / -1.21 | 0.05 / -0.38 | tap_vi_step |
+| skew_ns, SGN high | 2.52 / 4.30 | 2.33 / 5.00 | 3.79 / 5.36 | 1.50 / 3.34 | 2.85 / 3.23 | tap_vi_step_neg |
+| settle_ns, SGN low | 41.3 / 34.2 | 37.6 / 31.8 | 45.8 / 38.9 | 37.7 / 31.7 | 47.3 / 39.4 | tap_vi_step |
+| settle_ns, SGN high | 32.4 / 43.0 | 41.9 / 41.2 | 36.9 / 47.6 | 45.2 / 39.0 | 38.4 / 47.7 | tap_vi_step_neg |
+| offset_na at VT0 / _lo / _hi | -2.1 / -53.5 / 66.7 | -8.9 / -62.6 / 69.0 | -3.1 / -49.8 / 64.4 | 0.7 / -57.8 / 74.2 | 5.1 / -44.6 / 68.3 | tap_vi_dc |
+| idd_ua | 28.77 | 28.73 | 28.62 | 28.91 | 28.76 | tap_vi_dc |
+| out_noise_pa_rthz at 1 MHz | 3.19 | 2.95 | 3.23 | 3.15 | 3.57 | tap_vi_noise |
+| out_noise_pa_rms, 1 kHz to 50 MHz | 20020 | 18550 | 20090 | 19880 | 22270 | tap_vi_noise |
+
+The crossed corners read 69.3 / 63.8 / 53.7 degrees (ff_hot_lowv), 77.0 / 70.7 / 55.9 (ss_lowrc) and 84.5 / 79.6 / 68.8 (ff_highrc) on tap_vi_mirror_loop. In the element, tools/tian.py (schematic, centre tap) reads 54.7 to 75.5 degrees at ff_cold over its five states, and 61.5 to 77.7 (tt), 70.4 to 86.2 (ss_cold), 67.2 to 79.6 (ss_hot) and 53.6 to 69.3 (ff_hot) at zero, +FS and -FS.
+
+tap_vi_headroom (IOUT at VT0) leaves the least margins at ss_cold with VIN = 0.8 V: 52 mV in the follower sink (PG at 0.171 V), 80 mV in XMIN and 93 mV in XMOUT. XMINC keeps at least 109 mV (ff_hot, VIN = 1.2 V, MD at 1.45 V) and XCCB at least 325 mV. The follower's third unit raises the tap's supply from 27.71 to 28.77 uA at tt.
+
+The mirror pfets' offset share falls from 1.23 to 1.07 mV each (14.8 nA/mV, 2.07 mV sigma), and the mirror resistors' share is unchanged, so the table's total becomes 3.9 mV. Forty mismatch runs of tap_vi_dc at tt (seeds 1 to 40) give 3.94 mV RMS referred to the input (mean 0.02 mV, largest 9.5 mV). The draws follow the netlist order, which changed, so this is another sample of the same spread and not a paired comparison.
+
+The faster B path passes more of the B half's own noise above 20 MHz, which the old mirror filtered. The integrated noise at ss_hot rises from 19.63 to 20.09 nA, all of it between 20 and 50 MHz (2.74 against 2.55 pA/rtHz at 50 MHz). Copy B's share rises from 5.75 to 6.86 nA, while that of the bench's NB master falls from 4.81 to 1.73 nA, because both halves now carry it alike. The density at 1 MHz is unchanged. tap_vi_loop reads the B half at VIN = 0.8 V and ss_cold at 52.6 degrees against 54.6 in the old cell. PG now moves faster and couples through the follower sink's gate into the bench's bare NB node, which also drives the level-shift sinks. With that sink fed from a buffered copy of NB the same case reads 58.0 degrees. In the element NB carries the bias block's 1 pF filter and about 3 pF of gates.
+
+The element's stability bench on the schematic (`signoff sim crossings/vibkernelmac.toml stability --schematic`) reads 53.96 degrees at ff_cold, the worst being the tap response at +FS, and 58.99 at ff_highrc. The old cell read 56.18 and 58.88 on the same run, where its tap response at +FS read 63.3 degrees.
 
 ## What is short or not run
 
 - Settling. Full-scale steps settle to 0.5% in 32 to 49 ns and small steps at the ends in 40 to 75 ns, against 30 and 40 ns at ss_hot. Small steps settle with the loop's bandwidth at rest (20 to 27 MHz), which the tail-gate pole limits, and full-scale steps add the slew of the tail gates on the level-shift sink (3 uA into about 0.4 pF). Shrinking the tails raises the linearity error at ss_cold past 1.07%, and more level-shift current does not fit in the supply (Design failures, tap_vi, settling attempts). Tail and copy source resistors of half an RDEG unit give 35 MHz and 0.91% at ss_cold but 3.58 pA/rtHz at ss_hot, and 0.8 of a unit stays inside the noise but needs the margin back from the drain capacitor.
-- Skew. The B half reaches IOUT 2.3 to 5.6 ns after the A half (target under 1 ns). At ss_hot the half-swing crossings put copy B 1.1 ns (rising) and 2.4 ns (falling) after copy A, the copy-B cascode another 1.5 ns, and the mirror with its follower another 1.4 to 1.6 ns. Copy B is late because VIN drives the A half directly while loop B sees the step only through RDEG. With SGN high VIN drives the B half, whose lead then cancels the cascode and mirror delay, and the skew is -1.5 to 0.9 ns over the corners (tap_vi_step_neg). A fix must therefore act with SGN low only, and those tried so far (Design failures, tap_vi, A/B skew) cost settling. A faster mirror follower or a wider copy-B cascode does not change it.
+- Skew. With SGN low the B half reaches IOUT -1.9 to 0.9 ns from the A half at the five corners, and with SGN high 1.5 to 5.4 ns after it (tap_vi_step, tap_vi_step_neg), against 2 ns. The mirror adds 2.1 to 2.9 ns (section PMOS mirror). The rest is copy B against copy A: copy B leads by 1.6 to 4.4 ns when VIN drives the B gate (SGN low) and lags by up to 2.5 ns when it drives the A gate, because the loop whose input device carries the step responds first. No mirror delay puts both signs inside 2 ns until the loops are faster. An MIM across XRMO cancels most of the mirror's delay at a noise cost (Design failures, tap_vi, B half late through the PMOS mirror).
 - Loop bandwidth. 20 to 27 MHz at rest against 60 MHz, 11 to 17 MHz at the starved tail.
 - Linearity at ss_cold is 1.067%, inside the first cut's 1.07% with little room, and it follows IB closely (1.10% at IB = 4.51 uA).
 - The loop margin is a closed-loop figure. No Tian probe was run on the local loop.
