@@ -58,27 +58,30 @@ XRD9 RD8 SB VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
 
 * LEVEL SHIFTS
 XLSA VDD DA GA VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide lvt for a low Vgs, DA needs the room for the top sources at ss_cold
-XLSIA GA NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 mult=3 $ 3 uA
+XLSIA GA NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ 4 uA, the follower's gm sets the tail-gate pole
 XLSB VDD DB GB VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XLSIB GB NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 mult=3
+XLSIB GB NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
 
 * LOCAL LOOP COMPENSATION
 * MOS capacitors on the input drains, always in inversion (DA, DB above 0.9 V). The series
 * resistor adds a zero near the tail-gate pole, which the loop needs at the largest tail current.
-XCDA VSS DAZ VSS VSS sky130_fd_pr__nfet_01v8 W=7 L=5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ dominant pole; W=7 holds 50 degrees with the 3 uA level shifts
-XRZA DA DAZ VSS sky130_fd_pr__res_high_po W=0.69 L=20 $ zero of the local loop
-XCDB VSS DBZ VSS VSS sky130_fd_pr__nfet_01v8 W=7 L=5 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XRZB DB DBZ VSS sky130_fd_pr__res_high_po W=0.69 L=20
+XCDA VSS DAZ VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ dominant pole; W=3 holds 56 degrees at the fullest tail (ff_hot)
+XRZA DA DAZ VSS sky130_fd_pr__res_high_po W=0.69 L=40 $ zero of the local loop
+XCDB VSS DBZ VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRZB DB DBZ VSS sky130_fd_pr__res_high_po W=0.69 L=40
 
 * TAILS AND COPIES
-XTLA SA GA ZTA VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ W=16 keeps the tail saturated at 0.18 V and 7 uA (ss_cold, VIN = 0.8 V)
-XCPA IOUT GA ZCA VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XTLB SB GB ZTB VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCPB YB GB ZCB VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRTA ZTA VSS VSS sky130_fd_pr__res_high_po W=0.69 L=13.14 $ one RDEG unit, 45 mV at IB, cuts the tail's share of offset and noise
-XRCA ZCA VSS VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
-XRTB ZTB VSS VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
-XRCB ZCB VSS VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
+* Short wide devices: at this W/L a short channel carries the current with less gate charge,
+* which raises the tail-gate pole, and with a lower Vdsat, which leaves room for 1.6 RDEG units of
+* degeneration to hold the offset and noise of the W=16 L=2 devices they replace.
+XTLA SA GA ZTA VSS sky130_fd_pr__nfet_01v8 W=36 L=0.75 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16 $ saturated at 7.0 uA over 83 mV of degeneration (ss_cold, VIN = 0.8 V)
+XCPA IOUT GA ZCA VSS sky130_fd_pr__nfet_01v8 W=36 L=0.75 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
+XTLB SB GB ZTB VSS sky130_fd_pr__nfet_01v8 W=36 L=0.75 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
+XCPB YB GB ZCB VSS sky130_fd_pr__nfet_01v8 W=36 L=0.75 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
+XRTA ZTA VSS VSS sky130_fd_pr__res_high_po W=0.69 L=21 $ 1.6 RDEG units
+XRCA ZCA VSS VSS sky130_fd_pr__res_high_po W=0.69 L=21
+XRTB ZTB VSS VSS sky130_fd_pr__res_high_po W=0.69 L=21
+XRCB ZCB VSS VSS sky130_fd_pr__res_high_po W=0.69 L=21
 XCCB MD VREF YB VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ holds copy B near VT0
 
 * PMOS MIRROR

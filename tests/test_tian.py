@@ -68,3 +68,30 @@ def test_margin_of_a_loop_closed_through_a_capacitor():
     assert unity == pytest.approx(crossing, rel=1e-3)
     assert margin == pytest.approx(180 + np.degrees(np.angle(loop(crossing))), abs=0.2)
     assert 30 < margin < 45
+
+
+def test_probed_cell_names_each_probe_by_its_tag():
+    cell = "\n".join([".subckt demo A B VSS",
+                      "XM1 VSS A B VSS sky130_fd_pr__nfet_01v8 W=1 L=1",
+                      "XM2 VSS B A VSS sky130_fd_pr__nfet_01v8 W=1 L=1",
+                      ".ends demo"])
+    probed = tian.probed_cell(tian.probed_cell(cell, "A", ["XM1"], tag="_a"), "B", ["XM2"], tag="_b")
+    lines = probed.splitlines()
+    assert lines[1].split()[2] == "A_tian" and lines[2].split()[2] == "B_tian"
+    assert "Vtian_a A A_tian dc 0 ac {tian_v_a}" in lines
+    assert "Itian_b 0 B_tian dc 0 ac {tian_i_b}" in lines
+    assert lines[-1].startswith(".ends")
+
+
+def test_blockrun_reads_a_tian_line_as_a_probed_copy(tmp_path):
+    from tools import blockrun
+
+    (tmp_path / "demo.spice").write_text("\n".join([".subckt demo D G VSS",
+                                                   "XF VSS D G VSS sky130_fd_pr__nfet_01v8 W=1 L=1",
+                                                   ".ends demo"]))
+    deck = tmp_path / "bench.sp"
+    line = blockrun.tian_include(".tian demo.spice D=XF", deck, tmp_path)
+    probed = (tmp_path / "demo_tian.spice").read_text().splitlines()
+    assert line == f".include {tmp_path / 'demo_tian.spice'}"
+    assert probed[1].split()[2] == "D_tian"
+    assert "Vtian_d D D_tian dc 0 ac {tian_v_d}" in probed

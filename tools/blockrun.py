@@ -42,6 +42,26 @@ def corner_header(corner, mismatch=False):
     return "\n".join(lines) + "\n"
 
 
+def tian_include(line, deck, run):
+    """An .include of a probed copy of the cell for a `.tian CELL NET=DEVICE[,DEVICE] ...` line.
+
+    Each NET gets its own probe, Vtian_net and Itian_net driven by tian_v_net and tian_i_net, which
+    the deck declares and sets (zero keeps the loop closed).
+    """
+    sys.path.insert(0, str(ROOT))
+    from tools.tian import probed_cell
+
+    cell, *breaks = line.split()[1:]
+    source = (deck.parent / cell).resolve()
+    text = source.read_text()
+    for spec in breaks:
+        net, devices = spec.split("=")
+        text = probed_cell(text, net, devices.split(","), tag=f"_{net.lower()}")
+    target = run / f"{source.stem}_tian.spice"
+    target.write_text(text)
+    return f".include {target}"
+
+
 def main():
     parser = argparse.ArgumentParser(description="Run a design bench at one corner, outside sign-off.")
     parser.add_argument("deck")
@@ -63,6 +83,9 @@ def main():
     title, *rest = deck.read_text().splitlines()
     for line in rest:
         if re.match(r"\s*\.lib\s", line, re.I):
+            continue
+        if re.match(r"\s*\.tian\s", line, re.I):
+            body.append(tian_include(line, deck, run))
             continue
         match = re.match(r"(\s*\.include\s+)(\S+)(.*)", line, re.I)
         if match and not pathlib.Path(match.group(2)).is_absolute():

@@ -33,8 +33,12 @@ LOOPS = {
 }
 
 
-def probed_cell(text, net, devices):
-    """The cell with the listed devices moved onto NET_tian and a Tian probe across the break."""
+def probed_cell(text, net, devices, tag=""):
+    """The cell with the listed devices moved onto NET_tian and a Tian probe across the break.
+
+    The probe is Vtian and Itian, driven by the parameters tian_v and tian_i, each name ending in
+    tag, so that one cell can carry several probes.
+    """
     wanted = {device.lower() for device in devices}
     found = set()
     lines = []
@@ -46,8 +50,8 @@ def probed_cell(text, net, devices):
             fields[1:model] = [f"{net}_tian" if field == net else field for field in fields[1:model]]
             line = " ".join(fields)
         if re.match(r"\s*\.ends", line, re.I):
-            lines.append(f"Vtian {net} {net}_tian dc 0 ac {{tian_v}}")
-            lines.append(f"Itian 0 {net}_tian dc 0 ac {{tian_i}}")
+            lines.append(f"Vtian{tag} {net} {net}_tian dc 0 ac {{tian_v{tag}}}")
+            lines.append(f"Itian{tag} 0 {net}_tian dc 0 ac {{tian_i{tag}}}")
         lines.append(line)
     if found != wanted:
         raise SystemExit(f"devices not found on {net}: {sorted(wanted - found)}")

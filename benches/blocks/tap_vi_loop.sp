@@ -1,17 +1,18 @@
-tap_vi local loops, closed-loop response from VIN to each half's copy current
+tap_vi local loops, closed-loop responses from VIN to each copy current and Tian return ratios at the input drains
 
 * OPTIONS
 .option reltol=1e-5 abstol=1e-14
 
 * PARAMETERS
-.param vref=1.0 ib=4.5u ibias_unit=1u rload=50k cload=20f
+.param vref=1.0 ib=4.5u ibias_unit=1u rload=50k cload=20f vin_dc=1.0 vin_ac=1 sgn_v=0
+.param tian_v_da=0 tian_i_da=0 tian_v_db=0 tian_i_db=0
 
 * SOURCES
 Vddtap vddt 0 {vdd}
 Vddbias vddb 0 {vdd}
 Vref vref 0 {vref}
-Vin vin 0 dc {vref} ac 1
-Vsgn sgn 0 0
+Vin vin 0 dc {vin_dc} ac {vin_ac}
+Vsgn sgn 0 {sgn_v}
 
 * BIAS STAND-INS
 * NB master cascoded like the bias block's, so its unit drain sits at the consumers' level
@@ -37,7 +38,9 @@ Rload load vt0 {rload}
 Cload load 0 {cload}
 
 * DUT
-.include ../../cells/tap_vi.spice
+* blockrun reads the cell with a Tian probe at each input drain: XLSA's gate moves to DA_tian
+* behind Vtian_da and Itian_da, and XLSB's to DB_tian. At zero the probes close the loops.
+.tian ../../cells/tap_vi.spice DA=XLSA DB=XLSB
 XDUT vddt 0 vref vin sgn iout pb pbc nb nbc tap_vi
 
 .control
@@ -46,6 +49,7 @@ save v(xdut.zca) v(xdut.zcb)
 * Each copy current is read across its source resistor. The peaking of each copy current over its low-frequency value is converted to the phase
 * margin of the equivalent two-pole loop. No peaking reads as 65.5 degrees, its lower bound.
 let worst_pm = 90
+let worst_tian = 180
 * The ladder spans about 25 to 60 kOhm over its swing, VT0 - 0.15 to VT0 + 0.35 V, so the
 * larger stand-ins are run only where IOUT stays inside that range: with SGN low the tap sinks
 * above VREF and sources below it, so 50 kOhm runs at VIN = 0.8 V, where IOUT rises.
@@ -70,8 +74,9 @@ foreach state 1 2 3 4 5 6
     set rl = 80k
     set vi = 1.0
   end
-  alter rload $rl
-  alter vin dc = $vi
+  alterparam rload = $rl
+  alterparam vin_dc = $vi
+  reset
     foreach half 1 2
       ac dec 40 1e5 2e9
       if $half = 1
@@ -112,5 +117,72 @@ foreach state 1 2 3 4 5 6
   end
 end
 echo "pm_deg_worst = $&worst_pm"
+
+* TIAN PROBES
+* Each loop is driven at its break by a unit voltage and then a unit current with VIN quiet, and
+* the return ratio is (Tv Ti - 1)/(Tv + Ti + 2). The stand-in is 25 kOhm, inside the ladder's
+* swing in every state. The margin is 180 degrees plus the phase where the ratio falls through one.
+op
+let vsup = v(vddt)
+set vsupv = $&vsup
+alterparam vin_ac = 0
+alterparam rload = 25k
+foreach sgnv 0 1
+  set level = low
+  alterparam sgn_v = 0
+  if $sgnv = 1
+    set level = high
+    alterparam sgn_v = $vsupv
+  end
+  foreach vi 0.8 1.0 1.2
+    alterparam vin_dc = $vi
+    foreach side a b
+      alterparam tian_v_d$side = 1
+      reset
+      ac dec 40 1e5 5e9
+      let tv = -v(xdut.d$side)/v(xdut.d{$side}_tian)
+      set vplot = $curplot
+      alterparam tian_v_d$side = 0
+      alterparam tian_i_d$side = 1
+      reset
+      ac dec 40 1e5 5e9
+      alterparam tian_i_d$side = 0
+      let ib = v.xdut.vtian_d{$side}#branch
+      let ti = -ib/(1 + ib)
+      let tv = {$vplot}.tv
+      let t = (tv*ti - 1)/(tv + ti + 2)
+      let mag = abs(t)
+      let ph = cph(t)*180/pi
+      let ph = ph - 360*floor(ph[0]/360 + 0.5)
+      let f = frequency
+      let k = length(mag) - 2
+      let found = 0
+      while k ge 0
+        if mag[k] ge 1
+          if mag[k+1] lt 1
+            let found = 1
+            break
+          end
+        end
+        let k = k - 1
+      end
+      let ugf = 0
+      let pm = -180
+      if found = 1
+        let x = ln(mag[k])/(ln(mag[k]) - ln(mag[k+1]))
+        let ugf = exp(ln(f[k]) + x*ln(f[k+1]/f[k]))/1e6
+        let pc = ph[k] + x*(ph[k+1] - ph[k]) + 360
+        let pm = pc - 360*floor(pc/360) - 180
+      end
+      set tag = "tian_{$side}_{$level}_{$vi}"
+      echo "ugf_mhz_$tag = $&ugf"
+      echo "pm_deg_$tag = $&pm"
+      if pm < worst_tian
+        let worst_tian = pm
+      end
+    end
+  end
+end
+echo "pm_deg_tian_worst = $&worst_tian"
 .endc
 .end

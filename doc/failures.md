@@ -135,6 +135,63 @@ resistors of 0.8 RDEG unit (L=10.5), which the noise allows (3.34 pA/rtHz at ss_
 ss_hot. With the drain capacitor at W=7.5 the overshoot went away and the steps took 37.6 / 48.3 ns,
 no better than the kept cell. Not kept. Open.
 
+### Local loops too slow for 18 ns (every corner)
+
+The tap must settle to 0.5% of a full-scale step in 18 ns at ss_hot, with the small steps at the
+ends in 25 ns. The cell read 52.3 / 43.2 ns full scale and 47 / 62 / 60 ns for the small steps
+(tap_vi_step, ss_hot), with Tian crossovers of 10 to 20 MHz at ss_hot. The loop is an integrator
+on the drain capacitor whose crossover gm_t/(2 pi CD) follows the tail current, against a second
+pole at the tail gate (the follower's gm over the tail and copy gates, near 50 MHz at ss_hot).
+
+Attempt 1: tails and copies W=32 L=1 over 1.5 RDEG units, the same gate area with a lower Vdsat.
+Linearity 0.35 / 0.83% at ss_cold, 3.00 pA/rtHz and 17640 pA rms at ss_hot, offset 3.89 mV (40
+runs), but with the W=7 drain capacitor the lower gm_t slowed the loop to 14.7 MHz at rest and the
+full-scale step to 64.7 / 58.4 ns at ss_hot. The device was carried into attempts 3 to 5.
+
+Attempt 2: compensation alone on the old cell. The drain capacitor at W=5 with the zero at L=45
+gave 61.1 degrees at ss_hot and 39.5 / 36.4 ns full scale, but 46 / 54 / 50 ns for the small
+steps. At W=3.5 with L=60 the fullest tail fell to 46.6 degrees and the full-scale steps overshot
+2.3 to 2.8% while the tail gates slewed on the 3 uA sinks. Not kept.
+
+Attempt 3: on attempt 1 (two fingers), four level-shift units, drain capacitor W=3, zero L=30.
+The worst Tian margin was 47.1 degrees over the five corners and 39.5 at ss_lowrc, and the
+full-scale steps took 51 / 45 and 43 / 50 ns with 3.9 and 5.1% overshoot. With W=4 the margins
+were 58.9 / 52.3 degrees and the steps 37 / 41 and 42 / 43 ns. The fourth unit was kept.
+
+Attempt 4: class-AB level-shift sink with AC coupling. The follower's drain sat on a res_high_po
+(L=36) to VDD, and a MIM capacitor (W=L=7) carried that node's rise, when the follower cuts off,
+to the sink gate, which was biased from NB through a res_high_po (L=390) and a local filter
+(L=200, MIM W=L=10). On attempt 3 with W=4 the margins rose to 63.4 / 57.1 degrees and the
+full-scale overshoot fell to 0.1%, but the steps were no faster (49 / 42 and 42 / 51 ns), and the
+sink-gate kicks reached NB, so copy A settled in 83 to 97 ns with the bench's NB against 62 ns with
+NB held. On the tails of attempt 7 it gave 59.7 / 52.6 degrees and 41 / 37 and 36 / 45 ns against
+56.5 / 49.6 degrees and 40 / 36 and 39 / 38 ns without it, with copy A up to 94 ns. Not kept.
+
+Attempt 5: DC-coupled slew boost. The follower's drain sat on a res_high_po to VDD, and a pfet on
+PB from that node fed an nfet diode mirrored by four to six boost sinks on the tail gate. With
+L=36 the full-scale steps took 32.3 / 35.2 and 22.8 / 36.1 ns, but the boost idled at 1.1 uA a
+half (tt), and the drain resistor cost 4 degrees (45.0 at ss_hot, 34.0 at ss_lowrc). With L=110
+on the cell of attempt 7 the idle fell to 0.1 uA, the margins to 53.9 / 48.0 degrees, and the
+full-scale steps at ff_cold with 25 kOhm overshot 11 to 12.5%. Not kept.
+
+Attempt 6: smaller tails and copies. W=24 L=0.75 over 1.5 units with the drain capacitor at W=2.5
+and the zero at L=30 gave 55.8 / 50.5 degrees, 31 / 24 and 25 / 34 ns full scale and 29 / 38 / 28
+ns for the small steps at ss_hot, but an offset of 4.28 mV. Over 1.75 units (and a W=40 follower,
+which lowers DA by 25 mV but left the linearity unchanged) the offset was 4.15 mV and the
+linearity 1.23% at ss_cold. W=32 L=0.75 over 1.5 units gave 4.07 mV and 0.86%, and W=48 L=0.5
+over 1.6 units 4.09 mV and 1.06%. Not kept.
+
+Attempt 7: W=36 L=0.75 (two fingers) over 1.6 units, four level-shift units, drain capacitor W=3
+L=5, zero L=40. Offset 3.97 mV (40 runs), linearity 0.90% at ss_cold, 2.97 pA/rtHz and 18800 pA
+rms at ss_hot, 29.81 uA at tt. The Tian margin is 56.6 degrees or more over the five corners and
+49.7 at ss_lowrc, with crossovers of 15 to 50 MHz. tap_vi_step at ss_hot reads 30.3 / 35.5 ns
+full scale and 32 / 41 / 32 ns for the small steps, and 39.4 / 38.2 and 33 / 34 / 42 ns with SGN
+high. The drain capacitor at W=2.5 gave 43 to 49 degrees and at W=3.5 55 to 63 degrees with 29 to
+45 ns, and three level-shift units gave 52.5 / 46.0 degrees and 54 / 47 ns with 2.8 to 5%
+overshoot. Kept. The full-scale steps still overshoot 5.5 to 7.6% at ff_cold, where the falling
+tail gate slews on the sink and the mirror now sees copy B's step sooner. Open: 12 to 21 ns over
+the full-scale target and 7 to 17 ns over the small-step target at ss_hot.
+
 ### Mirror follower loop at 24 degrees (ff_cold, -FS)
 
 The element's stability bench read 21.7 degrees at ff_cold, from a 100 to 130 MHz pair seen at the
