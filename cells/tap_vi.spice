@@ -63,18 +63,19 @@ XLSB VDD DB GB VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58
 XLSIB GB NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 mult=3
 
 * LOCAL LOOP COMPENSATION
-* MOS capacitors on the input drains, always in inversion (DA, DB above 0.9 V). The series
-* resistor adds a zero near the tail-gate pole, which the loop needs at the largest tail current.
-XCDA VSS DAZ VSS VSS sky130_fd_pr__nfet_01v8 W=7 L=5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ dominant pole; W=7 holds 50 degrees with the 3 uA level shifts
+* MOS capacitors on the input drains, always in inversion (DA, DB above 0.9 V). The loop crosses
+* over near gm(tail, degenerated)/C(drain), and the series resistor adds a zero near the tail-gate
+* pole, which the loop needs at the largest tail current.
+XCDA VSS DAZ VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dominant pole; W=3 overshoots 5% at ss_hot, W=5 settles 13 ns later there
 XRZA DA DAZ VSS sky130_fd_pr__res_high_po W=0.69 L=20 $ zero of the local loop
-XCDB VSS DBZ VSS VSS sky130_fd_pr__nfet_01v8 W=7 L=5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XCDB VSS DBZ VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRZB DB DBZ VSS sky130_fd_pr__res_high_po W=0.69 L=20
 
 * TAILS AND COPIES
-XTLA SA GA ZTA VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ W=16 keeps the tail saturated at 0.18 V and 7 uA (ss_cold, VIN = 0.8 V)
-XCPA IOUT GA ZCA VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XTLB SB GB ZTB VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCPB YB GB ZCB VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XTLA SA GA ZTA VSS sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ L=1 halves the tail-gate capacitance of L=2 at the same Vdsat; W=16 for the match
+XCPA IOUT GA ZCA VSS sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XTLB SB GB ZTB VSS sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCPB YB GB ZCB VSS sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRTA ZTA VSS VSS sky130_fd_pr__res_high_po W=0.69 L=13.14 $ one RDEG unit, 45 mV at IB, cuts the tail's share of offset and noise
 XRCA ZCA VSS VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
 XRTB ZTB VSS VSS sky130_fd_pr__res_high_po W=0.69 L=13.14

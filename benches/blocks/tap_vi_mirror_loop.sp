@@ -5,7 +5,7 @@ tap_vi mirror loop, Tian probe at the mirror gate PG
 
 * PARAMETERS
 .param vref=1.0 ib=4.5u ibias_unit=1u rload=50k cload=20f
-.param vin_dc=1.0 tian_v=0 tian_i=0
+.param vin_dc=1.0 tian_v_pg=0 tian_i_pg=0
 
 * SOURCES
 Vddtap vddt 0 {vdd}
@@ -38,9 +38,8 @@ Cload iout 0 {cload}
 
 * DUT
 * tools/blockrun.py includes a copy of the cell with the mirror pfets and their cascodes gated from
-* PG_tian and the probe (Vtian from PG to PG_tian, Itian into PG_tian) across the break.
-* tian: tap_vi PG XMIN XMINC XMOUT XMOUTC
-.include ../../cells/tap_vi.spice
+* PG_tian and the probe (Vtian_pg from PG to PG_tian, Itian_pg into PG_tian) across the break.
+.tian ../../cells/tap_vi.spice PG=XMIN,XMINC,XMOUT,XMOUTC
 XDUT vddt 0 vref vin sgn iout pb pbc nb nbc tap_vi
 
 .control
@@ -50,19 +49,19 @@ foreach vin 0.8 1.0 1.2
   alterparam vin_dc = $vin
 
   * voltage run
-  alterparam tian_v = 1
-  alterparam tian_i = 0
+  alterparam tian_v_pg = 1
+  alterparam tian_i_pg = 0
   reset
   ac dec 40 10k 5g
   let tv = -v(xdut.pg)/v(xdut.pg_tian)
   set vplot = $curplot
 
   * current run
-  alterparam tian_v = 0
-  alterparam tian_i = 1
+  alterparam tian_v_pg = 0
+  alterparam tian_i_pg = 1
   reset
   ac dec 40 10k 5g
-  let ti = -i(v.xdut.vtian)/(1 + i(v.xdut.vtian))
+  let ti = -i(v.xdut.vtian_pg)/(1 + i(v.xdut.vtian_pg))
   let tv = {$vplot}.tv
 
   * return ratio, unity crossing and margin
