@@ -19,10 +19,11 @@ XRBF fb_d fb_g VSS sky130_fd_pr__res_high_po W=0.69 L=400 $ the reference's nois
 XCBF fb_g VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * LEAD AT THE CONTROL NODE
-* The zero Rz C1 sits near the pole RT (C_L + CT). Above it the loop gain is gm(out) Rz CT / (C_L + CT),
-* which 10 kOhm keeps near one at ff_cold. C1 at 0.8 pF settles faster but lets more noise through.
+* The zero Rz C1 sits a little above the pole RT (C_L + CT), which shortens the settling at the cost of
+* an undershoot after a falling step. Above the zero the loop gain is gm(out) Rz CT / (C_L + CT), which
+* 10 kOhm keeps near one at ff_cold.
 XRZ sum_ctl sum_cz VSS sky130_fd_pr__res_high_po W=0.69 L=20
-XCZ sum_cz VSS sky130_fd_pr__cap_mim_m3_1 W=28 L=28
+XCZ sum_cz VSS sky130_fd_pr__cap_mim_m3_1 W=24 L=24 $ 1.17 pF, as a smaller C1 takes the element's noise past 900 uV at ff_hot
 
 * OUTPUT STAGE
 XMOP OUT sum_ctl VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=16 m=16 $ sources 100 uA at 0.21 V of Vsd (+FS, ss_cold)

@@ -131,7 +131,7 @@ set devices {
     XCT    c    12   12     1  1  sc            {OUT SUM}
     XCAB   c    10   10     1  1  sc            {sum_ctl out_ng}
     XRZ    r    0.69 9.483  1  2  sc            {sum_ctl sum_cz}
-    XCZ    c    28   28     1  1  sc            {sum_cz VSS}
+    XCZ    c    24   24     1  1  sc            {sum_cz VSS}
     XRAB   r    0.35 25.14  1  16 sc            {out_nb out_ng}
     XCBF   c    30   30     1  1  sc            {fb_g VDD}
 

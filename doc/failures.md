@@ -780,6 +780,28 @@ with C1 at 1.6 pF and 918 uV with C1 at 0.8 pF (ff_hot, schematic), the wider cl
 letting more of the taps' and the sinks' noise through. A 5 pF sink gate capacitor took 11 uV
 more and was left out for its area.
 
+### Element settling held back by the lead (ss_hot)
+
+With C1 at 1.6 pF the lead's zero sat on OUT's pole, and OUT settled 23 ns after the centre
+tap's output at ss_hot. The element read 74.6 ns there (settling, extracted). Every value below
+was run with today's taps, and the noise was held at 900 uV or less at every corner.
+
+- XCZ W=L=22 with XRZ at L=16: the falling step settled at 65.4 ns at ss_hot, the centre tap's
+  response read 45.6 degrees at ff_cold and the noise 913 uV at ff_hot (schematic).
+- XCZ W=L=22 with XRZ at L=24: no faster than W=L=24 at L=20, 903 uV at ff_hot, and the DUMP
+  response at +FS read 45.0 degrees at ff_hot (schematic).
+- XCZ W=L=26 with XRZ at L=15: the centre tap's response read 41.7 degrees at ff_cold (schematic).
+- XCZ W=L=25 with XRZ at L=17: OUT undershot by 13.7 mV after the falling step, beyond the 11.7 mV
+  band, so the fall settled at 69.8 ns at ss_hot, and ss_lowrc read 46.7 degrees (extracted).
+- XCZ W=L=26 with XRZ at L=17 held every row with 872 uV at ff_hot but settled 0.3 ns (rise) and
+  0.8 ns (fall) later than W=L=24 at ss_hot (extracted).
+
+The settling follows Rz C1 and the noise mostly follows C1, while a shorter Rz takes margin from
+the centre tap's response at ff_cold. XCZ is W=L=24 with XRZ at L=20. The element settles in
+60.0 / 52.7 ns at ss_hot with 897 uV at ff_hot and 48.5 degrees or more at every corner, the
+crossed ones included (extracted). The stage alone now undershoots after a falling step, by 10.4
+to 36.0 mV, and its falling step takes 53.4 ns at ss_hot (sum_stage_tran).
+
 ## Model
 
 ### Offset and gain off at ss_cold (model against transistors)

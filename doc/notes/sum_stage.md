@@ -1,13 +1,13 @@
 # sum_stage
 
-SUM is the transimpedance stage's own input. An nfet_01v8_lvt follower (XMSF, four W=6 L=1.5 units) has its gate on the filtered VFG, its source on SUM and its drain on the control node sum_ctl. Four degenerated pfet units (XMSP1 to XMSP4, W=8 L=4, each over a W=1.41 L=204 res_high_po) feed it IF, copied from one reference unit of the same size (XMBR) that five NB units (XMBN) pull, with its gate filtered by XRBF (400 um of res_high_po) and XCBF (30 x 30 um). The control node drives the output pfet XMOP (sixteen W=5 L=0.5 units) directly. The output nfet XMON (sixteen W=2 L=0.5 units) has its gate out_ng coupled to sum_ctl through XCAB and biased through the 400 um resistor XRAB from a diode (XMOD) fed by three PB units, so at DC it is a fixed sink (about 25 uA in sum_stage_dc) and above the XRAB XCAB corner both devices push and pull. RT and CT run from OUT back to SUM. RT is 32 res_high_po units, four strings of eight in parallel, which is two units' value. CT is a 12 x 12 um MIM capacitor. A lead (XRZ, 20 um of res_high_po or about 10 kOhm, in series with XCZ, 28 x 28 um or 1.58 pF at tt, to VSS) sits at sum_ctl.
+SUM is the transimpedance stage's own input. An nfet_01v8_lvt follower (XMSF, four W=6 L=1.5 units) has its gate on the filtered VFG, its source on SUM and its drain on the control node sum_ctl. Four degenerated pfet units (XMSP1 to XMSP4, W=8 L=4, each over a W=1.41 L=204 res_high_po) feed it IF, copied from one reference unit of the same size (XMBR) that five NB units (XMBN) pull, with its gate filtered by XRBF (400 um of res_high_po) and XCBF (30 x 30 um). The control node drives the output pfet XMOP (sixteen W=5 L=0.5 units) directly. The output nfet XMON (sixteen W=2 L=0.5 units) has its gate out_ng coupled to sum_ctl through XCAB and biased through the 400 um resistor XRAB from a diode (XMOD) fed by three PB units, so at DC it is a fixed sink (about 25 uA in sum_stage_dc) and above the XRAB XCAB corner both devices push and pull. RT and CT run from OUT back to SUM. RT is 32 res_high_po units, four strings of eight in parallel, which is two units' value. CT is a 12 x 12 um MIM capacitor. A lead (XRZ, 20 um of res_high_po or about 10 kOhm, in series with XCZ, 24 x 24 um or 1.17 pF at tt, to VSS) sits at sum_ctl.
 
 OUT rests at VOCM and SUM at VT0, so RT carries (VOCM - VT0)/RT at rest, and the follower's IF enters SUM as well. Four degenerated sinks (XMK1 to XMK4, nfet_01v8 W=32 L=8 over 5.73 x 109.2 um of res_high_po) take both. Their gate sink_g comes from a 1:4 replica of the SUM branch: one follower unit (XMRF) fed by one bias unit (XMRP), an output pair at a quarter of the output stage's units (XMRO, XMRN with its gate on out_nb), two strings of sixteen RT units in parallel (XRR101 to XRR216, four times RT) and one sink unit (XMRK). The replica has no C_L, CT or lead, so its own follower loop, closed at rep_ctl, is compensated by XCRC (10 x 10 um) to VSS and the Miller capacitor XCRM (10 x 10 um) from rep_out. An nfet pair (XMVA, XMVB, W=8 L=16) with source resistors (XRVA, XRVB, 33 um of res_high_po each, about 17 kOhm), a pfet mirror load (XMVLA, XMVLB, W=4 L=8) and a tail of six NB units (XMVT, 6 uA) drives the replica sink's gate sink_r so that the replica output rep_out sits at VOCM. XCKR (32 x 32 um, about 2 pF) on sink_r is the rest loop's dominant pole, and sink_g follows sink_r through XRKF (30 um, about 15 kOhm) and XCKF (30 x 30 um). The DUMP sensor (class-AB FVF, no copy) and the idle replica that sets its P shunt's idle through AB are those of the second build, but for the DUMP control node's zero, XCDC (32 x 32 um, about 2 pF) over XRDZ (6 um of res_high_po).
 
 Each loop has one governing relation.
 
 - SUM loop: the input resistance is the follower's 1/gm divided by the loop gain through sum_ctl and the output stage, so it is highest where the output pfet carries least current, which is -FS (OUT low). Its crossover is set by the follower's gm against the capacitance at SUM, with CT feeding back to sum_ctl through the follower (cascode compensation).
-- Lead: Rz C1 = RT (C_L + CT) places the zero at sum_ctl on OUT's own pole, with Rz built of RT's unit and C1 a MIM capacitor, so that the two track over the corners.
+- Lead: Rz C1 = RT (C_L + CT) would place the zero at sum_ctl on OUT's own pole, with Rz built of RT's unit and C1 a MIM capacitor, so that the two track over the corners. C1 is set below that value, which puts the zero a little above the pole and shortens the settling (Lead capacitor, below).
 - Rest loop: the replica's sink carries IF/4 + (VOCM - VT0)/(4 RT) when rep_out sits at VOCM, and the stage's sinks copy it four times, so OUT - VOCM at zero input equals the replica's own error (rep_out - VOCM and the pair's offset) one to one.
 - DUMP loop: the FVF's input resistance is the follower's 1/gm over its gain at dump_ctl, as in the second build.
 - Idle replica: AB is set so that a one-unit copy of the DUMP P shunt carries its idle against PB units.
@@ -30,7 +30,7 @@ Internal nets that the benches probe are sum_ctl, out_ng, sink_g, rep_out, rep_s
 
 ## Benches
 
-The figures below come from the schematic, run with tools/blockrun.py on the decks in benches/blocks/ at the five corners of the locked limits file (one run folder a deck and corner, build/blocks/DECK/CORNER). They are for the cell's final values: the lead at XRZ L=20 and XCZ W=L=28, the Miller capacitor XCRM W=L=10 in the rest replica, the rest control pair at W=8 L=16 over XRVA and XRVB (W=0.69 L=33) with its load at W=4 L=8 and a 6 uA tail (XMVT m=6), XCKR W=L=32 on sink_r, the sink-gate filter XRKF at L=30, the DUMP control capacitor XCDC at W=L=32 over XRDZ at L=6, the rest sink units at W=32 L=8 over W=5.73 resistors, the follower-bias units XMSP1 to XMSP4, the replica's XMRP and the reference XMBR at W=8 L=4 over W=1.41 L=204 resistors, and the replica resistor as two strings of sixteen units. CT is XCT W=L=12 and the follower-bias reference filter XRBF L=400 and XCBF W=L=30. OUT drives the element testbench's own ADC sampler (a tracking lvt transmission gate onto 1 pF). The other stand-ins are ideal: a bias bus of diode-connected units fed by 1 uA sources, VT0 from a tap input device (W=5 L=2) at 4.5 uA, VFG from a follower unit at VT0 behind one RT unit and 1 pF, and ladders as 9 kOhm to VT0 on SUM and on DUMP (with 0.6 pF in the loop, transient and noise decks). Full scale is 0.6 V over two bare RT units at the corner. The stage inverts, so +FS (OUT high) draws full scale out of SUM, and DUMP carries 8/7 of it at the same sign.
+The figures below come from the schematic, run with tools/blockrun.py on the decks in benches/blocks/ at the five corners of the locked limits file (one run folder a deck and corner, build/blocks/DECK/CORNER). They are for the cell's final values: the lead at XRZ L=20 and XCZ W=L=24, the Miller capacitor XCRM W=L=10 in the rest replica, the rest control pair at W=8 L=16 over XRVA and XRVB (W=0.69 L=33) with its load at W=4 L=8 and a 6 uA tail (XMVT m=6), XCKR W=L=32 on sink_r, the sink-gate filter XRKF at L=30, the DUMP control capacitor XCDC at W=L=32 over XRDZ at L=6, the rest sink units at W=32 L=8 over W=5.73 resistors, the follower-bias units XMSP1 to XMSP4, the replica's XMRP and the reference XMBR at W=8 L=4 over W=1.41 L=204 resistors, and the replica resistor as two strings of sixteen units. CT is XCT W=L=12 and the follower-bias reference filter XRBF L=400 and XCBF W=L=30. OUT drives the element testbench's own ADC sampler (a tracking lvt transmission gate onto 1 pF). The other stand-ins are ideal: a bias bus of diode-connected units fed by 1 uA sources, VT0 from a tap input device (W=5 L=2) at 4.5 uA, VFG from a follower unit at VT0 behind one RT unit and 1 pF, and ladders as 9 kOhm to VT0 on SUM and on DUMP (with 0.6 pF in the loop, transient and noise decks). Full scale is 0.6 V over two bare RT units at the corner. The stage inverts, so +FS (OUT high) draws full scale out of SUM, and DUMP carries 8/7 of it at the same sign.
 
 | Bench | Figures |
 |---|---|
@@ -49,12 +49,12 @@ The targets are the summing stage's block targets in the architecture's Budgets 
 
 | Target | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| settling to 1%, 15 ns edge, fall / rise, at most 30 ns | sum_stage_tran | 32.4 (+2.4) / 40.0 (+10.0) | 38.7 (+8.7) / 46.1 (+16.1) | 41.9 (+11.9) / 51.3 (+21.3) | 25.1 / 31.4 (+1.4) | 27.1 / 34.5 (+4.5) |
-| SUM loop, zero / +FS / -FS, at least 55 deg | sum_stage_loop | 63.7 / 59.1 / 71.4 | 68.1 / 60.4 / 68.1 | 67.3 / 62.9 / 71.4 | 60.5 / 56.2 / 71.9 | 65.6 / 60.3 / 75.0 |
-| SUM loop with nine ladders, zero / +FS / -FS, at least 55 deg | sum_stage_ladder_loop | 67.5 / 67.0 / 68.3 | 72.1 / 68.6 / 70.4 | 71.5 / 73.4 / 69.5 | 60.8 / 59.5 / 65.5 | 62.4 / 62.7 / 65.4 |
-| SUM excursion in a full-scale step, at most 40 mV | sum_stage_tran | 56.6 (+16.6) | 47.5 (+7.5) | 61.8 (+21.8) | 51.1 (+11.1) | 71.8 (+31.8) |
-| density at OUT at 10 MHz, stage alone, at most 70 nV/rtHz | sum_stage_noise | 62.5 | 58.8 | 74.1 (+4.1) | 52.4 | 65.8 |
-| the same with the VFG, VT0 and bias bus stand-ins | sum_stage_noise | 72.0 (+2.0) | 66.6 | 84.4 (+14.4) | 61.2 | 77.3 (+7.3) |
+| settling to 1%, 15 ns edge, fall / rise, at most 30 ns | sum_stage_tran | 44.1 (+14.1) / 29.6 | 31.7 (+1.7) / 34.9 (+4.9) | 53.4 (+23.4) / 37.1 (+7.1) | 37.4 (+7.4) / 23.7 | 43.2 (+13.2) / 24.8 |
+| SUM loop, zero / +FS / -FS, at least 55 deg | sum_stage_loop | 64.6 / 59.9 / 72.1 | 68.7 / 60.8 / 68.9 | 67.9 / 63.4 / 71.7 | 61.7 / 57.0 / 73.4 | 66.9 / 61.4 / 72.4 |
+| SUM loop with nine ladders, zero / +FS / -FS, at least 55 deg | sum_stage_ladder_loop | 66.4 / 66.5 / 66.1 | 71.8 / 69.0 / 69.3 | 71.0 / 73.9 / 66.8 | 59.4 / 59.5 / 62.4 | 60.2 / 61.0 / 60.9 |
+| SUM excursion in a full-scale step, at most 40 mV | sum_stage_tran | 52.8 (+12.8) | 44.5 (+4.5) | 58.8 (+18.8) | 45.8 (+5.8) | 65.9 (+25.9) |
+| density at OUT at 10 MHz, stage alone, at most 70 nV/rtHz | sum_stage_noise | 63.0 | 59.5 | 75.6 (+5.6) | 52.4 | 66.0 |
+| the same with the VFG, VT0 and bias bus stand-ins | sum_stage_noise | 72.8 (+2.8) | 67.5 | 86.3 (+16.3) | 61.4 | 77.9 (+7.9) |
 | CT, at most 0.32 pF | sum_stage_dc | 0.295 | 0.334 (+0.014) | 0.334 (+0.014) | 0.259 | 0.259 |
 | stage at rest, at most 140 uA | sum_stage_dc | 169.6 (+29.6) | 163.6 (+23.6) | 161.2 (+21.2) | 178.9 (+38.9) | 172.8 (+32.8) |
 | Rin at SUM, zero / +FS / -FS, at most 20 Ohm | sum_stage_dc | 11.9 / 10.5 / 33.8 (+13.8) | 15.4 / 21.9 (+1.9) / 30.9 (+10.9) | 14.8 / 18.2 / 37.2 (+17.2) | 9.5 / 7.8 / 31.1 (+11.1) | 11.4 / 8.8 / 44.3 (+24.3) |
@@ -75,7 +75,7 @@ sum_stage_dc, schematic.
 | RT from two bare units, kOhm | 13.43 | 14.74 | 15.51 | 11.42 | 12.01 |
 | transfer slope against RT, % | -0.25 | -0.31 | -0.30 | -0.22 | -0.27 |
 | deviation from a line over full scale, mV | 0.41 | 0.25 | 0.42 | 0.41 | 0.60 |
-| C1 of the lead, pF | 1.58 | 1.78 | 1.78 | 1.40 | 1.40 |
+| C1 of the lead, pF | 1.17 | 1.31 | 1.31 | 1.03 | 1.03 |
 | SUM - VT0 at zero / +FS / -FS, mV | 0.9 / 0.5 / 1.7 | 5.0 / 4.3 / 5.8 | 3.5 / 3.0 / 4.3 | 0.1 / -0.3 / 0.9 | 1.0 / 0.6 / 2.0 |
 | DUMP - VT0 at zero, mV | -1.1 | -0.5 | -1.1 | -1.1 | -1.7 |
 | OUT - VOCM at zero, with the 9 kOhm stand-in's current, mV | -1.02 | 0.14 | -0.22 | -1.28 | 0.38 |
@@ -114,16 +114,59 @@ sum_stage_tran, schematic, -FS to +FS (1.19 V at the ADC capacitor) and back wit
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| settling to 1%, fall / rise, ns | 32.4 / 40.0 | 38.7 / 46.1 | 41.9 / 51.3 | 25.1 / 31.4 | 27.1 / 34.5 |
-| undershoot after the fall / overshoot after the rise, mV | 0.3 / 0.1 | 0.1 / 0.0 | 0.1 / 0.1 | 3.4 / 0.0 | 7.6 / 0.1 |
-| SUM excursion, up in the fall / down in the rise, mV | 56.6 / 34.5 | 47.5 / 29.1 | 61.8 / 37.9 | 51.1 / 32.6 | 71.8 / 45.3 |
-| sum_ctl swing, mV | 197 | 176 | 209 | 184 | 218 |
-| slope at OUT, 15 ns edges, fall / rise, V/us | 64 / 73 | 60 / 65 | 57 / 62 | 70 / 82 | 66 / 82 |
-| slope at OUT, 1 ns edges, fall / rise, V/us | 98 / 111 | 89 / 87 | 77 / 78 | 112 / 169 | 96 / 144 |
+| settling to 1%, fall / rise, ns | 44.1 / 29.6 | 31.7 / 34.9 | 53.4 / 37.1 | 37.4 / 23.7 | 43.2 / 24.8 |
+| undershoot after the fall / overshoot after the rise, mV | 16.7 / 3.7 | 10.4 / 1.7 | 14.2 / 3.0 | 26.5 / 4.2 | 36.0 / 8.5 |
+| SUM excursion, up in the fall / down in the rise, mV | 52.8 / 34.1 | 44.5 / 28.8 | 58.8 / 37.4 | 45.8 / 32.2 | 65.9 / 44.5 |
+| sum_ctl swing, mV | 206 | 184 | 219 | 193 | 231 |
+| slope at OUT, 15 ns edges, fall / rise, V/us | 67 / 77 | 63 / 68 | 60 / 66 | 72 / 85 | 70 / 87 |
+| slope at OUT, 1 ns edges, fall / rise, V/us | 104 / 122 | 94 / 93 | 82 / 85 | 119 / 185 | 104 / 161 |
 
-The 15 ns edge itself moves OUT at 80 V/us. OUT follows it in the rise at ff_cold and ff_hot (82 V/us) and lags it in the fall at every corner (57 to 70 V/us) and in the rise at tt, ss_cold and ss_hot (62 to 73 V/us). With 1 ns edges the output stage slews at 77 to 169 V/us, below the 100 V/us of the settling budget in the fall at tt, ss_cold, ss_hot and ff_hot and in the rise at ss_cold and ss_hot.
+The 15 ns edge itself moves OUT at 80 V/us. OUT follows it in the rise at ff_cold and ff_hot (85 and 87 V/us) and lags it in the fall at every corner (60 to 72 V/us) and in the rise at tt, ss_cold and ss_hot (66 to 77 V/us). With 1 ns edges the output stage slews at 82 to 185 V/us, below the 100 V/us of the settling budget in the fall at ss_cold and ss_hot and in the rise at ss_cold and ss_hot.
 
-The rising output settles last at every corner, 6.3 to 9.5 ns later than the falling one. Neither edge rings beyond the 1% band of 12 mV: OUT undershoots by 0.1 to 7.6 mV after the fall (most at ff_hot) and overshoots by 0.1 mV at most after the rise. C1 is 1.58 pF at tt, so Rz C1 is about 16 ns against RT (C_L + CT), about 17 ns with the sampler's 1 pF, and the lead's zero sits on OUT's pole.
+The falling output now settles last at every corner but ss_cold. OUT undershoots after the fall by 10.4 (ss_cold) to 36.0 mV (ff_hot), beyond the 1% band of 12 mV at every other corner. The rise overshoots by 1.7 to 8.5 mV. C1 is 1.17 pF at tt, so Rz C1 is about 12 ns against RT (C_L + CT), about 17 ns with the sampler's 1 pF, and the lead's zero sits above OUT's pole. With C1 at 1.58 pF (the zero on the pole) this deck read 32.4 / 40.0 ns at tt and 41.9 / 51.3 ns at ss_hot (fall / rise) with no undershoot beyond 7.6 mV, so the stage alone is slower in the fall and faster in the rise than before. In the element the taps' own output edge is slower than this deck's step, and the falling output stays inside the band (Lead capacitor, below).
+
+## Lead capacitor
+
+The lead's capacitor was chosen on the element's own benches with today's taps. Each figure below is from `signoff sim signoff/vibkernelmac.toml BENCH --corner C`, or `signoff sim crossings/vibkernelmac.toml stability --corner C` for the crossed corners, with the ladders and the summing stage extracted after the capacitor was redrawn. The first column is the sign-off run that the README names. With C1 at 1.58 pF the zero sat on OUT's pole, and OUT settled 23 ns after the centre tap's output at ss_hot. A smaller C1 settles faster and lets more noise through, and a smaller Rz costs phase margin at ff_cold. We held the element's noise at 900 uV or less at every corner, which leaves 100 uV of the row's limit for the taps.
+
+| Figure (bench, corner) | XCZ 28, XRZ L=20 (before) | XCZ 24, XRZ L=20 (cell) | XCZ 26, XRZ L=17 | XCZ 25, XRZ L=17 |
+|---|---|---|---|---|
+| C1 at tt, pF (kit model) | 1.58 | 1.17 | 1.37 | 1.27 |
+| settling, rise / fall, ns (settling, ss_hot) | 74.6 / 60.0 | 60.0 / 52.7 | 60.2 / 53.5 | 57.7 / 69.8 |
+| settling, rise / fall, ns (settling, tt) | 62.4 / 51.1 | 51.7 / 42.6 | 51.8 / 43.3 | 49.6 / 42.2 |
+| settling, rise / fall, ns (settling, ff_hot) | 69.6 / 58.7 | 63.3 / 43.3 | 63.8 / 44.0 | 63.1 / 42.8 |
+| undershoot after the fall, mV, band 11.7 mV (settling, ss_hot) | 0.1 | 8.3 | 10.6 | 13.7 |
+| noise, uV (noise, tt / ss_cold / ss_hot / ff_cold / ff_hot) | 796 / 725 / 815 / 750 / 861 | 821 / 741 / 837 / 775 / 897 | 801 / 726 / 815 / 760 / 872 | 808 / 731 / 822 / 768 / 883 |
+| phase margin, deg (stability, tt / ss_cold / ss_hot / ff_cold / ff_hot) | 60.3 / 53.1 / 55.9 / 46.3 / 49.7 | 58.9 / 53.1 / 57.1 / 48.7 / 52.8 | 59.0 / 53.2 / 57.1 / 51.7 / 56.5 | 56.8 / 53.2 / 57.1 / 52.2 / 56.0 |
+| phase margin, deg (stability, ff_highrc / ss_lowrc / ff_hot_lowv) | 52.8 / 51.4 / 59.2 | 54.8 / 48.5 / 59.1 | 55.3 / 49.0 / 58.6 | 55.2 / 46.7 / 58.6 |
+| start-up, us (startup, ss_cold) | 4.68 | 4.68 | 4.68 | not run |
+| ladder over SUM input resistance, worst (summing, ff_hot) | 175.5 | 175.5 | 175.5 | not run |
+
+The undershoot is read from the settling bench's own waveform at the ADC capacitor. The other lead values were screened on the schematic (`--schematic`, noise from `tools/noise_budget.py --corner ff_hot`, which gives the noise bench's figure):
+
+| XCZ, XRZ | settling ss_hot, rise / fall, ns | noise ff_hot, uV | phase margin ff_cold / ff_hot, deg |
+|---|---|---|---|
+| 24, L=20 (cell) | 59.8 / 53.7 | 884 | 56.0 / 50.9 |
+| 22, L=16 | 51.4 / 65.4 | 913 | 45.6 / 53.5 |
+| 22, L=24 | 59.9 / 53.7 | 903 | 54.5 / 45.0 |
+| 26, L=17 | 60.1 / 54.1 | 864 | 48.6 / 55.9 |
+| 26, L=15 | 56.6 / 52.5 | 865 | 41.7 / 54.4 |
+| 25, L=17 | 57.7 / 52.8 | 874 | 48.0 / 55.7 |
+
+The settling follows Rz C1 and the noise mostly follows C1, while a shorter Rz lowers the centre tap's response at ff_cold (41.7 degrees at L=15). XCZ at 24 x 24 um with XRZ unchanged gives back 14.6 ns at ss_hot and holds every row, with the noise at 897 uV at ff_hot and the phase margin at 48.5 degrees or more (ss_lowrc). On the schematic the cell reads 57.4, 53.4, 58.4, 56.0 and 50.9 degrees at the five corners, 59.3, 50.2 and 61.8 degrees at ff_highrc, ss_lowrc and ff_hot_lowv, 813 to 884 uV of noise, and 51.6 / 44.7 ns (tt) and 63.7 / 51.5 ns (ff_hot) of settling. XCZ 26 with XRZ at L=17 holds the same rows with 25 uV less noise at ff_hot and settles 0.3 ns (rise) and 0.8 ns (fall) later at ss_hot, so it is the fallback if the taps need that noise. The transimpedance row is unchanged (`signoff run signoff/sum_stage.toml`, 0.435 to 0.687%).
+
+`make settle-budget` gives each signal's settling after the input edge, rise / fall in ns:
+
+| Signal | ss_hot, extracted | ss_hot, schematic | tt, schematic |
+|---|---|---|---|
+| centre tap IOUT | 51.3 / 45.1 | 51.5 / 45.8 | 46.7 / 41.8 |
+| mirror output (XMOUTC) | 57.6 / 46.9 | 57.9 / 47.1 | 52.5 / 41.1 |
+| OUT | 59.5 / 52.5 | 59.4 / 53.5 | 51.3 / 44.6 |
+| ADC held sample | 60.0 / 52.7 | 59.8 / 53.7 | 51.6 / 44.7 |
+| OUT after IOUT | 8.2 / 7.4 | 7.9 / 7.7 | 4.6 / 2.8 |
+| OUT after IOUT, C1 at 1.58 pF (element notes) | 23.0 / 14.6 | 21.9 / 15.8 | 15.1 / 11.8 |
+
+OUT now settles 1.9 ns after the tap's mirror output in the rising step at ss_hot, so the taps set the element's figure. The stage alone is slower in the fall than before (sum_stage_tran, 53.4 ns at ss_hot against 41.9 ns), and once the taps settle faster that step may set it.
 
 ## Loop responses
 
@@ -131,15 +174,15 @@ measure.stability on the closed-loop responses, degrees. The worst of each deck 
 
 | Response | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| sum_stage_loop, SUM, zero / +FS / -FS | 63.7 / 59.1 / 71.4 | 68.1 / 60.4 / 68.1 | 67.3 / 62.9 / 71.4 | 60.5 / 56.2 / 71.9 | 65.6 / 60.3 / 75.0 |
-| sum_stage_loop, OUT and sum_ctl, worst | 58.8 (+FS) | 60.0 (+FS) | 62.6 (+FS) | 56.0 (+FS) | 60.2 (+FS) |
-| sum_stage_loop, DUMP, zero / +FS / -FS | 62.2 / 67.7 / 53.8 | 57.0 / 64.1 / 48.1 | 62.1 / 67.3 / 54.9 | 62.8 / 68.1 / 52.7 | 66.4 / 70.0 / 58.0 |
-| sum_stage_ladder_loop, SUM, zero / +FS / -FS / single | 67.5 / 67.0 / 68.3 / 65.3 | 72.1 / 68.6 / 70.4 / 69.5 | 71.5 / 73.4 / 69.5 / 68.0 | 60.8 / 59.5 / 65.5 / 63.4 | 62.4 / 62.7 / 65.4 / 66.9 |
-| sum_stage_ladder_loop, OUT and sum_ctl, worst | 65.4 (single) | 67.6 (single) | 66.5 (single) | 60.1 (+FS) | 61.7 (zero) |
-| sum_stage_ladder_loop, DUMP, zero / +FS / -FS / single | 64.5 / 62.7 / 61.4 / 70.9 | 61.5 / 61.3 / 61.2 / 73.0 | 65.3 / 63.6 / 65.5 / 71.9 | 67.6 / 66.2 / 62.2 / 66.1 | 50.2 / 55.1 / 62.3 / 62.3 |
-| sum_stage_ladder_loop, worst of the deck | 61.4 (DUMP, -FS) | 61.2 (DUMP, -FS) | 63.6 (DUMP, +FS) | 59.5 (SUM, +FS) | 50.2 (DUMP, zero) |
+| sum_stage_loop, SUM, zero / +FS / -FS | 64.6 / 59.9 / 72.1 | 68.7 / 60.8 / 68.9 | 67.9 / 63.4 / 71.7 | 61.7 / 57.0 / 73.4 | 66.9 / 61.4 / 72.4 |
+| sum_stage_loop, OUT and sum_ctl, worst | 59.6 (+FS) | 60.3 (+FS) | 62.9 (+FS) | 57.0 (+FS) | 61.7 (+FS) |
+| sum_stage_loop, DUMP, zero / +FS / -FS | 62.2 / 67.7 / 53.8 | 57.0 / 64.1 / 48.1 | 62.1 / 67.3 / 54.9 | 62.8 / 68.1 / 52.7 | 66.4 / 70.1 / 58.0 |
+| sum_stage_ladder_loop, SUM, zero / +FS / -FS / single | 66.4 / 66.5 / 66.1 / 66.9 | 71.8 / 69.0 / 69.3 / 69.8 | 71.0 / 73.9 / 66.8 / 68.4 | 59.4 / 59.5 / 62.4 / 65.4 | 60.2 / 61.0 / 60.9 / 68.0 |
+| sum_stage_ladder_loop, OUT and sum_ctl, worst | 65.8 (-FS) | 68.1 (single) | 67.3 (single) | 59.5 (zero) | 59.6 (zero) |
+| sum_stage_ladder_loop, DUMP, zero / +FS / -FS / single | 65.7 / 63.1 / 50.9 / 70.9 | 61.7 / 61.4 / 59.0 / 73.0 | 65.3 / 63.8 / 65.5 / 71.9 | 72.4 / 72.8 / 55.4 / 66.0 | 54.5 / 52.4 / 54.3 / 62.3 |
+| sum_stage_ladder_loop, worst of the deck | 50.9 (DUMP, -FS) | 59.0 (DUMP, -FS) | 63.8 (DUMP, +FS) | 55.4 (DUMP, -FS) | 52.4 (DUMP, +FS) |
 
-The SUM loop meets 55 degrees in every state at every corner, with and without the ladders. Without them it is weakest at +FS, where the output pfet carries the most current (56.2 degrees at ff_cold is the least). With the nine ladders the least is 59.5 degrees, at +FS at ff_cold. The DUMP sensor at -FS of sum_stage_loop carries 8/7 of full scale into DUMP, the whole of every tap's current, which only codes at zero give. It reads 48.1 to 58.0 degrees there, set by a pair at 87 to 123 MHz (damping 0.46 to 0.58). With the ladders the DUMP response is at least 61.2 degrees at four corners, and at ff_hot it has a pair at 25 MHz with damping 0.48 at zero (50.2 degrees) and reads 55.1 degrees at +FS.
+The SUM loop meets 55 degrees in every state at every corner, with and without the ladders. Without them it is weakest at +FS, where the output pfet carries the most current (57.0 degrees at ff_cold is the least). With the nine ladders the least is 59.4 degrees, at zero at ff_cold. The DUMP sensor at -FS of sum_stage_loop carries 8/7 of full scale into DUMP, the whole of every tap's current, which only codes at zero give. It reads 48.1 to 58.0 degrees there, as it did with C1 at 1.58 pF. With the ladders the DUMP response reads 50.9 degrees at -FS at tt, 52.4 to 54.5 degrees at zero, +FS and -FS at ff_hot, and 55.4 degrees or more elsewhere. With C1 at 1.58 pF it read 61.4 degrees at tt and 50.2 degrees at zero at ff_hot.
 
 ### Rest replica's own loop
 
@@ -147,7 +190,7 @@ The replica's follower unit, its output pair and the replica RT form a loop of t
 
 ### Tian probe
 
-`python3 tools/tian.py --corner tt --jobs 2` (the command of `make tian`, with two simulations at a time) on the schematic of the whole element in the element testbench, every code +7 at zero and with every input 200 mV above (+FS) or below (-FS) VREF, and the centre tap alone at +FS and -FS. The SUM loop is broken at sum_ctl (the output pfet's gate and XCAB on the probe's far side), the DUMP loop at dump_ctl, the idle replica at AB, and the rest loop at rep_out (the control pair's gate XMVB on the far side).
+This run was made with C1 at 1.58 pF (XCZ W=L=28) and was not repeated with W=L=24. `python3 tools/tian.py --corner tt --jobs 2` (the command of `make tian`, with two simulations at a time) on the schematic of the whole element in the element testbench, every code +7 at zero and with every input 200 mV above (+FS) or below (-FS) VREF, and the centre tap alone at +FS and -FS. The SUM loop is broken at sum_ctl (the output pfet's gate and XCAB on the probe's far side), the DUMP loop at dump_ctl, the idle replica at AB, and the rest loop at rep_out (the control pair's gate XMVB on the far side).
 
 | Loop | zero | +FS | -FS | centre tap alone, +FS | centre tap alone, -FS |
 |---|---|---|---|---|---|
@@ -169,27 +212,27 @@ sum_stage_noise, schematic, .noise at OUT from 1 kHz to 50 MHz with noiseless la
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| density at 1 MHz, stage alone / with stand-ins, nV/rtHz | 111 / 131 | 99 / 112 | 117 / 139 | 102 / 121 | 118 / 143 |
-| density at 10 MHz, stage alone / with stand-ins, nV/rtHz | 62.5 / 72.0 | 58.8 / 66.6 | 74.1 / 84.4 | 52.4 / 61.2 | 65.8 / 77.3 |
-| integrated, stage alone, uV | 446 | 397 | 487 | 396 | 487 |
-| integrated, with stand-ins, uV | 498 | 436 | 545 | 442 | 547 |
+| density at 1 MHz, stage alone / with stand-ins, nV/rtHz | 111 / 131 | 99 / 112 | 116 / 139 | 102 / 121 | 118 / 143 |
+| density at 10 MHz, stage alone / with stand-ins, nV/rtHz | 63.0 / 72.8 | 59.5 / 67.5 | 75.6 / 86.3 | 52.4 / 61.4 | 66.0 / 77.9 |
+| integrated, stage alone, uV | 456 | 403 | 496 | 405 | 502 |
+| integrated, with stand-ins, uV | 509 | 443 | 556 | 451 | 563 |
 
 | Group | tt, uV | ss_hot, uV |
 |---|---|---|
-| rest sink (XMK1 to XMK4, XRK1 to XRK4) | 275 | 293 |
-| follower (XMSF) | 197 | 234 |
-| rest replica and its control pair, with the sink gate filter | 165 | 169 |
-| follower bias with its reference and filter (XMSP, XRSP, XMBR, XRBR, XMBN, XRBF) | 152 | 163 |
-| lead resistor (XRZ) | 134 | 150 |
-| RT | 89 | 94 |
-| output stage (XMOP, XMON, XRAB, XMOD, XMOB) | 83 | 93 |
-| DUMP sensor | 31 | 31 |
-| idle replica | 15 | 17 |
+| rest sink (XMK1 to XMK4, XRK1 to XRK4) | 285 | 302 |
+| follower (XMSF) | 203 | 240 |
+| rest replica and its control pair, with the sink gate filter | 166 | 170 |
+| follower bias with its reference and filter (XMSP, XRSP, XMBR, XRBR, XMBN, XRBF) | 156 | 168 |
+| lead resistor (XRZ) | 129 | 145 |
+| RT | 91 | 96 |
+| output stage (XMOP, XMON, XRAB, XMOD, XMOB) | 82 | 92 |
+| DUMP sensor | 32 | 32 |
+| idle replica | 16 | 17 |
 | bias filter (XRFS) | 13 | 12 |
-| stage alone | 446 | 487 |
-| stand-ins: VFG, VT0, bias bus | 175, 87, 107 | 198, 108, 96 |
+| stage alone | 456 | 496 |
+| stand-ins: VFG, VT0, bias bus | 178, 89, 107 | 202, 111, 96 |
 
-The noise budget gives the summing stage 450 uV at ss_hot, and the stage alone reads 487 uV there. The sink, the follower's bias and the rest replica each reach OUT through RT as current noise at SUM, the replica's through sink_g. The rest replica's group holds the control pair's source resistors XRVA and XRVB.
+The noise budget gives the summing stage 450 uV at ss_hot, and the stage alone reads 496 uV there (487 uV with C1 at 1.58 pF). The sink, the follower's bias and the rest replica each reach OUT through RT as current noise at SUM, the replica's through sink_g. The rest replica's group holds the control pair's source resistors XRVA and XRVB.
 
 ## Offset by device
 
@@ -232,17 +275,17 @@ Schematic, block decks, against the block targets above.
 - Supply: 161 to 179 uA at rest against 140 uA, 21 to 39 uA over. The idle replica (18.4 uA), which only sets the DUMP P shunt's idle, and the DUMP sensor's 5.5 to 5.7 uA over its 30 uA are the items outside the budget.
 - Rin at -FS: 30.9 to 44.3 Ohm against 20 Ohm at every corner, and 21.9 Ohm at +FS at ss_cold. The output nfet is a fixed sink at DC, so at -FS the output pfet carries only 13 to 19 uA, and the loop gain falls with its gm.
 - CT: 0.334 pF at ss_cold and ss_hot against 0.32 pF.
-- Settling: the rising output takes 40.0 (tt), 46.1 (ss_cold), 51.3 (ss_hot), 31.4 (ff_cold) and 34.5 ns (ff_hot) against 30 ns, and the falling output 32.4 (tt), 38.7 (ss_cold) and 41.9 ns (ss_hot). The fall meets it at ff_cold (25.1 ns) and ff_hot (27.1 ns).
-- SUM excursion: 56.6 (tt), 47.5 (ss_cold), 61.8 (ss_hot), 51.1 (ff_cold) and 71.8 mV (ff_hot) against 40 mV, every corner.
+- Settling: the falling output takes 44.1 (tt), 31.7 (ss_cold), 53.4 (ss_hot), 37.4 (ff_cold) and 43.2 ns (ff_hot) against 30 ns, after an undershoot of 10.4 to 36.0 mV, and the rising output 34.9 (ss_cold) and 37.1 ns (ss_hot). The rise meets it at tt (29.6 ns), ff_cold (23.7 ns) and ff_hot (24.8 ns).
+- SUM excursion: 52.8 (tt), 44.5 (ss_cold), 58.8 (ss_hot), 45.8 (ff_cold) and 65.9 mV (ff_hot) against 40 mV, every corner.
 - OUT at zero, the stage's own: -7.97 mV at ss_cold and -6.23 mV at ss_hot against 3 mV. This is the rest replica's error (rep_out below VOCM by the same amount), and so the rest control pair's. An operating point of sum_stage_dc's deck shows the pair's drains far apart: the load's diode holds vo_d at 0.26 V at ss_cold (0.36 V at ss_hot, 0.39 V at tt) against 0.84 V on sink_r, so XMVA runs at 0.15 V of Vds against 0.72 V for XMVB, and the tail XMVT at 78 mV carries 4.5 uA rather than 6 uA (4.9 uA at tt). We have not separated the shares of these in the error. With the ladders OUT is within 2.6 mV at every corner.
 - Offset: 3.83 to 4.75 mV against 3 mV. The SUM and DUMP followers give 2.03 and 1.74 mV at tt, the rest replica's own devices 2.38 mV and the rest control OTA 1.34 mV.
-- Noise: the stage alone reads 74.1 nV/rtHz at 10 MHz at ss_hot against 70, and 487 uV integrated at ss_hot against its 450 uV share. With the bench's VFG, VT0 and bias stand-ins the density at 10 MHz reads 72.0 (tt), 84.4 (ss_hot) and 77.3 (ff_hot).
-- DUMP loop: 53.8 (tt), 48.1 (ss_cold), 54.9 (ss_hot) and 52.7 degrees (ff_cold) with 8/7 of full scale into DUMP (sum_stage_loop, -FS), and 50.2 degrees at zero at ff_hot with the ladders.
+- Noise: the stage alone reads 75.6 nV/rtHz at 10 MHz at ss_hot against 70, and 496 uV integrated at ss_hot against its 450 uV share. With the bench's VFG, VT0 and bias stand-ins the density at 10 MHz reads 72.8 (tt), 86.3 (ss_hot) and 77.9 (ff_hot).
+- DUMP loop: 53.8 (tt), 48.1 (ss_cold), 54.9 (ss_hot) and 52.7 degrees (ff_cold) with 8/7 of full scale into DUMP (sum_stage_loop, -FS), and with the ladders 50.9 degrees at -FS at tt and 52.4 to 54.5 degrees at ff_hot.
 
 ## Not run
 
-- The element benches (settling, noise, stability, kernels, offset) with this stage.
-- The crossed corners, mismatch samples of the block, and the block decks on the extracted netlist (only the transimpedance row ran extracted, on the draw before the last changes).
+- The element's kernels and offset benches with XCZ at 24 x 24 um.
+- Mismatch samples of the block, and the block decks at the crossed corners and on the extracted netlist.
 - A block start-up deck beyond the 1 us supply ramp of sum_stage_dc.
 - The Tian probe at corners other than tt.
 
@@ -260,7 +303,7 @@ The cell is 233.2 by 372.6 um (86903 um2), built in four sections from the botto
 | Section | Left rows, from the bottom | Right rows |
 |---|---|---|
 | rest control | the OTA tail, the replica output nfet and the OTA pair (interleaved); the OTA load pair (interleaved) and the replica output pfet; the replica's two strings of 16 RT units, one row each | the replica control-node capacitor CRC and the Miller capacitor CRM (10 x 10 um each), the OTA source resistors RVA and RVB (33 um snakes), the sink_r capacitor CKR (32 x 32 um), the sink-gate filter RKF (the 30 um snake) and its capacitor; the five sink resistors, 5.73 um snakes in one row |
-| SUM | the rest sinks and the replica sink, K1 K2 R K3 K4 between dummies; the followers, S D S R S D S between dummies (SUM, DUMP, rest replica); the reference sink, the out_nb diode and the output nfet; the follower-bias pfets and the reference, SP1 SP2 BR RP SP3 SP4 between dummies; the PB units of out_nb and the output pfet; the six degeneration snakes and the fb_g filter snake | RT strings 1 and 2; RT strings 3 and 4; CT, CAB, RZ, CZ (28 x 28 um), RAB and the fb_g filter capacitor |
+| SUM | the rest sinks and the replica sink, K1 K2 R K3 K4 between dummies; the followers, S D S R S D S between dummies (SUM, DUMP, rest replica); the reference sink, the out_nb diode and the output nfet; the follower-bias pfets and the reference, SP1 SP2 BR RP SP3 SP4 between dummies; the PB units of out_nb and the output pfet; the six degeneration snakes and the fb_g filter snake | RT strings 1 and 2; RT strings 3 and 4; CT, CAB, RZ, CZ (24 x 24 um), RAB and the fb_g filter capacitor |
 | DUMP | unchanged, but for its follower, which moved into the SUM follower row, and XRDZ, a straight 6 um resistor | |
 | idle replica | unchanged (its follower XMQF stays in its own row) | |
 
@@ -297,8 +340,7 @@ The slope is short of RT at every corner, and the layout adds nothing to it (the
 
 ## Not done in the layout
 
-- The final draw (XCZ 28 x 28 um, XCKR 32 x 32 um, XCRM, XRVA and XRVB, XRKF 30 um, XRDZ 6 um) has not been through DRC, LVS, extraction or the transimpedance row.
-- The element benches (stability, settling, start-up, kernels, noise) were not rerun on the extracted one-loop stage; only the transimpedance row was, at the five corners. The wiring puts 19 fF beside CT (OUT to SUM, about 6.5% of it at tt) and 16 fF beside CAB (sum_ctl to out_ng).
+- The draw with XCZ at 24 x 24 um passed `signoff run signoff/sum_stage.toml` (DRC, LVS, extraction and the transimpedance row, the cell's area unchanged), and the element's settling, noise, stability, start-up and summing benches ran on its extraction (Lead capacitor). The kernels and offset benches did not. The wiring puts 19 fF beside CT (OUT to SUM, about 6.5% of it at tt) and 16 fF beside CAB (sum_ctl to out_ng).
 - The resistor rows have no dummies, and the capacitors sit in their own rows rather than over the devices, so the area is larger than it needs to be. The DUMP and idle-replica sections are as they were, and their 16 x 23 um snakes extract 0.53% short.
 - The idle replica's follower XMQF stays in its own section rather than beside the SUM and DUMP followers.
 - Mismatch was not simulated on the extracted stage.
