@@ -76,10 +76,10 @@ XTLA SA GA ZTA VSS sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=
 XCPA IOUT GA ZCA VSS sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XTLB SB GB ZTB VSS sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XCPB YB GB ZCB VSS sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRTA ZTA VSS VSS sky130_fd_pr__res_high_po W=0.69 L=13.14 $ one RDEG unit, 45 mV at IB, cuts the tail's share of offset and noise
-XRCA ZCA VSS VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
-XRTB ZTB VSS VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
-XRCB ZCB VSS VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
+XRTA ZTA VSS VSS sky130_fd_pr__res_high_po W=0.69 L=16.4 $ 1.25 RDEG units, about 38 mV at IB; 1.5 units cost the linearity at ss_cold, one unit 24 uV of element noise
+XRCA ZCA VSS VSS sky130_fd_pr__res_high_po W=0.69 L=16.4
+XRTB ZTB VSS VSS sky130_fd_pr__res_high_po W=0.69 L=16.4
+XRCB ZCB VSS VSS sky130_fd_pr__res_high_po W=0.69 L=16.4
 XCCB MD VREF YB VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds copy B near VT0; W=2 centres the systematic offset over the corners
 
 * PMOS MIRROR
