@@ -79,8 +79,14 @@ loops equal. 60 fF gave 0.03 / 0.69 ns with SGN low and 0.55 / -0.77 ns with SGN
 but the rising full-scale step overshot 1.4% and settled in 57 ns (36 ns before). Into DB directly,
 30 to 45 fF slowed the rising step to 45 to 50 ns. Not kept. Attempt 10: 20 or 40 fF from VA to
 tail gate GB, with the same from GA to VSS. The level-shift follower holds GB against the kick, and
-the skew rose to 4.7 / 6.3 and 5.5 / 7.1 ns with SGN low. Not kept. Open. The mirror path's own
-share is the next entry.
+the skew rose to 4.7 / 6.3 and 5.5 / 7.1 ns with SGN low. Not kept. The mirror path's own share
+is the entry B half late through the PMOS mirror. Attempt 11: with that mirror and the faster
+loops (Local loops too slow for 18 ns, attempts 8 and 9), attempt 8's cross capacitors again, 8 to
+40 fF from each input gate to the other half's drain. At ss_hot 8 fF gave 0.87 / 2.16 ns with SGN
+low and 3.93 / 3.11 ns with SGN high against -0.09 / 0.97 and 5.14 / 4.32 ns without, and 12 to 40
+fF moved the skew further to the SGN low case, each costing 1 to 3 ns of settling. Not kept. Open:
+with SGN high the B half arrives 2.7 to 5.0 ns after the A half over the eight corners, the
+driven half's lead of about 2 ns plus the mirror's 2 to 3 ns.
 
 ### Local loop slower than 60 MHz (every corner)
 
@@ -189,9 +195,30 @@ rms at ss_hot, 29.81 uA at tt. The Tian margin is 56.6 degrees or more over the 
 full scale and 32 / 41 / 32 ns for the small steps, and 39.4 / 38.2 and 33 / 34 / 42 ns with SGN
 high. The drain capacitor at W=2.5 gave 43 to 49 degrees and at W=3.5 55 to 63 degrees with 29 to
 45 ns, and three level-shift units gave 52.5 / 46.0 degrees and 54 / 47 ns with 2.8 to 5%
-overshoot. Kept. The full-scale steps still overshoot 5.5 to 7.6% at ff_cold, where the falling
-tail gate slews on the sink and the mirror now sees copy B's step sooner. Open: 12 to 21 ns over
-the full-scale target and 7 to 17 ns over the small-step target at ss_hot.
+overshoot. Kept at first, then replaced by attempt 10. The full-scale steps still overshot 5.5 to
+7.6% at ff_cold, where the falling tail gate slews on the sink and the mirror sees copy B's step
+sooner, and the element read 62.9 ns at ss_hot.
+
+Attempt 8: with the self-cascoded mirror (B half late through the PMOS mirror, below), tails and
+copies W=8 L=1 over one unit, the same W/L as W=16 L=2 at a quarter of the gate area, drain
+capacitor W=3 and zero L=10. At ss_hot 23.7 / 18.6 ns with SGN low and 16.4 / 23.0 ns with SGN
+high, and the element 60.4 ns (settling, ss_hot, stage extracted). But the linearity read 1.23%
+at ss_cold, the noise 3.46 pA/rtHz and 22.0 nA at ss_hot, the element's offset 6.77 mV against
+5.96 mV on the same 30 schematic samples, and the mirror output overshot 8 to 11% at ff_cold. Four
+level-shift units with the mirror follower back at 2 uA raised that overshoot to 10 to 23%, and a
+MIM of W=L=3 to 5 from MD to PG brought it to 3 to 6%. Not kept.
+
+Attempt 9: W=16 L=1 over one unit, drain capacitor W=4, zero L=20. 27.5 / 24.8 and 23.4 / 28.9 ns
+at ss_hot, 0.72% at ss_cold, 3.30 pA/rtHz and 21.5 nA. The element read 59.4 ns at ss_hot, set by
+the summing stage, and 937 uV of noise at ff_hot with the stage's lead at W=L=24 (898 uV at 28).
+Not kept, for the noise.
+
+Attempt 10: as attempt 9 over 1.25 units (L=16.4). 32.2 / 29.4 and 29.1 / 32.6 ns at ss_hot and
+21 to 35 ns over the eight corners, 0.84% at ss_cold, 3.18 pA/rtHz and 20.3 nA, offset 4.43 mV
+(40 runs), and 913 uV in the element at ff_hot with the lead at W=L=24. Over 1.5 units the steps
+took 36.3 ns and the linearity read 1.07%. Kept. Open: 21 to 35 ns against 18 ns full scale, and
+28 to 50 ns against 25 ns for the small steps at the ends, where the starved tail's loop crosses
+over at 16 MHz (ss_hot).
 
 ### Mirror follower loop at 24 degrees (ff_cold, -FS)
 
