@@ -471,3 +471,33 @@ Changes made for the one-loop stage
      - The follower-bias reference stays at one W=8 L=4 pfet over 204 um of 1.41 um
        res_high_po, whose NB sink runs near 0.1 V at ss_cold and lowers IF there.
      - kernels, ss_cold, schematic: 13.6 mV. kernels, every corner, extracted: see the README.
+
+Changes made for the taps at full speed
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - Case
+     - Failing case
+     - Change
+     - Covering run and result
+   * - S1
+     - The tap's local loops crossed over at 20 to 27 MHz, bounded by the tail-gate pole (the
+       level-shift follower against about 0.31 pF of W=16 L=2 tail and copy gates), and the
+       full-scale step took 40 to 55 ns at ss_hot.
+     - Tails and copies W=16 L=1, the same W/L at half the gate area, over 1.25 RDEG units
+       instead of one, and the drain capacitors at W=4 L=5 instead of W=7. Smaller gates and
+       sinks that drive the tail gates class-AB were tried and dropped (doc/failures.md).
+     - tap_vi_step, tap_vi_step_neg, tap_vi_loop, eight corners, schematic: 21 to 35 ns, Tian
+       margins of 60 degrees or more (doc/notes/tap_vi.md). settling, every corner, extracted:
+       see the README.
+   * - S2
+     - The buffered PMOS mirror's loop needed a 50 fF capacitor on its input drain MD, which
+       delayed the B half by 8 to 9 ns at ss_hot, and its pfets worked at different Vsd.
+     - Mirror pfets W=16 L=0.5 over 90 um resistors with cascodes gated by PG, the follower
+       W=16 L=0.15 at 3 uA, no capacitor on MD, the copy-B cascode W=2 L=0.5. The heavier
+       degeneration holds the loop's crossover below the PG pole.
+     - tap_vi_mirror_loop, eight corners: 52.8 degrees at worst. tap_vi_step: mirror delay 1.9
+       to 3.2 ns. tools/tian.py in the element: doc/tian.md.
