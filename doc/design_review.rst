@@ -501,3 +501,14 @@ Changes made for the taps at full speed
        degeneration holds the loop's crossover below the PG pole.
      - tap_vi_mirror_loop, eight corners: 52.8 degrees at worst. tap_vi_step: mirror delay 1.9
        to 3.2 ns. tools/tian.py in the element: doc/tian.md.
+   * - S3
+     - With the faster taps the summing stage set the settling row: the falling step ends at
+       -FS, where the output pfet carries only the nfet's standing current less RT's return, and
+       the SUM loop there crossed at half its +FS frequency and undershot the step (39.2 / 63.4
+       ns at ss_hot with the lead at W=L=24).
+     - The output nfet stands at about 31 uA (four PB units into its diode instead of three),
+       the output pfet is twelve units instead of sixteen and its replica three instead of
+       four, XCAB W=L=14, the lead XCZ W=L=30 over XRZ L=17, and the DUMP zero resistor L=5.
+       Five PB units settled 0.8 ns faster but took the supply to 481 uA at tt.
+     - settling, stability, noise, kernels, every corner, extracted: see the README. The
+       crossed corners: doc/crossings.md.

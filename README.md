@@ -23,17 +23,18 @@ gives every figure by corner. Settling is still missed (see Results).
 - **tap_vi** turns one pixel into a signed current. An nfet_01v8_lvt pair with nine res_high_po
   units of degeneration (RDEG) has split tails, each driven by a local loop through an lvt level
   shift so the input device's current stays at IB = 4.5 uA and Gm = 1/(n RDEG). Degenerated tail
-  copies and a buffered, degenerated PMOS mirror give IOUT = -2 (VIN - VREF)/(n RDEG) with SGN
-  low: a transmission-gate pair then puts VIN on the B gate, so a positive weight sinks current.
-  The top sources are degenerated units copied from a local reference.
+  copies (W=16 L=1, half the gate of the second build's, for loops near 30 MHz) and a buffered,
+  self-cascoded PMOS mirror give IOUT = -2 (VIN - VREF)/(n RDEG) with SGN low: a
+  transmission-gate pair then puts VIN on the B gate, so a positive weight sinks current. The top
+  sources are degenerated units copied from a local reference.
 - **tap_ladder** is a 3-bit MOS R-2R divider after Bult and Geelen: 16 identical nfet_01v8 units
   in triode, where each switched half is also a resistor. m/8 of the tap current goes to SUM and
   the rest to DUMP.
 - **sum_stage** makes SUM the input of a one-loop transimpedance stage. An lvt follower (four
   units of the bias block's VFG unit at 5 uA) has its source on SUM and drives the output pfet
-  from its drain; the output nfet's gate is AC-coupled from that drain and stands at 23 uA. RT
-  (32 res_high_po units, two units' value) and CT (0.29 pF) from OUT back to SUM close the loop,
-  with a lead (10 kOhm, 1.6 pF) at the control node, so OUT - VOCM = -RT I(SUM) and
+  from its drain; the output nfet's gate is AC-coupled from that drain and stands at about 31 uA.
+  RT (32 res_high_po units, two units' value) and CT (0.29 pF) from OUT back to SUM close the
+  loop, with a lead (8.5 kOhm, 1.8 pF) at the control node, so OUT - VOCM = -RT I(SUM) and
   RT/RDEG = 2/9 sets the gain of 1/3. A degenerated sink at SUM takes the follower's 20 uA and
   RT's rest current (VOCM - VT0)/RT, set by a quarter-size replica of the whole SUM branch whose
   output a small OTA holds at VOCM. DUMP keeps the class-AB flipped-voltage-follower sensor of
