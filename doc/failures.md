@@ -924,6 +924,63 @@ the centre tap's response at ff_cold. XCZ is W=L=24 with XRZ at L=20. The elemen
 crossed ones included (extracted). The stage alone now undershoots after a falling step, by 10.4
 to 36.0 mV, and its falling step takes 53.4 ns at ss_hot (sum_stage_tran).
 
+### Falling step slow at -FS (ss_hot, element)
+
+Once the taps were made faster the element settled in 39.2 / 63.4 ns (rise / fall) at ss_hot
+with XCZ W=L=24 (settling, extracted), and OUT undershot the falling step by 41 mV about 50 ns
+after the edge against an 11.7 mV band. The cause is the -FS operating point, where every falling
+step ends. There the output pfet carries only 17 uA, the nfet's fixed 23 uA less RT's reverse
+current, against 93 uA at +FS, and the SUM loop crosses at 20.7 MHz against 41.5 MHz (Tian probe
+at sum_ctl, ss_hot, schematic). The lead's zero sits above OUT's pole for the rising step, and
+at -FS the loop gain is too low to pull the closed-loop pole onto that zero, so the zero in the
+forward path makes the step overshoot. Steps of 40 mV at the pixels read 63.7 / 65.1 ns around
+-FS with 2.4% overshoot and 40.8 / 38.3 ns around +FS (settling stimulus at other levels, ss_hot,
+schematic), so the fall is slow where it ends rather than slew-limited. DUMP is back within 1.7 mV 40 ns after the edge,
+rep_out, the sink gates and the bias lines move by 2.5 mV or less, and out_ng's slow return
+through XRAB leaves under 2 mV at OUT (extracted). At +FS the output pfet works near the edge of
+saturation at ss_hot (47.5 uS of output conductance against RT's 64 uS with the nfet at 40 uA,
+schematic), which moves OUT's pole up there, so one lead zero can not sit on OUT's pole in both
+states.
+
+Figures are at ss_hot, rise / fall, on the schematic, on the drawn cell's extraction with the
+changed values edited into it (edited), or on a new draw (extracted).
+
+- Attempt 1: the output nfet at 40 uA (XMOB m=5) and at 56 uA (m=7) with the lead unchanged read
+  37.6 / 51.1 and 37.9 / 35.8 ns (schematic). This confirmed the cause. m=7 costs about 44 uA of
+  supply. Not kept alone.
+- Attempt 2: m=5 with XCZ W=L=26, drawn: 42.2 / 51.2 ns with a 16.2 mV undershoot (extracted).
+  XCZ 25 and 27, and m=4 with XCZ 26 and 27, traded the fall against the rise (schematic). Not
+  kept.
+- Attempt 3: the output pfet at twice its width undershot by 38 mV, at L=0.35 it read 46.5 /
+  38.1 ns, and at three quarters of its width 43.6 / 38.1 ns with a 5.6 mV undershoot (edited).
+  The narrower pfet carries less gate capacitance at sum_ctl and was kept in attempt 6.
+- Attempt 4: XCAB W=L=14 with XCZ 28, drawn: 43.8 / 37.0 ns at ss_hot, 35.3 / 34.9 ns at tt,
+  37.9 / 37.9 ns at ff_hot and 930 uV of noise at ff_hot, but the stability bench read 42.7 (tt),
+  43.2 (ff_cold) and 36.9 degrees (ff_hot) (extracted). Not kept. XCAB 18 put the undershoot at
+  the band's edge (edited).
+- Attempt 5: XRZ at L=15 to 17 with XCZ 30 to 32, and the DUMP zero XRDZ at L=4 or 5. The
+  stability bench's least figure moved between responses and corners: 44.4 to 45.3 degrees at
+  ff_cold, and with XRDZ L=4 38.5 at ff_hot and 41.7 at ff_highrc (edited). Not kept as such.
+- Attempt 6, kept: XMOB m=5, the output pfet at twelve units (XMOP) and the replica's at three
+  (XMRO), XCAB W=L=14, XCZ W=L=30, XRZ L=17 and XRDZ L=5, drawn. The element settles in 45.5 /
+  38.9 ns at ss_hot, 36.2 / 28.5 ns at tt and 36.4 / 38.5 ns at ff_hot, with 761 to 899 uV of
+  noise, 4.65 us of start-up at ss_cold and a ladder over input resistance ratio of 300 or more
+  (extracted). The stability bench reads 46.2 degrees or more at the five corners, ff_highrc and
+  ff_hot_lowv, and 38.4 degrees at ss_lowrc. The kernels bench reads 481 uA at tt.
+
+The stability bench's low figures in attempts 4 to 6 (in attempt 6 ss_lowrc's 38.4 degrees, a
+tap response at zero) each come from the lowest-order rational fit within the bench's
+tolerance. An 18-pole fit of the same responses reads 51.7 degrees or more at every corner run,
+against 51.9 for the cell before these changes at ss_lowrc. With attempt 6 the Tian probes read
+65.2 degrees or more for the SUM loop and 55.6 or more for the DUMP loop at ff_cold and ss_lowrc
+(tools/tian.py, schematic). We did not change the bench.
+
+Still open: the supply row at tt, where the stage's 22 uA more at rest take the element from
+457.6 to 481 uA against 480 (kernels, tt, extracted), and ss_lowrc's stability figure. Four PB
+units in XMOB (about 11 uA less) gave 44.7 / 37.9 ns with the pfet at three quarters of its width
+and XCZ 28 (edited), and were not drawn. A small step around +FS now settles in 58.5 / 51.1 ns
+to 1% of its own 114 mV (ss_hot, schematic), as the zero sits below OUT's pole there.
+
 ## Model
 
 ### Offset and gain off at ss_cold (model against transistors)
