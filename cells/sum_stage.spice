@@ -19,19 +19,18 @@ XRBF fb_d fb_g VSS sky130_fd_pr__res_high_po W=0.69 L=400 $ the reference's nois
 XCBF fb_g VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * LEAD AT THE CONTROL NODE
-* The zero Rz C1 sits a little above the pole RT (C_L + CT), which shortens the settling at the cost of
-* an undershoot after a falling step. Above the zero the loop gain is gm(out) Rz CT / (C_L + CT), which
-* 10 kOhm keeps near one at ff_cold.
-XRZ sum_ctl sum_cz VSS sky130_fd_pr__res_high_po W=0.69 L=17
-XCZ sum_cz VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ about 1.8 pF; with Rz at L=17 the zero serves the loop at -FS, where a falling step ends
+* The zero Rz C1 sits near the pole RT (C_L + CT). Above it the loop gain is gm(out) Rz CT / (C_L + CT),
+* which 10 kOhm keeps near one at ff_cold. C1 at 0.8 pF settles faster but lets more noise through.
+XRZ sum_ctl sum_cz VSS sky130_fd_pr__res_high_po W=0.69 L=20
+XCZ sum_cz VSS sky130_fd_pr__cap_mim_m3_1 W=28 L=28
 
 * OUTPUT STAGE
-XMOP OUT sum_ctl VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=12 m=12 $ twelve units, less gate capacitance at sum_ctl; sixteen undershot the falling step
+XMOP OUT sum_ctl VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=16 m=16 $ sources 100 uA at 0.21 V of Vsd (+FS, ss_cold)
 XMON OUT out_ng VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16 $ gate AC-coupled from sum_ctl, so a falling step pulls hard while the DC current stays fixed
-XCAB sum_ctl out_ng sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XCAB sum_ctl out_ng sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XRAB out_nb out_ng VSS sky130_fd_pr__res_high_po W=0.35 L=400 $ long, so the coupling holds through a step
 XMOD out_nb out_nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
-XMOB out_nb PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4 $ about 31 uA standing in the nfet; at -FS the output pfet then carries enough for the SUM loop to settle the falling step
+XMOB out_nb PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=3 m=3 $ 23 uA standing in the nfet keeps the pfet above 13 uA at -FS, for the input resistance
 
 * TRANSIMPEDANCE
 * Four strings of eight units give two units' value, as RDEG is nine, so RT tracks the taps.
@@ -88,7 +87,7 @@ XMRP rep_ctl fb_g fb_s5 VDD sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=1
 XRRP VDD fb_s5 VSS sky130_fd_pr__res_high_po W=1.41 L=204
 XCRC rep_ctl VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCRM rep_out rep_ctl sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ the replica has no C_L, CT or lead, and without this its own loop oscillated near 22 MHz
-XMRO rep_out rep_ctl VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=3 m=3
+XMRO rep_out rep_ctl VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
 XMRN rep_out out_nb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
 * four times RT as two strings of sixteen units
 XRR101 rep_out rr1_1 VSS sky130_fd_pr__res_high_po W=0.69 L=13.14
@@ -148,7 +147,7 @@ XMDBP dump_cbs PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.5
 XMDBC dump_cg PBC dump_cbs VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 XMDP dump_ctl PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=10 m=10
 XCDC dump_ctl dump_cz sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pF for the DUMP loop at ff_cold with the centre tap alone; 2.6 pF let DUMP slew in the second build
-XRDZ dump_cz VSS VSS sky130_fd_pr__res_high_po W=0.69 L=5 $ L=8 left the DUMP loop at 42 degrees at ss_cold once the control node had 2 pF
+XRDZ dump_cz VSS VSS sky130_fd_pr__res_high_po W=0.69 L=6 $ L=8 left the DUMP loop at 42 degrees at ss_cold once the control node had 2 pF
 
 * DUMP LEVEL SHIFTS
 XMDL VDD dump_ctl dump_gate VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -23,7 +23,7 @@ set devices {
 
     XMVLA  p    4    8      1  1  vp:load       {vo_d vo_d VDD}
     XMVLB  p    4    8      1  1  vp:load       {sink_r vo_d VDD}
-    XMRO   p    5    0.5    3  3  vp            {rep_out rep_ctl VDD}
+    XMRO   p    5    0.5    4  4  vp            {rep_out rep_ctl VDD}
 
     XRR101 r    0.69 13.14  1  1  rr1           {rr1_1 rep_out}
     XRR102 r    0.69 13.14  1  1  rr1           {rr1_1 rr1_2}
@@ -92,8 +92,8 @@ set devices {
     XMSP3  p    8    4      1  1  bp:bias       {sum_ctl fb_g fb_s3}
     XMSP4  p    8    4      1  1  bp:bias       {sum_ctl fb_g fb_s4}
 
-    XMOB   p    2    2      4  4  op            {out_nb PB VDD}
-    XMOP   p    5    0.5    12 12 op            {OUT sum_ctl VDD}
+    XMOB   p    2    2      3  3  op            {out_nb PB VDD}
+    XMOP   p    5    0.5    16 16 op            {OUT sum_ctl VDD}
 
     XRT11  r    0.69 13.14  1  1  rt1           {rt1_1 OUT}
     XRT12  r    0.69 13.14  1  1  rt1           {rt1_1 rt1_2}
@@ -129,9 +129,9 @@ set devices {
     XRT48  r    0.69 13.14  1  1  rt2           {rt4_7 SUM}
 
     XCT    c    12   12     1  1  sc            {OUT SUM}
-    XCAB   c    14   14     1  1  sc            {sum_ctl out_ng}
-    XRZ    r    0.69 8      1  2  sc            {sum_ctl sum_cz}
-    XCZ    c    30   30     1  1  sc            {sum_cz VSS}
+    XCAB   c    10   10     1  1  sc            {sum_ctl out_ng}
+    XRZ    r    0.69 9.483  1  2  sc            {sum_ctl sum_cz}
+    XCZ    c    28   28     1  1  sc            {sum_cz VSS}
     XRAB   r    0.35 25.14  1  16 sc            {out_nb out_ng}
     XCBF   c    30   30     1  1  sc            {fb_g VDD}
 
@@ -162,7 +162,7 @@ set devices {
     XMDPK  p    2    0.5    6  6  dp            {DUMP VSS dump_pd}
 
     XCDC   c    32   32     1  1  drc           {dump_ctl dump_cz}
-    XRDZ   r    0.69 5      1  1  drc           {dump_cz VSS}
+    XRDZ   r    0.69 6      1  1  drc           {dump_cz VSS}
     XCDAB  c    25   25     1  1  drc           {dump_pg dump_s2}
     XRDAB  r    0.69 23     1  16 drc           {dump_pg dump_s2}
 

@@ -1,14 +1,13 @@
 # sum_stage
 
-SUM is the transimpedance stage's own input. An nfet_01v8_lvt follower (XMSF, four W=6 L=1.5 units) has its gate on the filtered VFG, its source on SUM and its drain on the control node sum_ctl. Four degenerated pfet units (XMSP1 to XMSP4, W=8 L=4, each over a W=1.41 L=204 res_high_po) feed it IF, copied from one reference unit of the same size (XMBR) that five NB units (XMBN) pull, with its gate filtered by XRBF (400 um of res_high_po) and XCBF (30 x 30 um). The control node drives the output pfet XMOP (twelve W=5 L=0.5 units) directly. The output nfet XMON (sixteen W=2 L=0.5 units) has its gate out_ng coupled to sum_ctl through XCAB (14 x 14 um) and biased through the 400 um resistor XRAB from a diode (XMOD) fed by five PB units, so at DC it is a fixed sink (about 41 uA in sum_stage_dc) and above the XRAB XCAB corner both devices push and pull. RT and CT run from OUT back to SUM. RT is 32 res_high_po units, four strings of eight in parallel, which is two units' value. CT is a 12 x 12 um MIM capacitor. A lead (XRZ, 17 um of res_high_po or about 8.7 kOhm, in series with XCZ, 30 x 30 um or 1.82 pF at tt, to VSS) sits at sum_ctl.
+SUM is the transimpedance stage's own input. An nfet_01v8_lvt follower (XMSF, four W=6 L=1.5 units) has its gate on the filtered VFG, its source on SUM and its drain on the control node sum_ctl. Four degenerated pfet units (XMSP1 to XMSP4, W=8 L=4, each over a W=1.41 L=204 res_high_po) feed it IF, copied from one reference unit of the same size (XMBR) that five NB units (XMBN) pull, with its gate filtered by XRBF (400 um of res_high_po) and XCBF (30 x 30 um). The control node drives the output pfet XMOP (sixteen W=5 L=0.5 units) directly. The output nfet XMON (sixteen W=2 L=0.5 units) has its gate out_ng coupled to sum_ctl through XCAB and biased through the 400 um resistor XRAB from a diode (XMOD) fed by three PB units, so at DC it is a fixed sink (about 25 uA in sum_stage_dc) and above the XRAB XCAB corner both devices push and pull. RT and CT run from OUT back to SUM. RT is 32 res_high_po units, four strings of eight in parallel, which is two units' value. CT is a 12 x 12 um MIM capacitor. A lead (XRZ, 20 um of res_high_po or about 10 kOhm, in series with XCZ, 28 x 28 um or 1.58 pF at tt, to VSS) sits at sum_ctl.
 
-OUT rests at VOCM and SUM at VT0, so RT carries (VOCM - VT0)/RT at rest, and the follower's IF enters SUM as well. Four degenerated sinks (XMK1 to XMK4, nfet_01v8 W=32 L=8 over 5.73 x 109.2 um of res_high_po) take both. Their gate sink_g comes from a 1:4 replica of the SUM branch: one follower unit (XMRF) fed by one bias unit (XMRP), an output pair at a quarter of the output stage's units (XMRO, XMRN with its gate on out_nb), two strings of sixteen RT units in parallel (XRR101 to XRR216, four times RT) and one sink unit (XMRK). The replica has no C_L, CT or lead, so its own follower loop, closed at rep_ctl, is compensated by XCRC (10 x 10 um) to VSS and the Miller capacitor XCRM (10 x 10 um) from rep_out. An nfet pair (XMVA, XMVB, W=8 L=16) with source resistors (XRVA, XRVB, 33 um of res_high_po each, about 17 kOhm), a pfet mirror load (XMVLA, XMVLB, W=4 L=8) and a tail of six NB units (XMVT, 6 uA) drives the replica sink's gate sink_r so that the replica output rep_out sits at VOCM. XCKR (32 x 32 um, about 2 pF) on sink_r is the rest loop's dominant pole, and sink_g follows sink_r through XRKF (30 um, about 15 kOhm) and XCKF (30 x 30 um). The DUMP sensor (class-AB FVF, no copy) and the idle replica that sets its P shunt's idle through AB are those of the second build, but for the DUMP control node's zero, XCDC (32 x 32 um, about 2 pF) over XRDZ (5 um of res_high_po).
+OUT rests at VOCM and SUM at VT0, so RT carries (VOCM - VT0)/RT at rest, and the follower's IF enters SUM as well. Four degenerated sinks (XMK1 to XMK4, nfet_01v8 W=32 L=8 over 5.73 x 109.2 um of res_high_po) take both. Their gate sink_g comes from a 1:4 replica of the SUM branch: one follower unit (XMRF) fed by one bias unit (XMRP), an output pair at a quarter of the output stage's units (XMRO, XMRN with its gate on out_nb), two strings of sixteen RT units in parallel (XRR101 to XRR216, four times RT) and one sink unit (XMRK). The replica has no C_L, CT or lead, so its own follower loop, closed at rep_ctl, is compensated by XCRC (10 x 10 um) to VSS and the Miller capacitor XCRM (10 x 10 um) from rep_out. An nfet pair (XMVA, XMVB, W=8 L=16) with source resistors (XRVA, XRVB, 33 um of res_high_po each, about 17 kOhm), a pfet mirror load (XMVLA, XMVLB, W=4 L=8) and a tail of six NB units (XMVT, 6 uA) drives the replica sink's gate sink_r so that the replica output rep_out sits at VOCM. XCKR (32 x 32 um, about 2 pF) on sink_r is the rest loop's dominant pole, and sink_g follows sink_r through XRKF (30 um, about 15 kOhm) and XCKF (30 x 30 um). The DUMP sensor (class-AB FVF, no copy) and the idle replica that sets its P shunt's idle through AB are those of the second build, but for the DUMP control node's zero, XCDC (32 x 32 um, about 2 pF) over XRDZ (6 um of res_high_po).
 
 Each loop has one governing relation.
 
 - SUM loop: the input resistance is the follower's 1/gm divided by the loop gain through sum_ctl and the output stage, so it is highest where the output pfet carries least current, which is -FS (OUT low). Its crossover is set by the follower's gm against the capacitance at SUM, with CT feeding back to sum_ctl through the follower (cascode compensation).
-- Output stage: at -FS the output pfet carries the nfet's standing current less RT's reverse current, and its gm there sets the loop's lowest crossover. The falling step ends in that state (Output stage at -FS, below).
-- Lead: Rz C1 = RT (C_L + CT) would place the zero at sum_ctl on OUT's own pole, with Rz built of RT's unit and C1 a MIM capacitor, so that the two track over the corners. OUT's pole moves up at +FS, where the output pfet nears the edge of saturation and adds its output conductance to RT's, so Rz C1 is set between the two states' poles.
+- Lead: Rz C1 = RT (C_L + CT) places the zero at sum_ctl on OUT's own pole, with Rz built of RT's unit and C1 a MIM capacitor, so that the two track over the corners.
 - Rest loop: the replica's sink carries IF/4 + (VOCM - VT0)/(4 RT) when rep_out sits at VOCM, and the stage's sinks copy it four times, so OUT - VOCM at zero input equals the replica's own error (rep_out - VOCM and the pair's offset) one to one.
 - DUMP loop: the FVF's input resistance is the follower's 1/gm over its gain at dump_ctl, as in the second build.
 - Idle replica: AB is set so that a one-unit copy of the DUMP P shunt carries its idle against PB units.
@@ -31,7 +30,7 @@ Internal nets that the benches probe are sum_ctl, out_ng, sink_g, rep_out, rep_s
 
 ## Benches
 
-The figures below come from the schematic, run with tools/blockrun.py on the decks in benches/blocks/ at the five corners of the locked limits file (one run folder a deck and corner, build/blocks/DECK/CORNER). They are for the cell's final values: the output pfet XMOP at twelve units and the replica's XMRO at three, five PB units in XMOB, XCAB W=L=14, the lead at XRZ L=17 and XCZ W=L=30, the Miller capacitor XCRM W=L=10 in the rest replica, the rest control pair at W=8 L=16 over XRVA and XRVB (W=0.69 L=33) with its load at W=4 L=8 and a 6 uA tail (XMVT m=6), XCKR W=L=32 on sink_r, the sink-gate filter XRKF at L=30, the DUMP control capacitor XCDC at W=L=32 over XRDZ at L=5, the rest sink units at W=32 L=8 over W=5.73 resistors, the follower-bias units XMSP1 to XMSP4, the replica's XMRP and the reference XMBR at W=8 L=4 over W=1.41 L=204 resistors, and the replica resistor as two strings of sixteen units. CT is XCT W=L=12 and the follower-bias reference filter XRBF L=400 and XCBF W=L=30. OUT drives the element testbench's own ADC sampler (a tracking lvt transmission gate onto 1 pF). The other stand-ins are ideal: a bias bus of diode-connected units fed by 1 uA sources, VT0 from a tap input device (W=5 L=2) at 4.5 uA, VFG from a follower unit at VT0 behind one RT unit and 1 pF, and ladders as 9 kOhm to VT0 on SUM and on DUMP (with 0.6 pF in the loop, transient and noise decks). Full scale is 0.6 V over two bare RT units at the corner. The stage inverts, so +FS (OUT high) draws full scale out of SUM, and DUMP carries 8/7 of it at the same sign.
+The figures below come from the schematic, run with tools/blockrun.py on the decks in benches/blocks/ at the five corners of the locked limits file (one run folder a deck and corner, build/blocks/DECK/CORNER). They are for the cell's final values: the lead at XRZ L=20 and XCZ W=L=28, the Miller capacitor XCRM W=L=10 in the rest replica, the rest control pair at W=8 L=16 over XRVA and XRVB (W=0.69 L=33) with its load at W=4 L=8 and a 6 uA tail (XMVT m=6), XCKR W=L=32 on sink_r, the sink-gate filter XRKF at L=30, the DUMP control capacitor XCDC at W=L=32 over XRDZ at L=6, the rest sink units at W=32 L=8 over W=5.73 resistors, the follower-bias units XMSP1 to XMSP4, the replica's XMRP and the reference XMBR at W=8 L=4 over W=1.41 L=204 resistors, and the replica resistor as two strings of sixteen units. CT is XCT W=L=12 and the follower-bias reference filter XRBF L=400 and XCBF W=L=30. OUT drives the element testbench's own ADC sampler (a tracking lvt transmission gate onto 1 pF). The other stand-ins are ideal: a bias bus of diode-connected units fed by 1 uA sources, VT0 from a tap input device (W=5 L=2) at 4.5 uA, VFG from a follower unit at VT0 behind one RT unit and 1 pF, and ladders as 9 kOhm to VT0 on SUM and on DUMP (with 0.6 pF in the loop, transient and noise decks). Full scale is 0.6 V over two bare RT units at the corner. The stage inverts, so +FS (OUT high) draws full scale out of SUM, and DUMP carries 8/7 of it at the same sign.
 
 | Bench | Figures |
 |---|---|
@@ -50,20 +49,20 @@ The targets are the summing stage's block targets in the architecture's Budgets 
 
 | Target | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| settling to 1%, 15 ns edge, fall / rise, at most 30 ns | sum_stage_tran | 34.2 (+4.2) / 34.9 (+4.9) | 40.5 (+10.5) / 41.1 (+11.1) | 43.0 (+13.0) / 44.6 (+14.6) | 27.3 / 28.0 | 27.1 / 29.2 |
-| SUM loop, zero / +FS / -FS, at least 55 deg | sum_stage_loop | 63.1 / 60.6 / 66.8 | 69.3 / 63.2 / 63.9 | 67.1 / 64.5 / 67.3 | 60.7 / 58.4 / 67.1 | 64.9 / 62.3 / 71.4 |
-| SUM loop with nine ladders, zero / +FS / -FS, at least 55 deg | sum_stage_ladder_loop | 70.2 / 71.2 / 68.6 | 74.2 / 75.3 / 72.1 | 72.2 / 71.1 / 69.7 | 64.2 / 64.4 / 65.1 | 64.9 / 64.0 / 65.0 |
-| SUM excursion in a full-scale step, at most 40 mV | sum_stage_tran | 43.6 (+3.6) | 38.3 | 48.9 (+8.9) | 36.9 | 53.5 (+13.5) |
-| density at OUT at 10 MHz, stage alone, at most 70 nV/rtHz | sum_stage_noise | 62.6 | 59.0 | 74.5 (+4.5) | 52.4 | 65.7 |
-| the same with the VFG, VT0 and bias bus stand-ins | sum_stage_noise | 72.0 (+2.0) | 66.6 | 84.7 (+14.7) | 61.1 | 77.1 (+7.1) |
+| settling to 1%, 15 ns edge, fall / rise, at most 30 ns | sum_stage_tran | 32.4 (+2.4) / 40.0 (+10.0) | 38.7 (+8.7) / 46.1 (+16.1) | 41.9 (+11.9) / 51.3 (+21.3) | 25.1 / 31.4 (+1.4) | 27.1 / 34.5 (+4.5) |
+| SUM loop, zero / +FS / -FS, at least 55 deg | sum_stage_loop | 63.7 / 59.1 / 71.4 | 68.1 / 60.4 / 68.1 | 67.3 / 62.9 / 71.4 | 60.5 / 56.2 / 71.9 | 65.6 / 60.3 / 75.0 |
+| SUM loop with nine ladders, zero / +FS / -FS, at least 55 deg | sum_stage_ladder_loop | 67.5 / 67.0 / 68.3 | 72.1 / 68.6 / 70.4 | 71.5 / 73.4 / 69.5 | 60.8 / 59.5 / 65.5 | 62.4 / 62.7 / 65.4 |
+| SUM excursion in a full-scale step, at most 40 mV | sum_stage_tran | 56.6 (+16.6) | 47.5 (+7.5) | 61.8 (+21.8) | 51.1 (+11.1) | 71.8 (+31.8) |
+| density at OUT at 10 MHz, stage alone, at most 70 nV/rtHz | sum_stage_noise | 62.5 | 58.8 | 74.1 (+4.1) | 52.4 | 65.8 |
+| the same with the VFG, VT0 and bias bus stand-ins | sum_stage_noise | 72.0 (+2.0) | 66.6 | 84.4 (+14.4) | 61.2 | 77.3 (+7.3) |
 | CT, at most 0.32 pF | sum_stage_dc | 0.295 | 0.334 (+0.014) | 0.334 (+0.014) | 0.259 | 0.259 |
-| stage at rest, at most 140 uA | sum_stage_dc | 192.0 (+52.0) | 185.8 (+45.8) | 183.6 (+43.6) | 201.4 (+61.4) | 195.4 (+55.4) |
-| Rin at SUM, zero / +FS / -FS, at most 20 Ohm | sum_stage_dc | 12.0 / 12.8 / 21.8 (+1.8) | 19.2 / 47.9 (+27.9) / 24.1 (+4.1) | 15.1 / 29.8 (+9.8) / 25.1 (+5.1) | 9.6 / 8.9 / 19.2 | 10.9 / 9.7 / 24.1 (+4.1) |
-| offset shares, root-sum-square, at most 3 mV | sum_stage_offset | 4.25 (+1.25) | 4.37 (+1.37) | 3.83 (+0.83) | 4.75 (+1.75) | 3.93 (+0.93) |
-| OUT - VOCM at zero with nine ladders, within 3 mV | sum_stage_offset | 0.13 | 0.54 | -1.47 | 0.31 | 2.06 |
+| stage at rest, at most 140 uA | sum_stage_dc | 169.6 (+29.6) | 163.6 (+23.6) | 161.2 (+21.2) | 178.9 (+38.9) | 172.8 (+32.8) |
+| Rin at SUM, zero / +FS / -FS, at most 20 Ohm | sum_stage_dc | 11.9 / 10.5 / 33.8 (+13.8) | 15.4 / 21.9 (+1.9) / 30.9 (+10.9) | 14.8 / 18.2 / 37.2 (+17.2) | 9.5 / 7.8 / 31.1 (+11.1) | 11.4 / 8.8 / 44.3 (+24.3) |
+| offset shares, root-sum-square, at most 3 mV | sum_stage_offset | 4.25 (+1.25) | 4.38 (+1.38) | 3.83 (+0.83) | 4.75 (+1.75) | 3.93 (+0.93) |
+| OUT - VOCM at zero with nine ladders, within 3 mV | sum_stage_offset | 0.71 | 1.45 | -0.96 | 0.95 | 2.54 |
 | OUT - VOCM at zero, the stage's own, within 3 mV | sum_stage_dc | -2.40 | -7.97 (+4.97) | -6.23 (+3.23) | -1.44 | -0.99 |
 
-The stage's own OUT - VOCM at zero is the replica's error: rep_out sits 0.99 (ff_hot) to 7.97 mV (ss_cold) below VOCM, which is within 0.01 mV of the stage's own figure at every corner. With the ladders between SUM and DUMP the followers' level difference adds to it. SUM sits 0.9 to 4.9 mV above DUMP (sum_stage_offset), most at ss_cold and ss_hot, and the current that this drives through the ladders leaves through RT, so OUT with the ladders sits 1.8 to 8.5 mV above the stage's own figure and inside 3 mV at every corner.
+The stage's own OUT - VOCM at zero is the replica's error: rep_out sits 0.99 (ff_hot) to 7.97 mV (ss_cold) below VOCM, which is within 0.01 mV of the stage's own figure at every corner. With the ladders between SUM and DUMP the followers' level difference adds to it. SUM sits 1.2 to 5.4 mV above DUMP (sum_stage_offset), most at ss_cold and ss_hot, and the current that this drives through the ladders leaves through RT, so OUT with the ladders sits 2.4 to 9.4 mV above the stage's own figure and inside 3 mV at every corner.
 
 CT exceeds its target at ss_cold and ss_hot, where the capacitors are at their high corner (XCT is 12 x 12 um).
 
@@ -74,25 +73,25 @@ sum_stage_dc, schematic.
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | RT from two bare units, kOhm | 13.43 | 14.74 | 15.51 | 11.42 | 12.01 |
-| transfer slope against RT, % | -0.24 | -0.38 | -0.30 | -0.21 | -0.24 |
-| deviation from a line over full scale, mV | 0.21 | 0.30 | 0.19 | 0.22 | 0.29 |
-| C1 of the lead, pF | 1.82 | 2.04 | 2.04 | 1.61 | 1.61 |
-| SUM - VT0 at zero / +FS / -FS, mV | 0.6 / 0.0 / 1.2 | 4.4 / 3.4 / 5.2 | 3.0 / 2.4 / 3.7 | -0.2 / -0.7 / 0.5 | 0.7 / 0.2 / 1.4 |
+| transfer slope against RT, % | -0.25 | -0.31 | -0.30 | -0.22 | -0.27 |
+| deviation from a line over full scale, mV | 0.41 | 0.25 | 0.42 | 0.41 | 0.60 |
+| C1 of the lead, pF | 1.58 | 1.78 | 1.78 | 1.40 | 1.40 |
+| SUM - VT0 at zero / +FS / -FS, mV | 0.9 / 0.5 / 1.7 | 5.0 / 4.3 / 5.8 | 3.5 / 3.0 / 4.3 | 0.1 / -0.3 / 0.9 | 1.0 / 0.6 / 2.0 |
 | DUMP - VT0 at zero, mV | -1.1 | -0.5 | -1.1 | -1.1 | -1.7 |
-| OUT - VOCM at zero, with the 9 kOhm stand-in's current, mV | -1.58 | -0.72 | -0.99 | -1.69 | -0.11 |
-| the same after a 1 us supply ramp, mV | -1.58 | -0.72 | -0.99 | -1.69 | -0.11 |
+| OUT - VOCM at zero, with the 9 kOhm stand-in's current, mV | -1.02 | 0.14 | -0.22 | -1.28 | 0.38 |
+| the same after a 1 us supply ramp, mV | -1.02 | 0.14 | -0.22 | -1.28 | 0.38 |
 | rep_out - VOCM, mV | -2.40 | -7.97 | -6.23 | -1.44 | -0.99 |
-| sum_ctl at zero / +FS / -FS, V | 0.71 / 0.66 / 0.79 | 0.53 / 0.49 / 0.59 | 0.71 / 0.65 / 0.78 | 0.74 / 0.69 / 0.81 | 0.92 / 0.86 / 1.01 |
+| sum_ctl at zero / +FS / -FS, V | 0.75 / 0.70 / 0.84 | 0.57 / 0.52 / 0.64 | 0.75 / 0.70 / 0.85 | 0.77 / 0.73 / 0.86 | 0.96 / 0.90 / 1.08 |
 | follower IF, uA | 18.9 | 16.5 | 18.2 | 19.2 | 19.6 |
 | rest sink, uA | 57.3 | 53.4 | 50.9 | 64.6 | 59.3 |
 | RT at rest, uA | 38.5 | 37.5 | 33.1 | 45.4 | 39.8 |
 | sink against replica sink | 4.000 | 4.000 | 4.000 | 4.000 | 4.000 |
-| output pfet at zero / +FS / -FS, uA | 79.7 / 127.3 / 31.4 | 78.3 / 121.9 / 33.9 | 74.2 / 115.4 / 32.2 | 86.7 / 142.5 / 30.1 | 81.4 / 134.0 / 27.8 |
-| output nfet at zero / +FS / -FS, uA | 41.2 / 44.1 / 37.5 | 40.9 / 43.9 / 37.1 | 41.2 / 43.7 / 37.7 | 41.3 / 44.6 / 37.2 | 41.6 / 44.4 / 37.9 |
+| output pfet at zero / +FS / -FS, uA | 63.4 / 109.9 / 16.5 | 62.1 / 104.8 / 19.1 | 57.9 / 98.2 / 17.2 | 70.3 / 125.0 / 15.3 | 64.9 / 116.6 / 12.8 |
+| output nfet at zero / +FS / -FS, uA | 24.9 / 26.8 / 22.5 | 24.7 / 26.7 / 22.3 | 24.9 / 26.5 / 22.7 | 25.0 / 27.1 / 22.4 | 25.1 / 26.9 / 22.8 |
 | Rin at DUMP, zero / +FS / -FS, Ohm | 3.4 / 3.7 / 2.8 | 9.1 / 6.0 / 15.7 | 6.7 / 6.0 / 8.0 | 2.1 / 2.4 / 1.5 | 2.6 / 3.2 / 1.8 |
-| saturation margin, output pfet at +FS, mV | 126 | 50 | 23 | 225 | 199 |
-| saturation margin, follower at +FS, mV | 182 | 57 | 150 | 225 | 318 |
-| saturation margin, rest sink, least of the three states, mV | 131 | 121 | 112 | 152 | 149 |
+| saturation margin, output pfet at +FS, mV | 156 | 77 | 55 | 253 | 230 |
+| saturation margin, follower at +FS, mV | 222 | 94 | 196 | 261 | 362 |
+| saturation margin, rest sink, least of the three states, mV | 132 | 122 | 113 | 153 | 149 |
 
 ### Supply by branch
 
@@ -101,13 +100,13 @@ sum_stage_dc at zero input, every device of the cell that draws from VDD, measur
 | Branch | Budget, uA | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | follower bias and its reference (XMSP1 to XMSP4, XMBR) | 20 to 30 | 23.7 | 20.6 | 22.8 | 24.0 | 24.5 |
-| output stage: RT's rest current and the nfet idle through XMOP, and XMOB | 45 to 60 beyond IF for the rest path, 25 for the output | 84.7 | 83.3 | 79.2 | 91.7 | 86.4 |
-| rest replica and its control pair | | 29.5 | 28.0 | 27.6 | 31.6 | 30.4 |
+| output stage: RT's rest current and the nfet idle through XMOP, and XMOB | 45 to 60 beyond IF for the rest path, 25 for the output | 66.4 | 65.1 | 60.9 | 73.3 | 67.9 |
+| rest replica and its control pair | | 25.4 | 24.0 | 23.5 | 27.5 | 26.2 |
 | DUMP sensor | 30 | 35.7 | 35.5 | 35.6 | 35.7 | 35.7 |
 | idle replica | none | 18.4 | 18.3 | 18.4 | 18.4 | 18.4 |
-| stage at rest | at most 140 | 192.0 | 185.8 | 183.6 | 201.4 | 195.4 |
+| stage at rest | at most 140 | 169.6 | 163.6 | 161.2 | 178.9 | 172.8 |
 
-At +FS the stage draws 248 to 294 uA, because the output pfet carries the signal, and at -FS 134 to 136 uA. The output stage's nfet has its gate on a fixed level at DC and takes 37 to 45 uA in every state, so the output pfet carries RT's rest current plus that idle. The five PB units of XMOB set that idle for the -FS state (Output stage at -FS). The rest replica's branch includes the control pair's tail of six NB units, which carries 4.9 uA at tt (an operating point of the same deck). The idle replica serves the DUMP sensor alone.
+At +FS the stage draws 224 to 270 uA, because the output pfet carries the signal, and at -FS 113 to 115 uA. The output stage's nfet has its gate on a fixed level at DC and takes about 25 uA in every state, so the output pfet carries RT's rest current plus that idle. The rest replica's branch includes the control pair's tail of six NB units, which carries 4.9 uA at tt (an operating point of the same deck). The idle replica serves the DUMP sensor alone.
 
 ## Transient
 
@@ -115,101 +114,16 @@ sum_stage_tran, schematic, -FS to +FS (1.19 V at the ADC capacitor) and back wit
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| settling to 1%, fall / rise, ns | 34.2 / 34.9 | 40.5 / 41.1 | 43.0 / 44.6 | 27.3 / 28.0 | 27.1 / 29.2 |
-| undershoot after the fall / overshoot after the rise, mV | 0.1 / 0.0 | 0.0 / 0.0 | 0.1 / 0.0 | 0.1 / 0.0 | 0.1 / 0.1 |
-| SUM excursion, up in the fall / down in the rise, mV | 43.6 / 29.0 | 38.3 / 25.5 | 48.9 / 33.2 | 36.9 / 25.8 | 53.5 / 36.2 |
-| sum_ctl swing, mV | 151 | 139 | 163 | 138 | 164 |
-| slope at OUT, 15 ns edges, fall / rise, V/us | 69 / 70 | 64 / 62 | 61 / 60 | 75 / 77 | 72 / 76 |
-| slope at OUT, 1 ns edges, fall / rise, V/us | 119 / 110 | 102 / 87 | 88 / 79 | 144 / 159 | 123 / 141 |
+| settling to 1%, fall / rise, ns | 32.4 / 40.0 | 38.7 / 46.1 | 41.9 / 51.3 | 25.1 / 31.4 | 27.1 / 34.5 |
+| undershoot after the fall / overshoot after the rise, mV | 0.3 / 0.1 | 0.1 / 0.0 | 0.1 / 0.1 | 3.4 / 0.0 | 7.6 / 0.1 |
+| SUM excursion, up in the fall / down in the rise, mV | 56.6 / 34.5 | 47.5 / 29.1 | 61.8 / 37.9 | 51.1 / 32.6 | 71.8 / 45.3 |
+| sum_ctl swing, mV | 197 | 176 | 209 | 184 | 218 |
+| slope at OUT, 15 ns edges, fall / rise, V/us | 64 / 73 | 60 / 65 | 57 / 62 | 70 / 82 | 66 / 82 |
+| slope at OUT, 1 ns edges, fall / rise, V/us | 98 / 111 | 89 / 87 | 77 / 78 | 112 / 169 | 96 / 144 |
 
-The 15 ns edge itself moves OUT at 80 V/us, and OUT lags it in both directions at every corner (60 to 77 V/us). With 1 ns edges the output stage slews at 79 to 159 V/us, below the 100 V/us of the settling budget in the rise at ss_cold and ss_hot and in the fall at ss_hot.
+The 15 ns edge itself moves OUT at 80 V/us. OUT follows it in the rise at ff_cold and ff_hot (82 V/us) and lags it in the fall at every corner (57 to 70 V/us) and in the rise at tt, ss_cold and ss_hot (62 to 73 V/us). With 1 ns edges the output stage slews at 77 to 169 V/us, below the 100 V/us of the settling budget in the fall at tt, ss_cold, ss_hot and ff_hot and in the rise at ss_cold and ss_hot.
 
-Neither edge now overshoots by more than 0.1 mV, and the two settle within 2.1 ns of each other at every corner. The stage alone is slowest at ss_hot (43.0 / 44.6 ns), where its approach is a slow tail rather than a ring: OUT's pole at +FS sits above the lead's zero. In the element the taps' own edge is slower than this deck's step (Output stage at -FS, below).
-
-## Lead capacitor with the earlier taps
-
-Before the taps were made faster, the lead's capacitor was chosen on the element's own benches. This section is for that cell (three PB units in XMOB, sixteen output pfet units, XCAB W=L=10, XRDZ L=6) with those taps. The present cell is in the next section. Each figure below is from `signoff sim signoff/vibkernelmac.toml BENCH --corner C`, or `signoff sim crossings/vibkernelmac.toml stability --corner C` for the crossed corners, with the ladders and the summing stage extracted after the capacitor was redrawn. The first column is the sign-off run that the README names. With C1 at 1.58 pF the zero sat on OUT's pole, and OUT settled 23 ns after the centre tap's output at ss_hot. A smaller C1 settles faster and lets more noise through, and a smaller Rz costs phase margin at ff_cold. We held the element's noise at 900 uV or less at every corner, which leaves 100 uV of the row's limit for the taps.
-
-| Figure (bench, corner) | XCZ 28, XRZ L=20 (before) | XCZ 24, XRZ L=20 (chosen) | XCZ 26, XRZ L=17 | XCZ 25, XRZ L=17 |
-|---|---|---|---|---|
-| C1 at tt, pF (kit model) | 1.58 | 1.17 | 1.37 | 1.27 |
-| settling, rise / fall, ns (settling, ss_hot) | 74.6 / 60.0 | 60.0 / 52.7 | 60.2 / 53.5 | 57.7 / 69.8 |
-| settling, rise / fall, ns (settling, tt) | 62.4 / 51.1 | 51.7 / 42.6 | 51.8 / 43.3 | 49.6 / 42.2 |
-| settling, rise / fall, ns (settling, ff_hot) | 69.6 / 58.7 | 63.3 / 43.3 | 63.8 / 44.0 | 63.1 / 42.8 |
-| undershoot after the fall, mV, band 11.7 mV (settling, ss_hot) | 0.1 | 8.3 | 10.6 | 13.7 |
-| noise, uV (noise, tt / ss_cold / ss_hot / ff_cold / ff_hot) | 796 / 725 / 815 / 750 / 861 | 821 / 741 / 837 / 775 / 897 | 801 / 726 / 815 / 760 / 872 | 808 / 731 / 822 / 768 / 883 |
-| phase margin, deg (stability, tt / ss_cold / ss_hot / ff_cold / ff_hot) | 60.3 / 53.1 / 55.9 / 46.3 / 49.7 | 58.9 / 53.1 / 57.1 / 48.7 / 52.8 | 59.0 / 53.2 / 57.1 / 51.7 / 56.5 | 56.8 / 53.2 / 57.1 / 52.2 / 56.0 |
-| phase margin, deg (stability, ff_highrc / ss_lowrc / ff_hot_lowv) | 52.8 / 51.4 / 59.2 | 54.8 / 48.5 / 59.1 | 55.3 / 49.0 / 58.6 | 55.2 / 46.7 / 58.6 |
-| start-up, us (startup, ss_cold) | 4.68 | 4.68 | 4.68 | not run |
-| ladder over SUM input resistance, worst (summing, ff_hot) | 175.5 | 175.5 | 175.5 | not run |
-
-The undershoot is read from the settling bench's own waveform at the ADC capacitor. The other lead values were screened on the schematic (`--schematic`, noise from `tools/noise_budget.py --corner ff_hot`, which gives the noise bench's figure):
-
-| XCZ, XRZ | settling ss_hot, rise / fall, ns | noise ff_hot, uV | phase margin ff_cold / ff_hot, deg |
-|---|---|---|---|
-| 24, L=20 (chosen) | 59.8 / 53.7 | 884 | 56.0 / 50.9 |
-| 22, L=16 | 51.4 / 65.4 | 913 | 45.6 / 53.5 |
-| 22, L=24 | 59.9 / 53.7 | 903 | 54.5 / 45.0 |
-| 26, L=17 | 60.1 / 54.1 | 864 | 48.6 / 55.9 |
-| 26, L=15 | 56.6 / 52.5 | 865 | 41.7 / 54.4 |
-| 25, L=17 | 57.7 / 52.8 | 874 | 48.0 / 55.7 |
-
-The settling follows Rz C1 and the noise mostly follows C1, while a shorter Rz lowers the centre tap's response at ff_cold (41.7 degrees at L=15). XCZ at 24 x 24 um with XRZ unchanged gives back 14.6 ns at ss_hot and holds every row, with the noise at 897 uV at ff_hot and the phase margin at 48.5 degrees or more (ss_lowrc). On the schematic the cell reads 57.4, 53.4, 58.4, 56.0 and 50.9 degrees at the five corners, 59.3, 50.2 and 61.8 degrees at ff_highrc, ss_lowrc and ff_hot_lowv, 813 to 884 uV of noise, and 51.6 / 44.7 ns (tt) and 63.7 / 51.5 ns (ff_hot) of settling. XCZ 26 with XRZ at L=17 holds the same rows with 25 uV less noise at ff_hot and settles 0.3 ns (rise) and 0.8 ns (fall) later at ss_hot, so it is the fallback if the taps need that noise. The transimpedance row is unchanged (`signoff run signoff/sum_stage.toml`, 0.435 to 0.687%).
-
-`make settle-budget` gives each signal's settling after the input edge, rise / fall in ns:
-
-| Signal | ss_hot, extracted | ss_hot, schematic | tt, schematic |
-|---|---|---|---|
-| centre tap IOUT | 51.3 / 45.1 | 51.5 / 45.8 | 46.7 / 41.8 |
-| mirror output (XMOUTC) | 57.6 / 46.9 | 57.9 / 47.1 | 52.5 / 41.1 |
-| OUT | 59.5 / 52.5 | 59.4 / 53.5 | 51.3 / 44.6 |
-| ADC held sample | 60.0 / 52.7 | 59.8 / 53.7 | 51.6 / 44.7 |
-| OUT after IOUT | 8.2 / 7.4 | 7.9 / 7.7 | 4.6 / 2.8 |
-| OUT after IOUT, C1 at 1.58 pF (element notes) | 23.0 / 14.6 | 21.9 / 15.8 | 15.1 / 11.8 |
-
-OUT then settled 1.9 ns after the tap's mirror output in the rising step at ss_hot, so the taps set the element's figure. The stage alone was slower in the fall than before (sum_stage_tran, 53.4 ns at ss_hot against 41.9 ns), and once the taps settled faster that step set it.
-
-## Output stage at -FS
-
-With the faster taps and the cell above, the element settled in 39.2 / 63.4 ns at ss_hot (settling, extracted), and OUT undershot the falling step by 41 mV about 50 ns after the edge, against a band of 11.7 mV. The cause is the state in which every falling step ends. At -FS the output pfet carried 17 uA, the nfet's fixed 23 uA less RT's reverse current, against 93 uA at +FS, so the SUM loop crossed at 20.7 MHz against 41.5 MHz. The lead's zero sat above OUT's pole for the rising step, and at -FS the loop gain was too low to pull the closed-loop pole onto it, so the zero in the forward path made the step overshoot. The steps of 40 mV below show that the fall was slow where it ended rather than slew-limited. In the element's falling step DUMP was back within 1.7 mV 40 ns after the edge, rep_out, the sink gates and the bias lines moved by 2.5 mV or less, and out_ng's slow return through XRAB left under 2 mV at OUT (a copy of the settling deck that saves the stage's nodes, ss_hot, extracted).
-
-The fix raises the output nfet's standing current to about 41 uA (five PB units in XMOB instead of three), so the output pfet carries about 32 uA at -FS. The pfet is cut to twelve units (and the replica's to three, to keep the quarter), which takes gate capacitance off sum_ctl. XCAB at 14 x 14 um couples more of sum_ctl onto the nfet's gate. OUT's pole moves up at +FS, where the pfet nears the edge of saturation (61 uS of output conductance against RT's 64 uS at ss_hot, operating point, schematic), so the lead's zero sits between the two states' poles, at XRZ L=17 and XCZ 30 x 30 um (Rz C1 about 15.8 ns at tt). XRDZ at L=5 keeps the stability bench above 45 degrees at ff_cold with these values. The design failure note of this change lists the values tried.
-
-| Figure (bench, corner, netlist) | cell before | present cell |
-|---|---|---|
-| output pfet at -FS / +FS, uA (operating point of the settling deck, ss_hot, schematic) | 17.0 / 92.9 | 32.3 / 114.2 |
-| SUM loop at -FS / +FS, MHz at deg (Tian probe at sum_ctl, ss_hot, schematic) | 20.7 at 72.2 / 41.5 at 71.7 | 30.6 at 79.5 / 45.5 at 80.7 |
-| 40 mV steps of every pixel around -FS, rise / fall to 1% of the step, ns (settling stimulus, ss_hot, schematic) | 63.7 / 65.1 | 45.0 / 45.5 |
-| the same around +FS, ns | 40.8 / 38.3 | 58.5 / 51.1 |
-| settling, rise / fall, ns (settling, ss_hot, extracted) | 39.2 / 63.4 | 45.5 / 38.9 |
-| settling, rise / fall, ns (settling, tt, extracted) | 30.8 / 49.4 | 36.2 / 28.5 |
-| settling, rise / fall, ns (settling, ff_hot, extracted) | 29.7 / 48.9 | 36.4 / 38.5 |
-| undershoot after the fall, mV (settling, ss_hot / tt / ff_hot, extracted) | 41 / 64.2 / 86.1 | 6.8 / 9.7 / 32.5 |
-| noise, uV (noise, tt / ss_cold / ss_hot / ff_cold / ff_hot, extracted) | 856 / 780 / 872 / 802 / 937 | 829 / 761 / 857 / 769 / 899 |
-| phase margin, deg (stability, tt / ss_cold / ss_hot / ff_cold / ff_hot, extracted) | 60.6 / not run / not run / 46.5 / 50.5 | 61.3 / 51.8 / 62.4 / 46.2 / 49.7 |
-| phase margin, deg (stability, ff_highrc / ss_lowrc / ff_hot_lowv, extracted) | not run / 51.8 / not run | 47.2 / 38.4 / 52.9 |
-| start-up, us (startup, ss_cold, extracted) | 4.68 | 4.65 |
-| ladder over SUM input resistance, worst (summing, five corners, extracted) | 175.5 (earlier taps) | 299.5 (ss_cold) |
-| supply, uA (kernels, tt, extracted) | 457.6 | 481 |
-| transimpedance error, worst, % (signoff run signoff/sum_stage.toml) | 0.687 | 0.867 (ss_cold) |
-
-The stability figures of the cell before are from the same deck run outside signoff on its extraction. The falling step now settles first at ss_hot and tt, and the rising step sets the element's figure at ss_hot (45.5 ns). Small steps around +FS are slower than before, as the zero now sits below OUT's pole there. Their 1% band is that of their own 114 mV, a tenth of the settling row's band.
-
-Two rows are off. The kernels bench reads 481 uA at tt against 480, as the stage draws 22 uA more at rest (sum_stage_dc, tt). The stability bench reads 38.4 degrees at ss_lowrc (the centre tap's response at zero), from a twelve-pole fit of that response. An eighteen-pole fit of every response of this run reads 51.7 degrees or more at every corner, 51.9 for the cell before at ss_lowrc, and the Tian probes at ff_cold and ss_lowrc read 65.2 degrees or more for the SUM loop and 55.6 or more for the DUMP loop (tools/tian.py, schematic).
-
-`python3 tools/settle_budget.py --corner ss_hot --extracted` gives each signal's settling after the input edge, rise / fall in ns:
-
-| Signal | cell before | present cell |
-|---|---|---|
-| centre tap IOUT | 22.3 / 39.6 | 22.9 / 36.1 |
-| copy A (XCPA) | 18.3 / 22.0 | 18.2 / 21.9 |
-| mirror output (XMOUTC) | 25.3 / 23.2 | 25.3 / 23.1 |
-| SUM, band 1% of OUT's step | 27.4 / 31.2 | 29.1 / 30.4 |
-| OUT | 38.7 / 63.2 | 45.1 / 38.6 |
-| ADC held sample | 39.2 / 63.4 | 45.5 / 38.9 |
-| SUM's largest distance from its final level, rise / fall, mV | 47.4 / 61.3 | 41.5 / 52.6 |
-
-The tap's output current now settles in the fall 3.5 ns sooner, as SUM moves 8.7 mV less. OUT settles 20 ns after the mirror output in the rising step and 15.5 ns after it in the falling step.
+The rising output settles last at every corner, 6.3 to 9.5 ns later than the falling one. Neither edge rings beyond the 1% band of 12 mV: OUT undershoots by 0.1 to 7.6 mV after the fall (most at ff_hot) and overshoots by 0.1 mV at most after the rise. C1 is 1.58 pF at tt, so Rz C1 is about 16 ns against RT (C_L + CT), about 17 ns with the sampler's 1 pF, and the lead's zero sits on OUT's pole.
 
 ## Loop responses
 
@@ -217,23 +131,23 @@ measure.stability on the closed-loop responses, degrees. The worst of each deck 
 
 | Response | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| sum_stage_loop, SUM, zero / +FS / -FS | 63.1 / 60.6 / 66.8 | 69.3 / 63.2 / 63.9 | 67.1 / 64.5 / 67.3 | 60.7 / 58.4 / 67.1 | 64.9 / 62.3 / 71.4 |
-| sum_stage_loop, OUT and sum_ctl, worst | 60.1 (+FS) | 62.8 (+FS) | 64.0 (+FS) | 58.1 (+FS) | 62.1 (+FS) |
-| sum_stage_loop, DUMP, zero / +FS / -FS | 65.2 / 69.8 / 57.6 | 60.6 / 66.6 / 52.7 | 65.0 / 69.4 / 58.7 | 65.8 / 70.2 / 56.5 | 68.7 / 71.6 / 61.2 |
-| sum_stage_ladder_loop, SUM, zero / +FS / -FS / single | 70.2 / 71.2 / 68.6 / 63.9 | 74.2 / 75.3 / 72.1 / 68.9 | 72.2 / 71.1 / 69.7 / 66.6 | 64.2 / 64.4 / 65.1 / 63.4 | 64.9 / 64.0 / 65.0 / 65.1 |
-| sum_stage_ladder_loop, OUT and sum_ctl, worst | 63.1 (single) | 67.8 (single) | 65.9 (single) | 62.5 (single) | 63.7 (zero) |
-| sum_stage_ladder_loop, DUMP, zero / +FS / -FS / single | 64.1 / 65.1 / 67.7 / 66.0 | 61.8 / 66.1 / 65.2 / 71.6 | 66.3 / 65.6 / 69.1 / 69.6 | 61.3 / 56.7 / 51.5 / 61.0 | 66.2 / 67.2 / 67.8 / 57.8 |
-| sum_stage_ladder_loop, worst of the deck | 63.1 (sum_ctl, single) | 61.8 (DUMP, zero) | 65.6 (DUMP, +FS) | 51.5 (DUMP, -FS) | 57.8 (DUMP, single) |
+| sum_stage_loop, SUM, zero / +FS / -FS | 63.7 / 59.1 / 71.4 | 68.1 / 60.4 / 68.1 | 67.3 / 62.9 / 71.4 | 60.5 / 56.2 / 71.9 | 65.6 / 60.3 / 75.0 |
+| sum_stage_loop, OUT and sum_ctl, worst | 58.8 (+FS) | 60.0 (+FS) | 62.6 (+FS) | 56.0 (+FS) | 60.2 (+FS) |
+| sum_stage_loop, DUMP, zero / +FS / -FS | 62.2 / 67.7 / 53.8 | 57.0 / 64.1 / 48.1 | 62.1 / 67.3 / 54.9 | 62.8 / 68.1 / 52.7 | 66.4 / 70.0 / 58.0 |
+| sum_stage_ladder_loop, SUM, zero / +FS / -FS / single | 67.5 / 67.0 / 68.3 / 65.3 | 72.1 / 68.6 / 70.4 / 69.5 | 71.5 / 73.4 / 69.5 / 68.0 | 60.8 / 59.5 / 65.5 / 63.4 | 62.4 / 62.7 / 65.4 / 66.9 |
+| sum_stage_ladder_loop, OUT and sum_ctl, worst | 65.4 (single) | 67.6 (single) | 66.5 (single) | 60.1 (+FS) | 61.7 (zero) |
+| sum_stage_ladder_loop, DUMP, zero / +FS / -FS / single | 64.5 / 62.7 / 61.4 / 70.9 | 61.5 / 61.3 / 61.2 / 73.0 | 65.3 / 63.6 / 65.5 / 71.9 | 67.6 / 66.2 / 62.2 / 66.1 | 50.2 / 55.1 / 62.3 / 62.3 |
+| sum_stage_ladder_loop, worst of the deck | 61.4 (DUMP, -FS) | 61.2 (DUMP, -FS) | 63.6 (DUMP, +FS) | 59.5 (SUM, +FS) | 50.2 (DUMP, zero) |
 
-The SUM loop meets 55 degrees in every state at every corner, with and without the ladders. Without them it is weakest at +FS, where the output pfet carries the most current (58.1 degrees at ff_cold is the least). With the nine ladders the least is 62.5 degrees, with the centre tap alone at ff_cold. The DUMP sensor at -FS of sum_stage_loop carries 8/7 of full scale into DUMP, the whole of every tap's current, which only codes at zero give. It reads 52.7 to 61.2 degrees there (48.1 to 58.0 in the cell before). With the ladders the DUMP response reads 51.5 degrees at -FS at ff_cold and 56.7 degrees or more elsewhere.
+The SUM loop meets 55 degrees in every state at every corner, with and without the ladders. Without them it is weakest at +FS, where the output pfet carries the most current (56.2 degrees at ff_cold is the least). With the nine ladders the least is 59.5 degrees, at +FS at ff_cold. The DUMP sensor at -FS of sum_stage_loop carries 8/7 of full scale into DUMP, the whole of every tap's current, which only codes at zero give. It reads 48.1 to 58.0 degrees there, set by a pair at 87 to 123 MHz (damping 0.46 to 0.58). With the ladders the DUMP response is at least 61.2 degrees at four corners, and at ff_hot it has a pair at 25 MHz with damping 0.48 at zero (50.2 degrees) and reads 55.1 degrees at +FS.
 
 ### Rest replica's own loop
 
-The replica's follower unit, its output pair and the replica RT form a loop of their own, closed at rep_ctl. No block deck judges it and no target names it. XCRM was added because this loop oscillated near 22 MHz. On a copy of sum_stage_loop.sp that injects its test current at rep_out and at rep_ctl instead (at zero input, not kept in the project), measure.stability finds one pair in either response, at 5.4 to 7.7 MHz with damping 0.52 to 0.59, or 53.2 (ff_cold), 54.3 (ss_cold), 54.7 (tt), 57.1 (ss_hot) and 57.3 degrees (ff_hot), worst of the two responses. That is below 55 degrees at ff_cold, ss_cold and tt, though no target names this loop. No pair remains near 22 MHz at any corner. At tt the rest loop's Tian return ratio falls through one once, at 1.4 MHz, with no peak above it (Tian probe, below). With the present cell (the replica's output pfet at three units, its nfet at 10 uA) a Tian probe at rep_ctl, with XMRO and XCRM on the far side, in a copy of tools/tian.py's deck at zero (not kept), reads 55.6 (tt), 50.5 (ss_cold), 55.2 (ss_hot), 57.1 (ff_cold) and 59.7 degrees (ff_hot) at 6.2 to 9.8 MHz, against 54.0, 49.5, 53.2, 55.9 and 57.5 degrees for the cell before (schematic). The 6 uA tail is there for start-up, and no block deck times start-up. The 1 us supply ramp of sum_stage_dc leaves OUT at its operating-point level at every corner.
+The replica's follower unit, its output pair and the replica RT form a loop of their own, closed at rep_ctl. No block deck judges it and no target names it. XCRM was added because this loop oscillated near 22 MHz. On a copy of sum_stage_loop.sp that injects its test current at rep_out and at rep_ctl instead (at zero input, not kept in the project), measure.stability finds one pair in either response, at 5.4 to 7.7 MHz with damping 0.52 to 0.59, or 53.2 (ff_cold), 54.3 (ss_cold), 54.7 (tt), 57.1 (ss_hot) and 57.3 degrees (ff_hot), worst of the two responses. That is below 55 degrees at ff_cold, ss_cold and tt, though no target names this loop. No pair remains near 22 MHz at any corner. At tt the rest loop's Tian return ratio falls through one once, at 1.4 MHz, with no peak above it (Tian probe, below). The 6 uA tail is there for start-up, and no block deck times start-up. The 1 us supply ramp of sum_stage_dc leaves OUT at its operating-point level at every corner.
 
 ### Tian probe
 
-This run was made with C1 at 1.58 pF (XCZ W=L=28) and the earlier taps. For the present cell only the SUM and DUMP loops were run again, at ff_cold and ss_lowrc (second table). `python3 tools/tian.py --corner tt --jobs 2` (the command of `make tian`, with two simulations at a time) on the schematic of the whole element in the element testbench, every code +7 at zero and with every input 200 mV above (+FS) or below (-FS) VREF, and the centre tap alone at +FS and -FS. The SUM loop is broken at sum_ctl (the output pfet's gate and XCAB on the probe's far side), the DUMP loop at dump_ctl, the idle replica at AB, and the rest loop at rep_out (the control pair's gate XMVB on the far side).
+`python3 tools/tian.py --corner tt --jobs 2` (the command of `make tian`, with two simulations at a time) on the schematic of the whole element in the element testbench, every code +7 at zero and with every input 200 mV above (+FS) or below (-FS) VREF, and the centre tap alone at +FS and -FS. The SUM loop is broken at sum_ctl (the output pfet's gate and XCAB on the probe's far side), the DUMP loop at dump_ctl, the idle replica at AB, and the rest loop at rep_out (the control pair's gate XMVB on the far side).
 
 | Loop | zero | +FS | -FS | centre tap alone, +FS | centre tap alone, -FS |
 |---|---|---|---|---|---|
@@ -245,18 +159,9 @@ This run was made with C1 at 1.58 pF (XCZ W=L=28) and the earlier taps. For the 
 | tap_b, deg at MHz | 74.5 at 19.8 | 78.6 at 11.0 | 66.6 at 23.4 | 78.6 at 11.0 | 66.6 at 23.4 |
 | tap_mirror, deg at MHz | 74.5 at 34.3 | 73.9 at 25.7 | 75.2 at 37.1 | 73.9 at 25.7 | 75.3 at 37.1 |
 
-The SUM loop's own return ratio crosses at 25 to 65 MHz with 66.8 to 74.7 degrees, least at +FS. For that cell the block decks' pole fit at tt read 59.1 to 71.4 degrees without the ladders and 65.3 to 68.3 degrees with them. The DUMP loop reads 67.0 degrees or more, least with the centre tap alone at -FS.
+The SUM loop's own return ratio crosses at 25 to 65 MHz with 66.8 to 74.7 degrees, least at +FS. The block decks' pole fit at tt reads 59.1 to 71.4 degrees without the ladders and 65.3 to 68.3 degrees with them. The DUMP loop reads 67.0 degrees or more, least with the centre tap alone at -FS.
 
 The rest loop's return ratio falls through one once, at 1.4 MHz with 87.2 degrees, and keeps falling above it. Its phase passes -180 degrees at 7.3 MHz with a gain of 0.31 (10.2 dB of gain margin). The rest and idle replica loops do not see the signal, so their margins do not change with the state.
-
-`python3 tools/tian.py --corner C --loops sum,dump --jobs 2` on the present cell, deg at MHz:
-
-| Loop, corner | zero | +FS | -FS | centre tap alone, +FS | centre tap alone, -FS |
-|---|---|---|---|---|---|
-| sum, ff_cold | 65.4 at 58.4 | 65.2 at 66.3 | 70.2 at 42.7 | 65.8 at 92.3 | 66.4 at 87.8 |
-| dump, ff_cold | 95.4 at 37.5 | 97.4 at 32.3 | 91.9 at 42.9 | 65.2 at 22.6 | 55.6 at 44.9 |
-| sum, ss_lowrc | 68.2 at 48.7 | 68.8 at 49.1 | 65.8 at 36.6 | 71.5 at 68.8 | 68.1 at 66.3 |
-| dump, ss_lowrc | 91.2 at 37.1 | 92.9 at 32.6 | 88.5 at 41.2 | 67.0 at 20.0 | 58.2 at 39.4 |
 
 ## Noise
 
@@ -264,27 +169,27 @@ sum_stage_noise, schematic, .noise at OUT from 1 kHz to 50 MHz with noiseless la
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| density at 1 MHz, stage alone / with stand-ins, nV/rtHz | 111 / 131 | 99 / 112 | 116 / 139 | 102 / 121 | 118 / 143 |
-| density at 10 MHz, stage alone / with stand-ins, nV/rtHz | 62.6 / 72.0 | 59.0 / 66.6 | 74.5 / 84.7 | 52.4 / 61.1 | 65.7 / 77.1 |
-| integrated, stage alone, uV | 446 | 397 | 493 | 394 | 488 |
-| integrated, with stand-ins, uV | 498 | 436 | 550 | 440 | 548 |
+| density at 1 MHz, stage alone / with stand-ins, nV/rtHz | 111 / 131 | 99 / 112 | 117 / 139 | 102 / 121 | 118 / 143 |
+| density at 10 MHz, stage alone / with stand-ins, nV/rtHz | 62.5 / 72.0 | 58.8 / 66.6 | 74.1 / 84.4 | 52.4 / 61.2 | 65.8 / 77.3 |
+| integrated, stage alone, uV | 446 | 397 | 487 | 396 | 487 |
+| integrated, with stand-ins, uV | 498 | 436 | 545 | 442 | 547 |
 
 | Group | tt, uV | ss_hot, uV |
 |---|---|---|
-| rest sink (XMK1 to XMK4, XRK1 to XRK4) | 274 | 294 |
-| follower (XMSF) | 195 | 235 |
+| rest sink (XMK1 to XMK4, XRK1 to XRK4) | 275 | 293 |
+| follower (XMSF) | 197 | 234 |
 | rest replica and its control pair, with the sink gate filter | 165 | 169 |
-| follower bias with its reference and filter (XMSP, XRSP, XMBR, XRBR, XMBN, XRBF) | 151 | 165 |
-| lead resistor (XRZ) | 143 | 163 |
-| RT | 88 | 94 |
-| output stage (XMOP, XMON, XRAB, XMOD, XMOB) | 82 | 92 |
-| DUMP sensor | 32 | 33 |
+| follower bias with its reference and filter (XMSP, XRSP, XMBR, XRBR, XMBN, XRBF) | 152 | 163 |
+| lead resistor (XRZ) | 134 | 150 |
+| RT | 89 | 94 |
+| output stage (XMOP, XMON, XRAB, XMOD, XMOB) | 83 | 93 |
+| DUMP sensor | 31 | 31 |
 | idle replica | 15 | 17 |
 | bias filter (XRFS) | 13 | 12 |
-| stage alone | 446 | 493 |
-| stand-ins: VFG, VT0, bias bus | 174, 87, 107 | 198, 109, 96 |
+| stage alone | 446 | 487 |
+| stand-ins: VFG, VT0, bias bus | 175, 87, 107 | 198, 108, 96 |
 
-The noise budget gives the summing stage 450 uV at ss_hot, and the stage alone reads 493 uV there (496 uV in the cell before, with C1 at 1.17 pF). The larger C1 narrows the band, and the lead resistor's share grows as its zero comes down. The sink, the follower's bias and the rest replica each reach OUT through RT as current noise at SUM, the replica's through sink_g. The rest replica's group holds the control pair's source resistors XRVA and XRVB.
+The noise budget gives the summing stage 450 uV at ss_hot, and the stage alone reads 487 uV there. The sink, the follower's bias and the rest replica each reach OUT through RT as current noise at SUM, the replica's through sink_g. The rest replica's group holds the control pair's source resistors XRVA and XRVB.
 
 ## Offset by device
 
@@ -318,31 +223,28 @@ sum_stage_offset. Each share is the DC sensitivity of OUT to a 1 mV threshold st
 | all others (45 devices), together | | | | | 0.09 | 0.20 | 0.15 | 0.10 | 0.08 |
 | root-sum-square | | | | | 4.25 | 4.38 | 3.83 | 4.75 | 3.93 |
 
-The shares are those of the cell before the output stage change. The rerun with the present cell gives root-sum-squares of 4.25, 4.37, 3.83, 4.75 and 3.93 mV over the five corners, with the SUM follower's share at 2.15 mV at ss_cold against 2.16 mV.
-
 The SUM and DUMP followers are the largest shares (2.03 and 1.74 mV at tt), both through the ladders, and the replica's follower unit comes next (1.62 mV). RT's 32 units and the replica's 32 give about the same 1.08 to 1.09 mV at tt, as a 1% step in one unit of either moves OUT by 0.16 mV. The architecture (Blocks, and U3 of the design review) builds RT from eight units and the replica from 32. The replica has its 32 units, and RT has 32 rather than eight. The replica's sink (XMRK, XRRK), its follower unit (XMRF) and its bias unit (XMRP) are each a single device against four in the stage. The replica's own devices (XRR101 to XRR216, XMRF, XMRK, XMRP, XRRK, XRRP) give 2.38 mV of the 4.25 mV at tt. The rest control OTA (XMVA, XMVB, XMVLA, XMVLB, XRVA, XRVB, XMVT) gives 1.34 mV, most of it from the W=4 L=8 load pair (0.84 and 0.81 mV) and the source resistors (0.36 mV each).
 
 ## Not met
 
 Schematic, block decks, against the block targets above.
 
-- Supply: 184 to 201 uA at rest against 140 uA, 44 to 61 uA over. The output nfet's standing 41 uA, set for the -FS state (Output stage at -FS), the idle replica (18.4 uA), which only sets the DUMP P shunt's idle, and the DUMP sensor's 5.5 to 5.7 uA over its 30 uA are the items outside the budget. In the element the kernels bench reads 481 uA at tt against the supply row's 480 uA (extracted).
-- Rin at SUM: 21.8 (tt), 24.1 (ss_cold), 25.1 (ss_hot) and 24.1 Ohm (ff_hot) at -FS, and 47.9 (ss_cold) and 29.8 Ohm (ss_hot) at +FS, against 20 Ohm. At +FS the output pfet works 50 and 23 mV from the edge of saturation there, and the loop gain falls with its output resistance.
+- Supply: 161 to 179 uA at rest against 140 uA, 21 to 39 uA over. The idle replica (18.4 uA), which only sets the DUMP P shunt's idle, and the DUMP sensor's 5.5 to 5.7 uA over its 30 uA are the items outside the budget.
+- Rin at -FS: 30.9 to 44.3 Ohm against 20 Ohm at every corner, and 21.9 Ohm at +FS at ss_cold. The output nfet is a fixed sink at DC, so at -FS the output pfet carries only 13 to 19 uA, and the loop gain falls with its gm.
 - CT: 0.334 pF at ss_cold and ss_hot against 0.32 pF.
-- Settling: 34.2 / 34.9 (tt), 40.5 / 41.1 (ss_cold) and 43.0 / 44.6 ns (ss_hot), fall / rise, against 30 ns. ff_cold and ff_hot meet it.
-- SUM excursion: 43.6 (tt), 48.9 (ss_hot) and 53.5 mV (ff_hot) against 40 mV.
-- OUT at zero, the stage's own: -7.97 mV at ss_cold and -6.23 mV at ss_hot against 3 mV. This is the rest replica's error (rep_out below VOCM by the same amount), and so the rest control pair's. An operating point of sum_stage_dc's deck shows the pair's drains far apart: the load's diode holds vo_d at 0.26 V at ss_cold (0.36 V at ss_hot, 0.39 V at tt) against 0.84 V on sink_r, so XMVA runs at 0.15 V of Vds against 0.72 V for XMVB, and the tail XMVT at 78 mV carries 4.5 uA rather than 6 uA (4.9 uA at tt). We have not separated the shares of these in the error. With the ladders OUT is within 2.1 mV at every corner.
+- Settling: the rising output takes 40.0 (tt), 46.1 (ss_cold), 51.3 (ss_hot), 31.4 (ff_cold) and 34.5 ns (ff_hot) against 30 ns, and the falling output 32.4 (tt), 38.7 (ss_cold) and 41.9 ns (ss_hot). The fall meets it at ff_cold (25.1 ns) and ff_hot (27.1 ns).
+- SUM excursion: 56.6 (tt), 47.5 (ss_cold), 61.8 (ss_hot), 51.1 (ff_cold) and 71.8 mV (ff_hot) against 40 mV, every corner.
+- OUT at zero, the stage's own: -7.97 mV at ss_cold and -6.23 mV at ss_hot against 3 mV. This is the rest replica's error (rep_out below VOCM by the same amount), and so the rest control pair's. An operating point of sum_stage_dc's deck shows the pair's drains far apart: the load's diode holds vo_d at 0.26 V at ss_cold (0.36 V at ss_hot, 0.39 V at tt) against 0.84 V on sink_r, so XMVA runs at 0.15 V of Vds against 0.72 V for XMVB, and the tail XMVT at 78 mV carries 4.5 uA rather than 6 uA (4.9 uA at tt). We have not separated the shares of these in the error. With the ladders OUT is within 2.6 mV at every corner.
 - Offset: 3.83 to 4.75 mV against 3 mV. The SUM and DUMP followers give 2.03 and 1.74 mV at tt, the rest replica's own devices 2.38 mV and the rest control OTA 1.34 mV.
-- Noise: the stage alone reads 74.5 nV/rtHz at 10 MHz at ss_hot against 70, and 493 uV integrated at ss_hot against its 450 uV share. With the bench's VFG, VT0 and bias stand-ins the density at 10 MHz reads 72.0 (tt), 84.7 (ss_hot) and 77.1 (ff_hot).
-- DUMP loop: 52.7 degrees at ss_cold with 8/7 of full scale into DUMP (sum_stage_loop, -FS), and with the ladders 51.5 degrees at -FS at ff_cold.
-- Element stability at ss_lowrc, a crossed corner: the stability bench reads 38.4 degrees (Output stage at -FS).
+- Noise: the stage alone reads 74.1 nV/rtHz at 10 MHz at ss_hot against 70, and 487 uV integrated at ss_hot against its 450 uV share. With the bench's VFG, VT0 and bias stand-ins the density at 10 MHz reads 72.0 (tt), 84.4 (ss_hot) and 77.3 (ff_hot).
+- DUMP loop: 53.8 (tt), 48.1 (ss_cold), 54.9 (ss_hot) and 52.7 degrees (ff_cold) with 8/7 of full scale into DUMP (sum_stage_loop, -FS), and 50.2 degrees at zero at ff_hot with the ladders.
 
 ## Not run
 
-- The element's offset and model benches, and the kernels bench at corners other than tt, with the present cell.
-- Mismatch samples of the block, and the block decks at the crossed corners and on the extracted netlist.
+- The element benches (settling, noise, stability, kernels, offset) with this stage.
+- The crossed corners, mismatch samples of the block, and the block decks on the extracted netlist (only the transimpedance row ran extracted, on the draw before the last changes).
 - A block start-up deck beyond the 1 us supply ramp of sum_stage_dc.
-- The full set of Tian probes with the present cell. The SUM and DUMP loops were run at ff_cold and ss_lowrc, and the rest replica's own loop at the five corners.
+- The Tian probe at corners other than tt.
 
 ## Layout
 
@@ -350,36 +252,36 @@ The cell is drawn by layout/sum_stage.tcl from the kit's Magic generators (`make
 
 - A MOS with m units is drawn as m/fingers generated cells of that many fingers, with the gate contacts below and guard 0. LVS merges the fingers and cells back into one device with m units.
 - The place is a row, or row:group for a matched set. The devices of one group are interleaved unit by unit (fingers 1), in table order or in the order that the script's `orders` list gives, and closed by a dummy of the same unit at each end. The dummies have drain, gate and source joined on metal1 and taken to the rail, so LVS drops them as shorted devices.
-- A resistor's generator follows its width (0.35, 0.69, 1.41 or 5.73 um). A resistor with fingers 1 is one straight 0.69 um resistor, and its first net leaves upwards, so a series string alternates the order of its nets and each inner node stays a short track beside the row. Fingers above 1 are the segments of one snake, whose drawn segment is set so that the extracted length is the schematic's: the sink-gate filter RKF is 2 x 14.48 um, the rest control's source resistors RVA and RVB 2 x 15.98 um each, RZ 2 x 8 um, the fb_g filter RBF 16 x 25.125 um, RAB 16 x 25.14 um at 0.35 um, the follower-bias resistors 4 x 51.4 um at 1.41 um and the sink resistors 2 x 56.545 um at 5.73 um.
+- A resistor's generator follows its width (0.35, 0.69, 1.41 or 5.73 um). A resistor with fingers 1 is one straight 0.69 um resistor, and its first net leaves upwards, so a series string alternates the order of its nets and each inner node stays a short track beside the row. Fingers above 1 are the segments of one snake, whose drawn segment is set so that the extracted length is the schematic's: the sink-gate filter RKF is 2 x 14.48 um, the rest control's source resistors RVA and RVB 2 x 15.98 um each, RZ 2 x 9.483 um, the fb_g filter RBF 16 x 25.125 um, RAB 16 x 25.14 um at 0.35 um, the follower-bias resistors 4 x 51.4 um at 1.41 um and the sink resistors 2 x 56.545 um at 5.73 um.
 - A capacitor's top plate is the first net. A port that no device uses (NBC) gets a labelled metal2 pad below the channel.
 
-The cell is 238.8 by 372.6 um (88986 um2), built in four sections from the bottom up. Each section has rows on both sides of a trunk channel and starts above the taller side of the section below. In the channel the SUM trunk sits beside VSS and OUT between VSS and VDD, so that neither runs beside the other or beside sum_ctl.
+The cell is 233.2 by 372.6 um (86903 um2), built in four sections from the bottom up. Each section has rows on both sides of a trunk channel and starts above the taller side of the section below. In the channel the SUM trunk sits beside VSS and OUT between VSS and VDD, so that neither runs beside the other or beside sum_ctl.
 
 | Section | Left rows, from the bottom | Right rows |
 |---|---|---|
 | rest control | the OTA tail, the replica output nfet and the OTA pair (interleaved); the OTA load pair (interleaved) and the replica output pfet; the replica's two strings of 16 RT units, one row each | the replica control-node capacitor CRC and the Miller capacitor CRM (10 x 10 um each), the OTA source resistors RVA and RVB (33 um snakes), the sink_r capacitor CKR (32 x 32 um), the sink-gate filter RKF (the 30 um snake) and its capacitor; the five sink resistors, 5.73 um snakes in one row |
-| SUM | the rest sinks and the replica sink, K1 K2 R K3 K4 between dummies; the followers, S D S R S D S between dummies (SUM, DUMP, rest replica); the reference sink, the out_nb diode and the output nfet; the follower-bias pfets and the reference, SP1 SP2 BR RP SP3 SP4 between dummies; the PB units of out_nb and the output pfet; the six degeneration snakes and the fb_g filter snake | RT strings 1 and 2; RT strings 3 and 4; CT, CAB (14 x 14 um), RZ, CZ (30 x 30 um), RAB and the fb_g filter capacitor |
-| DUMP | unchanged, but for its follower, which moved into the SUM follower row, and XRDZ, a straight 5 um resistor | |
+| SUM | the rest sinks and the replica sink, K1 K2 R K3 K4 between dummies; the followers, S D S R S D S between dummies (SUM, DUMP, rest replica); the reference sink, the out_nb diode and the output nfet; the follower-bias pfets and the reference, SP1 SP2 BR RP SP3 SP4 between dummies; the PB units of out_nb and the output pfet; the six degeneration snakes and the fb_g filter snake | RT strings 1 and 2; RT strings 3 and 4; CT, CAB, RZ, CZ (28 x 28 um), RAB and the fb_g filter capacitor |
+| DUMP | unchanged, but for its follower, which moved into the SUM follower row, and XRDZ, a straight 6 um resistor | |
 | idle replica | unchanged (its follower XMQF stays in its own row) | |
 
 Matching: the followers share one row and one generated W=6 L=1.5 unit, with the SUM, DUMP and replica units centred on one another. The four W=32 L=8 sink units and the replica sink are one common-centroid row (K1 K2 R K3 K4 between dummies), and their five resistors are one generated 5.73 um snake in a row of their own. The six W=8 L=4 follower-bias pfets, the reference among them, are one row of one unit, and their six degeneration resistors are one generated 1.41 um snake in one row. RT's 32 units and the replica's 32 are the generated W=0.69 L=13.14 unit that the ladders, the two bench units and RFS use, RT as two rows of 16 on the right of the channel and the replica as two rows of 16, one string each, on the left just below them.
 
 Drains and sources leave each row on metal1 upwards to one metal2 track for each net, and gates leave downwards to the gate and rail tracks. A p-tap strip under every nfet row ties the substrate to VSS at every gap between cells, and rows whose devices stand taller than 12 um (the W=32 sinks) get a second strip above them. The sinks still reach 16 um from both strips, so every gap of their row also gets a tap at mid height, tied to the strip below on metal1. The pfet rows sit in one n-well each, with an n-tap strip tied to VDD in the same way. Nets that have more than one track are joined by metal3 trunks in the channel, and tracks of the right-hand side cross the channel on metal4 to their trunks. Every net is labelled on its first track, so the extracted netlist keeps the schematic's names (sum_ctl, dump_ctl, dump_gate, out_ng, rep_out and sink_g, which benches probe, among them), and the ports are made in the schematic's port order.
 
-The figures below are from the present draw (`make layout`, `signoff extract` and `signoff run signoff/sum_stage.toml`).
+The figures below are from the final draw, in the clean-clone CI run of the commit that the README names.
 
 | Figure | Value | Run |
 |---|---|---|
-| area | 238.8 x 372.6 um, 88986 um2 | signoff run signoff/sum_stage.toml |
+| area | 233.2 x 372.6 um, 86903 um2 | signoff run signoff/sum_stage.toml |
 | DRC, Magic drc(full) | 0 errors | make layout, and the drc check of that run |
 | DRC, the kit's KLayout deck | 0 errors | drc check of that run |
 | LVS | matched uniquely, 104 devices and 57 nets after netgen's merging, 11 ports | lvs check of that run |
-| extracted devices | 172 MOS (dummies included, each shorted to its rail), 85 resistors, 13 MIM capacitors | build/extracted/sum_stage.spice |
-| extracted resistor lengths | within 0.07% of the schematic's, but XRBF 401.93 um (0.48% long), XRDAB and XRQAB 366.05 um (0.53% short) | build/extracted/sum_stage.spice |
-| wiring capacitance, whole cell | 2600 fF | pex check of that run |
-| wiring capacitance, sum_ctl, SUM, OUT, out_ng | 75, 99, 75, 54 fF | build/extracted/sum_stage.spice |
-| wiring capacitance, DUMP, VFG, fb_g, sink_g, sink_r, rep_out | 56, 48, 133, 159, 157, 72 fF | build/extracted/sum_stage.spice |
-| of these, OUT to SUM (beside CT), sum_ctl to out_ng (beside CAB), SUM to sum_ctl, OUT to sum_ctl | 19, 24, 6, 3 fF | build/extracted/sum_stage.spice |
+| extracted devices | 175 MOS (dummies included, each shorted to its rail), 85 resistors, 13 MIM capacitors | build/extracted/sum_stage.spice |
+| extracted resistor lengths | within 0.07% of the schematic's, but XRZ 19.935 um (0.3% short), XRBF 401.93 um (0.48% long), XRDAB and XRQAB 366.05 um (0.53% short) | build/extracted/sum_stage.spice |
+| wiring capacitance, whole cell | 2580 fF | pex check of that run |
+| wiring capacitance, sum_ctl, SUM, OUT, out_ng | 69, 99, 79, 43 fF | build/extracted/sum_stage.spice |
+| wiring capacitance, DUMP, VFG, fb_g, sink_g, sink_r, rep_out | 56, 48, 132, 159, 157, 72 fF | build/extracted/sum_stage.spice |
+| of these, OUT to SUM (beside CT), sum_ctl to out_ng (beside CAB), SUM to sum_ctl, OUT to sum_ctl | 19, 16, 6, 3 fF | build/extracted/sum_stage.spice |
 
 The extracted netlist is that of `make layout && signoff extract signoff/sum_stage.toml sum_stage`, and the run is `signoff run signoff/sum_stage.toml`, which ended SIGNOFF PASS.
 
@@ -387,16 +289,16 @@ The sign-off row of this block is its transimpedance error. Bench benches/transi
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| transimpedance error, %, extracted, present draw | 0.524 | 0.867 | 0.681 | 0.427 | 0.489 |
-| transimpedance error, %, schematic, present cell | 0.524 | 0.867 | 0.681 | 0.427 | 0.489 |
-| transimpedance error, %, extracted, draw with XCZ at 24 x 24 um | 0.540 | 0.687 | 0.684 | 0.435 | 0.530 |
-| the same, extracted, SUM unloaded (1 GOhm in place of 3 kOhm), an earlier draw | 0.108 | 0.126 | 0.128 | 0.097 | 0.120 |
+| transimpedance error, %, extracted, final draw | 0.540 | 0.687 | 0.684 | 0.435 | 0.530 |
+| transimpedance error, %, schematic, cell before the last compensation changes | 0.539 | 0.686 | 0.682 | 0.435 | 0.530 |
+| the same, extracted, SUM unloaded (1 GOhm in place of 3 kOhm), draw before the last compensation changes | 0.108 | 0.126 | 0.128 | 0.097 | 0.120 |
 
-The slope is short of RT at every corner, and the layout adds nothing to it (the two netlists agree to 0.00001 points). Most of the error is the 3 kOhm load: the loop leaves SUM an input resistance of 9 to 48 Ohm over the sweep, highest at +FS at ss_cold, where the output pfet works 50 mV from the edge of saturation (sum_stage_dc), so a fraction of the current that grows with it goes into the ladders' stand-in instead of RT. The load still stands for the nine ladders, which did not change, so the bench keeps it.
+The slope is short of RT at every corner, and the layout adds nothing to it (the two netlists agree to 0.00001 points). Most of the error is the 3 kOhm load: the loop leaves SUM an input resistance of 10 to 17 Ohm, so 0.34 to 0.56% of the current goes into the ladders' stand-in instead of RT. The load still stands for the nine ladders, which did not change, so the bench keeps it.
 
 ## Not done in the layout
 
-- The present draw passed `signoff run signoff/sum_stage.toml` (DRC, LVS, extraction and the transimpedance row) with the cell 5.6 um wider, and the element's settling, noise, stability (with the crossed corners), start-up, summing and kernels (tt only) benches ran on its extraction. The offset and model benches did not. The wiring puts 19 fF beside CT (OUT to SUM, about 6.5% of it at tt) and 24 fF beside CAB (sum_ctl to out_ng).
+- The final draw (XCZ 28 x 28 um, XCKR 32 x 32 um, XCRM, XRVA and XRVB, XRKF 30 um, XRDZ 6 um) has not been through DRC, LVS, extraction or the transimpedance row.
+- The element benches (stability, settling, start-up, kernels, noise) were not rerun on the extracted one-loop stage; only the transimpedance row was, at the five corners. The wiring puts 19 fF beside CT (OUT to SUM, about 6.5% of it at tt) and 16 fF beside CAB (sum_ctl to out_ng).
 - The resistor rows have no dummies, and the capacitors sit in their own rows rather than over the devices, so the area is larger than it needs to be. The DUMP and idle-replica sections are as they were, and their 16 x 23 um snakes extract 0.53% short.
 - The idle replica's follower XMQF stays in its own section rather than beside the SUM and DUMP followers.
 - Mismatch was not simulated on the extracted stage.
