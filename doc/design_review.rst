@@ -483,7 +483,7 @@ Changes made for the taps at full speed
      - Failing case
      - Change
      - Covering run and result
-   * - S1
+   * - F1
      - The tap's local loops crossed over at 20 to 27 MHz, bounded by the tail-gate pole (the
        level-shift follower against about 0.31 pF of W=16 L=2 tail and copy gates), and the
        full-scale step took 40 to 55 ns at ss_hot.
@@ -493,7 +493,7 @@ Changes made for the taps at full speed
      - tap_vi_step, tap_vi_step_neg, tap_vi_loop, eight corners, schematic: 21 to 35 ns, Tian
        margins of 60 degrees or more (doc/notes/tap_vi.md). settling, every corner, extracted:
        see the README.
-   * - S2
+   * - F2
      - The buffered PMOS mirror's loop needed a 50 fF capacitor on its input drain MD, which
        delayed the B half by 8 to 9 ns at ss_hot, and its pfets worked at different Vsd.
      - Mirror pfets W=16 L=0.5 over 90 um resistors with cascodes gated by PG, the follower
@@ -501,14 +501,12 @@ Changes made for the taps at full speed
        degeneration holds the loop's crossover below the PG pole.
      - tap_vi_mirror_loop, eight corners: 52.8 degrees at worst. tap_vi_step: mirror delay 1.9
        to 3.2 ns. tools/tian.py in the element: doc/tian.md.
-   * - S3
-     - With the faster taps the summing stage set the settling row: the falling step ends at
+   * - F3
+     - With the faster taps the summing stage sets the settling row: the falling step ends at
        -FS, where the output pfet carries only the nfet's standing current less RT's return, and
-       the SUM loop there crossed at half its +FS frequency and undershot the step (39.2 / 63.4
-       ns at ss_hot with the lead at W=L=24).
-     - The output nfet stands at about 31 uA (four PB units into its diode instead of three),
-       the output pfet is twelve units instead of sixteen and its replica three instead of
-       four, XCAB W=L=14, the lead XCZ W=L=30 over XRZ L=17, and the DUMP zero resistor L=5.
-       Five PB units settled 0.8 ns faster but took the supply to 481 uA at tt.
-     - settling, stability, noise, kernels, every corner, extracted: see the README. The
-       crossed corners: doc/crossings.md.
+       the SUM loop there crosses at half its +FS frequency and settles the step slowly.
+     - Not changed. More standing current in the output nfet with a larger lead settled both
+       edges within 46 ns at ss_hot, but took the supply to 481 uA at tt, and with one PB unit
+       less the stability row fell to 36 degrees at ff_hot (doc/failures.md, one-loop stage).
+       The stage keeps the second build's values, and the settling row stays open.
+     - settling, stability, kernels, every corner, extracted: see the README.

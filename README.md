@@ -32,9 +32,9 @@ gives every figure by corner. Settling is still missed (see Results).
   the rest to DUMP.
 - **sum_stage** makes SUM the input of a one-loop transimpedance stage. An lvt follower (four
   units of the bias block's VFG unit at 5 uA) has its source on SUM and drives the output pfet
-  from its drain; the output nfet's gate is AC-coupled from that drain and stands at about 31 uA.
-  RT (32 res_high_po units, two units' value) and CT (0.29 pF) from OUT back to SUM close the
-  loop, with a lead (8.5 kOhm, 1.8 pF) at the control node, so OUT - VOCM = -RT I(SUM) and
+  from its drain; the output nfet's gate is AC-coupled from that drain and stands at 23 uA. RT
+  (32 res_high_po units, two units' value) and CT (0.29 pF) from OUT back to SUM close the loop,
+  with a lead (10 kOhm, 1.6 pF) at the control node, so OUT - VOCM = -RT I(SUM) and
   RT/RDEG = 2/9 sets the gain of 1/3. A degenerated sink at SUM takes the follower's 20 uA and
   RT's rest current (VOCM - VT0)/RT, set by a quarter-size replica of the whole SUM branch whose
   output a small OTA holds at VOCM. DUMP keeps the class-AB flipped-voltage-follower sensor of
@@ -49,30 +49,30 @@ doc/failures.md.
 
 ## Results
 
-From the clean-clone runs of .ci/run on commits 9b15734 and 31d3c41, whose `signoff run
-signoff/vibkernelmac.toml` wrote identical values, with the ladders and the summing stage
-extracted from their layouts and the taps and the bias block as schematics. signoff labels every
-row "on the schematic", because two of the four cells have no layout. Each row is the worst over
-the five corners unless it names one; the budgets behind these rows are in doc/notes/element.md
-and the summing stage's own in doc/notes/sum_stage.md.
+From the clean-clone run of .ci/run on commit 1dc0a67, whose `signoff run
+signoff/vibkernelmac.toml` simulated the ladders and the summing stage extracted from their
+layouts and the taps and the bias block as schematics. signoff labels every row "on the
+schematic", because two of the four cells have no layout. Each row is the worst over the five
+corners unless it names one; the budgets behind these rows are in doc/notes/element.md, the
+tap's own in doc/notes/tap_vi.md and the summing stage's in doc/notes/sum_stage.md.
 
 | Row | Limit | Measured | Worst corner | Status |
 |---|---|---|---|---|
-| Weighted-sum error, typical corner | at most 24 mV | 12.07 mV | tt | met |
-| Weighted-sum error, every corner | at most 24 mV | 17.9 mV (11.8 to 17.9) | ss_hot | met |
-| Weighted-sum error, stretch | at most 12 mV | 17.9 mV | ss_hot | missed (stretch) |
-| Settling to 1% of a full-scale step into 1 pF | at most 50 ns | 74.6 ns (51.2 to 74.6) | ss_hot | missed, pending |
-| Supply current, IBIAS included | at most 480 uA | 448.1 uA | tt | met |
-| Output noise, 1 kHz to 50 MHz, all codes +1 | at most 1000 uV | 861 uV (725 to 861) | ff_hot | met |
-| Output noise, stretch | at most 500 uV | 861 uV | ff_hot | missed (stretch) |
-| Output offset sigma, all codes +1 | at most 8 mV | 5.93 mV | tt, 30 samples | met (6.48 mV over 100, below) |
-| Ladder resistance over SUM input resistance | at least 100 | 175.5 (175.5 to 355.9) | ff_hot | met |
-| Phase margin, worst loop | at least 45 deg | 46.3 deg (46.3 to 60.3) | ff_cold | met |
-| Start-up to within 6 mV, working state | at most 5 us | 4.68 us (3.36 to 4.68) | ss_cold | met |
-| Each tap alone at m = 1, 2, 4 (project row) | at most 4.8 mV | 1.81 mV (0.73 to 1.81) | ff_hot | met |
-| Model against transistors, Sobel | at most 1% | 0.38% (0.16 to 0.38) | ss_hot | met, model |
-| RMS error of a filtered 64x64 image | at most 2.5% | 0.78% (0.50 to 0.78) | ss_hot | met, model |
-| The same with the summing stage's drawn offset (project row) | at most 2.5% | 0.57% (0.37 to 0.57) | ss_hot | met, model |
+| Weighted-sum error, typical corner | at most 24 mV | 11.74 mV | tt | met |
+| Weighted-sum error, every corner | at most 24 mV | 17.15 mV (11.41 to 17.15) | ss_cold | met |
+| Weighted-sum error, stretch | at most 12 mV | 17.15 mV | ss_cold | missed (stretch) |
+| Settling to 1% of a full-scale step into 1 pF | at most 50 ns | 59.9 ns (39.6 to 59.9) | ss_hot | missed, pending (was 74.6) |
+| Supply current, IBIAS included | at most 480 uA | 457.7 uA | tt | met |
+| Output noise, 1 kHz to 50 MHz, all codes +1 | at most 1000 uV | 875 uV (738 to 875) | ff_hot | met |
+| Output noise, stretch | at most 500 uV | 875 uV | ff_hot | missed (stretch) |
+| Output offset sigma, all codes +1 | at most 8 mV | 6.19 mV | tt, 30 samples | met (100 samples below) |
+| Ladder resistance over SUM input resistance | at least 100 | 174.3 (174.3 to 352.8) | ff_hot | met |
+| Phase margin, worst loop | at least 45 deg | 45.3 deg (45.3 to 53.1) | ff_cold | met |
+| Start-up to within 6 mV, working state | at most 5 us | 4.69 us (3.37 to 4.69) | ss_cold | met |
+| Each tap alone at m = 1, 2, 4 (project row) | at most 4.8 mV | 1.43 mV (0.73 to 1.43) | ff_cold | met |
+| Model against transistors, Sobel | at most 1% | 0.39% (0.17 to 0.39) | ss_cold | met, model |
+| RMS error of a filtered 64x64 image | at most 2.5% | 0.86% (0.53 to 0.86) | ss_hot | met, model |
+| The same with the summing stage's drawn offset (project row) | at most 2.5% | 0.65% (0.40 to 0.65) | ss_hot | met, model |
 | Ladder division error over the codes (tap_ladder configuration) | at most 0.5% | 0.040% | ff_hot | met, extracted |
 | Transimpedance against two RT units (sum_stage configuration) | at most 1.5% | 0.687% (0.435 to 0.687) | ss_cold | met, extracted |
 
@@ -80,53 +80,46 @@ By corner (tt, ss_cold, ss_hot, ff_cold, ff_hot), from the same run:
 
 | Row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| weighted-sum error, held, mV | 12.1 | 13.5 | 17.9 | 11.8 | 12.1 |
-| the same at OUT before the sampling edge, mV | 9.6 | 12.6 | 15.7 | 8.7 | 9.4 |
-| settling, rising / falling step, ns | 62.4 / 51.1 | 51.2 / 49.4 | 74.6 / 60.0 | 55.6 / 48.9 | 69.6 / 58.7 |
-| noise, uV | 796 | 725 | 815 | 750 | 861 |
-| ladder over SUM input resistance | 271.0 | 299.8 | 355.9 | 209.1 | 175.5 |
-| SUM input resistance, worst state, Ohm | 31.8 | 26.3 | 38.2 | 26.9 | 55.1 |
-| phase margin, deg | 60.3 | 53.1 | 55.9 | 46.3 | 49.7 |
-| start-up, us | 3.92 | 4.68 | 4.58 | 3.36 | 3.37 |
-| model against transistors, % | 0.22 | 0.37 | 0.38 | 0.16 | 0.23 |
+| weighted-sum error, held, mV | 11.7 | 17.1 | 16.5 | 12.0 | 11.4 |
+| the same at OUT before the sampling edge, mV | 9.2 | 16.3 | 14.2 | 8.9 | 8.7 |
+| settling, rising / falling step, ns | 47.4 / 42.6 | 41.1 / 46.2 | 59.9 / 53.8 | 39.6 / 35.8 | 49.5 / 45.9 |
+| noise, uV | 806 | 738 | 825 | 755 | 875 |
+| ladder over SUM input resistance | 268.5 | 295.7 | 352.8 | 206.9 | 174.3 |
+| SUM input resistance, worst state, Ohm | 32.0 | 26.6 | 38.4 | 27.1 | 55.3 |
+| phase margin, deg | 51.0 | 53.1 | 49.5 | 45.3 | 49.5 |
+| start-up, us | 3.93 | 4.69 | 4.59 | 3.37 | 3.38 |
+| model against transistors, % | 0.22 | 0.39 | 0.35 | 0.17 | 0.24 |
+| image error, % | 0.67 | 0.67 | 0.86 | 0.76 | 0.53 |
 | transimpedance error, % | 0.540 | 0.687 | 0.684 | 0.435 | 0.530 |
 
-The worst kernel period is the box blur at every corner (at ss_cold on the bright-centre pattern,
-elsewhere on all inputs at +200 mV). The summing stage's own figures against its block targets,
-with the ones it misses (settling with a 15 ns edge, SUM excursion, input resistance at -FS,
-its own offset shares of about 4 mV, and its rest current of 165 to 186 uA), are in
-doc/notes/sum_stage.md.
+Against the second build's run (31d3c41), the faster taps took the settling row from 74.6 to
+59.9 ns at ss_hot and met it at the other four corners, cost 9.6 uA of supply (448.1 to 457.7
+uA), 14 uV of noise at ff_hot (861 to 875 uV) and 1 degree of the worst phase margin (46.3 to
+45.3 degrees at ff_cold, the centre tap's response) and 3.6 mV of weighted-sum error at ss_cold
+(13.5 to 17.1 mV, the box blur on the bright-centre pattern); the image error rose from 0.78 to
+0.86% at ss_hot. The worst kernel period is the box blur at every corner (at ss_cold on the bright-centre
+pattern, elsewhere on all inputs at +200 mV).
 
-Settling is now set by the taps. A copy of the settling bench that also reads the centre tap's
-output (schematic, ss_hot) puts that output within 1% of its step 50.3 ns (rising) and 45.3 ns
-(falling) after the input edge, and OUT 23 and 16 ns later. The stage's lead at 1.6 pF costs
-about 20 ns of that against 0.8 pF and takes about 60 uV of noise off at ff_hot (design
-failures, one-loop stage). The row stays on the pending list for the taps.
-
-Offset: the 30 samples of the sign-off run are drawn per device in netlist order, so each new
-extraction draws a new set, and earlier netlists of this build read 6.2 to 8.7 mV. The
-100-sample run outside CI (`make offset100`'s command, run with 6 jobs, on the netlists of this
-commit) reads 6.48 mV with a mean of -1.5 mV, so the row is met with a margin of about 19%,
-against a spread of about 7% for a 100-sample sigma. The summing stage's shares sum to about
-4 mV (sum_stage_offset), set by the SUM, DUMP and replica followers.
+Settling. Each tap's copies now settle within 1% of a full-scale step 21 to 29 ns after the
+input edge at ss_hot (make settle-budget, extracted) (block benches in doc/notes/tap_vi.md: 21 to 35 ns to 0.5% over eight corners,
+against 40 to 55 ns), and the summing stage sets what is left. Its falling step ends at -FS,
+where the output pfet carries only the output nfet's standing current less RT's return, so the
+SUM loop there crosses at half its +FS frequency and the lead's zero leaves a slow, overshooting
+edge. More standing current with a larger lead settled both edges within 46 ns at ss_hot, but
+took the supply to 481 uA at tt, and one PB unit less put the phase margin at 36 degrees at
+ff_hot (doc/notes/sum_stage.md, With the faster taps). The stage keeps the second build's values
+and the row stays on the pending list.
 
 The model rows come from the command bench `model` (benches/model.py, doc/notes/model.md). At
 each corner it runs the tap, the ladder and the summing stage alone through the sign-off header
 and netlist, fits the transfer function's terms, runs the whole element on 12 windows of the
 test image with Sobel x and then Sobel y, and compares the two at OUT before the ADC opens. It
 then filters a seeded 64x64 image with the four kernels through the model, with its noise and
-with nine taps drawn from mismatch runs at fixed seeds. The model now carries DUMP's idle level
-against SUM's through the ladders, which the one-loop stage makes a few millivolts at ss_cold.
-The second planted circuit fault (tests/faults/rdeg_unit_left_out.patch) is caught by the image
-error row.
+with nine taps drawn from mismatch runs at fixed seeds. The model carries DUMP's idle level
+against SUM's through the ladders. The second planted circuit fault
+(tests/faults/rdeg_unit_left_out.patch) is caught by the image error row.
 
-Outside CI, on the netlists of this commit: the crossed corners (doc/crossings.md, `make
-crossings`, ladders and summing stage extracted) meet every row but settling (71.2 ns at
-ff_hot_lowv and 65.7 ns at ff_highrc; 49.0 ns at ss_lowrc), and the stability row at
-ff_highrc, which read 32.8 degrees with the second build's stage, reads 52.8 degrees. The
-Tian-probe cross-check at tt (doc/tian.md, schematic) reads the SUM loop at 66.8 to 74.7
-degrees, the DUMP loop at 67.0 degrees or more, the idle and rest loops at 76.5 and 87.2
-degrees, and the tap loops unchanged.
+OUTSIDE_CI_PLACEHOLDER
 
 ## Ports
 
@@ -208,10 +201,10 @@ two-pole phase margin.
 
 .ci/run installs the Python packages, runs `make test` (pytest, the layout with Magic's DRC, then
 `signoff run` on signoff/sum_stage.toml, signoff/tap_ladder.toml and signoff/vibkernelmac.toml),
-and prints signoff/pending. The last clean-clone run (commit 31d3c41, with an empty HOME and a
-copy of shared/ beside the clone) exited 0 in 956 s on 8 cores: 80 pytest cases passed,
-sum_stage and tap_ladder ended SIGNOFF PASS, and vibkernelmac SIGNOFF OPEN with its only open
-row, settling, on the pending list (its spec check 603 s with 30 mismatch samples and the model
-bench, its two planted faults' reruns 309 s). The run before it, on 9b15734 (1326 s, on cores
-shared with the 100-sample offset run, block benches and `make plots`), wrote the same
-values.csv byte for byte, and the figures in Results and in the datasheet are from these runs.
+and prints signoff/pending. The last clean-clone run (commit 1dc0a67, with an empty HOME and a
+copy of shared/ beside the clone) exited 0 in 648 s on 8 cores, with `make plots` running beside
+it: 85 pytest cases passed, sum_stage and tap_ladder ended SIGNOFF PASS, and vibkernelmac SIGNOFF
+OPEN with its only open row, settling, on the pending list (its spec check 387 s with 30 mismatch
+samples and the model bench, its two planted faults' reruns 227 s). The figures in Results and in
+the datasheet are from this run. The commits after 1dc0a67 change only documents and
+signoff/pending's text.

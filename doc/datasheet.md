@@ -42,29 +42,30 @@ run, which fits the element's model from its blocks at each corner (doc/notes/mo
 
 | Parameter | Min | Typ | Max | Unit | Limit | Run |
 |---|---|---|---|---|---|---|
-| Weighted-sum error, held by the ADC model, every kernel and pattern | 11.83 | 12.07 | 17.90 (ss_hot) | mV | 24 | kernels |
-| Error of OUT itself before the ADC opens | 8.73 | 9.58 | 15.67 (ss_hot) | mV | | kernels |
-| Each tap alone at m = 1, 2, 4, change from m = 0 | 0.73 | 1.35 | 1.81 (ff_hot) | mV | 4.8 | kernels |
-| Settling to 1%, every code +1, -200 to +200 mV step (1.17 V at OUT) | 51.2 | 62.4 | 74.6 (ss_hot) | ns | 50 | settling |
-| Settling to 1%, the step back | 48.9 | 51.1 | 60.0 (ss_hot) | ns | 50 | settling |
-| Supply current over the kernels run, IBIAS included | | 448.1 | | uA | 480 at tt | kernels |
-| Supply current at rest: nine taps | 249.8 | 251.5 | 253.3 | uA | | model |
+| Weighted-sum error, held by the ADC model, every kernel and pattern | 11.41 | 11.74 | 17.15 (ss_cold) | mV | 24 | kernels |
+| Error of OUT itself before the ADC opens | 8.67 | 9.25 | 16.31 (ss_cold) | mV | | kernels |
+| Each tap alone at m = 1, 2, 4, change from m = 0 | 0.73 | 0.97 | 1.43 (ff_cold) | mV | 4.8 | kernels |
+| Settling to 1%, every code +1, -200 to +200 mV step (1.17 V at OUT) | 39.6 | 47.4 | 59.9 (ss_hot) | ns | 50 | settling |
+| Settling to 1%, the step back | 35.8 | 42.6 | 53.8 (ss_hot) | ns | 50 | settling |
+| Supply current over the kernels run, IBIAS included | | 457.7 | | uA | 480 at tt | kernels |
+| Supply current at rest: nine taps | 259.2 | 261.1 | 263.1 | uA | | model |
 | Supply current at rest: summing stage | 164.8 | 174.9 | 185.7 | uA | | model |
 | Supply current at rest: bias block with IBIAS | 24.6 | 24.7 | 24.9 | uA | | model |
-| Output noise, 1 kHz to 50 MHz, every code +1 | 725 | 796 | 861 (ff_hot) | uV rms | 1000 | noise |
-| The same from the model | 696 | 757 | 811 | uV rms | | model |
-| Output offset sigma, every code +1 | | 5.93 | | mV | 8 | offset, tt, 30 samples |
+| Output noise, 1 kHz to 50 MHz, every code +1 | 738 | 806 | 875 (ff_hot) | uV rms | 1000 | noise |
+| The same from the model | 713 | 769 | 828 | uV rms | | model |
+| Output offset sigma, every code +1 | | 6.19 | | mV | 8 | offset, tt, 30 samples |
 | The same over 100 samples | | 6.48 | | mV | | offset, tt, 100 samples, outside CI |
-| Ladder over SUM input resistance | 175.5 (ff_hot) | 271.0 | 355.9 | | at least 100 | summing |
-| Phase margin, worst loop | 46.3 (ff_cold) | 60.3 | 60.3 | deg | at least 45 | stability |
-| Start-up to within 6 mV | 3.36 | 3.92 | 4.68 (ss_cold) | us | 5 | startup |
-| Model against transistors, Sobel x and y, 24 windows | 0.16 | 0.22 | 0.38 (ss_hot) | % of FS | 1 | model |
-| RMS error of the filtered 64x64 image, taps' mismatch | 0.50 | 0.56 | 0.78 (ss_hot) | % of FS | 2.5 | model |
-| The same with the summing stage's drawn offset | 0.37 | 0.37 | 0.57 (ss_hot) | % of FS | 2.5 (project row) | model |
+| Ladder over SUM input resistance | 174.3 (ff_hot) | 268.5 | 352.8 | | at least 100 | summing |
+| Phase margin, worst loop | 45.3 (ff_cold) | 51.0 | 53.1 | deg | at least 45 | stability |
+| Start-up to within 6 mV | 3.37 | 3.93 | 4.69 (ss_cold) | us | 5 | startup |
+| Model against transistors, Sobel x and y, 24 windows | 0.17 | 0.22 | 0.39 (ss_cold) | % of FS | 1 | model |
+| RMS error of the filtered 64x64 image, taps' mismatch | 0.53 | 0.67 | 0.86 (ss_hot) | % of FS | 2.5 | model |
+| The same with the summing stage's drawn offset | 0.40 | 0.47 | 0.65 (ss_hot) | % of FS | 2.5 (project row) | model |
 | Transimpedance against two RT units | 0.435 | 0.540 | 0.687 (ss_cold) | % | 1.5 | transimpedance, sum_stage configuration |
 | Ladder division error over the codes | 0.031 | 0.033 | 0.040 (ff_hot) | % | 0.5 | ladder, tap_ladder configuration |
 
-Settling is not met and stands on the pending list (signoff/pending); the taps set most of it.
+Settling is met at four corners and missed at ss_hot, where it stands on the pending list
+(signoff/pending); with the faster taps the summing stage's falling step sets it.
 The weighted-sum error and the noise also miss their stretch goals (12 mV and 500 uV).
 
 ## Model parameters
@@ -76,9 +77,9 @@ SUM; tau is the small-signal tail of a 15 uA step into SUM with 1 pF on OUT.
 | Term | tt | ss_cold | ss_hot | ff_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
 | rdeg | 60.43 | 66.33 | 69.81 | 51.38 | 54.06 | kOhm |
-| gm | 28.38 | 25.71 | 24.52 | 33.41 | 31.76 | uS |
-| n_body | 1.1664 | 1.1729 | 1.1684 | 1.1653 | 1.1649 | |
-| tap output conductance | 367 | 391 | 343 | 401 | 345 | nS |
+| gm | 28.46 | 25.80 | 24.61 | 33.49 | 31.83 | uS |
+| n_body | 1.1629 | 1.1688 | 1.1642 | 1.1626 | 1.1623 | |
+| tap output conductance | 386 | 402 | 357 | 426 | 372 | nS |
 | rt | 13.415 | 14.724 | 15.496 | 11.406 | 12.001 | kOhm |
 | rt/rdeg (2/9 = 0.2222) | 0.22200 | 0.22197 | 0.22198 | 0.22202 | 0.22198 | |
 | stage offset, nominal devices, SUM and DUMP open | -2.62 | -8.77 | -6.86 | -1.54 | -1.10 | mV |
@@ -103,14 +104,14 @@ other taps at code 0 (model bench, every corner):
 
 | Corner | Gain error over the 14 codes | Worst OUT - ideal over every code and input |
 |---|---|---|
-| tt | -0.82 to -0.73% | 2.96 mV |
-| ss_cold | -1.27 to -1.10% | 8.77 mV |
-| ss_hot | -1.25 to -1.15% | 7.09 mV |
-| ff_cold | -0.60 to -0.51% | 1.99 mV |
-| ff_hot | -0.86 to -0.77% | 1.70 mV |
+| tt | -0.62 to -0.54% | 2.96 mV |
+| ss_cold | -0.88 to -0.74% | 8.77 mV |
+| ss_hot | -1.04 to -0.95% | 7.04 mV |
+| ff_cold | -0.43 to -0.35% | 2.03 mV |
+| ff_hot | -0.77 to -0.68% | 1.65 mV |
 
 The gain error is nearly the same at every code, so it is a gain constant rather than a code
-error. About 0.9% of it is the tap's output conductance (345 to 401 nS) against the ladder's
+error. Part of it is the tap's output conductance (357 to 426 nS) against the ladder's
 input resistance, and the rest is n_body away from its design value. The worst OUT error at
 ss_cold and ss_hot holds the stage's offset at those corners.
 
@@ -118,12 +119,12 @@ Output noise density at OUT with every code +1 (model bench):
 
 | Frequency | tt | ss_cold | ss_hot | ff_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| 1 kHz | 890 | 907 | 842 | 954 | 832 | nV/sqrt(Hz) |
-| 10 kHz | 371 | 375 | 366 | 385 | 353 | nV/sqrt(Hz) |
-| 100 kHz | 224 | 219 | 242 | 211 | 224 | nV/sqrt(Hz) |
-| 1 MHz | 181 | 171 | 192 | 169 | 189 | nV/sqrt(Hz) |
-| 10 MHz | 123 | 119 | 138 | 108 | 128 | nV/sqrt(Hz) |
-| 30 MHz | 93 | 80 | 90 | 91 | 103 | nV/sqrt(Hz) |
+| 1 kHz | 1028 | 1054 | 1001 | 1074 | 966 | nV/sqrt(Hz) |
+| 10 kHz | 419 | 426 | 419 | 428 | 398 | nV/sqrt(Hz) |
+| 100 kHz | 234 | 231 | 252 | 221 | 233 | nV/sqrt(Hz) |
+| 1 MHz | 180 | 171 | 190 | 169 | 189 | nV/sqrt(Hz) |
+| 10 MHz | 121 | 118 | 136 | 106 | 125 | nV/sqrt(Hz) |
+| 30 MHz | 97 | 86 | 97 | 93 | 109 | nV/sqrt(Hz) |
 
 Flicker noise of the summing stage sets the low end, and the band above 1 MHz, where the
 output pole rolls the taps' and the stage's white noise off, holds most of the integrated

@@ -946,10 +946,12 @@ was run with today's taps, and the noise was held at 900 uV or less at every cor
   0.8 ns (fall) later than W=L=24 at ss_hot (extracted).
 
 The settling follows Rz C1 and the noise mostly follows C1, while a shorter Rz takes margin from
-the centre tap's response at ff_cold. XCZ is W=L=24 with XRZ at L=20. The element settles in
-60.0 / 52.7 ns at ss_hot with 897 uV at ff_hot and 48.5 degrees or more at every corner, the
-crossed ones included (extracted). The stage alone now undershoots after a falling step, by 10.4
-to 36.0 mV, and its falling step takes 53.4 ns at ss_hot (sum_stage_tran).
+the centre tap's response at ff_cold. XCZ W=L=24 with XRZ at L=20 was drawn first: with the
+second build's taps the element settled in 60.0 / 52.7 ns at ss_hot with 897 uV at ff_hot and
+48.5 degrees or more at every corner, the crossed ones included (extracted), but the stage alone
+undershot after a falling step, by 10.4 to 36.0 mV (sum_stage_tran). With the faster taps it read
+39.2 / 63.4 ns and 913 uV at ff_hot (next entry), worse than W=L=28 on both edges' worst, so it
+was not kept.
 
 ### Falling step slow at -FS (ss_hot, element)
 
@@ -988,7 +990,7 @@ changed values edited into it (edited), or on a new draw (extracted).
 - Attempt 5: XRZ at L=15 to 17 with XCZ 30 to 32, and the DUMP zero XRDZ at L=4 or 5. The
   stability bench's least figure moved between responses and corners: 44.4 to 45.3 degrees at
   ff_cold, and with XRDZ L=4 38.5 at ff_hot and 41.7 at ff_highrc (edited). Not kept as such.
-- Attempt 6, kept: XMOB m=5, the output pfet at twelve units (XMOP) and the replica's at three
+- Attempt 6: XMOB m=5, the output pfet at twelve units (XMOP) and the replica's at three
   (XMRO), XCAB W=L=14, XCZ W=L=30, XRZ L=17 and XRDZ L=5, drawn. The element settles in 45.5 /
   38.9 ns at ss_hot, 36.2 / 28.5 ns at tt and 36.4 / 38.5 ns at ff_hot, with 761 to 899 uV of
   noise, 4.65 us of start-up at ss_cold and a ladder over input resistance ratio of 300 or more
@@ -1002,11 +1004,16 @@ against 51.9 for the cell before these changes at ss_lowrc. With attempt 6 the T
 65.2 degrees or more for the SUM loop and 55.6 or more for the DUMP loop at ff_cold and ss_lowrc
 (tools/tian.py, schematic). We did not change the bench.
 
-Still open: the supply row at tt, where the stage's 22 uA more at rest take the element from
-457.6 to 481 uA against 480 (kernels, tt, extracted), and ss_lowrc's stability figure. Four PB
-units in XMOB (about 11 uA less) gave 44.7 / 37.9 ns with the pfet at three quarters of its width
-and XCZ 28 (edited), and were not drawn. A small step around +FS now settles in 58.5 / 51.1 ns
-to 1% of its own 114 mV (ss_hot, schematic), as the zero sits below OUT's pole there.
+Attempt 6 took the supply row at tt from 457.6 to 481 uA against 480 (kernels, tt, extracted),
+so it was not kept either. Attempt 7: attempt 6 with four PB units in XMOB (about 11 uA less),
+drawn. The sign-off run on this netlist read 50.03 / 41.24 ns at ss_hot, but the stability row
+fell to 35.7 degrees at ff_hot (extracted). With XCZ W=L=28 it read 43.9 / 55.0 ns and 37.0
+degrees at ff_hot, and with W=L=29 46.4 / 40.2 ns and 36.5 degrees (extracted). Not kept. The
+output nfet's standing current both sets the -FS loop and, through XMOP's share at +FS, the
+ff_hot margin, and no value of it tried here met the stability, supply and settling rows
+together. The stage stays at the second build's values (XCZ W=L=28, XRZ L=20, three PB units),
+which with the faster taps read 59.9 / 53.8 ns at ss_hot, 45.3 degrees at ff_cold, 49.5 at
+ff_hot and 875 uV at ff_hot (extracted). Open.
 
 ## Model
 

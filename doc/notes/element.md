@@ -44,10 +44,25 @@ build's 13.7 ns and the taps' share grew with it.
 
 | Stage | Planned | Measured | Run |
 |---|---|---|---|
-| tap IOUT, full-scale step to 1%, in the element | 18 ns to 0.5% | 51.3 / 45.7 ns (rise / fall) | settle-budget, ss_hot, schematic |
+| tap IOUT, full-scale step to 1%, in the element | 18 ns to 0.5% | 26.4 / 37.2 ns (rise / fall), the copies 21.5 to 29.4 ns | settle-budget, ss_hot, extracted |
 | summing stage alone, full-scale current step with a 15 ns edge, to 1% | 30 ns | see doc/notes/sum_stage.md | sum_stage_tran, ss_hot |
-| summing stage inside the element, after the taps | | 22 / 16 ns | settle-budget, ss_hot, schematic |
-| element, full-scale input step to 1% | 42 ns | 74.6 / 60.0 ns | settling, ss_hot, extracted |
+| summing stage inside the element, after the taps | | 33 / 16 ns | settle-budget, ss_hot, extracted |
+| element, full-scale input step to 1% | 42 ns | 59.9 / 53.8 ns | settling, ss_hot, extracted |
+
+With the faster taps (doc/notes/tap_vi.md) the budget at ss_hot on the final netlists, ladders and summing stage extracted (`make settle-budget SETTLE_NETLIST=extracted`), reads:
+
+| Signal, rise / fall in ns | ss_hot, extracted |
+|---|---|
+| centre tap IOUT (9.6 uA) | 26.4 / 37.2 |
+| copy A (XCPA) | 21.5 / 26.1 |
+| mirror output (XMOUTC) | 29.4 / 25.5 |
+| tail gate GA | 20.2 / 26.1 |
+| tail gate GB | 27.4 / 22.3 |
+| SUM, band 1% of OUT's step | 30.9 / 33.8 |
+| OUT | 59.5 / 53.5 |
+| ADC held sample | 59.9 / 53.8 |
+
+The tap's parts settle within 30 ns, and IOUT on the falling step takes longer than either copy because SUM, which moves 59 mV from its final level on that step, carries the ladder node and so the tap's output capacitance with it. OUT follows 33 ns (rising) and 16 ns (falling) after IOUT, so the summing stage now sets the row (doc/notes/sum_stage.md, With the faster taps). The rest of this section was taken with the second build's taps.
 
 ### Settling by stage
 
@@ -79,8 +94,8 @@ ss_hot) and is back within 12 mV well before OUT settles.
 
 ### Lead capacitor against noise
 
-The lead XCZ at sum_ctl was varied in a copy of the summing stage (not committed), with today's
-taps, in the settling and noise benches on the schematic of every block:
+The lead XCZ at sum_ctl was varied in a copy of the summing stage (not committed), with the
+second build's taps, in the settling and noise benches on the schematic of every block:
 
 | XCZ (W = L, um) | Settling ss_hot, rise / fall, ns | Settling ff_hot, rise / fall, ns | Noise ss_hot, uV | Noise ff_hot, uV |
 |---|---|---|---|---|

@@ -246,6 +246,21 @@ Schematic, block decks, against the block targets above.
 - A block start-up deck beyond the 1 us supply ramp of sum_stage_dc.
 - The Tian probe at corners other than tt.
 
+## With the faster taps
+
+The taps of this build settle about twice as fast, and the stage now sets the element's settling (59.9 / 53.8 ns at ss_hot, settling, extracted, doc/notes/element.md). Every falling step ends at -FS, where XMOP carries only XMON's standing current less RT's return (about 17 uA against 93 uA at +FS), so the SUM loop there crosses at 20.7 MHz against 41.5 MHz (Tian probe at sum_ctl, ss_hot, schematic) and the lead's zero, placed for +FS, leaves a slow, overshooting fall. We tried the lead alone and the output stage's standing current with the lead, on the extracted stage with the faster taps (doc/failures.md, one-loop stage, Element settling held back by the lead and Falling step slow at -FS):
+
+| XMOB units | XMOP units | XCAB | XCZ, XRZ | Settling ss_hot rise / fall (ns) | Stability, worst (deg) | Supply tt (uA) | Kept |
+|---|---|---|---|---|---|---|---|
+| 3 | 16 | 10 | 28, L=20 | 59.9 / 53.8 | 45.3 (ff_cold) | within 480 | yes |
+| 3 | 16 | 10 | 24, L=20 | 39.2 / 63.4 | 48.5 (second build's taps) | | no |
+| 5 | 12 | 14 | 30, L=17 | 45.5 / 38.9 | 46.2 at the five corners, 38.4 at ss_lowrc | 481 | no, supply |
+| 4 | 12 | 14 | 30, L=17 | 50.03 / 41.24 | 35.7 (ff_hot) | | no, stability |
+| 4 | 12 | 14 | 29, L=17 | 46.4 / 40.2 | 36.5 (ff_hot) | | no, stability |
+| 4 | 12 | 14 | 28, L=17 | 43.9 / 55.0 | 37.0 (ff_hot) | | no, stability |
+
+XMON's standing current sets the -FS loop, and through XMOP's share of the current at +FS also the ff_hot margin, so no value tried met the settling, stability and supply rows together. The cell keeps the second build's values, and the tables above are those of that cell.
+
 ## Layout
 
 The cell is drawn by layout/sum_stage.tcl from the kit's Magic generators (`make layout` writes build/layout/sum_stage.gds, `make layout-png` the picture doc/plots/sum_stage.png). Every device is one line of the table at the top of the script: instance, generator (n, nlvt, p, r or c), w, l, m, fingers per generated cell, place and nets. The wiring is derived from the nets by name, so a new size or a new device is a change to that line alone.
