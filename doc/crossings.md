@@ -16,9 +16,9 @@ and the Tian probes run on the schematic of every block. CI does not run them.
 
 | Row | ff_hot_lowv | ss_lowrc | ff_highrc |
 |---|---|---|---|
-| summing_node | 189.2 (met) | 305.1 (met) | 215.2 (met) |
-| settling | 71.18 (missed) | 49.04 (met) | 65.67 (missed) |
-| stability | 59.18 (met) | 51.39 (met) | 52.82 (met) |
+| summing_node | 185.2 (met) | 304 (met) | 213.3 (met) |
+| settling | 50.69 (missed) | 46.2 (met) | 55.7 (missed) |
+| stability | 54.13 (met) | 48.94 (met) | 47.57 (met) |
 
 ## Tap loops
 
@@ -28,9 +28,9 @@ unity-gain frequency and state. The stability row asks for 45 degrees at these c
 
 | Loop | ff_hot_lowv | ss_lowrc | ff_highrc |
 |---|---|---|---|
-| tap_a | 66.1 deg at 21.7 MHz (+FS) | 61.9 deg at 23.6 MHz (+FS) | 77.5 deg at 24.5 MHz (+FS) |
-| tap_b | 66.3 deg at 23.1 MHz (-FS) | 56.8 deg at 22.0 MHz (centre tap alone at -FS) | 71.2 deg at 24.3 MHz (centre tap alone at -FS) |
-| tap_mirror | 69.7 deg at 39.0 MHz (zero) | 70.1 deg at 44.4 MHz (zero) | 77.4 deg at 24.7 MHz (centre tap alone at +FS) |
+| tap_a | 66.0 deg at 33.7 MHz (+FS) | 62.5 deg at 35.0 MHz (+FS) | 76.0 deg at 35.9 MHz (+FS) |
+| tap_b | 65.1 deg at 35.9 MHz (-FS) | 58.5 deg at 34.3 MHz (-FS) | 71.8 deg at 35.9 MHz (centre tap alone at -FS) |
+| tap_mirror | 53.5 deg at 56.8 MHz (+FS) | 55.7 deg at 63.0 MHz (+FS) | 68.8 deg at 77.4 MHz (+FS) |
 
 ## Block design benches
 
@@ -38,36 +38,36 @@ unity-gain frequency and state. The stability row asks for 45 degrees at these c
 
 | Figure | ff_hot_lowv | ss_lowrc | ff_highrc |
 |---|---|---|---|
-| gm_us | -31.71 | -34.26 | -25.15 |
-| gm_us_hi | -31.56 | -34.03 | -25.04 |
-| gm_us_lo | -31.8 | -34.37 | -25.2 |
-| gm_us_neg | 31.71 | 34.27 | 25.15 |
-| gm_us_neg_hi | 31.56 | 34.03 | 25.04 |
-| gm_us_neg_lo | 31.8 | 34.38 | 25.21 |
-| idd_ua | 27.6 | 27.66 | 27.9 |
-| idd_ua_hi | 27.6 | 27.66 | 27.9 |
-| idd_ua_lo | 27.6 | 27.66 | 27.9 |
-| idd_ua_neg | 27.65 | 27.66 | 27.9 |
-| idd_ua_neg_hi | 27.65 | 27.66 | 27.9 |
-| idd_ua_neg_lo | 27.65 | 27.66 | 27.9 |
-| lin_err_pct | 0.1216 | 0.4852 | 0.2285 |
-| lin_err_pct_hi | 0.08153 | 0.4566 | 0.2092 |
-| lin_err_pct_lo | 0.188 | 0.5802 | 0.2746 |
-| lin_err_pct_neg | 0.4033 | 0.9044 | 0.3705 |
-| lin_err_pct_neg_hi | 0.4008 | 0.842 | 0.3571 |
-| lin_err_pct_neg_lo | 0.3662 | 0.855 | 0.3425 |
-| n_body | 1.167 | 1.173 | 1.162 |
-| n_body_hi | 1.172 | 1.181 | 1.167 |
-| n_body_lo | 1.163 | 1.169 | 1.159 |
-| n_body_neg | 1.167 | 1.172 | 1.162 |
-| n_body_neg_hi | 1.172 | 1.181 | 1.167 |
-| n_body_neg_lo | 1.163 | 1.169 | 1.159 |
-| offset_na | -2.364 | -23.29 | -10.91 |
-| offset_na_hi | 59.03 | 59.82 | 53.95 |
-| offset_na_lo | -50.07 | -82.25 | -60.99 |
-| offset_na_neg | -2.364 | -23.29 | -10.91 |
-| offset_na_neg_hi | 59.03 | 59.82 | 53.96 |
-| offset_na_neg_lo | -50.07 | -82.25 | -60.99 |
+| gm_us | -31.81 | -34.39 | -25.2 |
+| gm_us_hi | -31.67 | -34.17 | -25.1 |
+| gm_us_lo | -31.89 | -34.49 | -25.26 |
+| gm_us_neg | 31.81 | 34.39 | 25.2 |
+| gm_us_neg_hi | 31.67 | 34.17 | 25.1 |
+| gm_us_neg_lo | 31.9 | 34.5 | 25.26 |
+| idd_ua | 28.67 | 28.71 | 28.95 |
+| idd_ua_hi | 28.67 | 28.71 | 28.95 |
+| idd_ua_lo | 28.66 | 28.71 | 28.95 |
+| idd_ua_neg | 28.72 | 28.71 | 28.95 |
+| idd_ua_neg_hi | 28.72 | 28.71 | 28.96 |
+| idd_ua_neg_lo | 28.72 | 28.71 | 28.95 |
+| lin_err_pct | 0.1458 | 0.5575 | 0.2597 |
+| lin_err_pct_hi | 0.1142 | 0.493 | 0.2297 |
+| lin_err_pct_lo | 0.2271 | 0.6681 | 0.3117 |
+| lin_err_pct_neg | 0.2604 | 0.6755 | 0.3045 |
+| lin_err_pct_neg_hi | 0.3273 | 0.6513 | 0.3004 |
+| lin_err_pct_neg_lo | 0.2106 | 0.615 | 0.2722 |
+| n_body | 1.163 | 1.168 | 1.159 |
+| n_body_hi | 1.168 | 1.176 | 1.164 |
+| n_body_lo | 1.16 | 1.165 | 1.157 |
+| n_body_neg | 1.163 | 1.168 | 1.159 |
+| n_body_neg_hi | 1.168 | 1.176 | 1.164 |
+| n_body_neg_lo | 1.16 | 1.165 | 1.157 |
+| offset_na | 1.772 | -8.296 | -1.854 |
+| offset_na_hi | 67.72 | 78.28 | 66.06 |
+| offset_na_lo | -50.25 | -70.06 | -53.88 |
+| offset_na_neg | 1.772 | -8.296 | -1.854 |
+| offset_na_neg_hi | 67.72 | 78.28 | 66.06 |
+| offset_na_neg_lo | -50.25 | -70.06 | -53.88 |
 | rdeg_kohm | 54.06 | 49.78 | 68.46 |
 | vt0_v | 0.4203 | 0.3428 | 0.3804 |
 
@@ -282,78 +282,122 @@ unity-gain frequency and state. The stability row asks for 45 degrees at these c
 
 | Figure | ff_hot_lowv | ss_lowrc | ff_highrc |
 |---|---|---|---|
-| overshoot_pct_fall | 0.2494 | 1.204 | 0.0007662 |
-| overshoot_pct_rise | -0 | 0.002732 | -0 |
-| settle_ns_fall | 40.9 | 59.1 | 43 |
-| settle_ns_rise | 53.5 | 37.5 | 48.2 |
-| skew_ns_fall | 4.359 | 1.617 | 4.463 |
-| skew_ns_rise | 3.612 | 3.602 | 5.56 |
-| small_overshoot_pct_bottom | 0.003685 | 0.02275 | 0.0005725 |
-| small_overshoot_pct_mid | 0.3928 | 0.8397 | -0 |
-| small_overshoot_pct_top | -0 | -0 | 0.0129 |
-| small_settle_ns_bottom | 76.1 | 66.2 | 50.9 |
-| small_settle_ns_mid | 35.6 | 42.5 | 44.7 |
-| small_settle_ns_top | 82.7 | 79.5 | 53.2 |
+| mirror_delay_ns_fall | 3.192 | 2.733 | 2.933 |
+| mirror_delay_ns_rise | 2.177 | 1.905 | 2.183 |
+| mirror_settle_ns_fall | 1.6 | 3.2 | 1.9 |
+| mirror_settle_ns_rise | 3.1 | 2.4 | 2.6 |
+| overshoot_pct_fall | 0.01808 | 0.5446 | 0.003807 |
+| overshoot_pct_rise | -0 | 0.1014 | -0 |
+| settle_ns_fall | 30.2 | 32.2 | 28.4 |
+| settle_ns_rise | 33.2 | 21.2 | 29.4 |
+| skew_ns_fall | 1.943 | 0.2152 | 0.7899 |
+| skew_ns_rise | -0.3397 | -0.2473 | 0.3262 |
+| small_overshoot_pct_bottom | 0.01195 | 0.03222 | 0.004471 |
+| small_overshoot_pct_mid | 0.3423 | 1.424 | -0 |
+| small_overshoot_pct_top | -0 | -0 | -0 |
+| small_settle_ns_bottom | 49 | 42.7 | 33.1 |
+| small_settle_ns_mid | 22.5 | 29.6 | 27.2 |
+| small_settle_ns_top | 50.1 | 48.1 | 30.9 |
 
 ### tap_vi_step_neg
 
 | Figure | ff_hot_lowv | ss_lowrc | ff_highrc |
 |---|---|---|---|
+| mirror_delay_ns_fall | 2.144 | 1.855 | 2.157 |
+| mirror_delay_ns_rise | 2.942 | 2.728 | 2.522 |
+| mirror_settle_ns_fall | 3 | 2.9 | 2.6 |
+| mirror_settle_ns_rise | 1.5 | 1.5 | 1.8 |
 | overshoot_pct_fall | -0 | -0 | -0 |
-| overshoot_pct_rise | 0.1844 | 1.362 | 0.001816 |
-| settle_ns_fall | 53.5 | 40.9 | 51 |
-| settle_ns_rise | 40.2 | 62.2 | 41.8 |
-| skew_ns_fall | 6.71 | 6.901 | 9.191 |
-| skew_ns_rise | 7.337 | 5.135 | 7.898 |
-| small_overshoot_pct_bottom | -0 | -0 | 0.02507 |
-| small_overshoot_pct_mid | 0.4469 | 0.8798 | -0 |
-| small_overshoot_pct_top | 0.003745 | 0.02216 | 0.001012 |
-| small_settle_ns_bottom | 79.7 | 73.4 | 52.6 |
-| small_settle_ns_mid | 35.3 | 42.4 | 44.8 |
-| small_settle_ns_top | 78.2 | 70.9 | 52.2 |
+| overshoot_pct_rise | 0.01381 | 7.215 | 0.005532 |
+| settle_ns_fall | 32.4 | 24.1 | 30.6 |
+| settle_ns_rise | 31.6 | 35.1 | 27.4 |
+| skew_ns_fall | 2.724 | 3.136 | 3.83 |
+| skew_ns_rise | 4.747 | 3.571 | 3.989 |
+| small_overshoot_pct_bottom | -0 | -0 | -0 |
+| small_overshoot_pct_mid | 0.3855 | 1.445 | -0 |
+| small_overshoot_pct_top | 0.01368 | 0.04049 | 0.007097 |
+| small_settle_ns_bottom | 48.6 | 43.6 | 31.1 |
+| small_settle_ns_mid | 22.3 | 29.5 | 27.2 |
+| small_settle_ns_top | 50 | 45.8 | 33.1 |
 
 ### tap_vi_loop
 
 | Figure | ff_hot_lowv | ss_lowrc | ff_highrc |
 |---|---|---|---|
-| f3db_mhz_a_25000_0.8 | 10.6 | 12.6 | 17.8 |
-| f3db_mhz_a_25000_1 | 21.16 | 28.22 | 23.74 |
-| f3db_mhz_a_25000_1.2 | 23.74 | 35.53 | 25.15 |
-| f3db_mhz_a_50000_0.8 | 10.6 | 12.6 | 17.8 |
-| f3db_mhz_a_50000_1 | 21.16 | 28.22 | 23.74 |
-| f3db_mhz_a_80000_1 | 21.16 | 28.22 | 25.15 |
-| f3db_mhz_b_25000_0.8 | 39.87 | 66.94 | 84.28 |
-| f3db_mhz_b_25000_1 | 21.16 | 26.64 | 25.15 |
-| f3db_mhz_b_25000_1.2 | 10.01 | 11.9 | 16.81 |
-| f3db_mhz_b_50000_0.8 | 39.87 | 66.94 | 84.28 |
-| f3db_mhz_b_50000_1 | 21.16 | 26.64 | 25.15 |
-| f3db_mhz_b_80000_1 | 21.16 | 26.64 | 25.15 |
-| peak_db_a_25000_0.8 | 0 | 0 | 0 |
-| peak_db_a_25000_1 | 0 | 0.001221 | 0 |
-| peak_db_a_25000_1.2 | 0 | 1.47e-05 | 0 |
-| peak_db_a_50000_0.8 | 0 | 0 | 0 |
-| peak_db_a_50000_1 | 0 | 0.003492 | 0 |
-| peak_db_a_80000_1 | 3.305e-05 | 0.01033 | 0 |
-| peak_db_b_25000_0.8 | 0 | 0.5478 | 0 |
+| f3db_mhz_a_25000_0.8 | 16.81 | 19.98 | 26.64 |
+| f3db_mhz_a_25000_1 | 35.53 | 44.73 | 37.64 |
+| f3db_mhz_a_25000_1.2 | 37.64 | 53.17 | 39.87 |
+| f3db_mhz_a_50000_0.8 | 16.81 | 19.98 | 26.64 |
+| f3db_mhz_a_50000_1 | 35.53 | 44.73 | 37.64 |
+| f3db_mhz_a_80000_1 | 35.53 | 44.73 | 37.64 |
+| f3db_mhz_b_25000_0.8 | 66.94 | 106.1 | 141.5 |
+| f3db_mhz_b_25000_1 | 35.53 | 42.23 | 42.23 |
+| f3db_mhz_b_25000_1.2 | 15.87 | 17.8 | 26.64 |
+| f3db_mhz_b_50000_0.8 | 66.94 | 106.1 | 141.5 |
+| f3db_mhz_b_50000_1 | 35.53 | 39.87 | 42.23 |
+| f3db_mhz_b_80000_1 | 35.53 | 39.87 | 42.23 |
+| peak_db_a_25000_0.8 | 0 | 0.009749 | 0.001608 |
+| peak_db_a_25000_1 | 0.00725 | 0.01968 | 0.005571 |
+| peak_db_a_25000_1.2 | 0.0005795 | 0.001845 | 0.006911 |
+| peak_db_a_50000_0.8 | 0 | 0.01068 | 0.002128 |
+| peak_db_a_50000_1 | 0.009794 | 0.02641 | 0.00732 |
+| peak_db_a_80000_1 | 0.01481 | 0.04589 | 0.01068 |
+| peak_db_b_25000_0.8 | 0 | 0 | 0 |
 | peak_db_b_25000_1 | 0 | 0 | 0 |
 | peak_db_b_25000_1.2 | 0 | 0 | 0 |
-| peak_db_b_50000_0.8 | 0 | 0.5522 | 0 |
+| peak_db_b_50000_0.8 | 0 | 0 | 0 |
 | peak_db_b_50000_1 | 0 | 0 | 0 |
 | peak_db_b_80000_1 | 0 | 0 | 0 |
-| pm_deg_a_25000_0.8 | 65.5 | 65.5 | 65.5 |
-| pm_deg_a_25000_1 | 65.5 | 65.22 | 65.5 |
-| pm_deg_a_25000_1.2 | 65.5 | 65.5 | 65.5 |
-| pm_deg_a_50000_0.8 | 65.5 | 65.5 | 65.5 |
-| pm_deg_a_50000_1 | 65.5 | 65 | 65.5 |
-| pm_deg_a_80000_1 | 65.5 | 64.6 | 65.5 |
-| pm_deg_b_25000_0.8 | 65.5 | 57.31 | 65.5 |
+| pm_deg_a_25000_0.8 | 65.5 | 64.63 | 65.17 |
+| pm_deg_a_25000_1 | 64.76 | 64.23 | 64.85 |
+| pm_deg_a_25000_1.2 | 65.5 | 65.14 | 64.77 |
+| pm_deg_a_50000_0.8 | 65.5 | 64.58 | 65.12 |
+| pm_deg_a_50000_1 | 64.63 | 64.02 | 64.75 |
+| pm_deg_a_80000_1 | 64.41 | 63.5 | 64.58 |
+| pm_deg_b_25000_0.8 | 65.5 | 65.5 | 65.5 |
 | pm_deg_b_25000_1 | 65.5 | 65.5 | 65.5 |
 | pm_deg_b_25000_1.2 | 65.5 | 65.5 | 65.5 |
-| pm_deg_b_50000_0.8 | 65.5 | 57.27 | 65.5 |
+| pm_deg_b_50000_0.8 | 65.5 | 65.5 | 65.5 |
 | pm_deg_b_50000_1 | 65.5 | 65.5 | 65.5 |
 | pm_deg_b_80000_1 | 65.5 | 65.5 | 65.5 |
-| pm_deg_worst | 65.5 | 57.27 | 65.5 |
+| pm_deg_tian_a_high_0.8 | 64.15 | 60.67 | 72.91 |
+| pm_deg_tian_a_high_1.0 | 70.47 | 69.08 | 77.05 |
+| pm_deg_tian_a_high_1.2 | 78.12 | 79.09 | 78.47 |
+| pm_deg_tian_a_low_0.8 | 77.6 | 76.92 | 78.14 |
+| pm_deg_tian_a_low_1.0 | 70.47 | 69.08 | 77.05 |
+| pm_deg_tian_a_low_1.2 | 66.25 | 63.77 | 76.41 |
+| pm_deg_tian_b_high_0.8 | 77.41 | 76.73 | 77.9 |
+| pm_deg_tian_b_high_1.0 | 70.11 | 68.83 | 76.78 |
+| pm_deg_tian_b_high_1.2 | 66.21 | 63.55 | 76.42 |
+| pm_deg_tian_b_low_0.8 | 64.07 | 60.1 | 72.84 |
+| pm_deg_tian_b_low_1.0 | 70.11 | 68.83 | 76.78 |
+| pm_deg_tian_b_low_1.2 | 77.92 | 78.89 | 78.23 |
+| pm_deg_tian_worst | 64.07 | 60.1 | 72.84 |
+| pm_deg_worst | 64.41 | 63.5 | 64.58 |
+| ugf_mhz_tian_a_high_0.8 | 33.93 | 36.91 | 35.2 |
+| ugf_mhz_tian_a_high_1.0 | 27.19 | 31.37 | 30.87 |
+| ugf_mhz_tian_a_high_1.2 | 12.04 | 13.16 | 20.47 |
+| ugf_mhz_tian_a_low_0.8 | 12.32 | 13.4 | 20.65 |
+| ugf_mhz_tian_a_low_1.0 | 27.19 | 31.37 | 30.87 |
+| ugf_mhz_tian_a_low_1.2 | 34.72 | 38.22 | 36.36 |
+| ugf_mhz_tian_b_high_0.8 | 12.41 | 13.49 | 20.83 |
+| ugf_mhz_tian_b_high_1.0 | 27.6 | 31.85 | 31.3 |
+| ugf_mhz_tian_b_high_1.2 | 35.6 | 40.67 | 37.25 |
+| ugf_mhz_tian_b_low_0.8 | 34.78 | 39.42 | 36.04 |
+| ugf_mhz_tian_b_low_1.0 | 27.6 | 31.85 | 31.3 |
+| ugf_mhz_tian_b_low_1.2 | 12.13 | 13.23 | 20.65 |
 
-### Not run
+### tap_vi_mirror_loop
 
-- tap_vi_mirror_loop: benches/blocks/tap_vi_mirror_loop.sp does not exist on this commit.
+| Figure | ff_hot_lowv | ss_lowrc | ff_highrc |
+|---|---|---|---|
+| loop_gain_db_0.8 | 53.88 | 55.82 | 55.5 |
+| loop_gain_db_1.0 | 55.57 | 58.13 | 56.76 |
+| loop_gain_db_1.2 | 56.34 | 59.9 | 57.68 |
+| pm_deg_0.8 | 69.18 | 76.96 | 84.06 |
+| pm_deg_1.0 | 63.73 | 70.68 | 79.23 |
+| pm_deg_1.2 | 52.99 | 54.83 | 68.18 |
+| pm_deg_worst | 52.99 | 54.83 | 68.18 |
+| ugf_mhz_0.8 | 97.76 | 119.3 | 102.8 |
+| ugf_mhz_1.0 | 88.08 | 110 | 96.63 |
+| ugf_mhz_1.2 | 55.3 | 61.15 | 75.98 |

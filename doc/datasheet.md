@@ -54,7 +54,7 @@ run, which fits the element's model from its blocks at each corner (doc/notes/mo
 | Output noise, 1 kHz to 50 MHz, every code +1 | 738 | 806 | 875 (ff_hot) | uV rms | 1000 | noise |
 | The same from the model | 713 | 769 | 828 | uV rms | | model |
 | Output offset sigma, every code +1 | | 6.19 | | mV | 8 | offset, tt, 30 samples |
-| The same over 100 samples | | 6.48 | | mV | | offset, tt, 100 samples, outside CI |
+| The same over 100 samples | | 6.99 | | mV | | offset, tt, 100 samples, outside CI |
 | Ladder over SUM input resistance | 174.3 (ff_hot) | 268.5 | 352.8 | | at least 100 | summing |
 | Phase margin, worst loop | 45.3 (ff_cold) | 51.0 | 53.1 | deg | at least 45 | stability |
 | Start-up to within 6 mV | 3.37 | 3.93 | 4.69 (ss_cold) | us | 5 | startup |

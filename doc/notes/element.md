@@ -112,9 +112,9 @@ At W = L = 24 the stage gives back 14 ns at ss_hot for 34 uV at ff_hot and stays
 
 | Part | Planned, mV | Measured, mV | Run |
 |---|---|---|---|
-| taps (one tap's input-referred offset) | about 5 | 3.98 | tap_vi_dc with mismatch, tt, 40 seeds |
+| taps (one tap's input-referred offset) | about 5 | 4.43 | tap_vi_dc with mismatch, tt, 40 seeds |
 | summing stage | about 3 | about 4.3 | sum_stage_offset device table with nine ladders, tt |
-| element | 6 (at most 8) | 5.93 (30 samples), 6.48 (100 samples) | offset, tt, extracted (README) |
+| element | 6 (at most 8) | 6.19 (30 samples), 6.99 (100 samples) | offset, tt, extracted (README) |
 
 The summing stage's table is led by the SUM, DUMP and replica followers (2.0, 1.7 and 1.6 mV),
 whose thresholds move SUM against DUMP or against the replica's own level; the ladders carry

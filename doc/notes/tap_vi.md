@@ -126,7 +126,7 @@ The mirror sources copy B's current IB + i into IOUT. Copy B's drain YB is held 
 
 Each mirror pfet is degenerated to gm_eff = gm/(1 + gm R), about 15 uS at tt (14.8 nA per mV of threshold at IOUT, gm R about 3). The loop from MD through the follower to PG and back through the input pfet and its cascode integrates the error current on MD, so it crosses unity near gm_eff/(2 pi C_MD), where C_MD is only the drains on MD and the follower's gate. The PG pole, the follower's gm + gmb over the gate capacitance, must stay above that crossing. The mirror's delay is about one over the crossing's angular frequency. The earlier cell held the crossing down with a 50 fF MIM on MD and lost 8 ns in the mirror at ss_hot. The longer resistors now lower gm_eff instead, and the bootstrapped gates of the degenerated pfets keep C_PG small, so the loop runs near 100 MHz without the capacitor. Because both cascodes follow PG, the input pfet no longer works at a different Vsd from the output pfet, which set the old cell's systematic offset (-24.6 nA at ss_cold, +11.1 nA at ff_hot).
 
-The mirror's figures on the final cell are in the Results table (mirror delay, mirror loop margin). With W=16 L=2 tails it read a delay of 2.2 to 2.9 ns and 52.8 to 86.5 degrees over the five corners on the same benches. In the element, tools/tian.py reads the mirror loop of the centre tap at 54.1 to 75.1 degrees at ff_cold and 63.5 to 79.0 at ss_hot (schematic, W=8 L=1 tails). The mirror pfets' offset share is 1.07 mV each (14.8 nA/mV, 2.07 mV sigma).
+The mirror's figures on the final cell are in the Results table (mirror delay, mirror loop margin). With W=16 L=2 tails it read a delay of 2.2 to 2.9 ns and 52.8 to 86.5 degrees over the five corners on the same benches. In the element, tools/tian.py reads the mirror loop of the centre tap at 61.2 to 77.6 degrees at tt with the final cell, and with W=8 L=1 tails 54.1 to 75.1 degrees at ff_cold and 63.5 to 79.0 at ss_hot (schematic). The local loops read 67.2 to 77.2 degrees at tt (doc/tian.md). The mirror pfets' offset share is 1.07 mV each (14.8 nA/mV, 2.07 mV sigma).
 
 ## What is short or not run
 
