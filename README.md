@@ -119,7 +119,16 @@ with nine taps drawn from mismatch runs at fixed seeds. The model carries DUMP's
 against SUM's through the ladders. The second planted circuit fault
 (tests/faults/rdeg_unit_left_out.patch) is caught by the image error row.
 
-OUTSIDE_CI_PLACEHOLDER
+Outside CI, on the netlists of 1dc0a67: the crossed corners (doc/crossings.md, `make
+crossings`, ladders and summing stage extracted) meet every row but settling (50.7 ns at
+ff_hot_lowv and 55.7 ns at ff_highrc, was 71.2 and 65.7; 46.2 ns at ss_lowrc), with the
+stability row at 47.6 degrees or more and the centre tap's loops at 53.5 degrees or more (the
+mirror loop at ff_hot_lowv). The Tian-probe cross-check at tt (doc/tian.md, schematic) reads
+every loop at 61.2 degrees or more, the SUM loop at 65.8 to 74.5 and the taps' local loops at
+67.2 to 77.2. The 100-sample offset run (`make offset100`'s command with 3 jobs) reads 6.99 mV
+against 6.48 mV for the second build, about 13% inside the row's 8 mV against a spread of
+about 7% for a 100-sample sigma; the smaller tails and copies cost the taps about 11% of their
+own offset (doc/notes/tap_vi.md).
 
 ## Ports
 

@@ -180,7 +180,7 @@ placement. The taps and the bias block are not drawn.
   ladders and the summing stage are extracted, and no top-level layout exists.
 - The crossed corners (slow process at the high supply, fast at the low, and R and C against
   process) run outside CI by `make crossings` (doc/crossings.md). Every row holds there but
-  settling (71.2 ns at ff, 1.71 V, 85 C with low R and C, and 65.7 ns at ff, 1.89 V, -20 C with
+  settling (50.7 ns at ff, 1.71 V, 85 C with low R and C, and 55.7 ns at ff, 1.89 V, -20 C with
   high R and C).
 - Offset sigma was run at tt only, with 30 samples in CI and 100 outside it; a new extraction
   draws a new set.
