@@ -210,10 +210,10 @@ two-pole phase margin.
 
 .ci/run installs the Python packages, runs `make test` (pytest, the layout with Magic's DRC, then
 `signoff run` on signoff/sum_stage.toml, signoff/tap_ladder.toml and signoff/vibkernelmac.toml),
-and prints signoff/pending. The last clean-clone run (commit 1dc0a67, with an empty HOME and a
-copy of shared/ beside the clone) exited 0 in 648 s on 8 cores, with `make plots` running beside
-it: 85 pytest cases passed, sum_stage and tap_ladder ended SIGNOFF PASS, and vibkernelmac SIGNOFF
-OPEN with its only open row, settling, on the pending list (its spec check 387 s with 30 mismatch
-samples and the model bench, its two planted faults' reruns 227 s). The figures in Results and in
-the datasheet are from this run. The commits after 1dc0a67 change only documents and
-signoff/pending's text.
+and prints signoff/pending. The last clean-clone run (commit d24066b, with an empty HOME and a
+copy of shared/ beside the clone) exited 0 in 631 s on 8 cores: 85 pytest cases passed,
+sum_stage and tap_ladder ended SIGNOFF PASS, and vibkernelmac SIGNOFF OPEN with its only open
+row, settling, on the pending list (its spec check 352 s with 30 mismatch samples and the model
+bench, its two planted faults' reruns 251 s). The run before it, on 1dc0a67 (648 s, with `make
+plots` beside it), wrote the same values.csv, and the figures in Results and in the datasheet
+are from these runs.
