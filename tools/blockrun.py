@@ -42,6 +42,14 @@ def corner_header(corner, mismatch=False):
     return "\n".join(lines) + "\n"
 
 
+def known_corners():
+    """Every corner by name: the specification's and the crossed ones."""
+    corners = {}
+    for source in (LIMITS, CROSSINGS):
+        corners.update({c["name"]: c for c in tomllib.loads(source.read_text()).get("corner", [])})
+    return corners
+
+
 def tian_include(line, deck, run):
     """An .include of a probed copy of the cell for a `.tian CELL NET=DEVICE[,DEVICE] ...` line.
 
@@ -70,9 +78,7 @@ def main():
     parser.add_argument("--mismatch", action="store_true")
     args = parser.parse_args()
 
-    corners = {}
-    for source in (LIMITS, CROSSINGS):
-        corners.update({c["name"]: c for c in tomllib.loads(source.read_text()).get("corner", [])})
+    corners = known_corners()
     if args.corner not in corners:
         sys.exit(f"unknown corner {args.corner}; known: {' '.join(corners)}")
     deck = pathlib.Path(args.deck).resolve()

@@ -4,14 +4,13 @@ import pathlib
 import re
 import subprocess
 import sys
-import tomllib
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from measure.settling import LEVEL_WINDOW, STEP_DOWN, STEP_UP, STOP, settle_time  # noqa: E402
 from measure.waveform import WaveformError, mean, read_table  # noqa: E402
-from tools.blockrun import CROSSINGS, LIMITS, ROOT, corner_header  # noqa: E402
+from tools.blockrun import ROOT, corner_header, known_corners  # noqa: E402
 
 BENCH = ROOT / "benches" / "settling.sp"
 CELLS = ["bias", "tap_vi", "tap_ladder", "sum_stage"]
@@ -47,13 +46,6 @@ def probes(tap):
 
 
 SUM, OUT = 5, 6
-
-
-def corners():
-    found = {}
-    for source in (LIMITS, CROSSINGS):
-        found.update({c["name"]: c for c in tomllib.loads(source.read_text()).get("corner", [])})
-    return found
 
 
 def probed_top(tap):
@@ -140,7 +132,7 @@ def main():
     parser.add_argument("--tap", type=int, default=5)
     args = parser.parse_args()
 
-    known = corners()
+    known = known_corners()
     if args.corner not in known:
         raise SystemExit(f"unknown corner {args.corner}; known: {' '.join(known)}")
     netlist = "extracted" if args.extracted else "schematic"

@@ -9,9 +9,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from tools.blockrun import CROSSINGS, LIMITS, ROOT, corner_header  # noqa: E402
+from tools.blockrun import ROOT, corner_header, known_corners  # noqa: E402
 
-import tomllib  # noqa: E402
 
 CELLS = ["bias", "tap_vi", "tap_ladder", "sum_stage"]
 STATES = {1: "zero", 2: "+FS", 3: "-FS", 4: "centre tap alone at +FS", 5: "centre tap alone at -FS"}
@@ -165,9 +164,7 @@ def main():
     parser.add_argument("--states", default="1,2,3,4,5")
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args()
-    corners = {}
-    for source in (LIMITS, CROSSINGS):
-        corners.update({c["name"]: c for c in tomllib.loads(source.read_text()).get("corner", [])})
+    corners = known_corners()
     if args.corner not in corners:
         raise SystemExit(f"unknown corner {args.corner}; known: {' '.join(corners)}")
     corner = corners[args.corner]
