@@ -210,7 +210,7 @@ two-pole phase margin.
 
 .ci/run installs the Python packages, runs `make test` (pytest, the layout with Magic's DRC, then
 `signoff run` on signoff/sum_stage.toml, signoff/tap_ladder.toml and signoff/vibkernelmac.toml),
-and prints signoff/pending. The last clean-clone run (commit d24066b, with an empty HOME and a
+and prints signoff/pending. The clean-clone run on commit d24066b (with an empty HOME and a
 copy of shared/ beside the clone) exited 0 in 631 s on 8 cores: 85 pytest cases passed,
 sum_stage and tap_ladder ended SIGNOFF PASS, and vibkernelmac SIGNOFF OPEN with its only open
 row, settling, on the pending list (its spec check 352 s with 30 mismatch samples and the model
