@@ -20,8 +20,8 @@ XCBF fb_g VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * LEAD AT THE CONTROL NODE
 * The zero Rz C1 sits near the pole RT (C_L + CT). Above it the loop gain is gm(out) Rz CT / (C_L + CT),
-* which 10 kOhm keeps near one at ff_cold. C1 at 0.8 pF settles faster but lets more noise through.
-XRZ sum_ctl sum_cz VSS sky130_fd_pr__res_high_po W=0.69 L=20
+* which 9.5 kOhm keeps near one at ff_cold. C1 at 0.8 pF settles faster but lets more noise through.
+XRZ sum_ctl sum_cz VSS sky130_fd_pr__res_high_po W=0.69 L=19 $ balances the rising and falling steps at ss_hot with the ladders' load on SUM
 XCZ sum_cz VSS sky130_fd_pr__cap_mim_m3_1 W=28 L=28
 
 * OUTPUT STAGE
@@ -131,8 +131,8 @@ XMVA vo_d VOCM vo_sa VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.
 XMVB sink_r rep_out vo_sb VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRVA vo_sa vo_t VSS sky130_fd_pr__res_high_po W=0.69 L=33 $ keeps the pair's gm near its 2 uA value at a 6 uA tail, which slews sink_r three times faster at start-up
 XRVB vo_sb vo_t VSS sky130_fd_pr__res_high_po W=0.69 L=33
-XMVLA vo_d vo_d VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMVLB sink_r vo_d VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMVLA vo_d vo_d VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ W=16 for a low Vsg, which keeps XMVA saturated at 1.71 V
+XMVLB sink_r vo_d VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMVT vo_t sen_nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=6 m=6
 XCKR sink_r VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ dominant pole of the rest loop
 XRKF sink_r sink_g VSS sky130_fd_pr__res_high_po W=0.69 L=30 $ with the sink gates and XCKF, about 0.1 us: the replica's noise stays off SUM above 2 MHz and start-up stays under 5 us

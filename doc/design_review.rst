@@ -510,3 +510,20 @@ Changes made for the taps at full speed
        less the stability row fell to 36 degrees at ff_hot (doc/failures.md, one-loop stage).
        The stage keeps the second build's values, and the settling row stays open.
      - settling, stability, kernels, every corner, extracted: see the README.
+
+Changes made for the crossed corners
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - Case
+     - Failing case
+     - Change
+     - Covering run and result
+   * - C1
+     - At 1.71 V with low resistors the tap's output copy lost saturation at +FS and the rest
+       control sat in triode: 33.7 mV of error.
+     - Ladder units W=0.7, rest-control load W=16, XRZ L=19.
+     - kernels, crossed corners: Crossed corners.

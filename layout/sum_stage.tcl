@@ -21,8 +21,8 @@ set devices {
     XMVA   n    8    16     1  1  vn:pair       {vo_d VOCM vo_sa}
     XMVB   n    8    16     1  1  vn:pair       {sink_r rep_out vo_sb}
 
-    XMVLA  p    4    8      1  1  vp:load       {vo_d vo_d VDD}
-    XMVLB  p    4    8      1  1  vp:load       {sink_r vo_d VDD}
+    XMVLA  p    8    8      2  1  vp:load       {vo_d vo_d VDD}
+    XMVLB  p    8    8      2  1  vp:load       {sink_r vo_d VDD}
     XMRO   p    5    0.5    4  4  vp            {rep_out rep_ctl VDD}
 
     XRR101 r    0.69 13.14  1  1  rr1           {rr1_1 rep_out}
@@ -130,7 +130,7 @@ set devices {
 
     XCT    c    12   12     1  1  sc            {OUT SUM}
     XCAB   c    10   10     1  1  sc            {sum_ctl out_ng}
-    XRZ    r    0.69 9.483  1  2  sc            {sum_ctl sum_cz}
+    XRZ    r    0.69 8.983  1  2  sc            {sum_ctl sum_cz}
     XCZ    c    28   28     1  1  sc            {sum_cz VSS}
     XRAB   r    0.35 25.14  1  16 sc            {out_nb out_ng}
     XCBF   c    30   30     1  1  sc            {fb_g VDD}

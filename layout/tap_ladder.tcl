@@ -3,8 +3,9 @@
 # DEVICE CELLS
 # Gate contact below the ladder units and above the inverter devices, so that drains and
 # sources leave on one side and gates on the other.
+set unit_w 0.7
 set unit [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
-    w 0.6 l 2.5 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1]
+    w $unit_w l 2.5 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1]
 set ninv [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
     w 0.5 l 0.15 nf 1 m 1 guard 0 topc 1 botc 0 full_metal 1]
 set pinv [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
@@ -15,8 +16,9 @@ load tap_ladder
 units internal
 
 # Contact pads of the generated cells from the cell origin: left and right contact x,
-# their outer edge in y, and the gate pad's outer edge in y
-set pads($unit) {-1.395 1.395 0.455 -0.535}
+# their outer edge in y, and the gate pad's outer edge in y. On the unit the metal1 columns
+# rise 0.155 um above the diffusion and the gate pad ends 0.235 um below it.
+set pads($unit) [list -1.395 1.395 [expr {$unit_w / 2 + 0.155}] [expr {-$unit_w / 2 - 0.235}]]
 set pads($ninv) {-0.22 0.22 -0.405 0.485}
 set pads($pinv) {-0.22 0.22 -0.68 0.755}
 
@@ -86,11 +88,12 @@ proc device {cell name x drain gate source} {
 
 # Dummy unit with drain, gate and source joined on metal1 and taken to VSS
 proc dummy {name x} {
-    global unit lower reach
+    global unit pads lower reach
     place $unit $name $x
-    rect m1 [expr {$x - 1.51}] -0.535 [expr {$x - 1.0}] 0.0
-    rect m1 [expr {$x + 1.0}] -0.535 [expr {$x + 1.51}] 0.0
-    stub $x -0.535 $lower(VSS) VSS 0.3
+    set gate_edge [lindex $pads($unit) 3]
+    rect m1 [expr {$x - 1.51}] $gate_edge [expr {$x - 1.0}] 0.0
+    rect m1 [expr {$x + 1.0}] $gate_edge [expr {$x + 1.51}] 0.0
+    stub $x $gate_edge $lower(VSS) VSS 0.3
 }
 
 # LADDER ROW

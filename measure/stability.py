@@ -5,6 +5,7 @@ import numpy as np
 from measure.waveform import WaveformError, run_dir, run_post
 
 FIT_TOLERANCE = 2e-3      # relative RMS error of an accepted fit
+CONVERGED = 10            # the order used fits within this factor of the best order
 ORDERS = range(2, 25, 2)
 ITERATIONS = 12
 SIGNIFICANCE = 0.05       # a pair's own peak against the response at its frequency
@@ -102,7 +103,10 @@ def worst_damping(frequency, response):
     A loop probe cannot be placed inside a drawn cell and ngspice has no loop-gain analysis, so
     each loop is judged by the poles it gives a closed-loop response at a net the bench owns.
     A pair counts when its own peak is a fair share of the response at its frequency, so a pair
-    hidden behind another pole still counts and a near pole-zero doublet does not.
+    hidden behind another pole still counts and a near pole-zero doublet does not. The pairs are
+    read from the lowest order that fits about as well as the best one: a fit that only just
+    meets the tolerance can put a spurious, lightly damped pair in place of the poles it lacks,
+    and a higher order than needed splits a pair into a cluster.
     """
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
@@ -112,12 +116,12 @@ def worst_damping(frequency, response):
         raise WaveformError("frequencies must rise from above zero")
     if not np.all(np.isfinite(response)) or np.any(response == 0):
         raise WaveformError("response has zero or non-finite values")
-    for order in ORDERS:
-        poles, residues, error = vector_fit(frequency, response, order)
-        if error < FIT_TOLERANCE:
-            break
-    else:
-        raise WaveformError(f"no rational fit within {FIT_TOLERANCE:.0e} (best {error:.2e})")
+    fits = [vector_fit(frequency, response, order) for order in ORDERS]
+    errors = [error if np.isfinite(error) else np.inf for _, _, error in fits]
+    least = min(errors)
+    if not least < FIT_TOLERANCE:
+        raise WaveformError(f"no rational fit within {FIT_TOLERANCE:.0e} (best {least:.2e})")
+    poles, residues, error = next(fit for fit, error in zip(fits, errors) if error <= CONVERGED * least)
     low, high = 2 * np.pi * frequency[0] * BAND_MARGIN, 2 * np.pi * frequency[-1] / BAND_MARGIN
     worst = 1.0
     for pole, residue in zip(poles, residues):

@@ -54,6 +54,27 @@ def test_poor_loop_hidden_behind_the_output_pole_is_found():
     assert stability.margin_from_damping(zeta) == pytest.approx(25, abs=1.0)
 
 
+# Poles and residues in MHz of a tap response with many poles: a fit that only just meets the
+# tolerance at order 10 puts a spurious pair near 60 MHz with a damping of 0.45 into it
+MANY_POLES = [(-2348.6, 0.579), (-1858.8, -0.63), (-466.3, -2.977), (-216.1, 35.492),
+              (-34.6, -102.279), (-23.4, 19.054), (-7.5, 0.393), (-278.8 + 98j, -6.717 + 1.811j),
+              (-77.4 + 72.4j, -3.356 - 11.848j), (-33.5 + 25.6j, 35.276 + 1.655j)]
+
+
+def test_response_with_many_poles_reads_its_least_damped_pair():
+    megahertz = 2 * np.pi * 1e6
+    response = np.zeros_like(S)
+    for pole, residue in MANY_POLES:
+        pole, residue = pole * megahertz, residue * megahertz
+        response += residue / (S - pole)
+        if np.imag(pole):
+            response += np.conj(residue) / (S - np.conj(pole))
+    least_damped = 77.4 / abs(77.4 + 72.4j)
+    zeta, _ = stability.worst_damping(FREQUENCY, response)
+    assert zeta == pytest.approx(least_damped, abs=0.01)
+    assert stability.margin_from_damping(zeta) == pytest.approx(66.7, abs=1.0)
+
+
 def test_known_damping_to_margin_points():
     assert stability.margin_from_damping(0.5) == pytest.approx(51.83, abs=0.05)
     assert stability.margin_from_damping(1 / np.sqrt(2)) == pytest.approx(65.53, abs=0.05)

@@ -4,7 +4,7 @@ sum_stage DC levels, transfer, input resistance and branch currents
 .option gmin=1e-15
 
 * PARAMETERS
-.param vref=1.0 vocm=0.9 rlad=9k isum=0 idump=0
+.param vref=1.0 vocm=0.9 rlad=7.3k isum=0 idump=0
 
 * SUPPLIES
 * The stage has its own supply source, so its current leaves out the stand-ins.
@@ -28,7 +28,7 @@ XNBC nbc nbc nbc_s 0 sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=
 .include ../parts/vfg_stand_in.spice
 
 * LADDER STAND-INS
-* Nine ladders at code +7 are about 9 kOhm. DUMP carries 8/7 of the SUM full scale at the same
+* Nine ladders at code +7 are about 7.3 kOhm. DUMP carries 8/7 of the SUM full scale at the same
 * sign, which is every tap's whole current with every code at zero.
 ISUM 0 sum dc {isum} ac 0
 RSUM sum vt0 {rlad}

@@ -26,13 +26,13 @@ XNBC nbc nbc nbc_s 0 sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=
 .include ../parts/vfg_stand_in.spice
 
 * LADDER STAND-INS
-* Nine ladders at code +7 give about 9 kOhm and 0.6 pF at SUM. DUMP carries 8/7 of the SUM
+* Nine ladders at code +7 give about 7.3 kOhm and 0.6 pF at SUM. DUMP carries 8/7 of the SUM
 * full scale at the same sign in the pos and neg states.
 ISUM 0 sum dc {isum}
 IDUMP 0 dump dc {idump}
-RSUM sum vt0 9k
+RSUM sum vt0 7.3k
 CSUM sum 0 0.6p
-RDUMP dump vt0 9k
+RDUMP dump vt0 7.3k
 CDUMP dump 0 0.6p
 
 * PROBES

@@ -4,7 +4,7 @@ sum_stage output noise from 1 kHz to 50 MHz
 .option gmin=1e-15
 
 * PARAMETERS
-.param vref=1.0 vocm=0.9 rlad=9k
+.param vref=1.0 vocm=0.9 rlad=7.3k
 
 * SUPPLIES
 VDD vdd 0 {vdd}
@@ -26,7 +26,8 @@ XNBC nbc nbc nbc_s 0 sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=
 .include ../parts/vfg_stand_in.spice
 
 * LADDER STAND-INS
-* Nine ladders at code +7, noiseless, so that only the stage and the bias stand-ins count.
+* Nine ladders at code +7, about 7.3 kOhm and 0.6 pF, noiseless, so that only the stage and the
+* bias stand-ins count.
 ISUM 0 sum dc 0 ac 0
 RSUM sum vt0 {rlad} noisy=0
 CSUM sum 0 0.6p

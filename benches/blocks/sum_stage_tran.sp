@@ -4,7 +4,7 @@ sum_stage full-scale current steps into the ADC load
 .option gmin=1e-15 reltol=1e-4 method=gear
 
 * PARAMETERS
-.param vref=1.0 vocm=0.9 rlad=9k edge=15n fast=1n
+.param vref=1.0 vocm=0.9 rlad=7.3k edge=15n fast=1n
 
 * SUPPLIES
 VDD vdd 0 {vdd}
@@ -40,7 +40,7 @@ VSTEP step 0 pwl(0 0 300n 0 {300n+edge} -1 500n -1 {500n+edge} 1 700n 1 {700n+ed
 + 900n -1 {900n+fast} 1 1100n 1 {1100n+fast} -1 1300n -1)
 
 * LADDER STAND-INS
-* Nine ladders at code +7, about 9 kOhm and 0.6 pF on each node. DUMP takes the taps' last
+* Nine ladders at code +7, about 7.3 kOhm and 0.6 pF on each node. DUMP takes the taps' last
 * eighth, a seventh of the SUM current.
 GSUM 0 sum cur = 'v(full_scale) * v(step)'
 RSUM sum vt0 {rlad}

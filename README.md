@@ -34,7 +34,7 @@ gives every figure by corner. Settling is still missed (see Results).
   units of the bias block's VFG unit at 5 uA) has its source on SUM and drives the output pfet
   from its drain; the output nfet's gate is AC-coupled from that drain and stands at 23 uA. RT
   (32 res_high_po units, two units' value) and CT (0.29 pF) from OUT back to SUM close the loop,
-  with a lead (10 kOhm, 1.6 pF) at the control node, so OUT - VOCM = -RT I(SUM) and
+  with a lead (9.5 kOhm, 1.6 pF) at the control node, so OUT - VOCM = -RT I(SUM) and
   RT/RDEG = 2/9 sets the gain of 1/3. A degenerated sink at SUM takes the follower's 20 uA and
   RT's rest current (VOCM - VT0)/RT, set by a quarter-size replica of the whole SUM branch whose
   output a small OTA holds at VOCM. DUMP keeps the class-AB flipped-voltage-follower sensor of
@@ -49,7 +49,7 @@ doc/failures.md.
 
 ## Results
 
-From the clean-clone run of .ci/run on commit 1dc0a67, whose `signoff run
+From the clean-clone run of .ci/run named in section CI, whose `signoff run
 signoff/vibkernelmac.toml` simulated the ladders and the summing stage extracted from their
 layouts and the taps and the bias block as schematics. signoff labels every row "on the
 schematic", because two of the four cells have no layout. Each row is the worst over the five
@@ -58,57 +58,62 @@ tap's own in doc/notes/tap_vi.md and the summing stage's in doc/notes/sum_stage.
 
 | Row | Limit | Measured | Worst corner | Status |
 |---|---|---|---|---|
-| Weighted-sum error, typical corner | at most 24 mV | 11.74 mV | tt | met |
-| Weighted-sum error, every corner | at most 24 mV | 17.15 mV (11.41 to 17.15) | ss_cold | met |
-| Weighted-sum error, stretch | at most 12 mV | 17.15 mV | ss_cold | missed (stretch) |
-| Settling to 1% of a full-scale step into 1 pF | at most 50 ns | 59.9 ns (39.6 to 59.9) | ss_hot | missed, pending (was 74.6) |
-| Supply current, IBIAS included | at most 480 uA | 457.7 uA | tt | met |
-| Output noise, 1 kHz to 50 MHz, all codes +1 | at most 1000 uV | 875 uV (738 to 875) | ff_hot | met |
-| Output noise, stretch | at most 500 uV | 875 uV | ff_hot | missed (stretch) |
-| Output offset sigma, all codes +1 | at most 8 mV | 6.19 mV | tt, 30 samples | met (100 samples below) |
-| Ladder resistance over SUM input resistance | at least 100 | 174.3 (174.3 to 352.8) | ff_hot | met |
-| Phase margin, worst loop | at least 45 deg | 45.3 deg (45.3 to 53.1) | ff_cold | met |
-| Start-up to within 6 mV, working state | at most 5 us | 4.69 us (3.37 to 4.69) | ss_cold | met |
-| Each tap alone at m = 1, 2, 4 (project row) | at most 4.8 mV | 1.43 mV (0.73 to 1.43) | ff_cold | met |
-| Model against transistors, Sobel | at most 1% | 0.39% (0.17 to 0.39) | ss_cold | met, model |
-| RMS error of a filtered 64x64 image | at most 2.5% | 0.86% (0.53 to 0.86) | ss_hot | met, model |
-| The same with the summing stage's drawn offset (project row) | at most 2.5% | 0.65% (0.40 to 0.65) | ss_hot | met, model |
-| Ladder division error over the codes (tap_ladder configuration) | at most 0.5% | 0.040% | ff_hot | met, extracted |
-| Transimpedance against two RT units (sum_stage configuration) | at most 1.5% | 0.687% (0.435 to 0.687) | ss_cold | met, extracted |
+| Weighted-sum error, typical corner | at most 24 mV | 9.17 mV | tt | met |
+| Weighted-sum error, every corner | at most 24 mV | 12.67 mV (9.13 to 12.67) | ss_cold | met |
+| Weighted-sum error, stretch | at most 12 mV | 12.67 mV | ss_cold | missed (stretch) |
+| Settling to 1% of a full-scale step into 1 pF | at most 50 ns | 57.1 ns (38.6 to 57.1) | ss_hot | missed, pending (was 59.9) |
+| Supply current, IBIAS included | at most 480 uA | 457.9 uA | tt | met |
+| Output noise, 1 kHz to 50 MHz, all codes +1 | at most 1000 uV | 897 uV (755 to 897) | ff_hot | met |
+| Output noise, stretch | at most 500 uV | 897 uV | ff_hot | missed (stretch) |
+| Output offset sigma, all codes +1 | at most 8 mV | 6.89 mV | tt, 30 samples | met (100 samples below) |
+| Ladder resistance over SUM input resistance | at least 100 | 150.3 (150.3 to 300.6) | ff_hot | met |
+| Phase margin, worst loop | at least 45 deg | 53.1 deg (53.1 to 61.5) | ss_cold | met |
+| Start-up to within 6 mV, working state | at most 5 us | 4.48 us (3.33 to 4.48) | ss_cold | met |
+| Each tap alone at m = 1, 2, 4 (project row) | at most 4.8 mV | 1.39 mV (0.56 to 1.39) | ff_cold | met |
+| Model against transistors, Sobel | at most 1% | 0.29% (0.14 to 0.29) | ss_cold | met, model |
+| RMS error of a filtered 64x64 image | at most 2.5% | 0.98% (0.41 to 0.98) | ss_cold | met, model |
+| The same with the summing stage's drawn offset (project row) | at most 2.5% | 1.43% (0.36 to 1.43) | ss_cold | met, model |
+| Ladder division error over the codes (tap_ladder configuration) | at most 0.5% | 0.036% | ff_hot | met, extracted |
+| Transimpedance against two RT units (sum_stage configuration) | at most 1.5% | 0.686% (0.435 to 0.686) | ss_cold | met, extracted |
 
 By corner (tt, ss_cold, ss_hot, ff_cold, ff_hot), from the same run:
 
 | Row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| weighted-sum error, held, mV | 11.7 | 17.1 | 16.5 | 12.0 | 11.4 |
-| the same at OUT before the sampling edge, mV | 9.2 | 16.3 | 14.2 | 8.9 | 8.7 |
-| settling, rising / falling step, ns | 47.4 / 42.6 | 41.1 / 46.2 | 59.9 / 53.8 | 39.6 / 35.8 | 49.5 / 45.9 |
-| noise, uV | 806 | 738 | 825 | 755 | 875 |
-| ladder over SUM input resistance | 268.5 | 295.7 | 352.8 | 206.9 | 174.3 |
-| SUM input resistance, worst state, Ohm | 32.0 | 26.6 | 38.4 | 27.1 | 55.3 |
-| phase margin, deg | 51.0 | 53.1 | 49.5 | 45.3 | 49.5 |
-| start-up, us | 3.93 | 4.69 | 4.59 | 3.37 | 3.38 |
-| model against transistors, % | 0.22 | 0.39 | 0.35 | 0.17 | 0.24 |
-| image error, % | 0.67 | 0.67 | 0.86 | 0.76 | 0.53 |
-| transimpedance error, % | 0.540 | 0.687 | 0.684 | 0.435 | 0.530 |
+| weighted-sum error, held, mV | 9.2 | 12.7 | 9.9 | 11.3 | 9.1 |
+| the same at OUT before the sampling edge, mV | 6.6 | 13.9 | 11.1 | 8.1 | 7.9 |
+| settling, rising / falling step, ns | 44.9 / 45.1 | 38.8 / 48.6 | 55.4 / 57.1 | 38.6 / 37.4 | 48.1 / 47.6 |
+| noise, uV | 825 | 755 | 843 | 778 | 897 |
+| ladder over SUM input resistance | 228.1 | 253.8 | 300.6 | 177.6 | 150.3 |
+| SUM input resistance, worst state, Ohm | 31.9 | 26.1 | 37.8 | 27.2 | 55.0 |
+| phase margin, deg | 61.5 | 53.1 | 59.0 | 54.9 | 54.1 |
+| start-up, us | 3.86 | 4.48 | 4.42 | 3.34 | 3.33 |
+| model against transistors, % | 0.18 | 0.29 | 0.27 | 0.14 | 0.21 |
+| image error, % | 0.52 | 0.98 | 0.49 | 0.77 | 0.41 |
+| transimpedance error, % | 0.539 | 0.686 | 0.682 | 0.435 | 0.530 |
 
-Against the second build's run (31d3c41), the faster taps took the settling row from 74.6 to
-59.9 ns at ss_hot and met it at the other four corners, cost 9.6 uA of supply (448.1 to 457.7
-uA), 14 uV of noise at ff_hot (861 to 875 uV) and 1 degree of the worst phase margin (46.3 to
-45.3 degrees at ff_cold, the centre tap's response) and 3.6 mV of weighted-sum error at ss_cold
-(13.5 to 17.1 mV, the box blur on the bright-centre pattern); the image error rose from 0.78 to
-0.86% at ss_hot. The worst kernel period is the box blur at every corner (at ss_cold on the bright-centre
-pattern, elsewhere on all inputs at +200 mV).
+Against the run before the crossed-corner repair (1dc0a67), the wider ladder units, the rest
+control's wider load and the shorter lead resistor (doc/failures.md, Element at the crossed
+corners) lowered the weighted-sum error at every corner (17.15 to 12.67 mV at ss_cold, 16.48 to
+9.95 mV at ss_hot) and the settling row at ss_hot from 59.9 to 57.1 ns. They cost 0.7 mV of
+offset sigma (6.19 to 6.89 mV), 22 uV of noise at ff_hot (875 to 897 uV) and part of the summing
+ratio (174.3 to 150.3 at ff_hot), and the image error rose from 0.67 to 0.98% at ss_cold, where
+OUT sits 3.8 to 4.6 mV above VOCM on the Sobel windows whose ideal sum is zero (model bench). The phase margins are read with the stability
+bench's corrected fit (doc/failures.md, Testbench): 53.1 to 61.5 degrees, where the earlier fit
+read 39.2 degrees at ss_hot from a spurious pole pair. The worst kernel period is the box blur
+with every input at +200 mV at tt, ff_cold and ff_hot, the box blur at -200 mV at ss_hot and
+the Laplacian at -200 mV at ss_cold.
 
-Settling. Each tap's copies now settle within 1% of a full-scale step 21 to 29 ns after the
+Settling. Each tap's copies settle within 1% of a full-scale step 21 to 29 ns after the
 input edge at ss_hot (make settle-budget, extracted) (block benches in doc/notes/tap_vi.md: 21 to 35 ns to 0.5% over eight corners,
-against 40 to 55 ns), and the summing stage sets what is left. Its falling step ends at -FS,
-where the output pfet carries only the output nfet's standing current less RT's return, so the
-SUM loop there crosses at half its +FS frequency and the lead's zero leaves a slow, overshooting
-edge. More standing current with a larger lead settled both edges within 46 ns at ss_hot, but
-took the supply to 481 uA at tt, and one PB unit less put the phase margin at 36 degrees at
-ff_hot (doc/notes/sum_stage.md, With the faster taps). The stage keeps the second build's values
-and the row stays on the pending list.
+against 40 to 55 ns), and the summing stage sets what is left: OUT follows the tap's output by
+29 ns on the rising step and 20 ns on the falling one, which is now the slower of the two at
+ss_hot (57.1 against 55.4 ns). The falling step ends at -FS, where the output pfet carries only
+the output nfet's standing current less RT's return, so the SUM loop there crosses at half its
++FS frequency and the lead's zero leaves a slow, overshooting edge. More standing current with a
+larger lead settled both edges within 46 ns at ss_hot, but took the supply to 481 uA at tt, and
+one PB unit less put the phase margin at 36 degrees at ff_hot (doc/notes/sum_stage.md, With the
+faster taps). The row stays on the pending list.
 
 The model rows come from the command bench `model` (benches/model.py, doc/notes/model.md). At
 each corner it runs the tap, the ladder and the summing stage alone through the sign-off header
@@ -119,16 +124,19 @@ with nine taps drawn from mismatch runs at fixed seeds. The model carries DUMP's
 against SUM's through the ladders. The second planted circuit fault
 (tests/faults/rdeg_unit_left_out.patch) is caught by the image error row.
 
-Outside CI, on the netlists of 1dc0a67: the crossed corners (doc/crossings.md, `make
-crossings`, ladders and summing stage extracted) meet every row but settling (50.7 ns at
-ff_hot_lowv and 55.7 ns at ff_highrc, was 71.2 and 65.7; 46.2 ns at ss_lowrc), with the
-stability row at 47.6 degrees or more and the centre tap's loops at 53.5 degrees or more (the
-mirror loop at ff_hot_lowv). The Tian-probe cross-check at tt (doc/tian.md, schematic) reads
-every loop at 61.2 degrees or more, the SUM loop at 65.8 to 74.5 and the taps' local loops at
-67.2 to 77.2. The 100-sample offset run (`make offset100`'s command with 3 jobs) reads 6.99 mV
-against 6.48 mV for the second build, about 13% inside the row's 8 mV against a spread of
-about 7% for a 100-sample sigma; the smaller tails and copies cost the taps about 11% of their
-own offset (doc/notes/tap_vi.md).
+Outside CI, on the netlists of the run above: the crossed corners (doc/crossings.md, `make
+crossings`, ladders and summing stage extracted) meet every row but settling (51.2 ns at
+ff_hot_lowv, 53.8 ns at ss_hot_lowrc and 53.7 ns at ff_highrc; 46.7 ns at ss_lowrc). The
+crossed-corner configuration holds the kernels bench there to the 24 mV of the weighted-sum
+error (row sum_error_crossed): it reads 11.9 mV at ff_hot_lowv, 20.2 mV at ss_lowrc, 20.6 mV at
+ss_hot_lowrc and 3.8 mV at ff_highrc, against 22.5, 32.1, 33.7 and 4.4 mV before the repair. The
+stability row reads 54.5 degrees or more there and the centre tap's loops 53.5 degrees or more
+(the mirror loop at ff_hot_lowv). The Tian-probe cross-check at tt (doc/tian.md, schematic)
+reads every loop at 61.2 degrees or more, the SUM loop at 65.9 to 74.2 and the taps' local
+loops at 67.2 to 77.2. The 100-sample offset run (`make offset100`'s command with 3 jobs) reads
+7.99 mV, inside the row's 8 mV by less than the spread of about 7% of a 100-sample sigma. On
+the same 100 draws the core with the earlier ladder units reads 7.52 mV; the run before the
+repair read 6.99 mV on its own draws.
 
 ## Ports
 
@@ -204,7 +212,8 @@ The kernels bench runs box blur, Sobel x and y and a Laplacian on eleven pattern
 at +7 and -7 on four patterns, and each tap alone at m = 1, 2 and 4, 144 periods of 100 ns. The
 stability bench fits the closed-loop responses at SUM, DUMP, OUT, the SUM follower's control node
 (sum_ctl) and a tap output in five operating states and converts the worst-damped pole pair to a
-two-pole phase margin.
+two-pole phase margin. The pole pairs come from the lowest fit order whose error
+is within ten times that of the best order tried.
 
 ## CI
 

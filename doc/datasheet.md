@@ -42,27 +42,27 @@ run, which fits the element's model from its blocks at each corner (doc/notes/mo
 
 | Parameter | Min | Typ | Max | Unit | Limit | Run |
 |---|---|---|---|---|---|---|
-| Weighted-sum error, held by the ADC model, every kernel and pattern | 11.41 | 11.74 | 17.15 (ss_cold) | mV | 24 | kernels |
-| Error of OUT itself before the ADC opens | 8.67 | 9.25 | 16.31 (ss_cold) | mV | | kernels |
-| Each tap alone at m = 1, 2, 4, change from m = 0 | 0.73 | 0.97 | 1.43 (ff_cold) | mV | 4.8 | kernels |
-| Settling to 1%, every code +1, -200 to +200 mV step (1.17 V at OUT) | 39.6 | 47.4 | 59.9 (ss_hot) | ns | 50 | settling |
-| Settling to 1%, the step back | 35.8 | 42.6 | 53.8 (ss_hot) | ns | 50 | settling |
-| Supply current over the kernels run, IBIAS included | | 457.7 | | uA | 480 at tt | kernels |
+| Weighted-sum error, held by the ADC model, every kernel and pattern | 9.13 | 9.17 | 12.67 (ss_cold) | mV | 24 | kernels |
+| Error of OUT itself before the ADC opens | 6.63 | 6.63 | 13.93 (ss_cold) | mV | | kernels |
+| Each tap alone at m = 1, 2, 4, change from m = 0 | 0.56 | 0.87 | 1.39 (ff_cold) | mV | 4.8 | kernels |
+| Settling to 1%, every code +1, -200 to +200 mV step (1.18 V at OUT) | 38.6 | 44.9 | 55.4 (ss_hot) | ns | 50 | settling |
+| Settling to 1%, the step back | 37.4 | 45.1 | 57.1 (ss_hot) | ns | 50 | settling |
+| Supply current over the kernels run, IBIAS included | | 457.9 | | uA | 480 at tt | kernels |
 | Supply current at rest: nine taps | 259.2 | 261.1 | 263.1 | uA | | model |
-| Supply current at rest: summing stage | 164.8 | 174.9 | 185.7 | uA | | model |
+| Supply current at rest: summing stage | 165.3 | 175.0 | 185.7 | uA | | model |
 | Supply current at rest: bias block with IBIAS | 24.6 | 24.7 | 24.9 | uA | | model |
-| Output noise, 1 kHz to 50 MHz, every code +1 | 738 | 806 | 875 (ff_hot) | uV rms | 1000 | noise |
-| The same from the model | 713 | 769 | 828 | uV rms | | model |
-| Output offset sigma, every code +1 | | 6.19 | | mV | 8 | offset, tt, 30 samples |
-| The same over 100 samples | | 6.99 | | mV | | offset, tt, 100 samples, outside CI |
-| Ladder over SUM input resistance | 174.3 (ff_hot) | 268.5 | 352.8 | | at least 100 | summing |
-| Phase margin, worst loop | 45.3 (ff_cold) | 51.0 | 53.1 | deg | at least 45 | stability |
-| Start-up to within 6 mV | 3.37 | 3.93 | 4.69 (ss_cold) | us | 5 | startup |
-| Model against transistors, Sobel x and y, 24 windows | 0.17 | 0.22 | 0.39 (ss_cold) | % of FS | 1 | model |
-| RMS error of the filtered 64x64 image, taps' mismatch | 0.53 | 0.67 | 0.86 (ss_hot) | % of FS | 2.5 | model |
-| The same with the summing stage's drawn offset | 0.40 | 0.47 | 0.65 (ss_hot) | % of FS | 2.5 (project row) | model |
-| Transimpedance against two RT units | 0.435 | 0.540 | 0.687 (ss_cold) | % | 1.5 | transimpedance, sum_stage configuration |
-| Ladder division error over the codes | 0.031 | 0.033 | 0.040 (ff_hot) | % | 0.5 | ladder, tap_ladder configuration |
+| Output noise, 1 kHz to 50 MHz, every code +1 | 755 | 825 | 897 (ff_hot) | uV rms | 1000 | noise |
+| The same from the model | 720 | 777 | 835 | uV rms | | model |
+| Output offset sigma, every code +1 | | 6.89 | | mV | 8 | offset, tt, 30 samples |
+| The same over 100 samples | | 7.99 | | mV | | offset, tt, 100 samples, outside CI |
+| Ladder over SUM input resistance | 150.3 (ff_hot) | 228.1 | 300.6 | | at least 100 | summing |
+| Phase margin, worst loop | 53.1 (ss_cold) | 61.5 | 61.5 | deg | at least 45 | stability |
+| Start-up to within 6 mV | 3.33 | 3.86 | 4.48 (ss_cold) | us | 5 | startup |
+| Model against transistors, Sobel x and y, 24 windows | 0.14 | 0.18 | 0.29 (ss_cold) | % of FS | 1 | model |
+| RMS error of the filtered 64x64 image, taps' mismatch | 0.41 | 0.52 | 0.98 (ss_cold) | % of FS | 2.5 | model |
+| The same with the summing stage's drawn offset | 0.36 | 0.36 | 1.43 (ss_cold) | % of FS | 2.5 (project row) | model |
+| Transimpedance against two RT units | 0.435 | 0.539 | 0.686 (ss_cold) | % | 1.5 | transimpedance, sum_stage configuration |
+| Ladder division error over the codes | 0.028 | 0.030 | 0.036 (ff_hot) | % | 0.5 | ladder, tap_ladder configuration |
 
 Settling is met at four corners and missed at ss_hot, where it stands on the pending list
 (signoff/pending); with the faster taps the summing stage's falling step sets it.
@@ -82,17 +82,18 @@ SUM; tau is the small-signal tail of a 15 uA step into SUM with 1 pF on OUT.
 | tap output conductance | 386 | 402 | 357 | 426 | 372 | nS |
 | rt | 13.415 | 14.724 | 15.496 | 11.406 | 12.001 | kOhm |
 | rt/rdeg (2/9 = 0.2222) | 0.22200 | 0.22197 | 0.22198 | 0.22202 | 0.22198 | |
-| stage offset, nominal devices, SUM and DUMP open | -2.62 | -8.77 | -6.86 | -1.54 | -1.10 | mV |
-| SUM input resistance | 11.82 | 15.51 | 14.86 | 9.42 | 11.26 | Ohm |
-| ladder output resistance, m = 7 | 78.8 | 77.5 | 123.0 | 51.9 | 83.3 | kOhm |
-| output pole tau | 6.09 | 7.14 | 7.42 | 5.64 | 5.37 | ns |
+| stage offset, nominal devices, SUM and DUMP open | -1.69 | -3.19 | -1.81 | -1.43 | -0.18 | mV |
+| SUM input resistance | 11.81 | 15.48 | 14.82 | 9.42 | 11.25 | Ohm |
+| ladder output resistance, m = 7 | 66.6 | 64.9 | 102.2 | 44.6 | 71.2 | kOhm |
+| output pole tau | 5.41 | 6.70 | 6.97 | 4.27 | 4.07 | ns |
 
 The stage offset is taken with SUM and DUMP fed by current sources. In the element the ladders
-carry DUMP's idle level against SUM's to the stage, which the model adds and which takes most of
-the ss_cold and ss_hot figure back (doc/notes/sum_stage.md, offset with the ladders).
+carry DUMP's idle level against SUM's to the stage, which the model adds. SUM sits above DUMP
+most at ss_cold, so there OUT rests 3.8 to 4.6 mV above VOCM on the Sobel windows whose ideal
+sum is zero (model bench, transistors).
 
 The ladder's ratio of I(SUM) to I(IN) is m/8 within 0.01% of full scale at every code and corner
-(tt: 1.0003, 2.0002, 3.0005, 3.9991, 4.9995, 5.9994 and 6.9997 eighths).
+(tt: 1.0003, 2.0002, 3.0005, 3.9992, 4.9995, 5.9994 and 6.9997 eighths).
 
 ## Records from the model
 
@@ -104,27 +105,27 @@ other taps at code 0 (model bench, every corner):
 
 | Corner | Gain error over the 14 codes | Worst OUT - ideal over every code and input |
 |---|---|---|
-| tt | -0.62 to -0.54% | 2.96 mV |
-| ss_cold | -0.88 to -0.74% | 8.77 mV |
-| ss_hot | -1.04 to -0.95% | 7.04 mV |
-| ff_cold | -0.43 to -0.35% | 2.03 mV |
-| ff_hot | -0.77 to -0.68% | 1.65 mV |
+| tt | -0.47 to -0.38% | 1.90 mV |
+| ss_cold | -0.72 to -0.57% | 3.19 mV |
+| ss_hot | -0.80 to -0.70% | 1.81 mV |
+| ff_cold | -0.33 to -0.25% | 1.87 mV |
+| ff_hot | -0.62 to -0.54% | 0.62 mV |
 
 The gain error is nearly the same at every code, so it is a gain constant rather than a code
 error. Part of it is the tap's output conductance (357 to 426 nS) against the ladder's
 input resistance, and the rest is n_body away from its design value. The worst OUT error at
-ss_cold and ss_hot holds the stage's offset at those corners.
+ss_cold holds the stage's offset there.
 
 Output noise density at OUT with every code +1 (model bench):
 
 | Frequency | tt | ss_cold | ss_hot | ff_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| 1 kHz | 1028 | 1054 | 1001 | 1074 | 966 | nV/sqrt(Hz) |
-| 10 kHz | 419 | 426 | 419 | 428 | 398 | nV/sqrt(Hz) |
-| 100 kHz | 234 | 231 | 252 | 221 | 233 | nV/sqrt(Hz) |
-| 1 MHz | 180 | 171 | 190 | 169 | 189 | nV/sqrt(Hz) |
-| 10 MHz | 121 | 118 | 136 | 106 | 125 | nV/sqrt(Hz) |
-| 30 MHz | 97 | 86 | 97 | 93 | 109 | nV/sqrt(Hz) |
+| 1 kHz | 1086 | 1120 | 1041 | 1151 | 1012 | nV/sqrt(Hz) |
+| 10 kHz | 442 | 452 | 436 | 457 | 418 | nV/sqrt(Hz) |
+| 100 kHz | 246 | 243 | 262 | 235 | 243 | nV/sqrt(Hz) |
+| 1 MHz | 188 | 179 | 198 | 177 | 197 | nV/sqrt(Hz) |
+| 10 MHz | 123 | 119 | 137 | 108 | 127 | nV/sqrt(Hz) |
+| 30 MHz | 97 | 85 | 96 | 94 | 109 | nV/sqrt(Hz) |
 
 Flicker noise of the summing stage sets the low end, and the band above 1 MHz, where the
 output pole rolls the taps' and the stage's white noise off, holds most of the integrated
@@ -155,7 +156,7 @@ settling bench (ss_hot), and by `make layout-png`; each plot names its run in it
 - VOCM is a gate load; the benches feed it through 1 kOhm.
 - IBIAS is 10 uA into the pin; the benches use a source with 10 MOhm of output resistance.
   Every internal line is filtered inside the element. Start-up to within 6 mV takes at most
-  4.7 us from the supply and bias ramps.
+  4.5 us from the supply and bias ramps.
 - The codes are static pins. They may change with the pixel step at the start of a period, and
   the kernels bench changes them there.
 - The ADC should sample at the end of the period. The benches read OUT 1.5 ns before a
@@ -178,10 +179,11 @@ placement. The taps and the bias block are not drawn.
 
 - The taps and the bias block are simulated as schematics with estimated wire loads. Only the
   ladders and the summing stage are extracted, and no top-level layout exists.
-- The crossed corners (slow process at the high supply, fast at the low, and R and C against
-  process) run outside CI by `make crossings` (doc/crossings.md). Every row holds there but
-  settling (50.7 ns at ff, 1.71 V, 85 C with low R and C, and 55.7 ns at ff, 1.89 V, -20 C with
-  high R and C).
+- The crossed corners (ss at 1.71 V with low R and C at -20 and 85 C, ff at 1.71 V and 85 C
+  with low R and C, and ff at 1.89 V and -20 C with high R and C) run outside CI by `make
+  crossings` (doc/crossings.md). Every row holds there but settling (51.2 ns at ff, 1.71 V,
+  85 C, 53.8 ns at ss, 1.71 V, 85 C with low R and C, and 53.7 ns at ff, 1.89 V, -20 C). The
+  weighted-sum error reads 20.6 mV at worst there (ss, 1.71 V, 85 C with low R and C).
 - Offset sigma was run at tt only, with 30 samples in CI and 100 outside it; a new extraction
   draws a new set.
 - Noise is from .noise at one operating point (every input at VREF). ngspice has no periodic

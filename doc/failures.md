@@ -1015,6 +1015,56 @@ together. The stage stays at the second build's values (XCZ W=L=28, XRZ L=20, th
 which with the faster taps read 59.9 / 53.8 ns at ss_hot, 45.3 degrees at ff_cold, 49.5 at
 ff_hot and 875 uV at ff_hot (extracted). Open.
 
+## Element at the crossed corners
+
+### Weighted-sum error at the low supply with low resistors (ss, 1.71 V, 85 C and -20 C)
+
+The kernels bench read 33.7 mV at ss, 1.71 V, 85 C with low resistors and capacitors
+(ss_hot_lowrc) and 32.1 mV at ss, 1.71 V, -20 C with low resistors (ss_lowrc), against 24 mV,
+on the box blur with every input at +200 mV (signoff sim on the crossed-corner configuration,
+ladders and summing stage extracted). ff_hot_lowv read 22.5 mV and ff_highrc 4.4 mV. Two causes
+added up, both at the low supply with low resistors.
+
+- Tap output room at +FS. With RDEG at its low corner each tap sinks about 7.6 uA at +FS, and the
+  ladder's input resistance, one unit of about 28 kOhm at ss, 1.71 V, 85 C, took the tap output
+  to 0.18 V, 0.21 V below SUM. The output copy XCPA was left with about 0.13 V of Vds, too little
+  at 85 C, and carried 3.6% less than its tail.
+- Rest control at 1.71 V. The control pair's pfet diode load (W=4 L=8) held vo_d at 0.35 V, so
+  the VOCM-side input XMVA worked in triode (0.21 V of Vds against 0.22 V of Vdsat at
+  ss_hot_lowrc) and rep_out, and OUT with it, sat 7 to 9 mV below VOCM at 1.71 V (1.0 mV at
+  ff_hot). At the five corners the ladders' SUM-DUMP term had taken most of it back.
+
+Attempts, each on copies of the cells in build/ (element DC sweep with every code +1 and the
+inputs stepped together, and the kernels bench, schematic, unless stated):
+
+1. The load alone at W=8, 12, 16 and 24 (L=8): rep_out within 3.7, 3.3, 3.2 and 3.1 mV of VOCM
+   at every corner, crossed ones included. W=16 kept. The +FS error at ss_hot_lowrc moved only
+   from -30.6 to -24.4 mV.
+2. A higher VT0 from a wider input pair (W=10 and W=20 L=2, the bias block's replica with it),
+   so that SUM and the tap output sit higher: -21.0 and -19.8 mV at +FS, while at -FS the tap
+   output rose to 0.94 and 1.35 V into the ladder's rising resistance and the error to +10.8
+   and +50.9 mV. Dropped.
+3. Ladder units wider at the same L: W=0.7, 0.8, 0.9, 1.0 and 1.2 read -17.4, -14.2, -12.4,
+   -11.1 and -9.6 mV at +FS (DC). Each step lowers the ladders' resistance on SUM, which carries
+   the SUM and DUMP followers' level difference and mismatch to OUT more strongly. With the
+   stage of attempt 1, W=0.9 read an offset of 7.68 mV (30 samples), 940 uV of noise at ff_hot
+   and a summing ratio of 117 at ff_hot, against 6.25 mV, 867 uV and 174 with W=0.6 (schematic).
+   On the extracted core W=0.8 read 17.4 mV at ss_hot_lowrc, 7.51 mV of offset (30 samples),
+   8.49 mV over 100 samples, 921 uV and 131, and W=0.7 read 20.6 mV, 6.89 mV, 7.99 mV, 897 uV and
+   150. On the same 100 draws W=0.6 with the new stage reads 7.52 mV. W=0.7 kept.
+4. With the lower ladder resistance on SUM the rising step slowed (W=0.8, schematic: 58.6 ns at
+   ss_hot and 49.3 ns at ff_hot, against 57.8 and 47.9 ns), so the lead resistor XRZ went from
+   L=20 to L=19 (53.8 and 47.0 ns). L=18 settled the rise in 49.8 ns at ss_hot but left a 1.3%
+   undershoot on the fall there (52.4 ns).
+
+Fix: ladder units W=0.7 L=2.5, the rest-control load W=16 L=8 (two interleaved W=8 units in the
+layout, because one 16 um finger broke the latch-up rule LU.3), XRZ L=19. The figures at the
+crossed corners are in the notes Crossed corners, where the row sum_error_crossed of the
+crossed-corner configuration holds the kernels bench. The price is about 0.5 mV of offset sigma
+over 100 samples, 22 uV of noise at ff_hot (875 to 897 uV) and a summing ratio of 150 against
+174 at ff_hot. With the rest error gone, OUT at zero input shows the SUM-DUMP term alone, which
+the ladders carry to OUT more strongly than before (sum_stage notes, Targets against measured).
+
 ## Model
 
 ### Offset and gain off at ss_cold (model against transistors)
@@ -1054,6 +1104,19 @@ it: the stage's offset belongs to the offset row, met at 6.80 mV, and a seed is 
 its result.
 
 ## Testbench
+
+### Stability fit read a spurious pole pair (ss_hot, element)
+
+After the repair above the stability bench read 39.2 degrees at ss_hot on the extracted core, on
+the centre tap's response at +FS. The fit had stopped at the first order under its 2e-3
+tolerance (order 12, error 1.1e-3), which placed a pair at 57 MHz with a damping of 0.36 and a
+tenth of the response's size in place of the poles that it lacked. The fits of order 16 to 22
+(errors 4e-6 to 7e-7) hold no such pair, their least damped pair is 0.73 at 106 MHz, and the Tian
+probes read every loop at ss_hot at 66.9 degrees or more (schematic). With XRZ at L=18 and L=20
+the same response read 32.4 and 44.7 degrees, and the earlier core's 49.5 degrees at ss_hot came
+from the same order. The fit now takes the lowest order whose error is within ten times the best
+order's, and a test holds it to a response of ten known poles on which the old rule read a
+damping of 0.45 instead of 0.73. On this core it reads 53.1 to 61.5 degrees over the five corners.
 
 ### ADC sampler off near mid-supply (ss_cold)
 

@@ -11,58 +11,58 @@ the bias as schematics) unless a row names another run.
 | Part | Planned, uA | Measured, uA | Run |
 |---|---|---|---|
 | bias with IBIAS | 25 | 24.7 | model bench, block split at idle, tt |
-| taps, nine | at most 270 | 251.5 | model bench, tt |
-| summing stage at rest | at most 140 | 174.9 | model bench, tt (165 to 186 over the corners) |
-| element at rest | at most 435 | 451.2 | model bench, tt |
-| element over the kernels run | at most 455 (limit 480) | 448.1 | kernels, tt |
+| taps, nine | at most 270 | 261.1 | model bench, tt |
+| summing stage at rest | at most 140 | 175.0 | model bench, tt (165 to 186 over the corners) |
+| element at rest | at most 435 | 460.9 | model bench, tt |
+| element over the kernels run | at most 455 (limit 480) | 457.9 | kernels, tt |
 
 The summing stage is over its share: the rest current through RT (about 39 uA) and the
 follower's 20 uA return through the sink, the quarter-size replica of the SUM branch draws about
 21 uA, the output nfet stands at 23 uA for the input resistance at -FS, and the DUMP sensor with
-its idle replica keeps its 54 uA from the second build. The element still meets the row and the
+its idle replica keeps its 54 uA from the second build. The element meets the row, but not the
 target of 455 uA over the kernels run.
 
 ## Output noise, 1 kHz to 50 MHz, all codes +1
 
 | Source | Planned at ss_hot, uV | Measured at ss_hot, uV |
 |---|---|---|
-| nine taps | 600 | 606 |
-| summing stage | 450 | 517 |
-| bias lines | 50 | 135 |
-| ladders | 100 | 99 |
-| total | 850 | 814 |
+| nine taps | 600 | 626 |
+| summing stage | 450 | 537 |
+| bias lines | 50 | 146 |
+| ladders | 100 | 105 |
+| total | 850 | 844 |
 
 Measured by `make noise-budget` (tools/noise_budget.py, .noise with per-device contributions,
 every block as a schematic, on the final netlists). The noise bench of the sign-off run reads the
 whole element with the drawn cells extracted (see the README). In the summing stage the SUM
-follower's voltage noise times 1 + C(SUM)/CT (245 uV), the four rest-sink units (140 uV each),
-the lead resistor (149 uV) and the replica's sink (81 uV) are the largest shares. The output
-pole is about 7.4 ns at ss_hot (model bench), so the noise band is wider than the second
+follower's voltage noise times 1 + C(SUM)/CT (262 uV), the four rest-sink units (139 uV each),
+the lead resistor (156 uV) and the replica's sink (82 uV) are the largest shares. The output
+pole is about 7.0 ns at ss_hot (model bench), so the noise band is wider than the second
 build's 13.7 ns and the taps' share grew with it.
 
 ## Settling at ss_hot
 
 | Stage | Planned | Measured | Run |
 |---|---|---|---|
-| tap IOUT, full-scale step to 1%, in the element | 18 ns to 0.5% | 26.4 / 37.2 ns (rise / fall), the copies 21.5 to 29.4 ns | settle-budget, ss_hot, extracted |
+| tap IOUT, full-scale step to 1%, in the element | 18 ns to 0.5% | 26.0 / 36.7 ns (rise / fall), the copies 21.5 to 29.3 ns | settle-budget, ss_hot, extracted |
 | summing stage alone, full-scale current step with a 15 ns edge, to 1% | 30 ns | see doc/notes/sum_stage.md | sum_stage_tran, ss_hot |
-| summing stage inside the element, after the taps | | 33 / 16 ns | settle-budget, ss_hot, extracted |
-| element, full-scale input step to 1% | 42 ns | 59.9 / 53.8 ns | settling, ss_hot, extracted |
+| summing stage inside the element, after the taps | | 29 / 20 ns | settle-budget, ss_hot, extracted |
+| element, full-scale input step to 1% | 42 ns | 55.4 / 57.1 ns | settling, ss_hot, extracted |
 
 With the faster taps (doc/notes/tap_vi.md) the budget at ss_hot on the final netlists, ladders and summing stage extracted (`make settle-budget SETTLE_NETLIST=extracted`), reads:
 
 | Signal, rise / fall in ns | ss_hot, extracted |
 |---|---|
-| centre tap IOUT (9.6 uA) | 26.4 / 37.2 |
-| copy A (XCPA) | 21.5 / 26.1 |
-| mirror output (XMOUTC) | 29.4 / 25.5 |
-| tail gate GA | 20.2 / 26.1 |
+| centre tap IOUT (9.7 uA) | 26.0 / 36.7 |
+| copy A (XCPA) | 21.5 / 26.5 |
+| mirror output (XMOUTC) | 29.3 / 25.5 |
+| tail gate GA | 20.2 / 26.6 |
 | tail gate GB | 27.4 / 22.3 |
-| SUM, band 1% of OUT's step | 30.9 / 33.8 |
-| OUT | 59.5 / 53.5 |
-| ADC held sample | 59.9 / 53.8 |
+| SUM, band 1% of OUT's step | 30.6 / 34.1 |
+| OUT | 55.0 / 56.9 |
+| ADC held sample | 55.4 / 57.1 |
 
-The tap's parts settle within 30 ns, and IOUT on the falling step takes longer than either copy because SUM, which moves 59 mV from its final level on that step, carries the ladder node and so the tap's output capacitance with it. OUT follows 33 ns (rising) and 16 ns (falling) after IOUT, so the summing stage now sets the row (doc/notes/sum_stage.md, With the faster taps). The rest of this section was taken with the second build's taps.
+The tap's parts settle within 30 ns, and IOUT on the falling step takes longer than either copy because SUM, which moves 61 mV from its final level on that step, carries the ladder node and so the tap's output capacitance with it. OUT follows 29 ns (rising) and 20 ns (falling) after IOUT, so the summing stage sets the row (sum_stage notes, With the faster taps). The rest of this section was taken with the second build's taps.
 
 ### Settling by stage
 
@@ -113,11 +113,11 @@ At W = L = 24 the stage gives back 14 ns at ss_hot for 34 uV at ff_hot and stays
 | Part | Planned, mV | Measured, mV | Run |
 |---|---|---|---|
 | taps (one tap's input-referred offset) | about 5 | 4.43 | tap_vi_dc with mismatch, tt, 40 seeds |
-| summing stage | about 3 | about 4.3 | sum_stage_offset device table with nine ladders, tt |
-| element | 6 (at most 8) | 6.19 (30 samples), 6.99 (100 samples) | offset, tt, extracted (README) |
+| summing stage | about 3 | about 4.6 | sum_stage_offset device table with nine ladders, tt |
+| element | 6 (at most 8) | 6.89 (30 samples), 7.99 (100 samples) | offset, tt, extracted (README) |
 
-The summing stage's table is led by the SUM, DUMP and replica followers (2.0, 1.7 and 1.6 mV),
+The summing stage's table is led by the SUM, DUMP and replica followers (2.3, 2.1 and 1.6 mV),
 whose thresholds move SUM against DUMP or against the replica's own level; the ladders carry
-the SUM-DUMP difference to OUT about 2.2 times. RT's 32 units and the replica's 32 give about
+the SUM-DUMP difference to OUT about 1.6 times. RT's 32 units and the replica's 32 give about
 1.1 mV each. The two shares do not add up to the element's figure: the block table puts the
 taps' inputs open, and the 100-sample run is the measure.

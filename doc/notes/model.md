@@ -73,25 +73,25 @@ depend on the netlist's device order, so a new extraction draws a new set.
 
 ## Results
 
-From the model bench in the sign-off run on a clean clone (the ladders and the summing stage
-extracted, the taps and the bias block as schematics). The Sobel sequence is 12 windows down
-column 28 of the test image from row 42, across the disc's lower rim and the dark band, first
-with Sobel x and then with Sobel y.
+From the model bench in the sign-off run that the README names (the ladders and the summing
+stage extracted, the taps and the bias block as schematics). The Sobel sequence is 12 windows
+down column 28 of the test image from row 42, across the disc's lower rim and the dark band,
+first with Sobel x and then with Sobel y.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| model against transistors, worst of 24 periods (% of 600 mV) | 0.220 | 0.463 | 0.430 | 0.168 | 0.215 | 1 |
-| image error, taps' mismatch (% of 600 mV) | 0.464 | 0.558 | 0.453 | 0.433 | 0.343 | 2.5 |
-| image error with the stage's drawn offset (% of 600 mV) | 2.90 | 3.18 | 2.85 | 2.76 | 2.18 | 2.5 (project row) |
-| stage offset drawn at seed 1001 (mV) | +15.28 | +17.29 | +15.44 | +14.60 | +12.81 | |
-| output noise, every code +1, model (uV) | 835 | 756 | 877 | 780 | 916 | |
-| output noise, noise bench on the transistors (uV) | 868 | 773 | 904 | 817 | 975 | 1000 |
+| model against transistors, worst of 24 periods (% of 600 mV) | 0.182 | 0.292 | 0.270 | 0.143 | 0.206 | 1 |
+| image error, taps' mismatch (% of 600 mV) | 0.521 | 0.984 | 0.491 | 0.768 | 0.415 | 2.5 |
+| image error with the stage's drawn offset (% of 600 mV) | 0.362 | 1.434 | 0.831 | 0.386 | 0.462 | 2.5 (project row) |
+| stage offset drawn at seed 1001 (mV) | +2.96 | +3.13 | +2.90 | +2.97 | +2.68 | |
+| output noise, every code +1, model (uV) | 777 | 720 | 814 | 729 | 835 | |
+| output noise, noise bench on the transistors (uV) | 825 | 755 | 843 | 778 | 897 | 1000 |
 
-The largest disagreements at the slow corners, 2.2 to 2.8 mV, fall on the windows at the edge of
-the dark band and inside it, where the inputs sit near -200 mV. The flat windows inside the band
-still read 2.2 mV, so most of it is an offset that the model leaves out at that input level. The model's noise reads
-2 to 6% under the noise bench; the bias block's noise, which it leaves out, is 26 uV of the
-833 uV of `make noise-budget` at tt on the schematic.
+The largest disagreements, 0.8 to 1.8 mV, fall on the Sobel y windows at the edge of the dark
+band and inside it, where the inputs sit near -200 mV, and most of them are an offset that the
+model leaves out at that input level (the flat windows inside the band read 0.8 to 1.6 mV). The
+model's noise reads 3 to 7% under the noise bench; the bias block's noise, which it leaves out,
+is 146 uV of the 844 uV of `make noise-budget` at ss_hot on the schematic.
 
 With the planted fault tests/faults/rdeg_unit_left_out.patch (one RDEG unit of nine left out in
 every tap) the model's n_body reads 1.037 to 1.045 and the image error 2.72 to 2.98%, so the
