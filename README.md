@@ -76,11 +76,14 @@ tap's own in doc/notes/tap_vi.md and the summing stage's in doc/notes/sum_stage.
 | Ladder division error over the codes (tap_ladder configuration) | at most 0.5% | 0.036% | ff_hot | met, extracted |
 | Transimpedance against two RT units (sum_stage configuration) | at most 1.5% | 0.686% (0.435 to 0.686) | ss_cold | met, extracted |
 
+The weighted-sum error rows cover every kernel and pattern of the kernels bench, whose sequence
+holds no step from -FS to +FS; such a step adds what the settling row leaves unsettled.
+
 By corner (tt, ss_cold, ss_hot, ff_cold, ff_hot), from the same run:
 
 | Row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| weighted-sum error, held, mV | 9.2 | 12.7 | 9.9 | 11.3 | 9.1 |
+| weighted-sum error, held, mV (the kernels bench's sequence) | 9.2 | 12.7 | 9.9 | 11.3 | 9.1 |
 | the same at OUT before the sampling edge, mV | 6.6 | 13.9 | 11.1 | 8.1 | 7.9 |
 | settling, rising / falling step, ns | 44.9 / 45.1 | 38.8 / 48.6 | 55.4 / 57.1 | 38.6 / 37.4 | 48.1 / 47.6 |
 | noise, uV | 825 | 755 | 843 | 778 | 897 |
@@ -113,7 +116,10 @@ the output nfet's standing current less RT's return, so the SUM loop there cross
 +FS frequency and the lead's zero leaves a slow, overshooting edge. More standing current with a
 larger lead settled both edges within 46 ns at ss_hot, but took the supply to 481 uA at tt, and
 one PB unit less put the phase margin at 36 degrees at ff_hot (doc/notes/sum_stage.md, With the
-faster taps). The row stays on the pending list.
+faster taps). The row stays on the pending list. Settling is missed at ss_hot. At ss_cold it is
+met by little, with VREF at 0.95 V, the benches' follower level there (48.6 ns), and with VREF
+at 1.0 V (48.7 ns, the rising step; settling bench with the VREF follower's gate raised to
+1.6586 V, outside CI).
 
 The model rows come from the command bench `model` (benches/model.py, doc/notes/model.md). At
 each corner it runs the tap, the ladder and the summing stage alone through the sign-off header

@@ -24,7 +24,7 @@ corners and is left with the body factor n (1.165 to 1.173 over the corners).
 |---|---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V | one supply for the whole element |
 | IBIAS | input | 10 uA into the pin | the only bias; every internal current is mirrored from it |
-| VREF | input | 1.0 V (0.94 to 1.06 V characterised by the model) | pixel reference level; gate loads and a MIM decoupling capacitor inside |
+| VREF | input | 1.0 V | pixel reference level; gate loads and a MIM decoupling capacitor inside |
 | VOCM | input | 0.9 V | ADC mid-scale level, gate load only |
 | VIN1 to VIN9 | input | VREF +- 200 mV | raster order, VIN5 the centre |
 | SGN1 to SGN9 | input | CMOS logic | high makes the weight negative |
@@ -42,7 +42,7 @@ run, which fits the element's model from its blocks at each corner (doc/notes/mo
 
 | Parameter | Min | Typ | Max | Unit | Limit | Run |
 |---|---|---|---|---|---|---|
-| Weighted-sum error, held by the ADC model, every kernel and pattern | 9.13 | 9.17 | 12.67 (ss_cold) | mV | 24 | kernels |
+| Weighted-sum error, held by the ADC model, every kernel and pattern of the kernels bench, whose sequence holds no step from -FS to +FS; such a step adds what the settling row leaves unsettled | 9.13 | 9.17 | 12.67 (ss_cold) | mV | 24 | kernels |
 | Error of OUT itself before the ADC opens | 6.63 | 6.63 | 13.93 (ss_cold) | mV | | kernels |
 | Each tap alone at m = 1, 2, 4, change from m = 0 | 0.56 | 0.87 | 1.39 (ff_cold) | mV | 4.8 | kernels |
 | Settling to 1%, every code +1, -200 to +200 mV step (1.18 V at OUT) | 38.6 | 44.9 | 55.4 (ss_hot) | ns | 50 | settling |
@@ -64,8 +64,11 @@ run, which fits the element's model from its blocks at each corner (doc/notes/mo
 | Transimpedance against two RT units | 0.435 | 0.539 | 0.686 (ss_cold) | % | 1.5 | transimpedance, sum_stage configuration |
 | Ladder division error over the codes | 0.028 | 0.030 | 0.036 (ff_hot) | % | 0.5 | ladder, tap_ladder configuration |
 
-Settling is met at four corners and missed at ss_hot, where it stands on the pending list
-(signoff/pending); with the faster taps the summing stage's falling step sets it.
+Settling is missed at ss_hot, where it stands on the pending list (signoff/pending) and the
+summing stage's falling step sets it. At ss_cold it is met by little: 48.6 ns with VREF at
+0.95 V, the benches' follower level there, and 48.7 ns (the rising step) with VREF at 1.0 V
+(settling bench with the VREF follower's gate raised from 1.61 to 1.6586 V, extracted core,
+outside CI).
 The weighted-sum error and the noise also miss their stretch goals (12 mV and 500 uV).
 
 ## Model parameters
@@ -149,8 +152,12 @@ settling bench (ss_hot), and by `make layout-png`; each plot names its run in it
 - VREF must come from a source like a pixel-row follower, a few kOhm at most. The benches drive
   it through an nfet_01v8 source follower of about 3.5 kOhm whose pin sits at 0.95 V at ss_cold
   and 1.056 V at ff_hot, and every row above holds with it. The follower gate level inside the
-  element is made from VREF, so OUT's offset and the taps' idle current follow VREF; the model
-  is characterised from 0.94 to 1.06 V.
+  element is made from VREF, so OUT's offset and the taps' idle current follow VREF. On
+  transistors the rows hold with VREF at 1.0 V and at the benches' follower levels. With VREF at
+  0.94 V the weighted-sum error reads 23.9 mV at ss_cold, within 0.1 mV of its 24 mV row,
+  because the -200 mV inputs (0.74 V) reach the bottom of the taps' input range, and 13.6 mV at
+  ss_hot (kernels bench with the follower's gate lowered, extracted core, outside CI). The
+  model's fit from 0.94 to 1.06 V does not show this.
 - The pixel inputs are gate loads behind the tap's transmission-gate swap. The benches step them
   through the same 3.5 kOhm followers with 1 ns edges at the start of each 100 ns period.
 - VOCM is a gate load; the benches feed it through 1 kOhm.
@@ -189,4 +196,6 @@ placement. The taps and the bias block are not drawn.
 - Noise is from .noise at one operating point (every input at VREF). ngspice has no periodic
   noise analysis, so the sampled noise of the clocked readout is an estimate from .noise.
 - The model holds no large-signal settling (doc/notes/model.md) and no bias-block noise.
-- Power-supply rejection, temperatures outside -20 to 85 C and VREF outside 0.94 to 1.06 V.
+- Power-supply rejection and temperatures outside -20 to 85 C. VREF on transistors other than
+  1.0 V, the benches' follower levels (0.95 V at ss_cold to 1.056 V at ff_hot) and 0.94 V at
+  ss_cold and ss_hot.
