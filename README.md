@@ -225,10 +225,10 @@ is within ten times that of the best order tried.
 
 .ci/run installs the Python packages, runs `make test` (pytest, the layout with Magic's DRC, then
 `signoff run` on signoff/sum_stage.toml, signoff/tap_ladder.toml and signoff/vibkernelmac.toml),
-and prints signoff/pending. The clean-clone run on commit d24066b (with an empty HOME and a
-copy of shared/ beside the clone) exited 0 in 631 s on 8 cores: 85 pytest cases passed,
+and prints signoff/pending. The clean-clone run on commit e0d83bc (with an empty HOME and a
+copy of shared/ beside the clone) exited 0 in 675 s on 8 cores: 86 pytest cases passed,
 sum_stage and tap_ladder ended SIGNOFF PASS, and vibkernelmac SIGNOFF OPEN with its only open
-row, settling, on the pending list (its spec check 352 s with 30 mismatch samples and the model
-bench, its two planted faults' reruns 251 s). The run before it, on 1dc0a67 (648 s, with `make
-plots` beside it), wrote the same values.csv, and the figures in Results and in the datasheet
-are from these runs.
+row, settling, on the pending list (its spec check 393 s with 30 mismatch samples and the model
+bench, its two planted faults' reruns 248 s). Its values.csv is the same as that of the
+sign-off run of the same netlists from which the figures in Results and in the datasheet were
+first written.
