@@ -11,8 +11,10 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from tools import tian  # noqa: E402
+from tools.blockrun import LIMITS  # noqa: E402
 
 CONFIG = ROOT / "crossings" / "vibkernelmac.toml"
+SIGNOFF_CONFIG = ROOT / "signoff" / "vibkernelmac.toml"
 OUTPUT = ROOT / "doc" / "crossings.md"
 BLOCK_BENCHES = ["tap_vi_dc", "tap_ladder_dc", "bias_op", "sum_stage_dc",
                  "tap_vi_step", "tap_vi_step_neg", "tap_vi_loop", "tap_vi_mirror_loop"]
@@ -23,7 +25,7 @@ FIGURE = re.compile(r"^\s*([a-z][a-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 def drawn_cells():
     """Cells whose layout key is set, so that element benches simulate them extracted."""
-    config = tomllib.loads((ROOT / "signoff" / "vibkernelmac.toml").read_text())
+    config = tomllib.loads(SIGNOFF_CONFIG.read_text())
     return [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
 
 
@@ -34,7 +36,7 @@ def crossing_corners():
 def corner_bound_rows(names):
     """Rows whose corner list leaves out every crossed corner, such as the typical-only ones."""
     rows = []
-    for source in (ROOT / "signoff" / "vibkernelmac.limits.toml", ROOT / "signoff" / "vibkernelmac.toml", CONFIG):
+    for source in (LIMITS, SIGNOFF_CONFIG, CONFIG):
         for spec in tomllib.loads(source.read_text()).get("spec", []):
             if "corners" in spec and not set(spec["corners"]) & set(names):
                 rows.append(spec["name"])
